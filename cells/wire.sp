@@ -1,0 +1,4 @@
+* ---------------------------------------------------------------------------
+* wire.sp : estimated wire load on every net
+* ---------------------------------------------------------------------------
+.param cwire=0.15f

@@ -1,0 +1,139 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : review findings on the plan and their cover
+.. ---------------------------------------------------------------------------
+
+=====================================
+ardsample design review findings
+=====================================
+
+1. Scope
+========
+
+The plan was reviewed against the specification before any design work, by
+working concrete cases through it: headroom, range, stability and start-up at
+the worst corner, the logic's sequences and the CPU time of the longest run.
+The findings DR-1 to DR-9 were folded into the plan before the first block was
+drawn. A second reading of the plan added DR-10 to DR-12. Each row gives the
+failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. A cover marked *not yet built* names a part that is still
+on the pending list (``signoff/pending``).
+
+2. Findings
+===========
+
+The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Typical, N = 18. A 14 MHz crossover with 3.5 ns of loop delay gives a
+       closed-loop bandwidth of 24 to 29 MHz, and a gain spread of 20 % moves
+       the bandwidth by 1.75 times where the window allows 1.67.
+     - serious
+     - Crossover centred at 11.2 MHz, bandwidth computed from the sampled
+       loop, gain spread held to 15 %.
+     - Model bench rows loop_bandwidth and phase_margin at every corner
+       (not yet built).
+   * - DR-2
+     - Typical, every other term fixed. The detector slope is 2 pi f A, so the
+       crossover follows N (12.6, 14.1 and 15.6 MHz for N = 16, 18, 20).
+     - serious
+     - The bias block scales both pump currents by 18/N from nsel.
+     - ``benches/bias.py`` prints the pump bias for each nsel and
+       ``benches/pumps.py`` prints Gp for each nsel (development benches).
+       Model rows over N = 16 and 20 not yet built.
+   * - DR-3
+     - Loop closure at N = 20 with 12 MHz of error at the lowest gain. A loop
+       slipping 1.5 cycles in a 32-cycle window still counts 4N.
+     - serious
+     - lockcomp flags ph_err beyond one eighth of a period. Lock needs 64
+       clean cycles and the right count.
+     - lockcomp is built and runs in the loop bench. The logic bench case with
+       a beating plant is not yet built.
+   * - DR-4
+     - Tracker step 31 to 32 with each finger slewed by its own RC. At 5 %
+       supply error the fingers overlap or leave a gap, and the frequency
+       jumps 2 to 4 % for 30 ns, more than a period of time error.
+     - serious
+     - Binary fingers summed into one mirror whose gate alone is filtered
+       while tracking.
+     - Ring bench figure carry_excursion_pct (15 to 16, 31 to 32, 47 to 48
+       with track set), at -40 and 125 C of every corner.
+   * - DR-5
+     - Power-on from 0 V. The common mode of a four-stage pseudo-differential
+       ring sees four inversions, so a symmetric start can latch and div8
+       never toggles.
+     - serious
+     - kick holds ph0 low and ph4 high during reset. The logic's watchdog
+       kicks again and sets cal_fail after three tries.
+     - Startup row (fourth div8 edge within 128 ns, every corner) and the
+       planted fault under ``tests/faults``. The logic case with div8 dead is
+       not yet built.
+   * - DR-6
+     - A higher coarse code lowers the frequency and a higher fine code
+       raises it, so one move rule drives the coarse search to an end code.
+     - minor
+     - The move is sign x gain x e x 8 / k, with the sign stated per bank.
+     - Logic bench cases at N = 16, 18, 20 and with the gain 50 % off (not
+       yet built).
+   * - DR-7
+     - pul lasts half a period and vp changes only at hold, so the loop delay
+       is at least 4 ns, not 3.5 ns.
+     - minor
+     - 4.1 ns budgeted, dtscf modelled as a discrete charge share.
+     - ``benches/frontend.py`` prints the sampling-to-hold latency. The model
+       that takes it is not yet built.
+   * - DR-8
+     - The boosted gate level follows vdd and the boost capacitor's spread.
+       Passives +15 % with ff at 0.735 V give 1.075 V, passives -15 % with ss
+       at 0.665 V give 0.924 V.
+     - minor
+     - The boosted level is clamped between vdd + 0.25 V and 1.05 V.
+     - ``benches/frontend.py`` prints boost_level_v. The crossing runs are
+       not yet made.
+   * - DR-9
+     - The fine-step rows need every code of every band in use at both
+       temperatures, about 330 core-minutes in all.
+     - minor
+     - All fine codes of a band stepped in one transient, the ring bench
+       split by temperature, faults aimed at short benches.
+     - CPU time of each bench recorded in the README.
+   * - DR-10
+     - The transconductor current is a fixed fraction of the ring current, so
+       the ring gain in % per volt is that fraction times the transconductor's
+       gm/ID, which falls with temperature. From 11.2 MHz at 25 C the
+       crossover moves to about 14 MHz cold and 8 MHz hot, outside the 15 %
+       budget, and Gp is deliberately constant.
+     - serious
+     - Budget the product of swing, Gp and ring gain from -40 to 125 C before
+       the corners are closed. One fix is to take the pump bias from a
+       replica of the ring transconductor, so that Gp varies inversely with
+       its gm/ID.
+     - Still open. The model's bandwidth rows at every corner will show it.
+   * - DR-11
+     - Cold start at N = 20, coarse step 150 MHz, fine step 10 MHz. The k = 16
+       count moves the coarse code once more, and the fine jump then uses the
+       count taken before that move. The loop closes 35 MHz or more off, and
+       lock comes after 4 us.
+     - serious
+     - Take one more k = 16 count after the last coarse move and base the
+       fine jump on it (136 more cycles, 3.36 us in all).
+     - Rule written into the logic's description. Cold start at every N in
+       the logic bench and model (not yet built).
+   * - DR-12
+     - Locked at N = 16, the user writes n = 20. The locked loop has no
+       divider and stays on the 16th harmonic, the count reads 64 where 80 is
+       expected, and the relock keeps the band codes, so lock stays low for
+       ever and cal_fail is never set.
+     - serious
+     - Restart the whole band search on an accepted change of N, and whenever
+       a relock has not reached lock with the right count within a set time.
+     - Rule written into the logic's description. Both cases in the logic
+       bench (not yet built).
