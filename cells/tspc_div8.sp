@@ -1,0 +1,100 @@
+* ---------------------------------------------------------------------------
+* tspc_div8.sp : TSPC divide-by-8 prescaler
+* ---------------------------------------------------------------------------
+.subckt tspc_div8 clk div8 vdd vss
+
+* Three ripple divide-by-2 stages, each a nine-device TSPC flip-flop whose
+* inverted output feeds its own data input. Every node is driven or
+* precharged once a clock period, so a stage leaves any power-up state
+* within two clock edges and no reset is needed.
+
+* clock input buffer
+* phb0 also feeds the spine, so the divider shows it only one small gate to
+* keep phase 0 loaded like the other seven phases.
+Np_clkb    clkb   clk    vdd    vdd  pmos_lvt   nfin=1 l=21n  $ minimum load on phb0, about 0.1 fF
+Nn_clkb    clkb   clk    vss    vss  nmos_lvt   nfin=1 l=21n  $ minimum load on phb0, about 0.1 fF
+Np_clki    clki   clkb   vdd    vdd  pmos_lvt   nfin=2 l=21n  $ drives the 8 clock fins of stage 1
+Nn_clki    clki   clkb   vss    vss  nmos_lvt   nfin=2 l=21n  $ equal fins balance the edges (inverter_tt)
+
+* ===========================================================================
+* Divide-by-2 stage 1
+* ===========================================================================
+Np_data1   mid1   q1     vdd    vdd  pmos_slvt  nfin=2 l=21n  $ stacked pull-up, matched to the clock device
+Np_dclk1   a1     clki   mid1   vdd  pmos_slvt  nfin=2 l=21n  $ slvt and 2 fins for clk above 9.6 GHz at ss 125 C
+Nn_data1   a1     q1     vss    vss  nmos_slvt  nfin=2 l=21n  $ data pull-down
+Np_pre1    b1     clki   vdd    vdd  pmos_slvt  nfin=2 l=21n  $ precharge while the clock is low
+Nn_eval1   b1     a1     foot1  vss  nmos_slvt  nfin=2 l=21n  $ evaluate on the rising clock edge
+Nn_foot1   foot1  clki   vss    vss  nmos_slvt  nfin=2 l=21n  $ clock foot
+Np_out1    q1     b1     vdd    vdd  pmos_slvt  nfin=2 l=21n  $ output pull-up
+Nn_oclk1   q1     clki   tail1  vss  nmos_slvt  nfin=2 l=21n  $ clock gate of the output stage
+Nn_out1    tail1  b1     vss    vss  nmos_slvt  nfin=2 l=21n  $ output pull-down
+
+* operating-point leakers
+* A static clock leaves one or two nodes of each stage floating, and the
+* Newton solve of a large deck then fails. These resistors set them to the
+* state a=0, b=1, q=0 (clock high) or a=1, b=1, q=0 (clock low). At 10 MOhm a
+* node held for the slowest half period (stage 3, 0.53 ns at 3.8 GHz) moves
+* under 0.1 V.
+Rleak_a1   a1     vss    {10meg*rfac}  $ 500 times the on resistance of the drive
+Rleak_b1   b1     vdd    {10meg*rfac}  $ 500 times the on resistance of the drive
+Rleak_q1   q1     vss    {10meg*rfac}  $ 500 times the on resistance of the drive
+
+* ===========================================================================
+* Divide-by-2 stage 2
+* ===========================================================================
+Np_data2   mid2   q2     vdd    vdd  pmos_lvt   nfin=1 l=21n  $ half-rate clock, minimum fins
+Np_dclk2   a2     q1     mid2   vdd  pmos_lvt   nfin=1 l=21n  $ minimum, light load on q1
+Nn_data2   a2     q2     vss    vss  nmos_lvt   nfin=1 l=21n  $ data pull-down
+Np_pre2    b2     q1     vdd    vdd  pmos_lvt   nfin=1 l=21n  $ precharge while the clock is low
+Nn_eval2   b2     a2     foot2  vss  nmos_lvt   nfin=1 l=21n  $ evaluate on the rising clock edge
+Nn_foot2   foot2  q1     vss    vss  nmos_lvt   nfin=1 l=21n  $ clock foot
+Np_out2    q2     b2     vdd    vdd  pmos_lvt   nfin=1 l=21n  $ output pull-up
+Nn_oclk2   q2     q1     tail2  vss  nmos_lvt   nfin=1 l=21n  $ clock gate of the output stage
+Nn_out2    tail2  b2     vss    vss  nmos_lvt   nfin=1 l=21n  $ output pull-down
+Rleak_a2   a2     vss    {10meg*rfac}  $ as in stage 1
+Rleak_b2   b2     vdd    {10meg*rfac}  $ as in stage 1
+Rleak_q2   q2     vss    {10meg*rfac}  $ as in stage 1
+
+* ===========================================================================
+* Divide-by-2 stage 3
+* ===========================================================================
+Np_data3   mid3   q3     vdd    vdd  pmos_lvt   nfin=1 l=21n  $ quarter-rate clock, minimum fins
+Np_dclk3   a3     q2     mid3   vdd  pmos_lvt   nfin=1 l=21n  $ minimum, light load on q2
+Nn_data3   a3     q3     vss    vss  nmos_lvt   nfin=1 l=21n  $ data pull-down
+Np_pre3    b3     q2     vdd    vdd  pmos_lvt   nfin=1 l=21n  $ precharge while the clock is low
+Nn_eval3   b3     a3     foot3  vss  nmos_lvt   nfin=1 l=21n  $ evaluate on the rising clock edge
+Nn_foot3   foot3  q2     vss    vss  nmos_lvt   nfin=1 l=21n  $ clock foot
+Np_out3    q3     b3     vdd    vdd  pmos_lvt   nfin=1 l=21n  $ output pull-up
+Nn_oclk3   q3     q2     tail3  vss  nmos_lvt   nfin=1 l=21n  $ clock gate of the output stage
+Nn_out3    tail3  b3     vss    vss  nmos_lvt   nfin=1 l=21n  $ output pull-down
+Rleak_a3   a3     vss    {10meg*rfac}  $ as in stage 1
+Rleak_b3   b3     vdd    {10meg*rfac}  $ as in stage 1
+Rleak_q3   q3     vss    {10meg*rfac}  $ as in stage 1
+
+* output buffer
+Np_buf     div8   q3     vdd    vdd  pmos_lvt   nfin=2 l=21n  $ drives the counter input of the logic, about 2 fF
+Nn_buf     div8   q3     vss    vss  nmos_lvt   nfin=2 l=21n  $ equal fins balance the edges (inverter_tt)
+
+* wire load
+Cclkb   clkb   vss {cwire*cfac}  $ wire estimate
+Cclki   clki   vss {cwire*cfac}  $ wire estimate
+Cmid1   mid1   vss {cwire*cfac}  $ wire estimate
+Ca1     a1     vss {cwire*cfac}  $ wire estimate
+Cb1     b1     vss {cwire*cfac}  $ wire estimate
+Cfoot1  foot1  vss {cwire*cfac}  $ wire estimate
+Ctail1  tail1  vss {cwire*cfac}  $ wire estimate
+Cq1     q1     vss {cwire*cfac}  $ wire estimate
+Cmid2   mid2   vss {cwire*cfac}  $ wire estimate
+Ca2     a2     vss {cwire*cfac}  $ wire estimate
+Cb2     b2     vss {cwire*cfac}  $ wire estimate
+Cfoot2  foot2  vss {cwire*cfac}  $ wire estimate
+Ctail2  tail2  vss {cwire*cfac}  $ wire estimate
+Cq2     q2     vss {cwire*cfac}  $ wire estimate
+Cmid3   mid3   vss {cwire*cfac}  $ wire estimate
+Ca3     a3     vss {cwire*cfac}  $ wire estimate
+Cb3     b3     vss {cwire*cfac}  $ wire estimate
+Cfoot3  foot3  vss {cwire*cfac}  $ wire estimate
+Ctail3  tail3  vss {cwire*cfac}  $ wire estimate
+Cq3     q3     vss {cwire*cfac}  $ wire estimate
+Cdiv8   div8   vss {cwire*cfac}  $ wire estimate
+.ends tspc_div8
