@@ -9,12 +9,18 @@ CONFIG  := signoff/ardsample.toml
 JOBS    ?= 8
 OUT     := build/signoff
 
-.PHONY: loop check test signoff tables ring drift startup behavioural clean
+.PHONY: deps loop check test signoff tables ring drift startup spine behavioural clean
+
+# ---------------------------------------------------------------------------
+# Python packages the benches and tests import
+# ---------------------------------------------------------------------------
+deps:
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 
 # ---------------------------------------------------------------------------
 # Main job: the closed transistor loop at typical
 # ---------------------------------------------------------------------------
-loop:
+loop: deps
 	signoff sim $(CONFIG) loop --corner tt --out $(OUT)/loop_tt
 	$(PYTHON) benches/plot_lock.py $(OUT)/loop_tt/spec/loop/tt/lock.csv doc/plots/lock_tt.png
 
@@ -24,7 +30,7 @@ behavioural:
 # ---------------------------------------------------------------------------
 # Block benches at typical, while designing
 # ---------------------------------------------------------------------------
-ring drift startup:
+ring drift startup spine: deps
 	signoff sim $(CONFIG) $@ --corner tt --out $(OUT)/$@_tt
 
 tables:
@@ -33,10 +39,10 @@ tables:
 # ---------------------------------------------------------------------------
 # What CI runs
 # ---------------------------------------------------------------------------
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: deps
 	mkdir -p build
 	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log
 
