@@ -19,24 +19,25 @@ from ardsample import measure, spice  # noqa: E402
 F_REF         = 250e6
 N             = 18
 NSEL          = (0, 1, 0)           # nsel2 nsel1 nsel0, N - 16
-POWER_KICK_NS = 40.0                # bias settled, see benches/startup.py
+KICK_NS       = 3.0                 # band search, from its operating point
+POWER_KICK_NS = 40.0                # whole deck from power-up, bias settled (benches/startup.py)
 CLOSE_NS      = 60.0
 STOP_CYCLES   = 80                  # 320 ns, see doc/notes/loop-settling.md
 LOCK_CYCLES   = 20
 SPUR_CYCLES   = 40
 INIT_ERROR_PS = 25.0
 FIRST_FALL_NS = (CLOSE_NS + 0.3, CLOSE_NS + 4.0)   # first closed-loop sampling edge
+PROBE_DELAY_NS = 1.0                # reference delay of the pre-run
 STEPS_A_CYCLE = [112]               # 50 stalls after the kick, see doc/notes/loop-kick-timestep.md
 STEPS_BEHAV   = 400                 # stand-in ring, see doc/notes/loop-behavioural-timestep.md
 EDGE_PS       = 20
 R_SOURCE      = 200
 R_LOGIC       = "1k"
 
-SEARCH_NS     = POWER_KICK_NS + 12.0
-SEARCH_FROM   = POWER_KICK_NS + 5.0
+SEARCH_NS     = 12.0
+SEARCH_FROM   = 5.0
 FINE_MID      = 32
 FINE_STEP     = 0.00175             # nominal fine LSB, relative
-PRE_RUNS      = 2
 
 CELLS  = spice.ROOT / "cells"
 MODEL  = spice.ROOT / "model" / "behavioural.sp"
@@ -157,10 +158,10 @@ def search_deck(ctx, stand_ins, coarse, fine, data):
     fine_nets = " ".join(f"fine{bit}" for bit in range(5, -1, -1))
     lines = [includes(ctx, stand_ins, ["ring_vco"])]
 
-    # supply from power-up, reference, controls
-    lines += ["Vsupply vdd 0 pwl(0 0 1n {vdd})"] + reference_source(1.0)
+    # supply, reference, controls
+    lines += ["Vsupply vdd 0 {vdd}"] + reference_source(1.0)
     lines += code_sources(coarse, fine)
-    lines += step_source("kick", True, POWER_KICK_NS)
+    lines += step_source("kick", True, KICK_NS)
     lines += ["Evp vp 0 vdd 0 1",
               "Evi vi 0 vdd 0 0.5"]
 
@@ -176,7 +177,7 @@ def search_deck(ctx, stand_ins, coarse, fine, data):
     lines += [f"Xiso ph0 ph4 vbuf_p vbuf_n vbp vdd 0 {isobuf}",
               "Cbuf_p vbuf_p 0 {16f*cfac}",
               "Cbuf_n vbuf_n 0 {16f*cfac}"]
-    lines += transient(SEARCH_NS, N * F_REF, ["v(phb0)"], data, uic=True)
+    lines += transient(SEARCH_NS, N * F_REF, ["v(phb0)"], data)
     return "\n".join(lines) + "\n"
 
 
@@ -254,23 +255,22 @@ def core_deck(ctx, stand_ins, coarse, fine, ref_delay_ns, stop_ns, names, data, 
 
 
 
-def reference_delay(ctx, stand_ins, coarse, fine, f_ring):
-    """Pre-run to closure, then the reference delay that puts the first closed-loop sample
-    INIT_ERROR_PS after a rising zero crossing of vbuf_p - vbuf_n."""
-    probe_delay = 1.0
+def pre_run(ctx, stand_ins, coarse, fine, f_ring):
+    """The whole deck open loop up to closure: the sampling gate's delay from ref_in's falling
+    edge, the last rising zero crossing of vbuf_p - vbuf_n before closure, and the ring period."""
     data = "prerun.txt"
-    simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, probe_delay, CLOSE_NS, PRE_SAVED, data,
+    simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, PROBE_DELAY_NS, CLOSE_NS, PRE_SAVED, data,
                                f_ring), ctx.folder, "prerun")
     wave = measure.read_wrdata(Path(ctx.folder) / data, ["ref_in", "vbuf_p", "vbuf_n", "gate_p"])
     t = wave["time"]
-    late = t > 0.7 * CLOSE_NS * 1e-9
+    late = t > (POWER_KICK_NS + 2.0) * 1e-9
 
     # sampling gate delay from ref_in's falling edge
     gate = wave["gate_p"]
     ref_falls = measure.crossings(t, wave["ref_in"], 0.5 * ctx.vdd, "fall")
     gate_level = 0.5 * (gate[late].max() + gate[late].min())
     gate_falls = measure.crossings(t, gate, gate_level, "fall")
-    ref_falls = ref_falls[ref_falls > 0.7 * CLOSE_NS * 1e-9]
+    ref_falls = ref_falls[ref_falls > (POWER_KICK_NS + 2.0) * 1e-9]
     if ref_falls.size == 0 or gate_falls.size == 0:
         raise BenchError("pre-run: no falling edge of ref_in or of the sampling gate")
     following = gate_falls[gate_falls > ref_falls[-1]]
@@ -278,14 +278,20 @@ def reference_delay(ctx, stand_ins, coarse, fine, f_ring):
         raise BenchError("pre-run: the sampling gate does not fall after ref_in")
     gate_delay = following[0] - ref_falls[-1]
 
-    # zero crossings, extrapolated past closure
+    # ring crossings after the kick
     diff = wave["vbuf_p"] - wave["vbuf_n"]
     rising = measure.crossings(t[late], diff[late], 0.0, "rise")
     if rising.size < 10:
         raise BenchError(f"pre-run: {rising.size} rising crossings of vbuf_p - vbuf_n, the ring is not running")
     period = (rising[-1] - rising[0]) / (rising.size - 1)
+    return gate_delay, rising[-1], period
+
+
+def reference_delay(anchor, period, gate_delay):
+    """The reference delay that puts the first closed-loop sample INIT_ERROR_PS after a
+    rising zero crossing of vbuf_p - vbuf_n, anchor being one such crossing."""
     first, last = (bound * 1e-9 for bound in FIRST_FALL_NS)
-    sample = rising[-1] + INIT_ERROR_PS * 1e-12
+    sample = anchor + INIT_ERROR_PS * 1e-12
     while sample - gate_delay < first:
         sample += period
     fall = sample - gate_delay
@@ -294,8 +300,7 @@ def reference_delay(ctx, stand_ins, coarse, fine, f_ring):
 
     # pulse() falls EDGE_PS + width after its delay, mid-edge is half an edge later
     fall_offset = PERIOD / 2 + 0.5 * EDGE_PS * 1e-12
-    delay = (fall - fall_offset) % PERIOD
-    return delay * 1e9, gate_delay, 1.0 / period
+    return ((fall - fall_offset) % PERIOD) * 1e9
 
 
 def closed_loop(ctx, stand_ins, coarse, fine, ref_delay_ns, f_ring, cycles):
@@ -403,14 +408,18 @@ def main():
         else:
             coarse, fine, f_preset, slope, runs = preset_codes(ctx, stand_ins)
 
-        # The whole deck runs a little off the search deck (its loads and time steps), so
-        # the pre-run's free-running frequency corrects the fine code before closing.
-        for attempt in range(PRE_RUNS):
-            delay, gate_delay, f_free = reference_delay(ctx, stand_ins, coarse, fine, f_preset)
-            step = round((N * F_REF - f_free) / slope)
-            if step == 0 or attempt == PRE_RUNS - 1 or not 0 <= fine + step <= 63:
-                break
+        # The whole deck runs a little off the search deck (its loads and start-up), so the
+        # pre-run's free-running frequency corrects the fine code before closing. The ring
+        # restarts the same way from the kick, so its crossings stretch with the new period.
+        gate_delay, anchor, period = pre_run(ctx, stand_ins, coarse, fine, f_preset)
+        f_free = 1.0 / period
+        step = max(-fine, min(63 - fine, round((N * F_REF - f_free) / slope)))
+        if step:
             fine += step
+            release = (POWER_KICK_NS + EDGE_PS / 1000) * 1e-9
+            stretch = f_free / (f_free + step * slope)
+            anchor, period = release + (anchor - release) * stretch, period * stretch
+        delay = reference_delay(anchor, period, gate_delay)
         if args.cycles * PERIOD < CLOSE_NS * 1e-9 + (SPUR_CYCLES + 5) * PERIOD:
             raise BenchError(f"{args.cycles} cycles leave no room for the spur window after closing")
         wave = closed_loop(ctx, stand_ins, coarse, fine, delay, f_preset, args.cycles)
@@ -420,7 +429,7 @@ def main():
         print(f"loop bench failed: {failure}", file=sys.stderr)
         return 1
 
-    values.update({"coarse_code": coarse, "fine_code": fine, "search_runs": runs, "pre_runs": attempt + 1,
+    values.update({"coarse_code": coarse, "fine_code": fine, "search_runs": runs, "fine_correction": step,
                    "f_preset_ghz": f_preset / 1e9, "f_free_ghz": f_free / 1e9,
                    "gate_delay_ps": gate_delay * 1e12, "steps_a_cycle": STEPS_A_CYCLE[0],
                    "sim_cpu_s": cpu_seconds() - start})

@@ -21,6 +21,7 @@ KICK_END     = 0.25e-9     # kick released, ring starting in its differential mo
 START        = 1.2e-9      # first code applied after the start-up
 BAND_HOLD    = 1.1e-9      # quick pass, each band, down to 2.7 GHz
 BAND_SETTLE  = 0.35e-9
+END_HOLD     = 2.2e-9      # range ends, down to 1.5 GHz at ss, -40 C
 SPAN_HOLD    = 2.0e-9      # span pass, each end code; a full-scale fine step settles slowly
 SPAN_SETTLE  = 1.3e-9
 CODE_HOLD    = 0.95e-9     # fine sweep, each code, two cycles measured
@@ -202,8 +203,8 @@ def band_pass(ctx):
         coarse.append((time, band))
         fine.append((time, code))
         vi.append((time, level))
-        windows.append((time + 2 * BAND_SETTLE, time + BAND_HOLD + BAND_SETTLE))
-        time += BAND_HOLD + BAND_SETTLE
+        windows.append((time + 2 * BAND_SETTLE, time + END_HOLD))
+        time += END_HOLD
     data = simulate(ctx, "bands", coarse=coarse, fine=fine, track=[(0.0, 0)], vi=vi, stop=time)
     level = level_of(data)
     values = [window_frequency(data, start, stop, level) for start, stop in windows]

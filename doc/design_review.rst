@@ -13,7 +13,8 @@ The plan was reviewed against the specification before any design work, by
 working concrete cases through it: headroom, range, stability and start-up at
 the worst corner, the logic's sequences and the CPU time of the longest run.
 The findings DR-1 to DR-9 were folded into the plan before the first block was
-drawn. A second reading of the plan added DR-10 to DR-12. Each row gives the
+drawn. A second reading of the plan added DR-10 to DR-12, and the first
+block benches added DR-13. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A cover marked *not yet built* names a part that is still
 on the pending list (``signoff/pending``).
@@ -116,7 +117,11 @@ The findings are listed below.
        the corners are closed. One fix is to take the pump bias from a
        replica of the ring transconductor, so that Gp varies inversely with
        its gm/ID.
-     - Still open. The model's bandwidth rows at every corner will show it.
+     - Held on the schematic: the ring supply's proportional gain is 1.32,
+       1.22 and 1.03 % per volt at -40, 25 and 125 C (tt, a scratch run of
+       ring_supply in the ring), 25 % apart against the 4 % budget. Still
+       open, listed as loop_gain_temperature in the pending list, until the
+       model's bandwidth rows run at every corner.
    * - DR-11
      - Cold start at N = 20, coarse step 150 MHz, fine step 10 MHz. The k = 16
        count moves the coarse code once more, and the fine jump then uses the
@@ -137,3 +142,14 @@ The findings are listed below.
        a relock has not reached lock with the right count within a set time.
      - Rule written into the logic's description. Both cases in the logic
        bench (not yet built).
+   * - DR-13
+     - The isobuf output is a slew into the sampler's hold capacitance, so the
+       detector gain A falls as 1/f (0.57 V/rad at 4.5 GHz and 0.49 V/rad at
+       5.0 GHz, tt, ``benches/frontend.py``). The crossover f x A x Gp x Kp is
+       then already flat over N, and the 18/N scaling of the pump currents
+       moves it by about 11 % each way instead of holding it.
+     - serious
+     - Either feed isobuf from a current that follows the reference rate, or
+       drop the 18/N scaling from the proportional path. Not yet decided.
+     - Still open, listed as detector_gain_over_n. The model's rows over N = 16
+       and 20 will show it.

@@ -20,7 +20,7 @@ I_unit is read as the current of one pmos_lvt fin held at the diode's own bias. 
 | 16 | 9.394 uA | 10.05 uA | 10.97 uA | 16.8 % |
 | 18 | 9.263 uA | 10.05 uA | 11.18 uA | 20.7 % |
 
-Fourteen PTAT fingers are used. Against the target they leave I_unit 0.3 % low at -40 C and 0.9 % high at 125 C, which is about 0.5 % of ring frequency. The ring's target predates the fine DAC and the supply transconductors, so the count must be checked again against the drift bench (benches/drift.py) with the real bias block, and moved by whole fingers if the drift there exceeds the specification's 2.5 %.
+Fourteen PTAT fingers were used first. Against the target they leave I_unit 0.3 % low at -40 C and 0.9 % high at 125 C, which is about 0.5 % of ring frequency. The ring's target predates the fine DAC and the supply transconductors, so the count must be checked again against the drift bench (benches/drift.py) with the real bias block, and moved by whole fingers if the drift there exceeds the specification's 2.5 %.
 
 ## 4. Corners
 
@@ -31,3 +31,7 @@ The process corners move I_unit as a whole, mostly through rfac, and leave the r
 | ss, 0.665 V, rfac 1.15 | 7.679 uA | 8.336 uA | 8.947 uA | 16.5 % |
 | tt, 0.70 V | 9.524 uA | 10.06 uA | 10.76 uA | 13.0 % |
 | ff, 0.735 V, rfac 0.85 | 11.55 uA | 12.14 uA | 12.99 uA | 12.5 % |
+
+## 5. Setting from the drift bench
+
+The ring's own drift changed sign once the fine DAC and the supply transconductors were in place: with a flat I_unit the finished ring runs 7.3 % faster at 125 C than at -40 C (band 12, tt, `benches/drift.py`), so the fourteen PTAT fingers made the drift worse, 18.2 % with a fine margin of -9.1 %. The rise falls by about 1.9 % a finger, so the count was moved down. With two PTAT fingers `benches/drift.py` at tt gave a drift from 0.4 % (band 8) to 3.3 % (band 17), drift_pct = 3.29 and fine_margin_pct = 5.79. One finger takes about 1.5 % off every band, which centres the spread, so one PTAT finger and 39 VGS/R fingers are used.

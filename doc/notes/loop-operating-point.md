@@ -6,4 +6,4 @@ An rshunt of 1 GOhm, as in benches/frontend.py, was not enough. Swapping sspd, h
 
 Starting from 0 V with uic and a 1 ns supply ramp does get past the operating point, but the bias block then needs far longer than the 20 ns before closure (vbp was still at 0.60 V after 12 ns), so that is no way round.
 
-The bench keeps rshunt = 1 GOhm. Until the spine converges at the operating point, the loop runs with spine_rep as a stand-in (--stand-in spine_rep), and its power figure then leaves out the repeaters' own supply current.
+Nodesets taken from the operating point of the same deck with spine_rep as its stand-in did not help either, because that deck had stopped converging too once the bias and ring changed. The bench therefore starts every deck from power-up (uic, supply ramp of 1 ns) and holds kick for 40 ns, which the bias start-up needs (benches/startup.py), and closes the loop at 60 ns. The search deck does the same, so no deck of the loop bench depends on an operating point.

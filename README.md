@@ -1,0 +1,89 @@
+# ardsample
+
+ardsample is a 4.0 to 5.0 GHz eight-phase clock generator for the receive side
+of a four-lane serial link. It is a hybrid dual-path sub-sampling PLL in ASAP7
+FinFETs at 0.7 V. A 250 MHz reference samples a four-stage pseudo-differential
+ring oscillator directly, so the locked loop has no divider. The output runs at
+N times the reference (N = 16 to 20), and eight phases 45 degrees apart go
+through a spine of inverter repeaters to four lane taps. This is a pre-layout
+design on the kit's predictive models: every figure below comes from the
+schematic or from the behavioural stand-ins, never from an extracted layout.
+
+## 1. Block diagram
+
+The loop is shown below. Each block is one hand-written SPICE subcircuit under
+`cells/`.
+
+```
+ ref_in ─ refbuf ─┬─ timing_gen ─ rst, pul, hold ────────────────┐
+                  ├─ hbinv ─ boosted gates ─┐                     │
+                  └─ bias ─ vbp, ibias_p, ibias_i (18/N)          │
+ ring ph0/ph4 ─ isobuf ─ vbuf± ─ sspd ─ vsam± ─┬─ pscp ─ dtscf ─ vp± ─┐
+                                               └─ iscp ─ ipath_rc ─ vi ┤
+                               vp± ─ lockcomp ─ ph_err    vi ─ wincomp ─ vi_hi, vi_lo
+ ring_vco: 4 ring_stage, 8 coarse_bank, fine_dac, ring_supply ◄────────┘
+   ├─ ph0..ph7 ─ phase_buf ─ spine (32 spine_rep) ─ tap1..tap4 × ph0..ph7
+   └─ phb0 ─ tspc_div8 ─ div8 (to the control logic)
+```
+
+The proportional path (discharge-only pump and reset, pulse and hold filter)
+sets the bandwidth, and the integral path (folded-input pump into an RC
+filter) holds the frequency. Both act on the ring's PMOS header current, as
+does the 6-bit fine bank, so their gains in percent of frequency are the same
+in every coarse band. The bias block mixes a PTAT and a flat current so that
+the ring's frequency at fixed codes barely moves from -40 to 125 C.
+
+## 2. Results
+
+Each figure names the run that made it. "schematic" means the transistor
+netlists of `cells/`, "tt" is 25 C at 0.70 V with nominal passives. The
+sign-off run (`make check`) writes every row at every corner to
+`build/signoff/ardsample/spec/table.md`.
+
+RESULTS_TABLE
+
+## 3. Tools and set-up
+
+The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`,
+Python 3 with the packages of `requirements.txt`, and the sign-off command
+`signoff`. `signoff run signoff/ardsample.toml` judges every row of the
+specification at the typical, slow and fast corners. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+item that failed is listed in `signoff/pending`, which is printed at the end of
+every check.
+
+Two commands do all the set-up and work on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make loop` | the main job: band search, then the closed transistor loop at tt; prints its figures and writes `doc/plots/lock_tt.png` |
+| `make check` | the tests (`pytest`) and the whole sign-off run; this is what `.ci/run` calls |
+
+Both install the Python packages first. Single benches at tt run with
+`make ring`, `make drift`, `make startup` and `make spine`, and the fully
+behavioural loop with `make behavioural`. The sizing tables are remade by
+`make tables`.
+
+The CPU time of each bench at tt on one core is given below.
+
+CPU_TABLE
+
+## 4. Repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | leaf blocks, the assemblies `ring_vco`, `spine` and `ardsample_core`, and the wire load |
+| `benches/` | sign-off benches (`loop`, `ring`, `drift`, `startup`, `spine`) and development benches |
+| `ardsample/` | ngspice runs and the waveform measurements |
+| `model/` | behavioural stand-ins of every leaf, used to close the loop first |
+| `sizing/` | the gm/ID and inverter delay sweep and its tables (generated) |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurements, and the planted faults |
+| `doc/` | design review table, control logic rules, design notes and plots |
+
+## 5. Open items
+
+Everything that is not met or not built yet stands in `signoff/pending` with
+its reason. The control logic, the behavioural model with its noise budget,
+the logic's flow and three of the four planted faults are not built yet. The
+rules that the logic must follow are in `doc/ctrl.rst`.
