@@ -152,16 +152,17 @@ def simulate(deck, folder, name):
 # ===========================================================================
 # Band search
 # ===========================================================================
-def search_deck(ctx, stand_ins, coarse, fine, data):
+def search_deck(ctx, stand_ins, coarse, fine, data, power_up=False):
     phases = " ".join(f"ph{k}" for k in range(8))
     coarse_nets = " ".join(f"coarse{bit}" for bit in range(4, -1, -1))
     fine_nets = " ".join(f"fine{bit}" for bit in range(5, -1, -1))
     lines = [includes(ctx, stand_ins, ["ring_vco"])]
 
     # supply, reference, controls
-    lines += ["Vsupply vdd 0 {vdd}"] + reference_source(1.0)
+    kick_ns = POWER_KICK_NS if power_up else KICK_NS
+    lines += ["Vsupply vdd 0 " + ("pwl(0 0 1n {vdd})" if power_up else "{vdd}")] + reference_source(1.0)
     lines += code_sources(coarse, fine)
-    lines += step_source("kick", True, KICK_NS)
+    lines += step_source("kick", True, kick_ns)
     lines += ["Evp vp 0 vdd 0 1",
               "Evi vi 0 vdd 0 0.5"]
 
@@ -177,7 +178,7 @@ def search_deck(ctx, stand_ins, coarse, fine, data):
     lines += [f"Xiso ph0 ph4 vbuf_p vbuf_n vbp vdd 0 {isobuf}",
               "Cbuf_p vbuf_p 0 {16f*cfac}",
               "Cbuf_n vbuf_n 0 {16f*cfac}"]
-    lines += transient(SEARCH_NS, N * F_REF, ["v(phb0)"], data)
+    lines += transient(kick_ns + SEARCH_NS - KICK_NS, N * F_REF, ["v(phb0)"], data, uic=power_up)
     return "\n".join(lines) + "\n"
 
 
@@ -186,10 +187,19 @@ def ring_frequency(ctx, stand_ins, coarse, fine, cache):
         return cache[(coarse, fine)]
     name = f"search_c{coarse}_f{fine}"
     data = f"{name}.txt"
-    simulate(lambda: search_deck(ctx, stand_ins, coarse, fine, data), ctx.folder, name)
+
+    # At some corners the operating point with the kick held does not converge (ff, -40 C),
+    # and the deck then starts from power-up like the whole deck, 40 ns longer.
+    start = SEARCH_FROM
+    try:
+        simulate(lambda: search_deck(ctx, stand_ins, coarse, fine, data), ctx.folder, name)
+    except spice.SimulationError as failure:
+        if "operating point" not in str(failure).lower():
+            raise
+        simulate(lambda: search_deck(ctx, stand_ins, coarse, fine, data, power_up=True), ctx.folder, name)
+        start += POWER_KICK_NS - KICK_NS
     wave = measure.read_wrdata(Path(ctx.folder) / data, ["phb0"])
-    value = measure.frequency(wave["time"], wave["phb0"], 0.5 * ctx.vdd, SEARCH_FROM * 1e-9,
-                              wave["time"][-1])
+    value = measure.frequency(wave["time"], wave["phb0"], 0.5 * ctx.vdd, start * 1e-9, wave["time"][-1])
     cache[(coarse, fine)] = value
     return value
 

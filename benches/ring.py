@@ -15,7 +15,7 @@ from ardsample import measure, spice  # noqa: E402
 # ---------------------------------------------------------------------------
 CORNER       = "tt"        # standalone default; signoff passes its own header
 MAX_STEP     = 3e-12       # 50 points a cycle at the fastest band
-RETRY_STEPS  = (3e-12, 2e-12, 1e-12)  # ASAP7 decks can stall at one step and pass at a finer one
+RETRY_STEPS  = [3e-12, 2e-12, 1e-12]  # ASAP7 decks can stall at one step and pass at a finer one
 EDGE         = 20e-12      # code and control edges
 KICK_END     = 0.25e-9     # kick released, ring starting in its differential mode
 START        = 1.2e-9      # first code applied after the start-up
@@ -144,6 +144,9 @@ def simulate(ctx, name, **kwargs):
             if "timestep too small" not in str(error).lower() or step == steps[-1]:
                 raise
             print(f"# {name}: time step too small at {step:.1e} s, retried finer", file=sys.stderr)
+
+            # the same corner stalls again in the next deck, so later decks start finer
+            RETRY_STEPS.remove(step)
     return measure.read_wrdata(Path(ctx.folder) / output, PHASES + ["vr", "vbp", "iring"])
 
 

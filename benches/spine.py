@@ -21,7 +21,7 @@ WHOLE          = r"[1-9]\d*"
 SOURCE_R       = 200
 RING_NODE_C    = "100f"
 LOGIC_LOAD     = "2f"
-SETTLE_PERIODS = 4
+SETTLE_PERIODS = 16                 # the self-biased phase_buf settles in about 3 ns
 MEASURE_PERIODS = 2
 
 
