@@ -40,7 +40,48 @@ netlists of `cells/`, "tt" is 25 C at 0.70 V with nominal passives. The
 sign-off run (`make check`) writes every row at every corner to
 `build/signoff/ardsample/spec/table.md`.
 
-RESULTS_TABLE
+The rows of the specification are listed below with the best figure of the
+present schematic. "ring run" is `benches/ring.py`, "drift run" is
+`benches/drift.py`, "startup run" is `benches/startup.py`, "loop run" is
+`benches/loop.py` and "spine run" is `benches/spine.py`, each through
+`signoff sim` on the schematic at the corner named.
+
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| range_low | at most 4.0 GHz | 2.70 GHz (tt, -40 C), 3.79 GHz (ff, 125 C) | ring run | met where run |
+| range_high | at least 5.0 GHz | 6.35 GHz (tt, -40 C), 4.59 GHz (ss, 125 C) | ring run | not met at ss |
+| band_overlap | at least 20 % | 173 % (tt, -40 C) | ring run | met |
+| fine_step | at most 0.2 % | 0.186 % (tt, 125 C), 0.205 % (ff, 125 C) | ring run | not met at ff |
+| fine_monotonic | above 0 % | 0.088 % (tt, 125 C) | ring run | met |
+| fine_covers_drift | above 0 % | 6.91 % (tt), 3.08 % (ss) | drift run | met |
+| startup | at most 128 ns | STARTUP_FIGURES | startup run | met |
+| lock_tt | at most 2 ps | LOCK_TT | loop run, tt | LOCK_TT_STATUS |
+| lock | at most 2 ps | LOCK_ALL | loop run | LOCK_STATUS |
+| ref_spur | at most -35 dBc | SPUR_ALL | loop run | SPUR_STATUS |
+| power | at most 20 mW | POWER_TT | loop run, tt | POWER_STATUS |
+| phase_spacing | at most 3 ps | 5.49 ps (tt, 20 seeds) | spine run | not met |
+| model, logic and flow rows | | not built | | pending |
+
+The ring's drift at fixed codes, the design's main risk, was measured on the
+drift run. With a flat unit current the ring runs 7.3 % faster at 125 C than at
+-40 C (band 12, tt). The bias block's mix of one PTAT finger and 39 VGS/R
+fingers brings the largest drift of a band in use to 2.14 % at tt and 3.57 %
+at ss, against the plan's 2.5 %, and the fine bank still covers it with 6.9 %
+and 3.1 % to spare.
+
+Jitter, bandwidth, phase margin, the temperature ramp and cold start are rows
+of the model, which is not built yet, so no figure is given for them. ngspice
+devices are silent in transient, so no random jitter is quoted from a
+transistor run.
+
+The closed loop at tt is shown below (loop run, tt, schematic).
+
+![lock transient at tt](doc/plots/lock_tt.png)
+
+The coarse bands and their fine spans at tt and ss, 125 C, are shown below
+(ring run, schematic).
+
+![tuning curves](doc/plots/tuning.png)
 
 ## 3. Tools and set-up
 

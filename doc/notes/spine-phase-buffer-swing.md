@@ -1,6 +1,8 @@
 # Phase buffer at the 0.34 V ring swing
 
-## 1. Design
+This note records a self-biased phase buffer that was tried and taken back. cells/phase_buf.sp is again the DC-coupled buffer with its switching point at 0.27 V, and the phase_spacing row stays open with it (section 6).
+
+## 1. Design tried
 
 The ring node is AC-coupled (Cc, 40 fF) to the gate of a self-biased input inverter, and a 20 kOhm resistor from its output back to its gate holds the gate near the inverter's own switching point. The ring edge is then sliced in the middle of its swing, where it is steepest, and not near the top of the 0.34 V swing. The 16/16 driver that follows restores full swing. The bias time constant is about 1 ns, five periods at 5.0 GHz and far below the 40 ns loop start-up.
 
@@ -45,3 +47,7 @@ An ss run (125 C, 8 seeds) with a 12-fin input pull-up gave 2.87 ps at the taps 
 ## 6. Open points
 
 The settling of benches/spine.py must be raised to about 16 periods for this cell. The operating point at ff must be made robust before the 20-seed runs, and the tap figure needs margin from the spine repeaters.
+
+## 6. Taken back
+
+In the first whole sign-off run with this buffer, every ring bench run at -40 C (tt, ss and ff) and the drift bench at tt and ss stopped at their operating point ("Transient op failed, timestep too small"), where the same benches had converged with the DC-coupled buffer. The self-biased first stage and its driver sit near mid-rail at DC, and with eight of them on the ring and the kick held, Newton found no operating point at -40 C. Because the ring rows outweigh the spacing row, the DC-coupled buffer was put back. A self-biased buffer needs the ring and drift benches to start from power-up, as benches/loop.py does, before it can return.
