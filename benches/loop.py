@@ -21,13 +21,14 @@ N             = 18
 NSEL          = (0, 1, 0)           # nsel2 nsel1 nsel0, N - 16
 KICK_NS       = 3.0                 # band search, from its operating point
 POWER_KICK_NS = 40.0                # whole deck from power-up, bias settled (benches/startup.py)
-CLOSE_NS      = 60.0
-STOP_CYCLES   = 80                  # 320 ns, see doc/notes/loop-settling.md
+CLOSE_NS      = 110.0               # vbp and the ring settle by about 90 ns from power-up
+STOP_CYCLES   = 90                  # 360 ns, 62 closed cycles, see doc/notes/loop-settling.md
 LOCK_CYCLES   = 20
 SPUR_CYCLES   = 40
 INIT_ERROR_PS = 25.0
 FIRST_FALL_NS = (CLOSE_NS + 0.3, CLOSE_NS + 4.0)   # first closed-loop sampling edge
 PROBE_DELAY_NS = 1.0                # reference delay of the pre-run
+FREE_WINDOW_NS = 20.0               # free-running ring measured over the last 20 ns before closure
 STEPS_A_CYCLE = [112]               # 50 stalls after the kick, see doc/notes/loop-kick-timestep.md
 STEPS_BEHAV   = 400                 # stand-in ring, see doc/notes/loop-behavioural-timestep.md
 EDGE_PS       = 20
@@ -273,14 +274,14 @@ def pre_run(ctx, stand_ins, coarse, fine, f_ring):
                                f_ring), ctx.folder, "prerun")
     wave = measure.read_wrdata(Path(ctx.folder) / data, ["ref_in", "vbuf_p", "vbuf_n", "gate_p"])
     t = wave["time"]
-    late = t > (POWER_KICK_NS + 2.0) * 1e-9
+    late = t > (CLOSE_NS - FREE_WINDOW_NS) * 1e-9
 
     # sampling gate delay from ref_in's falling edge
     gate = wave["gate_p"]
     ref_falls = measure.crossings(t, wave["ref_in"], 0.5 * ctx.vdd, "fall")
     gate_level = 0.5 * (gate[late].max() + gate[late].min())
     gate_falls = measure.crossings(t, gate, gate_level, "fall")
-    ref_falls = ref_falls[ref_falls > (POWER_KICK_NS + 2.0) * 1e-9]
+    ref_falls = ref_falls[ref_falls > (CLOSE_NS - FREE_WINDOW_NS) * 1e-9]
     if ref_falls.size == 0 or gate_falls.size == 0:
         raise BenchError("pre-run: no falling edge of ref_in or of the sampling gate")
     following = gate_falls[gate_falls > ref_falls[-1]]

@@ -54,11 +54,11 @@ present schematic. "ring run" is `benches/ring.py`, "drift run" is
 | fine_step | at most 0.2 % | 0.186 % (tt, 125 C), 0.205 % (ff, 125 C) | ring run | not met at ff |
 | fine_monotonic | above 0 % | 0.088 % (tt, 125 C) | ring run | met |
 | fine_covers_drift | above 0 % | 6.91 % (tt), 3.08 % (ss) | drift run | met |
-| startup | at most 128 ns | STARTUP_FIGURES | startup run | met |
-| lock_tt | at most 2 ps | LOCK_TT | loop run, tt | LOCK_TT_STATUS |
-| lock | at most 2 ps | LOCK_ALL | loop run | LOCK_STATUS |
-| ref_spur | at most -35 dBc | SPUR_ALL | loop run | SPUR_STATUS |
-| power | at most 20 mW | POWER_TT | loop run, tt | POWER_STATUS |
+| startup | at most 128 ns | 49.5 ns (tt), 55.9 ns (ss), 47.2 ns (ff) | startup run | met |
+| lock_tt | at most 2 ps | 999 (not locked, fine code at its end) | loop run, tt | not met |
+| lock | at most 2 ps | not locked at tt; ss and ff not yet judged | loop run | not met |
+| ref_spur | at most -35 dBc | -64.2 dBc (tt, loop not locked) | loop run | met at tt |
+| power | at most 20 mW | 4.10 mW (tt, loop not locked) | loop run, tt | met |
 | phase_spacing | at most 3 ps | 5.49 ps (tt, 20 seeds) | spine run | not met |
 | model, logic and flow rows | | not built | | pending |
 
@@ -74,9 +74,15 @@ of the model, which is not built yet, so no figure is given for them. ngspice
 devices are silent in transient, so no random jitter is quoted from a
 transistor run.
 
-The closed loop at tt is shown below (loop run, tt, schematic).
+The whole transistor loop has not locked yet. Its first run at tt is shown
+below (loop run, tt, schematic): the pre-run measured the free-running ring
+before the bias had settled, so the fine code went to its end and the ring
+ran 2.4 % fast, beyond the integral path's range. The bench was corrected
+afterwards and has not been run since (`doc/notes/loop-prerun-frequency.md`).
+The fully behavioural loop (`make behavioural`) locks at tt with a peak wander
+of 0.12 ps over its last 20 cycles.
 
-![lock transient at tt](doc/plots/lock_tt.png)
+![first transistor loop run at tt](doc/plots/lock_tt.png)
 
 The coarse bands and their fine spans at tt and ss, 125 C, are shown below
 (ring run, schematic).
@@ -107,7 +113,16 @@ behavioural loop with `make behavioural`. The sizing tables are remade by
 
 The CPU time of each bench at tt on one core is given below.
 
-CPU_TABLE
+| Bench | CPU minutes at tt | Source |
+|---|---|---|
+| loop | 68 (closing at 60 ns); about 85 expected with the present 110 ns closing | sim_cpu_s of the loop run |
+| ring | about 20 a temperature | ring run at 125 C, 1167 s |
+| drift | about 7 | drift run, 437 s |
+| startup | about 11 (wall time on a loaded machine, CPU not separated) | startup run |
+| spine | about 15 (estimated from 5 minutes at a quarter of the present settling) | spine run |
+
+The loop bench needs a 2 ps maximum step after the kick
+(`doc/notes/loop-kick-timestep.md`), which is why it is the longest.
 
 ## 4. Repository
 
