@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -116,3 +117,13 @@ def context(bench, corner="tt", temp=None):
     text = "".join((ROOT / "cells" / f"{name}.sp").read_text() + "\n" for name in LEAVES if name not in missing)
     (folder / "cells.spice").write_text(text)
     return Context(folder / "header.spice", folder / "cells.spice", folder, corner, temp, settings["vdd"])
+
+
+def bench_entry(main, errors):
+    """Run a bench's main. A failed simulation or measurement exits 1 with its reason, so
+    that signoff never reads a half-printed bench as figures."""
+    try:
+        main()
+    except errors as error:
+        print(f"{Path(sys.argv[0]).stem} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -122,8 +122,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, ring.BenchError) as error:
-        print(f"drift bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_entry(main, (spice.SimulationError, measure.MeasureError, ring.BenchError))

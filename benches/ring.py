@@ -333,8 +333,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, BenchError) as error:
-        print(f"ring bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_entry(main, (spice.SimulationError, measure.MeasureError, BenchError))

@@ -227,8 +227,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_entry(main, (spice.SimulationError, measure.MeasureError))
