@@ -43,21 +43,25 @@ sign-off run (`make check`) writes every row at every corner to
 The rows of the specification are listed below with the best figure of the
 present schematic. "ring run" is `benches/ring.py`, "drift run" is
 `benches/drift.py`, "startup run" is `benches/startup.py`, "loop run" is
-`benches/loop.py` and "spine run" is `benches/spine.py`, each through
-`signoff sim` on the schematic at the corner named.
+`benches/loop.py` and "spine run" is `benches/spine.py`, each on the
+schematic at the corner named, through `signoff sim` or the first whole
+`signoff run`. The startup figures at tt and ss come from that whole run,
+which still had a self-biased phase buffer that was later taken back
+(`doc/notes/spine-phase-buffer-swing.md`), and the loop figures from the
+loop bench before its pre-run window was corrected.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| range_low | at most 4.0 GHz | 2.70 GHz (tt, -40 C), 3.79 GHz (ff, 125 C) | ring run | met where run |
-| range_high | at least 5.0 GHz | 6.35 GHz (tt, -40 C), 4.59 GHz (ss, 125 C) | ring run | not met at ss |
-| band_overlap | at least 20 % | 173 % (tt, -40 C) | ring run | met |
-| fine_step | at most 0.2 % | 0.186 % (tt, 125 C), 0.205 % (ff, 125 C) | ring run | not met at ff |
-| fine_monotonic | above 0 % | 0.088 % (tt, 125 C) | ring run | met |
+| range_low | at most 4.0 GHz | 3.81 GHz (ff, -40 C), the highest of the six points | ring run | met |
+| range_high | at least 5.0 GHz | 6.09 GHz (tt, 125 C), 4.56 GHz (ss, -40 C), 4.59 GHz (ss, 125 C) | ring run | not met at ss |
+| band_overlap | at least 20 % | 102 % (ss, -40 C), the least | ring run | met |
+| fine_step | at most 0.2 % | 0.186 % (tt, 125 C), 0.205 % (ff, 125 C) | ring run | not met at ff, 125 C |
+| fine_monotonic | above 0 % | 0.047 % (ss, 125 C), the least | ring run | met |
 | fine_covers_drift | above 0 % | 6.91 % (tt), 3.08 % (ss) | drift run | met |
 | startup | at most 128 ns | 49.5 ns (tt), 55.9 ns (ss), 47.2 ns (ff) | startup run | met |
 | lock_tt | at most 2 ps | 999 (not locked, fine code at its end) | loop run, tt | not met |
-| lock | at most 2 ps | not locked at tt; ss and ff not yet judged | loop run | not met |
-| ref_spur | at most -35 dBc | -64.2 dBc (tt, loop not locked) | loop run | met at tt |
+| lock | at most 2 ps | 999 at tt and ss (first run), ff not finished | loop run | not met |
+| ref_spur | at most -35 dBc | -64.2 dBc (tt), -62.2 dBc (ss), loop not locked | loop run | met at tt and ss |
 | power | at most 20 mW | 4.10 mW (tt, loop not locked) | loop run, tt | met |
 | phase_spacing | at most 3 ps | 5.49 ps (tt, 20 seeds) | spine run | not met |
 | model, logic and flow rows | | not built | | pending |
@@ -140,6 +144,7 @@ The loop bench needs a 2 ps maximum step after the kick
 ## 5. Open items
 
 Everything that is not met or not built yet stands in `signoff/pending` with
-its reason. The control logic, the behavioural model with its noise budget,
+its reason. The whole transistor loop has not locked yet, so lock_tt is on
+that list too. The control logic, the behavioural model with its noise budget,
 the logic's flow and three of the four planted faults are not built yet. The
 rules that the logic must follow are in `doc/ctrl.rst`.
