@@ -22,13 +22,14 @@ NSEL          = (0, 1, 0)           # nsel2 nsel1 nsel0, N - 16
 KICK_NS       = 3.0                 # band search, from its operating point
 POWER_KICK_NS = 40.0                # whole deck from power-up, bias settled (benches/startup.py)
 CLOSE_NS      = 110.0               # vbp and the ring settle by about 90 ns from power-up
-STOP_CYCLES   = 90                  # 360 ns, 62 closed cycles, see doc/notes/loop-settling.md
+STOP_CYCLES   = 75                  # 300 ns, 47 closed cycles, see doc/notes/loop-settling.md
 LOCK_CYCLES   = 20
 SPUR_CYCLES   = 40
 INIT_ERROR_PS = 25.0
 FIRST_FALL_NS = (CLOSE_NS + 0.3, CLOSE_NS + 4.0)   # first closed-loop sampling edge
 PROBE_DELAY_NS = 1.0                # reference delay of the pre-run
 FREE_WINDOW_NS = 20.0               # free-running ring measured over the last 20 ns before closure
+RUN_LIMIT_S   = 6600                # one ngspice run, within the bench's 115 minutes
 STEPS_A_CYCLE = [112]               # 50 stalls after the kick, see doc/notes/loop-kick-timestep.md
 STEPS_BEHAV   = 400                 # stand-in ring, see doc/notes/loop-behavioural-timestep.md
 EDGE_PS       = 20
@@ -147,7 +148,8 @@ def transient(stop_ns, f_ring, names, data, uic=False):
 
 
 def simulate(deck, folder, name):
-    return spice.run(deck(), folder, name)
+    # the whole deck at 2 ps steps runs past an hour at ff, -40 C
+    return spice.run(deck(), folder, name, timeout=RUN_LIMIT_S)
 
 
 # ===========================================================================

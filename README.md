@@ -60,8 +60,8 @@ loop bench before its pre-run window was corrected.
 | fine_covers_drift | above 0 % | 6.91 % (tt), 3.08 % (ss) | drift run | met |
 | startup | at most 128 ns | 49.5 ns (tt), 55.9 ns (ss), 47.2 ns (ff) | startup run | met |
 | lock_tt | at most 2 ps | 999 (not locked, fine code at its end) | loop run, tt | not met |
-| lock | at most 2 ps | 999 at tt and ss (first run), ff not finished | loop run | not met |
-| ref_spur | at most -35 dBc | -64.2 dBc (tt), -62.2 dBc (ss), loop not locked | loop run | met at tt and ss |
+| lock | at most 2 ps | 999 at tt and ss (first run), no figure at ff (run past its hour) | loop run | not met |
+| ref_spur | at most -35 dBc | -64.2 dBc (tt), -62.2 dBc (ss), loop not locked, no figure at ff | loop run | not judged at ff |
 | power | at most 20 mW | 4.10 mW (tt, loop not locked) | loop run, tt | met |
 | phase_spacing | at most 3 ps | 5.49 ps (tt, 20 seeds) | spine run | not met |
 | model, logic and flow rows | | not built | | pending |
@@ -119,7 +119,7 @@ The CPU time of each bench at tt on one core is given below.
 
 | Bench | CPU minutes at tt | Source |
 |---|---|---|
-| loop | 68 (closing at 60 ns); about 85 expected with the present 110 ns closing | sim_cpu_s of the loop run |
+| loop | 68 (closing at 60 ns); more than 90 at ff, -40 C | sim_cpu_s of the loop run at tt; the ff run passed an hour of ngspice |
 | ring | about 20 a temperature | ring run at 125 C, 1167 s |
 | drift | about 7 | drift run, 437 s |
 | startup | about 11 (wall time on a loaded machine, CPU not separated) | startup run |
