@@ -3,14 +3,18 @@
 # benches/pumps.py : pumps, filters and clocked comparators
 # ---------------------------------------------------------------------------
 import argparse
+import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ardsample import spice  # noqa: E402
+import ring  # noqa: E402
+from ardsample import measure as waveform, spice  # noqa: E402
 
 PERIOD = 4e-9
 REF_DELAY = 1e-9
@@ -162,7 +166,7 @@ def threshold_deck(ctx, vdd, with_timing):
               f"Vvp_p vp_p_src 0 {pwl([(0, VP_COMMON + VP_RAMP[0] / 2), (ramp_start, VP_COMMON + VP_RAMP[0] / 2), (ramp_stop, VP_COMMON + VP_RAMP[1] / 2)])}",
               f"Vvp_n vp_n_src 0 {pwl([(0, VP_COMMON - VP_RAMP[0] / 2), (ramp_start, VP_COMMON - VP_RAMP[0] / 2), (ramp_stop, VP_COMMON - VP_RAMP[1] / 2)])}",
               "Rvp_p vp_p_src vp_p 1k", "Rvp_n vp_n_src vp_n 1k",
-              f"Cvp_p vp_p 0 24f", f"Cvp_n vp_n 0 24f", f"Cvi vi 0 120f",
+              "Cvp_p vp_p 0 24f", "Cvp_n vp_n 0 24f", "Cvi vi 0 120f",
               "Xwincomp vi ref vi_hi vi_lo vdd_pumps 0 wincomp",
               "Xlockcomp vp_p vp_n ref ph_err vdd_pumps 0 lockcomp",
               f"Cload_hi vi_hi 0 {LOGIC_LOAD}", f"Cload_lo vi_lo 0 {LOGIC_LOAD}", f"Cload_err ph_err 0 {LOGIC_LOAD}", ""]
@@ -217,7 +221,7 @@ def run_chain(ctx, vdd, with_timing, steps, name):
     """Chain run; returns its log and a sampler of the saved vectors by step and cycle."""
     deck, starts = chain_deck(ctx, vdd, with_timing, steps, name)
     (Path(ctx.folder) / f"{name}.txt").unlink(missing_ok=True)
-    log = spice.run(deck, ctx.folder, name)
+    spice.run(deck, ctx.folder, name)
     time, values = load(Path(ctx.folder) / f"{name}.txt", 10)
     cycles = {label: count for label, _, _, _, count in steps}
 
@@ -363,13 +367,152 @@ def offset_figures(ctx, vdd, with_timing):
             "i_offset_vi_0p25_pa": offsets[0], "i_offset_vi_0p45_pa": offsets[2]}
 
 
+# ===========================================================================
+# Ring supply proportional path
+# ===========================================================================
+SUPPLY_BAND        = {"tt": 12, "ss": 1, "ff": 25}   # coarse code near 4.5 GHz at fine 32
+SUPPLY_FINE        = 32
+SUPPLY_VI          = 0.35
+SUPPLY_COMMON      = 0.63
+SUPPLY_DIFFERENCES = tuple(np.round(np.arange(-0.15, 0.1501, 0.025), 4))
+SUPPLY_FIRST       = 12e-9     # first hold window opens; vbp settles over about 10 ns after the kick
+SUPPLY_HOLD        = 2.0e-9    # each level
+SUPPLY_SETTLE      = 0.8e-9
+SUPPLY_SOURCE_OHM  = 1e3
+SUPPLY_HOLD_CAP    = "25f"     # dtscf's hold capacitor on each vp
+LINEAR_TOLERANCE   = 0.1
+
+
+def supply_deck(ctx, band, differences, step):
+    """ring.py's deck at one band, with vp_p and vp_n stepped from a held source."""
+    stop = SUPPLY_FIRST + len(differences) * SUPPLY_HOLD
+    text = ring.deck(ctx, coarse=[(0.0, band)], fine=[(0.0, SUPPLY_FINE)], track=[(0.0, 0)],
+                     vi=[(0.0, SUPPLY_VI)], stop=stop, output="supply.txt", step=step)
+    points_p, points_n = [(0.0, SUPPLY_COMMON + differences[0] / 2)], [(0.0, SUPPLY_COMMON - differences[0] / 2)]
+    for index, difference in enumerate(differences[1:], start=1):
+        edge = SUPPLY_FIRST + index * SUPPLY_HOLD
+        points_p += [(edge, points_p[-1][1]), (edge + ring.EDGE, SUPPLY_COMMON + difference / 2)]
+        points_n += [(edge, points_n[-1][1]), (edge + ring.EDGE, SUPPLY_COMMON - difference / 2)]
+    for side, points in (("p", points_p), ("n", points_n)):
+        driven = (f"Vvp_{side}   vp_{side}_src 0 {pwl(points)}\n"
+                  f"Rvp_{side}   vp_{side}_src vp_{side} {SUPPLY_SOURCE_OHM:g}\n"
+                  f"Cvp_{side}   vp_{side} 0 {SUPPLY_HOLD_CAP}")
+        text, count = re.subn(rf"^Vvp_{side}\s.*$", lambda _: driven, text, flags=re.M)
+        if count != 1:
+            raise spice.SimulationError(f"ring deck has {count} vp_{side} sources, expected one")
+    return text, stop
+
+
+def proportional_path(differences, frequencies, tolerance=LINEAR_TOLERANCE):
+    """Gain in %/V at the centre and the largest symmetric linear range in % of frequency.
+
+    The line runs through the centre point with the slope of its two nearest levels.
+    Each side's range ends where the deviation from the line first reaches the
+    tolerance, interpolated between levels; the range is the smaller side. A side
+    that stays linear to the end of the sweep gives its last level, and the flag
+    returned says so."""
+    differences = np.asarray(differences, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if differences.ndim != 1 or differences.shape != frequencies.shape:
+        raise spice.SimulationError("differences and frequencies must be one list each, of equal length")
+    if not (np.all(np.isfinite(differences)) and np.all(np.isfinite(frequencies))):
+        raise spice.SimulationError("differences or frequencies hold NaN or infinite values")
+    if np.any(frequencies <= 0):
+        raise spice.SimulationError("a frequency is not positive")
+    order = np.argsort(differences)
+    differences, frequencies = differences[order], frequencies[order]
+    if np.any(np.diff(differences) <= 0):
+        raise spice.SimulationError("a difference level is repeated")
+    centre = np.flatnonzero(np.abs(differences) < 1e-9)
+    if centre.size != 1:
+        raise spice.SimulationError("no level at vp_p = vp_n")
+    centre = int(centre[0])
+    if centre < 2 or centre > differences.size - 3:
+        raise spice.SimulationError("fewer than two levels on a side of the centre")
+
+    f_centre = frequencies[centre]
+    change = 100 * (frequencies - f_centre) / f_centre
+    gain = (change[centre + 1] - change[centre - 1]) / (differences[centre + 1] - differences[centre - 1])
+    if gain == 0:
+        raise spice.SimulationError("the frequency does not move with vp_p - vp_n")
+    line = gain * differences
+
+    def side_range(indices):
+        reach, last = 0.0, 0.0
+        for index in indices:
+            error = abs(change[index] - line[index]) / abs(line[index])
+            if error >= tolerance:
+                fraction = (tolerance - last) / (error - last)
+                previous = reach
+                return previous + fraction * (abs(line[index]) - previous), False
+            reach, last = abs(line[index]), error
+        return reach, True
+
+    upper, upper_open = side_range(range(centre + 1, differences.size))
+    lower, lower_open = side_range(range(centre - 1, -1, -1))
+    return gain, min(upper, lower), upper_open and lower_open
+
+
+def supply_figures(ctx, band):
+    differences = list(SUPPLY_DIFFERENCES)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    steps = [step for step in ring.RETRY_STEPS if step <= ring.MAX_STEP]
+    for step in steps:
+        deck, stop = supply_deck(ctx, band, differences, step)
+        try:
+            spice.run(deck, ctx.folder, "supply")
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step == steps[-1]:
+                raise
+            print(f"# supply: time step too small at {step:.1e} s, retried finer", file=sys.stderr)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+    data = waveform.read_wrdata(Path(ctx.folder) / "supply.txt", ring.PHASES + ["vr", "vbp", "iring"])
+    level = ring.level_of(data)
+    frequencies = []
+    for index in range(len(differences)):
+        start = SUPPLY_FIRST + index * SUPPLY_HOLD
+        frequencies.append(ring.window_frequency(data, start + SUPPLY_SETTLE, start + SUPPLY_HOLD, level))
+    gain, linear, beyond = proportional_path(differences, frequencies)
+
+    # centre level and its vr
+    centre = differences.index(0.0)
+    start = SUPPLY_FIRST + centre * SUPPLY_HOLD
+    inside = (data["time"] > start + SUPPLY_SETTLE) & (data["time"] < start + SUPPLY_HOLD)
+    figures = {"p_gain_pct_per_v": gain, "p_linear_range_pct": linear,
+               "f_centre_ghz": frequencies[centre] / 1e9, "vr_centre_v": float(np.mean(data["vr"][inside]))}
+    for difference, frequency in zip(differences, frequencies):
+        print(f"# vp_p - vp_n {difference:+.3f} V: {frequency / 1e9:.5f} GHz "
+              f"({100 * (frequency / frequencies[centre] - 1):+.4f} %)")
+    if beyond:
+        print("# linear to the ends of the sweep, so p_linear_range_pct is a lower bound")
+    print(f"# ngspice cpu {cpu:.0f} s, band {band}, {ctx.corner}, {ctx.temp:g} C")
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default="pumps", help="run folder name under build/dev")
     parser.add_argument("--timing-sources", action="store_true",
                         help="drive rst, pul and hold from testbench sources even when timing_gen exists")
+    parser.add_argument("--supply", action="store_true",
+                        help="only the ring supply's proportional path, on ring_vco with the bias block")
+    parser.add_argument("--band", type=int, help="coarse code of the supply run")
+    parser.add_argument("--temp", type=float, help="temperature of the supply run, the corner's by default")
     args = parser.parse_args()
+
+    if args.supply:
+        folder = "supply" if args.folder == "pumps" else args.folder
+        ctx = spice.context(folder, corner=args.corner, temp=args.temp)
+        band = SUPPLY_BAND[args.corner] if args.band is None else args.band
+        figures = supply_figures(ctx, band)
+        for name, value in figures.items():
+            print(f"{name} = {value:.4g}")
+        if figures["p_gain_pct_per_v"] <= 0:
+            raise spice.SimulationError("raising vp_p above vp_n lowers the ring frequency")
+        return
 
     ctx = spice.context(args.folder, corner=args.corner)
     vdd = ctx.vdd
@@ -406,4 +549,4 @@ def main():
 
 
 if __name__ == "__main__":
-    spice.bench_entry(main, (spice.SimulationError,))
+    spice.bench_entry(main, (spice.SimulationError, waveform.MeasureError, ring.BenchError))

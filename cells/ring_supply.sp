@@ -9,13 +9,23 @@ Np_head vr vbp vdd vdd pmos_lvt nfin=170 l=42n  $ about 1.5 mA at vr 0.34 V, twi
 * proportional path, tail bias
 Np_tail_ref ntail vbp vdd vdd pmos_lvt nfin=1 l=42n   $ one I_unit
 Nn_tail_ref ntail ntail vr vr nmos_slvt nfin=16 l=42n $ 4:1 divider, low vgs keeps Np_tail_ref saturated
-Nn_tail ptail ntail vr vr nmos_slvt nfin=4 l=42n      $ 2.5 uA tail, a fixed share of the header
+Nn_tail ptail ntail vr vr nmos_slvt nfin=12 l=42n     $ 7.5 uA tail, three times the undegenerated pair's
+Nn_shift pgate ntail vr vr nmos_slvt nfin=2 l=42n     $ 1.25 uA through Rshift
 
-* proportional path, pair and output
-Nn_in_p pload vp_p ptail vr nmos_slvt nfin=4 l=42n    $ weak inversion, gm/ID near 28 at 0.3 uA a fin (gmid_tt)
-Nn_in_n vdd vp_n ptail vr nmos_slvt nfin=4 l=42n      $ matches Nn_in_p
-Np_load pload pload vdd vdd pmos_slvt nfin=16 l=42n   $ low vsg keeps the pair drain above its source
-Np_prop vr pload vdd vdd pmos_slvt nfin=43 l=42n      $ 2.7:1 mirror sets 1.2 %/V at tt
+* proportional path, degenerated pair
+* Rdeg sets the gain. Gm is about 1 / (2 Rdeg + 2 / gm), 4.7 %/V at tt with 12k,
+* and the gain goes about as 1 / Rdeg, so a trim is a change of Rdeg alone.
+Nn_in_p pload vp_p sp vr nmos_slvt nfin=32 l=42n      $ 0.12 uA a fin, gm/ID near 31 (gmid_tt), vgs near 0.15 V
+Nn_in_n vdd vp_n sn vr nmos_slvt nfin=32 l=42n        $ matches Nn_in_p
+Rdeg_p sp ptail {12k*rfac}                            $ gain-setting resistor, 2 Rdeg near three times 2 / gm
+Rdeg_n sn ptail {12k*rfac}                            $ matches Rdeg_p
+
+* proportional path, load and output
+* The load's gate sits 0.1 V below its drain, so pload stays near vdd - 0.08 V and
+* Nn_in_p stays out of triode up to a vp common mode of 0.70 V at tt.
+Np_load pload pgate vdd vdd pmos_slvt nfin=32 l=42n   $ 0.15 uA a fin, vsg near 0.17 V, vsd near 0.07 V
+Rshift pload pgate {80k*rfac}                          $ 0.1 V shift at 1.25 uA, I_unit R is flat over passives
+Np_prop vr pgate vdd vdd pmos_slvt nfin=192 l=42n     $ 6:1 copy into vr, the output range is 6 x 7.5 uA
 
 * integral path, pair referred to vr
 Np_int_tail itail vbp vdd vdd pmos_lvt nfin=3 l=42n     $ three I_unit, output range a fixed share
@@ -32,6 +42,9 @@ Cvr    vr    vdd {cwire*cfac}  $ wire estimate
 Cntail ntail vdd {cwire*cfac}  $ wire estimate
 Cptail ptail vdd {cwire*cfac}  $ wire estimate
 Cpload pload vdd {cwire*cfac}  $ wire estimate
+Cpgate pgate vdd {cwire*cfac}  $ wire estimate
+Csp    sp    vdd {cwire*cfac}  $ wire estimate
+Csn    sn    vdd {cwire*cfac}  $ wire estimate
 Citail itail vdd {cwire*cfac}  $ wire estimate
 Cideg  ideg  vdd {cwire*cfac}  $ wire estimate
 Ciy    iy    vdd {cwire*cfac}  $ wire estimate
