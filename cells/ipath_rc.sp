@@ -6,30 +6,40 @@
 * ===========================================================================
 * Integrator and ripple pole
 * ===========================================================================
-Ci        iout     vss      {12p*cfac}                             $ G_I = gm Tpul / C_I near 5e-3 with gm 32 uS
+Ci        iout     vss      {12p*cfac}                             $ G_I = gm Tpul / C_I near 2.4e-3 with iscp's 14 uS
 Rripple   iout     vi       {20k*rfac}                             $ with Cripple, a pole at 66 MHz
 Cripple   vi       vss      {120f*cfac}                            $ much larger than the vi gate loads
 
 * ===========================================================================
+* Preset control
+* ===========================================================================
+Np_presetb presetb vi_preset vdd     vdd  pmos_lvt  nfin=4 l=21n   $ 34 fF of switch gates, about 70 ps (inverter_tt, 1 ps a fanout)
+Nn_presetb presetb vi_preset vss     vss  nmos_lvt  nfin=4 l=21n   $ matched to Np_presetb
+
+* ===========================================================================
 * Preset divider
 * ===========================================================================
-* The divider only draws current while vi_preset is high.
-Np_presetb presetb vi_preset vdd     vdd  pmos_lvt  nfin=1 l=21n  $ static, minimum
-Nn_presetb presetb vi_preset vss     vss  nmos_lvt  nfin=1 l=21n  $ static, minimum
-Np_top    div_top  presetb  vdd      vdd  pmos_lvt  nfin=8 l=21n  $ 0.6 kOhm, matched in drop to Nn_bottom
-Rtop      div_top  mid      {10k*rfac}                             $ 5 kOhm Thevenin presets Ci in 0.3 us
-Rbottom   mid      div_bot  {10k*rfac}                             $ equal to Rtop, so mid is vdd / 2
-Nn_bottom div_bot  vi_preset vss     vss  nmos_lvt  nfin=6 l=21n  $ 0.6 kOhm, matched in drop to Np_top
-Nn_pass   mid      vi_preset iout    vss  nmos_lvt  nfin=4 l=21n  $ transmission gate to Ci
-Np_pass   mid      presetb  iout     vdd  pmos_lvt  nfin=4 l=21n  $ transmission gate to Ci
+* Each arm is two switches in series. While vi_preset is low the node between
+* them is clamped to the opposite rail, so the switch next to iout is held off
+* with its gate 0.15 to 0.55 V beyond its source. Its leakage into Ci then
+* stays far below that of one switch of the same width.
+Np_top_rail div_x  presetb  vdd      vdd  pmos_rvt  nfin=12 l=21n m=23 $ 8.2 kOhm a fin in triode (tt), 30 Ohm
+Np_top_pass div_top presetb div_x    vdd  pmos_rvt  nfin=12 l=21n m=23 $ as Np_top_rail, rvt for 1/5 of lvt's leakage at 125 C
+Nn_clamp_x div_x   presetb  vss      vss  nmos_lvt  nfin=2  l=21n   $ takes Np_top_rail's leakage
+Rtop      div_top  iout     {1.2k*rfac}                            $ 0.6 kOhm Thevenin, about 10 ns on 13.8 pF at ss
+Rbottom   iout     div_bot  {1.2k*rfac}                            $ equal to Rtop, so the preset is vdd / 2
+Nn_bot_pass div_bot vi_preset div_y  vss  nmos_rvt  nfin=12 l=21n m=17 $ 6.0 kOhm a fin in triode (tt), 30 Ohm
+Nn_bot_rail div_y  vi_preset vss     vss  nmos_rvt  nfin=12 l=21n m=17 $ as Nn_bot_pass, matched in drop to the PMOS pair
+Np_clamp_y div_y   vi_preset vdd     vdd  pmos_lvt  nfin=2  l=21n   $ takes Nn_bot_rail's leakage
 
 * ===========================================================================
 * Wire load
 * ===========================================================================
 Cw_vi      vi      vss {cwire*cfac}
 Cw_presetb presetb vss {cwire*cfac}
+Cw_div_x   div_x   vss {cwire*cfac}
 Cw_div_top div_top vss {cwire*cfac}
-Cw_mid     mid     vss {cwire*cfac}
 Cw_div_bot div_bot vss {cwire*cfac}
+Cw_div_y   div_y   vss {cwire*cfac}
 
 .ends ipath_rc
