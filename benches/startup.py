@@ -14,24 +14,28 @@ from ardsample import measure, spice  # noqa: E402
 # ---------------------------------------------------------------------------
 # Settings
 # ---------------------------------------------------------------------------
-RAMP_START  = 1e-9
-RAMP        = 20e-9       # supply 0 to vdd
-SUPPLY_OHM  = 2.0         # supply source impedance
-KICK_HOLD   = 40e-9       # kick held after the ramp
-EDGE        = 20e-12      # reference and logic edges
-STOP        = 300e-9
-MAX_STEP    = 4e-12       # 50 points a cycle at 5 GHz
-MAX_STEP_COLD = 2e-12     # below 0 C, where the kit's cards stall at 3 and 4 ps after the kick
-COARSE      = 16
-FINE        = 32
-NSEL        = 2
-VI          = 0.35
-VP_OFFSET   = 0.05        # vp_p = vp_n, below vdd
-EDGES       = 4
-EDGE_MAX    = 1e-9        # 20 to 80 % of a counted div8 edge
-NO_START_NS = 9999
-PHASES      = [f"ph{k}" for k in range(8)]
-PROBES      = ["vdd", "div8", "vbp", "kick", "ph0", "phb0"]
+RAMP_START   = 1e-9
+RAMP         = 20e-9       # supply 0 to vdd
+SUPPLY_OHM   = 2.0         # supply source impedance
+KICK_HOLD    = 40e-9       # kick held after the ramp
+EDGE         = 20e-12      # reference and logic edges
+REF_PERIOD   = 4e-9
+LIMIT_CYCLES = 50          # reference cycles simulated at most, 200 ns
+MAX_STEP     = 4e-12       # 50 points a cycle at 5 GHz
+MAX_STEP_FF  = 2e-12       # FF cards, where the prescaler stalls the time step at 3.2 and 4 ps
+COARSE       = 16
+FINE         = 32
+NSEL         = 2
+VI           = 0.35
+VP_OFFSET    = 0.05        # vp_p = vp_n, below vdd
+EDGES        = 4
+EDGE_MAX     = 1e-9        # 20 to 80 % of a counted edge
+HALF_MAX     = 1e-9        # ring half period, longest taken for a running ring
+PHASES       = [f"ph{k}" for k in range(8)]
+PROBES       = ["vdd", "div8", "vbp", "kick", "ph0", "phb0"]
+
+LIMIT    = LIMIT_CYCLES * REF_PERIOD
+KICK_OFF = RAMP_START + RAMP + KICK_HOLD
 
 
 # ---------------------------------------------------------------------------
@@ -47,18 +51,42 @@ def bus(prefix, width, code, vdd):
                      for bit in reversed(range(width)))
 
 
+def stops(vdd, step):
+    """Control lines that end the run at the fourth full div8 rise after the first phb0 rise.
+
+    A resume after the run has reached its end starts a new run from the
+    operating point, so every stage is skipped once the limit is reached. The
+    measured ring start is never later than a running ring's first phb0 rise,
+    so the stop cannot cut off the fourth counted edge."""
+    low, high = 0.2 * vdd, 0.8 * vdd
+    conditions = [f"v(phb0) < {low:.4g}", f"v(phb0) > {high:.4g}"]
+    conditions += [f"v(div8) < {low:.4g}", f"v(div8) > {high:.4g}"] * EDGES
+    lines = [f"stop when time > {KICK_OFF:.4e}", "run"]
+    for condition in conditions:
+        lines += ["delete all",
+                  "let now = time[length(time) - 1]",
+                  f"if now lt {LIMIT - step / 2:.6e}",
+                  f"  stop when {condition}",
+                  "  resume",
+                  "end"]
+    return "\n".join(lines + ["delete all"])
+
+
+def step_for(corner):
+    return MAX_STEP_FF if corner == "ff" else MAX_STEP
+
+
 def deck(ctx, output):
     vdd = ctx.vdd
-    step = MAX_STEP_COLD if ctx.temp < 0 else MAX_STEP
-    kick_off = RAMP_START + RAMP + KICK_HOLD
+    step = step_for(ctx.corner)
     kick = (f"pwl(0 0 {RAMP_START:.4e} 0 {RAMP_START + RAMP:.4e} {vdd} "
-            f"{kick_off:.4e} {vdd} {kick_off + EDGE:.4e} 0)")
+            f"{KICK_OFF:.4e} {vdd} {KICK_OFF + EDGE:.4e} 0)")
     return ctx.include("ring_vco") + f"""
 * supply ramp and reference
 Vsupply vdd_src 0 {ramp(vdd)}
 Rsupply vdd_src vdd {SUPPLY_OHM}
 Vss     vss     0 0
-Vref    ref_src 0 pulse(0 {vdd} 0 {EDGE} {EDGE} 1.98n 4n)
+Vref    ref_src 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {REF_PERIOD / 2 - EDGE:.4e} {REF_PERIOD:.4e})
 Rref    ref_src ref 200
 
 * logic and loop inputs, driven from the same supply
@@ -85,10 +113,9 @@ Xvco {" ".join(PHASES)} coarse4 coarse3 coarse2 coarse1 coarse0
 Xdiv    phb0 div8 vdd vss tspc_div8
 Cdiv    div8 0 2f
 
-.option method=gear
-.tran {step:.3e} {STOP:.4e} 0 {step:.3e}
+.tran {step:.3e} {LIMIT:.4e} 0 {step:.3e}
 .control
-run
+{stops(vdd, step)}
 wrdata {output} {" ".join(f"v({name})" for name in PROBES)}
 .endc
 .end
@@ -106,15 +133,16 @@ def supply(vdd):
     return vdd
 
 
-def clean_rises(t, v, vdd):
-    """Mid-supply times of rising edges that go from 20 % to 80 % of vdd within EDGE_MAX.
+def clean_edges(t, v, vdd, edge="rise"):
+    """Mid-supply times of edges that pass from 20 % to 80 % of vdd (or back) within EDGE_MAX.
 
     An idle prescaler output drifts to mid-supply during the ramp, so slow
     crossings are not edges."""
     vdd = supply(vdd)
-    starts = measure.crossings(t, v, 0.2 * vdd, "rise")
-    ends = measure.crossings(t, v, 0.8 * vdd, "rise")
-    middles = measure.crossings(t, v, 0.5 * vdd, "rise")
+    first, last = (0.2, 0.8) if edge == "rise" else (0.8, 0.2)
+    starts = measure.crossings(t, v, first * vdd, edge)
+    ends = measure.crossings(t, v, last * vdd, edge)
+    middles = measure.crossings(t, v, 0.5 * vdd, edge)
     kept = []
     for start in starts:
         after = ends[ends > start]
@@ -126,30 +154,69 @@ def clean_rises(t, v, vdd):
     return np.array(kept)
 
 
+def clean_rises(t, v, vdd):
+    return clean_edges(t, v, vdd, "rise")
+
+
+def kick_release(data, vdd):
+    """Time at which kick falls through vdd / 2 after it was last held high."""
+    falls = measure.crossings(data["time"], data["kick"], 0.5 * supply(vdd), "fall")
+    if falls.size == 0:
+        raise measure.MeasureError("kick never falls through vdd / 2")
+    return falls[-1]
+
+
+def ring_start(data, vdd):
+    """First full-swing phb0 edge after the kick release that an opposite edge follows
+    within HALF_MAX, or None.
+
+    A ring that leaves the kick in its common-mode latch can step phb0 once as
+    ph0 drifts up, so a lone edge is not taken for a start."""
+    released = kick_release(data, vdd)
+    rises = clean_edges(data["time"], data["phb0"], vdd, "rise")
+    falls = clean_edges(data["time"], data["phb0"], vdd, "fall")
+    starts = []
+    for own, opposite in ((rises, falls), (falls, rises)):
+        for edge in own[own > released]:
+            if np.any((opposite > edge) & (opposite <= edge + HALF_MAX)):
+                starts.append(edge)
+                break
+    return min(starts) if starts else None
+
+
+def free_edges(data, vdd, start):
+    """div8 edges, rising and falling, before the ring's first edge (all of them if it has none)."""
+    edges = np.concatenate([clean_edges(data["time"], data["div8"], vdd, edge) for edge in ("rise", "fall")])
+    return int(edges.size if start is None else np.count_nonzero(edges < start))
+
+
 def start_time(data, vdd):
-    """Supply at 90 % to the fourth rising div8 edge, or None with the reason, and the free div8 edges."""
+    """Supply at 90 % to the fourth rising div8 edge at or after the ring's first edge,
+    or None with the reason, and the free div8 edges."""
     vdd = supply(vdd)
+    for name in ["time"] + PROBES:
+        if name not in data:
+            raise measure.MeasureError(f"no {name} vector in the record")
+    start = ring_start(data, vdd)
+    free = free_edges(data, vdd, start)
     supply_up = measure.crossings(data["time"], data["vdd"], 0.9 * vdd, "rise")
     if supply_up.size == 0:
-        return None, "supply never reached 90 % of vdd", 0
+        return None, "supply never reached 90 % of vdd", free
     t90 = supply_up[0]
-    end_ns = (data["time"][-1] - t90) * 1e9
+    end_ns = data["time"][-1] * 1e9
 
-    # A TSPC stage can toggle from leakage with its clock held, so only div8
-    # edges after the first phb0 edge count, and the others are reported.
-    clocks = clean_rises(data["time"], data["phb0"], vdd)
-    clocks = clocks[clocks > t90]
+    if start is None:
+        return None, f"no ring edge after the kick release in {end_ns:.0f} ns", free
     edges = clean_rises(data["time"], data["div8"], vdd)
-    edges = edges[edges > t90]
-    if clocks.size == 0:
-        return None, f"no phb0 edge in {end_ns:.0f} ns after the supply", edges.size
-    free = int(np.count_nonzero(edges < clocks[0]))
-    edges = edges[edges >= clocks[0]]
+    edges = edges[edges >= start]
     if edges.size < EDGES:
-        return None, f"{edges.size} rising div8 edges in {end_ns:.0f} ns after the supply", free
+        return None, f"{edges.size} rising div8 edges after the ring started, in {end_ns:.0f} ns", free
     return edges[EDGES - 1] - t90, None, free
 
 
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", help="standalone corner; signoff passes its own header")
@@ -160,19 +227,19 @@ def main():
         data = measure.read_wrdata(Path(ctx.folder) / output, PROBES)
     except measure.MeasureError as error:
         raise spice.SimulationError(str(error)) from None
-    if data["time"][-1] < STOP * 0.999:
-        raise spice.SimulationError(f"run ended at {data['time'][-1]:.4g} s")
 
     elapsed, reason, free = start_time(data, ctx.vdd)
     if elapsed is None:
-        # a ring or bias that never starts is a measured failure, so the bench still exits 0
-        print(f"no start: {reason}")
-        print(f"start_ns = {NO_START_NS}")
-    else:
-        print(f"start_ns = {elapsed * 1e9:.2f}")
+        # ngspice can end a run early and still exit 0, so a short record is a failed run
+        if data["time"][-1] < LIMIT - step_for(ctx.corner):
+            raise spice.SimulationError(f"run ended at {data['time'][-1] * 1e9:.3f} ns, before the "
+                                        f"{LIMIT * 1e9:.0f} ns limit ({reason})")
+        raise spice.SimulationError(f"no start within {LIMIT_CYCLES} reference cycles "
+                                    f"({LIMIT * 1e9:.0f} ns): {reason}, div8_free_edges = {free}")
+    print(f"start_ns = {elapsed * 1e9:.2f}")
     print(f"div8_free_edges = {free}")
     print(f"vbp_end_v = {data['vbp'][-1]:.4f}")
 
 
 if __name__ == "__main__":
-    spice.bench_entry(main, (spice.SimulationError,))
+    spice.bench_entry(main, (spice.SimulationError, measure.MeasureError))
