@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 import argparse
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -12,17 +13,22 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ardsample import measure, spice  # noqa: E402
 
-SEEDS          = range(1, 21)
-PHASES         = 8
-TAPS           = 4
-SIGMA_VT       = 0.030
-L_REF          = 21e-9
-WHOLE          = r"[1-9]\d*"
-SOURCE_R       = 200
-RING_NODE_C    = "100f"
-LOGIC_LOAD     = "2f"
-SETTLE_PERIODS = 16                 # the self-biased phase_buf settles in about 3 ns
+SEEDS           = range(1, 21)
+PHASES          = 8
+TAPS            = 4
+SIGMA_VT        = 0.030
+L_REF           = 21e-9
+WHOLE           = r"[1-9]\d*"
+SOURCE_R        = 200
+RING_NODE_C     = "100f"
+LOGIC_LOAD      = "2f"
+
+# The DC-coupled buffer and spine settle within two periods, and the bench fails if any
+# rising edge still moves by more than SETTLED between the two measured periods.
+SETTLE_PERIODS  = 4
 MEASURE_PERIODS = 2
+SETTLED         = 0.05e-12
+MAX_STEP        = 1e-12             # 200 steps a cycle at 5 GHz, as for jitter
 
 
 # ---------------------------------------------------------------------------
@@ -90,6 +96,13 @@ def tap_names(seed):
     return [f"tap{n}_ph{k}_s{seed}" for n in range(1, TAPS + 1) for k in range(PHASES)]
 
 
+def probe_names(seeds):
+    names = []
+    for seed in seeds:
+        names += [f"v(phb{k}_s{seed})" for k in range(PHASES)] + [f"v({name})" for name in tap_names(seed)]
+    return names
+
+
 def deck(ctx, seeds, freq, ring_high, data_file):
     period = 1.0 / freq
     edge = period / 6.5
@@ -127,13 +140,13 @@ def deck(ctx, seeds, freq, ring_high, data_file):
                   f"Cdiv_s{seed} div8_s{seed} 0 {LOGIC_LOAD}", ""]
 
     # run
+    # Only the measured periods are written, so the settling costs no output.
+    start = SETTLE_PERIODS * period
     stop = (SETTLE_PERIODS + MEASURE_PERIODS) * period
-    saved = ["i(Vpb)", "i(Vsp)"]
-    for seed in seeds:
-        saved += [f"v(phb{k}_s{seed})" for k in range(PHASES)] + [f"v({name})" for name in tap_names(seed)]
+    saved = ["i(Vpb)", "i(Vsp)"] + probe_names(seeds)
     lines += [".option method=trap",
               f".save {' '.join(saved)}",
-              f".tran 0.25p {stop:.6e} 0 0.5p",
+              f".tran 0.25p {stop:.6e} {start:.6e} {MAX_STEP:.3e}",
               ".control",
               "run",
               "set wr_singlescale",
@@ -154,6 +167,16 @@ def rising_in_window(t, v, level, start, period, name):
     return edges[0]
 
 
+def duty_cycle(t, v, level, start, period, name):
+    """High time over the period, from the rising edge in the window to the falling edge after it."""
+    rise = rising_in_window(t, v, level, start, period, name)
+    falls = measure.crossings(t, v, level, "fall")
+    falls = falls[(falls > rise) & (falls < rise + period)]
+    if falls.size != 1:
+        raise measure.MeasureError(f"{name}: {falls.size} falling edges in the period after its rising edge")
+    return (falls[0] - rise) / period
+
+
 def spacing_errors(edges, period):
     """Deviation of each adjacent pair (k+1 minus k) from an eighth of the period."""
     edges = np.asarray(edges, dtype=float)
@@ -167,6 +190,61 @@ def spacing_errors(edges, period):
         step = edges[(k + 1) % PHASES] - edges[k]
         errors.append((step - period / PHASES + period / 2) % period - period / 2)
     return np.array(errors)
+
+
+def seed_figures(data, seed, level, start, period):
+    """Spacing at the buffers and at the worst tap, duty and swing at every tap, and how far any
+    rising edge moved from the first measured period to the second."""
+    missing = [name for name in ["time"] + probe_names([seed]) if name not in data]
+    if missing:
+        raise measure.MeasureError(f"seed {seed}: no record of {' '.join(missing[:4])}")
+    t = data["time"]
+
+    def rising(name):
+        first = rising_in_window(t, data[name], level, start, period, name)
+        second = rising_in_window(t, data[name], level, start + period, period, name)
+        result["drift"] = max(result["drift"], abs(second - first - period))
+        return first
+
+    result = {"buf_error": 0.0, "tap_error": 0.0, "drift": 0.0, "duty": [], "swing": []}
+    buf_edges = [rising(f"v(phb{k}_s{seed})") for k in range(PHASES)]
+    result["buf_error"] = float(np.max(np.abs(spacing_errors(buf_edges, period))))
+    inside = t >= start
+    for n in range(1, TAPS + 1):
+        names = [f"v(tap{n}_ph{k}_s{seed})" for k in range(PHASES)]
+        edges = [rising(name) for name in names]
+        result["tap_error"] = max(result["tap_error"], float(np.max(np.abs(spacing_errors(edges, period)))))
+        result["duty"] += [duty_cycle(t, data[name], level, start, period, name) for name in names]
+        result["swing"] += [float(np.ptp(data[name][inside])) for name in names]
+    return result
+
+
+def spread_figures(results):
+    """Worst cases over the seeds. Seed 0 is the nominal spine, the others carry mismatch."""
+    figures = {}
+    drift = measure.worst([r["drift"] for r in results.values()])[0]
+    if drift > SETTLED:
+        raise measure.MeasureError(f"a rising edge moved {drift * 1e12:.3f} ps between the measured "
+                                   f"periods, so the spine has not settled after {SETTLE_PERIODS} periods")
+    figures["settle_drift_ps"] = drift * 1e12
+
+    if 0 in results:
+        figures["spacing_nominal_ps"] = results[0]["tap_error"] * 1e12
+    mismatch = [results[seed] for seed in sorted(results) if seed != 0]
+    if mismatch:
+        figures["spacing_error_ps"] = measure.worst([r["tap_error"] for r in mismatch])[0] * 1e12
+        figures["buffer_spacing_error_ps"] = measure.worst([r["buf_error"] for r in mismatch])[0] * 1e12
+    duty = [value for r in results.values() for value in r["duty"]]
+    figures["duty_min_pct"] = measure.worst(duty, "min")[0] * 100
+    figures["duty_max_pct"] = measure.worst(duty, "max")[0] * 100
+    figures["tap_swing_min_v"] = measure.worst([value for r in results.values() for value in r["swing"]],
+                                               "min")[0]
+    return figures
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -185,42 +263,23 @@ def main():
     seeds = [0] + list(SEEDS)[:args.seeds]
     data_file = "spine.dat"
     text, saved = deck(ctx, seeds, freq, args.ring_high, data_file)
+    cpu_start = cpu_seconds()
     spice.run(text, ctx.folder, "spine")
-    data = measure.read_wrdata(Path(ctx.folder) / data_file, saved)
-    t = data["time"]
-    level = ctx.vdd / 2
-    start = SETTLE_PERIODS * period
+    cpu = cpu_seconds() - cpu_start
 
-    figures = {}
-    worst_tap = []
-    worst_buf = []
-    swing = []
-    for seed in seeds:
-        buf_edges = [rising_in_window(t, data[f"v(phb{k}_s{seed})"], level, start, period, f"phb{k}_s{seed}")
-                     for k in range(PHASES)]
-        buf_error = np.max(np.abs(spacing_errors(buf_edges, period)))
-        tap_error = 0.0
-        for n in range(1, TAPS + 1):
-            names = [f"v(tap{n}_ph{k}_s{seed})" for k in range(PHASES)]
-            edges = [rising_in_window(t, data[name], level, start, period, name) for name in names]
-            tap_error = max(tap_error, float(np.max(np.abs(spacing_errors(edges, period)))))
-            inside = t >= start
-            swing += [np.ptp(data[name][inside]) for name in names]
-        if seed == 0:
-            figures["spacing_nominal_ps"] = tap_error * 1e12
-        else:
-            worst_tap.append(tap_error)
-            worst_buf.append(buf_error)
-    if worst_tap:
-        figures["spacing_error_ps"] = measure.worst(worst_tap)[0] * 1e12
-        figures["buffer_spacing_error_ps"] = measure.worst(worst_buf)[0] * 1e12
-    figures["tap_swing_min_v"] = min(swing)
+    # spacing, duty and swing
+    data = measure.read_wrdata(Path(ctx.folder) / data_file, saved)
+    start = SETTLE_PERIODS * period
+    results = {seed: seed_figures(data, seed, ctx.vdd / 2, start, period) for seed in seeds}
+    figures = spread_figures(results)
 
     # power of one buffered spine
+    t = data["time"]
     stop = min(start + MEASURE_PERIODS * period, t[-1])
     copies = len(seeds)
     figures["phase_buf_power_mw"] = measure.average_power(t, data["i(Vpb)"], ctx.vdd, start, stop) / copies * 1e3
     figures["spine_power_mw"] = measure.average_power(t, data["i(Vsp)"], ctx.vdd, start, stop) / copies * 1e3
+    figures["sim_cpu_s"] = cpu
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

@@ -137,3 +137,139 @@ def test_rising_in_window_rejects_none_or_two():
         spine.rising_in_window(time, v, VDD / 2, 0.6 * NS, PERIOD, "tap1_ph0")
     with pytest.raises(MeasureError):
         spine.rising_in_window(time, v, np.nan, 0.4 * NS, PERIOD, "tap1_ph0")
+
+
+# ---------------------------------------------------------------------------
+# spine: duty_cycle
+# ---------------------------------------------------------------------------
+def clock(time, first_rise, duty, periods=6):
+    return pulses(time, [first_rise + n * PERIOD for n in range(periods)], width=duty * PERIOD)
+
+
+def test_duty_cycle_of_a_known_clock():
+    time = np.arange(0.0, 1.4 * NS, 0.1 * PS)
+    duty = spine.duty_cycle(time, clock(time, 30 * PS, 0.40), VDD / 2, 0.6 * NS, PERIOD, "tap1_ph0")
+    assert duty == pytest.approx(0.40, abs=1e-4)
+
+
+def test_duty_cycle_of_the_complement():
+    time = np.arange(0.0, 1.4 * NS, 0.1 * PS)
+    inverted = VDD - clock(time, 30 * PS, 0.40)
+    duty = spine.duty_cycle(time, inverted, VDD / 2, 0.6 * NS, PERIOD, "tap1_ph4")
+    assert duty == pytest.approx(0.60, abs=1e-4)
+
+
+def test_duty_cycle_high_across_the_window_end():
+    # rising edge late in the window, so its falling edge lies beyond it
+    time = np.arange(0.0, 1.4 * NS, 0.1 * PS)
+    duty = spine.duty_cycle(time, clock(time, 180 * PS, 0.55), VDD / 2, 0.6 * NS, PERIOD, "tap1_ph0")
+    assert duty == pytest.approx(0.55, abs=1e-4)
+
+
+def test_duty_cycle_rejects_a_missing_fall():
+    time = np.arange(0.0, 1.4 * NS, 0.1 * PS)
+    stuck = np.where(time < 0.7 * NS, 0.0, VDD)
+    with pytest.raises(MeasureError, match="tap2_ph3: 0 falling"):
+        spine.duty_cycle(time, stuck, VDD / 2, 0.6 * NS, PERIOD, "tap2_ph3")
+    with pytest.raises(MeasureError, match="0 rising"):
+        spine.duty_cycle(time, np.zeros_like(time), VDD / 2, 0.6 * NS, PERIOD, "tap2_ph3")
+
+
+# ---------------------------------------------------------------------------
+# spine: seed_figures and spread_figures
+# ---------------------------------------------------------------------------
+START = 0.6 * NS
+
+
+def spine_record(seed, tap_skews=None, duties=None, buf_skews=None):
+    """Ideal eight phases at the buffers and every tap, with the given skews and duties."""
+    tap_skews, duties, buf_skews = tap_skews or {}, duties or {}, buf_skews or {}
+    time = np.arange(0.0, 1.4 * NS, 0.1 * PS)
+    data = {"time": time}
+    for k in range(8):
+        data[f"v(phb{k}_s{seed})"] = clock(time, k * PERIOD / 8 + buf_skews.get(k, 0.0), 0.5)
+        for n in range(1, 5):
+            name = f"v(tap{n}_ph{k}_s{seed})"
+            rise = 40 * PS + k * PERIOD / 8 + tap_skews.get(name, 0.0)
+            data[name] = clock(time, rise, duties.get(name, 0.5))
+    return data
+
+
+def figures_of(record, seed):
+    return spine.seed_figures(record, seed, VDD / 2, START, PERIOD)
+
+
+def test_seed_figures_of_ideal_phases():
+    result = figures_of(spine_record(3), 3)
+    assert result["tap_error"] == pytest.approx(0.0, abs=1e-3 * PS)
+    assert result["buf_error"] == pytest.approx(0.0, abs=1e-3 * PS)
+    assert result["drift"] == pytest.approx(0.0, abs=1e-3 * PS)
+    assert len(result["duty"]) == 32 and len(result["swing"]) == 32
+    np.testing.assert_allclose(result["duty"], 0.5, atol=1e-4)
+    np.testing.assert_allclose(result["swing"], VDD, atol=1e-9)
+
+
+def test_seed_figures_of_one_skewed_tap_and_buffer():
+    record = spine_record(3, tap_skews={"v(tap3_ph5_s3)": 2 * PS}, buf_skews={1: -1 * PS},
+                          duties={"v(tap4_ph2_s3)": 0.46, "v(tap1_ph7_s3)": 0.53})
+    result = figures_of(record, 3)
+    assert result["tap_error"] == pytest.approx(2 * PS, abs=1e-3 * PS)
+    assert result["buf_error"] == pytest.approx(1 * PS, abs=1e-3 * PS)
+    assert min(result["duty"]) == pytest.approx(0.46, abs=1e-4)
+    assert max(result["duty"]) == pytest.approx(0.53, abs=1e-4)
+
+
+def test_seed_figures_drift_of_a_moving_tap():
+    record = spine_record(3)
+    time = record["time"]
+    rises = [40 * PS + 5 * PERIOD / 8 + n * PERIOD for n in range(6)]
+    rises[4] += 0.3 * PS
+    record["v(tap2_ph5_s3)"] = pulses(time, rises, width=PERIOD / 2)
+    result = figures_of(record, 3)
+    assert result["drift"] == pytest.approx(0.3 * PS, abs=1e-3 * PS)
+    assert result["tap_error"] == pytest.approx(0.0, abs=1e-3 * PS)
+
+
+def test_seed_figures_rejects_a_missing_tap():
+    record = spine_record(3)
+    del record["v(tap2_ph6_s3)"]
+    with pytest.raises(MeasureError, match=r"seed 3: no record of v\(tap2_ph6_s3\)"):
+        figures_of(record, 3)
+    record = spine_record(3)
+    record["v(tap2_ph6_s3)"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasureError, match=r"tap2_ph6_s3\): 0 rising"):
+        figures_of(record, 3)
+
+
+def seed_result(tap_error, buf_error, duties, swing=VDD, drift=0.0):
+    return {"tap_error": tap_error, "buf_error": buf_error, "drift": drift, "duty": list(duties),
+            "swing": [swing] * len(duties)}
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_spread_figures_worst_in_both_orders(order):
+    first = seed_result(3 * PS, 0.5 * PS, [0.47, 0.50], swing=0.69, drift=0.01 * PS)
+    second = seed_result(1 * PS, 1.5 * PS, [0.50, 0.54], swing=0.70, drift=0.03 * PS)
+    results = {0: seed_result(0.1 * PS, 0.1 * PS, [0.49, 0.51])}
+    results.update({order[0]: first, order[1]: second})
+    figures = spine.spread_figures(results)
+    assert figures["spacing_nominal_ps"] == pytest.approx(0.1)
+    assert figures["spacing_error_ps"] == pytest.approx(3.0)
+    assert figures["buffer_spacing_error_ps"] == pytest.approx(1.5)
+    assert figures["duty_min_pct"] == pytest.approx(47.0)
+    assert figures["duty_max_pct"] == pytest.approx(54.0)
+    assert figures["tap_swing_min_v"] == pytest.approx(0.69)
+    assert figures["settle_drift_ps"] == pytest.approx(0.03)
+
+
+def test_spread_figures_rejects_an_unsettled_spine():
+    results = {0: seed_result(0.1 * PS, 0.1 * PS, [0.5]), 4: seed_result(1 * PS, 1 * PS, [0.5], drift=0.2 * PS)}
+    with pytest.raises(MeasureError, match="moved 0.200 ps"):
+        spine.spread_figures(results)
+
+
+def test_spread_figures_rejects_no_taps():
+    with pytest.raises(MeasureError):
+        spine.spread_figures({0: seed_result(0.0, 0.0, [])})
+    with pytest.raises(MeasureError):
+        spine.spread_figures({1: seed_result(1 * PS, 1 * PS, [0.5, np.nan])})
