@@ -3,6 +3,7 @@
 # benches/drift.py : ring drift at fixed codes, -40 to 125 C
 # ---------------------------------------------------------------------------
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,8 +18,11 @@ from ardsample import measure, spice  # noqa: E402
 TEMPS        = (-40, 125)
 BAND_HOLD    = 1.1e-9
 BAND_SETTLE  = 0.35e-9
-SPAN_HOLD    = 2.0e-9      # a full-scale fine step settles slowly
-SPAN_SETTLE  = 1.3e-9
+SPAN_SETTLE  = 1.3e-9      # a full-scale fine step settles slowly
+CHANGE_SETTLE= 0.7e-9      # a band change at a fixed fine code
+WINDOW       = 0.45e-9
+FLAT_WINDOW  = 0.7e-9
+MARGIN_BANDS = 3           # second temperature's band pass, bands each side of the first's in use
 CENTRE_GHZ   = 4.5
 
 
@@ -40,48 +44,78 @@ def at_temperature(ctx, temp):
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-def band_pass(ctx):
-    """Every band at fine 32 and vi mid, real bias block."""
-    coarse = [(0.0, 0)] + [(ring.START + band * BAND_HOLD, band) for band in range(1, 32)]
-    stop = ring.START + 32 * BAND_HOLD
+def band_pass(ctx, bands=range(32)):
+    """The given bands at fine 32 and vi mid, real bias block; the others are NaN."""
+    bands = list(bands)
+    coarse = [(0.0, bands[0])] + [(ring.START + index * BAND_HOLD, band) for index, band in enumerate(bands)
+                                  if index]
+    stop = ring.START + len(bands) * BAND_HOLD
     data = ring.simulate(ctx, "bands", coarse=coarse, fine=[(0.0, 32)], track=[(0.0, 0)],
                          vi=[(0.0, ring.VI_MID)], stop=stop)
     level = ring.level_of(data)
     windows = [(ring.START - 0.6e-9, ring.START)]
-    windows += [(ring.START + band * BAND_HOLD + BAND_SETTLE, ring.START + (band + 1) * BAND_HOLD)
-                for band in range(1, 32)]
-    return np.array([ring.window_frequency(data, start, stop, level) for start, stop in windows])
+    windows += [(ring.START + index * BAND_HOLD + BAND_SETTLE, ring.START + (index + 1) * BAND_HOLD)
+                for index in range(1, len(bands))]
+    centres = np.full(32, np.nan)
+    centres[bands] = [ring.window_frequency(data, start, stop, level) for start, stop in windows]
+    return centres
+
+
+def span_plan(bands):
+    """(band, code, change, start) of each span window. Bands alternate direction, so a
+    band change keeps the fine code and settles faster than a full-scale step. The first
+    window waits as long as a full-scale step, since the ring has just started."""
+    plan, time = [], ring.START
+    for index, band in enumerate(bands):
+        codes = (0, 63) if index % 2 == 0 else (63, 0)
+        for position, code in enumerate(codes):
+            settle = SPAN_SETTLE if position or not index else CHANGE_SETTLE
+            plan.append((band, code, time, time + settle))
+            time += settle + WINDOW
+    return plan, time
 
 
 def span_pass(ctx, bands, flat_band):
     """Fine 0 and 63 of each band, then the flat-bias point is run separately."""
-    coarse, fine, windows = [(0.0, bands[0])], [(0.0, 0)], []
-    time = ring.START
-    for band in bands:
-        for code in (0, 63):
-            coarse.append((time, band))
-            fine.append((time, code))
-            windows.append((time + SPAN_SETTLE, time + SPAN_HOLD))
-            time += SPAN_HOLD
+    plan, stop = span_plan(bands)
+    coarse = [(0.0, plan[0][0])] + [(change, band) for band, _, change, _ in plan[1:]]
+    fine = [(0.0, plan[0][1])] + [(change, code) for _, code, change, _ in plan[1:]]
     data = ring.simulate(ctx, "spans", coarse=coarse, fine=fine, track=[(0.0, 0)],
-                         vi=[(0.0, ring.VI_MID)], stop=time)
+                         vi=[(0.0, ring.VI_MID)], stop=stop)
     level = ring.level_of(data)
-    values = [ring.window_frequency(data, start, stop, level) for start, stop in windows]
-    spans = {band: (values[2 * i], values[2 * i + 1]) for i, band in enumerate(bands)}
+    values = {(band, code): ring.window_frequency(data, start, start + WINDOW, level)
+              for band, code, _, start in plan}
+    spans = {band: (values[band, 0], values[band, 63]) for band in bands}
 
+    stop = ring.START + FLAT_WINDOW
     flat = ring.simulate(ctx, "flat", coarse=[(0.0, flat_band)], fine=[(0.0, 32)], track=[(0.0, 0)],
-                         vi=[(0.0, ring.VI_MID)], stop=ring.START + SPAN_HOLD, flat_bias=True)
-    f_flat = ring.window_frequency(flat, ring.START + SPAN_SETTLE, ring.START + SPAN_HOLD,
-                                   ring.level_of(flat))
+                         vi=[(0.0, ring.VI_MID)], stop=stop, flat_bias=True)
+    f_flat = ring.window_frequency(flat, ring.START, stop, ring.level_of(flat))
     return spans, f_flat
 
 
 def in_use(centres):
+    """Band nearest each output frequency. Bands left out of a partial pass are NaN, and a
+    choice on the edge of the measured bands fails, since a band beyond it may be nearer."""
     centres = np.asarray(centres, dtype=float)
-    if centres.ndim != 1 or centres.size == 0 or not np.all(np.isfinite(centres)):
-        raise ring.BenchError(f"band centres must be finite frequencies, got {centres!r}")
+    if centres.ndim != 1 or centres.size == 0:
+        raise ring.BenchError(f"band centres must be a list of frequencies, got {centres!r}")
+    measured = np.flatnonzero(np.isfinite(centres))
+    if measured.size == 0 or np.any(np.diff(measured) != 1):
+        raise ring.BenchError("band centres must be finite over one run of neighbouring bands")
+    first, last = measured[0], measured[-1]
     targets = [n * 0.25e9 for n in range(16, 21)]
-    return {int(np.argmin(np.abs(centres - target))) for target in targets}
+    chosen = {int(first + np.argmin(np.abs(centres[first:last + 1] - target))) for target in targets}
+    for band in chosen:
+        if (band == first and first > 0) or (band == last and last < centres.size - 1):
+            raise ring.BenchError(f"band {band} in use lies on the edge of the measured bands "
+                                  f"{first} to {last}")
+    return chosen
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # ---------------------------------------------------------------------------
@@ -93,14 +127,22 @@ def main():
     ctx = spice.context("drift", corner)
     contexts = [at_temperature(ctx, temp) for temp in TEMPS]
 
-    # two temperatures side by side, one ngspice each unless told otherwise
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        centres = list(pool.map(band_pass, contexts))
+    cpu_start = cpu_seconds()
+
+    # Every band at the first temperature. The second only needs the bands near the
+    # first's in use, because the drift stays under two band steps; in_use fails otherwise.
+    first = band_pass(contexts[0])
+    used = in_use(first)
+    nearby = range(max(0, min(used) - MARGIN_BANDS), min(32, max(used) + MARGIN_BANDS + 1))
+    centres = [first, band_pass(contexts[1], nearby)]
     for values in centres:
-        if np.any(np.diff(values) >= 0):
+        measured = values[np.isfinite(values)]
+        if np.any(np.diff(measured) >= 0):
             raise ring.BenchError("coarse bands are not monotonic at fine 32")
-    bands = sorted(in_use(centres[0]) | in_use(centres[1]))
-    centre = int(np.argmin(np.abs(0.5 * (centres[0] + centres[1]) - CENTRE_GHZ * 1e9)))
+    bands = sorted(used | in_use(centres[1]))
+    centre = int(np.nanargmin(np.abs(0.5 * (centres[0] + centres[1]) - CENTRE_GHZ * 1e9)))
+
+    # two temperatures side by side, one ngspice each unless told otherwise
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda c: span_pass(c, bands, centre), contexts))
 
@@ -119,6 +161,7 @@ def main():
     print(f"drift_pct = {max(drift.values()):.3f}")
     print(f"fine_margin_pct = {min(margin.values()):.3f}")
     print(f"drift_uncompensated_pct = {abs(flat_drift):.3f}")
+    print(f"sim_cpu_s = {cpu_seconds() - cpu_start:.1f}")
 
 
 if __name__ == "__main__":

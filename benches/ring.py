@@ -2,6 +2,8 @@
 # ---------------------------------------------------------------------------
 # benches/ring.py : ring range, band overlap and fine-bank steps
 # ---------------------------------------------------------------------------
+import re
+import resource
 import sys
 from pathlib import Path
 
@@ -22,10 +24,12 @@ START        = 1.2e-9      # first code applied after the start-up
 BAND_HOLD    = 1.1e-9      # quick pass, each band, down to 2.7 GHz
 BAND_SETTLE  = 0.35e-9
 END_HOLD     = 2.2e-9      # range ends, down to 1.5 GHz at ss, -40 C
-SPAN_HOLD    = 2.0e-9      # span pass, each end code; a full-scale fine step settles slowly
-SPAN_SETTLE  = 1.3e-9
-CODE_HOLD    = 0.95e-9     # fine sweep, each code, two cycles measured
-CODE_SETTLE  = 0.35e-9
+WINDOW       = 0.45e-9     # span and step pass, each window, two cycles at 4 GHz
+SPAN_SETTLE  = 1.3e-9      # span pass, a full-scale fine step or a band change
+STEP_SETTLE  = 1.1e-9      # step pass, a one-code step, to about 1 % of the step
+JUMP_SETTLE  = 1.6e-9      # step pass, a band change or a jump of 14 or 15 codes
+FIRST_STEP   = 8e-9        # earliest step window, past the ring's start-up tail
+STEP_CODES   = (0, 15, 31, 47, 62)  # lower code of each step measured in frequency
 CARRY_BEFORE = 2.0e-9      # carry run, time at the old code
 CARRY_AFTER  = 6e-9        # carry run, time watched after the step
 CARRY_WINDOW = 4           # cycles averaged for each carry frequency point
@@ -38,6 +42,7 @@ BAND_HIGH_GHZ= 5.0
 FINE_SPAN    = 0.06        # about half the fine range, picks the bands whose span is measured
 PHASES       = [f"ph{k}" for k in range(8)]
 MIN_PERIODS  = 4           # periods summed over the eight phases in one window
+CODES        = 64
 
 
 class BenchError(RuntimeError):
@@ -216,18 +221,6 @@ def band_pass(ctx):
     return np.array(values[:32]), values[32], values[33], np.array(power)
 
 
-def fine_sweep(ctx, band):
-    """All 64 fine codes of one band in one transient, track low."""
-    fine = [(0.0, 0)] + [(START + code * CODE_HOLD, code) for code in range(1, 64)]
-    stop = START + 64 * CODE_HOLD
-    data = simulate(ctx, f"fine_band{band}", coarse=[(0.0, band)], fine=fine, track=[(0.0, 0)],
-                    vi=[(0.0, VI_MID)], stop=stop)
-    level = level_of(data)
-    windows = [(START - 0.6e-9, START)] + [(START + code * CODE_HOLD + CODE_SETTLE, START + (code + 1) * CODE_HOLD)
-                                  for code in range(1, 64)]
-    return np.array([window_frequency(data, start, stop, level) for start, stop in windows])
-
-
 def carry_run(ctx, band, old, steps):
     """Step old to old + 1 with track high; excursion beyond the monotonic ramp, in percent."""
     if not np.isfinite(steps[old]):
@@ -252,62 +245,242 @@ def carry_run(ctx, band, old, steps):
     return 100 * max(beyond, float(track.max())) / f_old
 
 
-def span_pass(ctx, bands):
-    """Fine 0 and 63 of the given bands, vi mid."""
-    coarse, fine, windows = [(0.0, bands[0])], [(0.0, 0)], []
-    time = START
-    for band in bands:
-        for code in (0, 63):
-            coarse.append((time, band))
-            fine.append((time, code))
-            windows.append((time + SPAN_SETTLE, time + SPAN_HOLD))
-            time += SPAN_HOLD
-    data = simulate(ctx, "spans", coarse=coarse, fine=fine, track=[(0.0, 0)], vi=[(0.0, VI_MID)], stop=time)
+def step_plan(bands, in_use, first=START):
+    """Windows of the span and step pass in run order, as (band, code, change, start).
+
+    A band in use gets both codes of every step in STEP_CODES, any other band fine 0 and 63.
+    Bands alternate direction, so a band change keeps the fine code."""
+    pairs = sorted({code + offset for code in STEP_CODES for offset in (0, 1)})
+    plan, time, last = [], first, None
+    for index, band in enumerate(bands):
+        codes = pairs if band in in_use else [0, CODES - 1]
+        for code in (codes if index % 2 == 0 else codes[::-1]):
+            if last is not None and last[0] == band and abs(last[1] - code) == 1:
+                settle = STEP_SETTLE
+            else:
+                settle = JUMP_SETTLE if band in in_use else SPAN_SETTLE
+            plan.append((band, code, time, time + settle))
+            time += settle + WINDOW
+            last = (band, code)
+
+    # The first code is held longer when a step window would fall in the start-up tail.
+    early = [start for band, _, _, start in plan if band in in_use]
+    if early and early[0] < FIRST_STEP and first == START:
+        return step_plan(bands, in_use, START + FIRST_STEP - early[0])
+    return plan, time
+
+
+def window_mean(data, name, start, stop):
+    """Time average of one probe over a window, its ends interpolated."""
+    time = data["time"]
+    if start < time[0] or stop > time[-1] or not stop > start:
+        raise BenchError(f"window [{start:.4e}, {stop:.4e}] lies outside the run or is empty")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, data[name])
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"{name} holds NaN or infinite values in [{start:.4e}, {stop:.4e}]")
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)) / (stop - start))
+
+
+def step_pass(ctx, bands, in_use):
+    """Spans of the given bands and the steps of the bands in use, one transient, track low."""
+    plan, stop = step_plan(bands, in_use)
+    coarse, fine = [(0.0, plan[0][0])], [(0.0, plan[0][1])]
+    for band, code, change, _ in plan[1:]:
+        if band != coarse[-1][1]:
+            coarse.append((change, band))
+        if code != fine[-1][1]:
+            fine.append((change, code))
+    data = simulate(ctx, "steps", coarse=coarse, fine=fine, track=[(0.0, 0)], vi=[(0.0, VI_MID)], stop=stop)
     level = level_of(data)
-    values = [window_frequency(data, start, stop, level) for start, stop in windows]
-    return {band: (values[2 * index], values[2 * index + 1]) for index, band in enumerate(bands)}
+    windows = {}
+    for band, code, _, start in plan:
+        windows[band, code] = {"f": window_frequency(data, start, start + WINDOW, level)}
+        windows[band, code].update({name: window_mean(data, name, start, start + WINDOW)
+                                    for name in ("vr", "vbp", "iring")})
+    return windows
+
+
+# ---------------------------------------------------------------------------
+# Fine DAC currents at every code
+# ---------------------------------------------------------------------------
+TOLERANCES   = [".option reltol=1e-6 vntol=1e-9 abstol=1e-13 rshunt=1e12", "* default tolerances"]
+
+
+def dac_deck(ctx, points, tolerance):
+    """fine_dac alone, one operating point for each (index, code, vr, vbp), track low."""
+    vdd = ctx.vdd
+    lines = []
+    for index, code, vr, vbp in points:
+        lines += [f"alter vvr = {vr:.7g}", f"alter vvbp = {vbp:.7g}"]
+        lines += [f"alter vfine{bit} = {vdd * ((code >> bit) & 1):.6g}" for bit in range(6)]
+        lines += ["let current = 0", "op", "let current = -i(vdac)", f"echo dacpoint {index} $&current"]
+    sources = "\n".join(f"Vfine{bit} fine{bit} 0 0" for bit in range(6))
+    return ctx.include() + f"""
+* ring levels held at their measured values
+Vdac    vdd_dac 0 {vdd}
+Vvr     vr  0 {points[0][2]:.7g}
+Vvbp    vbp 0 {points[0][3]:.7g}
+Vtrack  track 0 0
+{sources}
+
+Xfine fine5 fine4 fine3 fine2 fine1 fine0 track vbp vr vdd_dac fine_dac
+
+{tolerance}
+.control
+{chr(10).join(lines)}
+.endc
+.end
+"""
+
+
+CURRENT = re.compile(r"^dacpoint (\d+) (\S+)\s*$", re.M)
+
+
+def parse_currents(log):
+    """Current into vr of each point that converged, by point index."""
+    values = {}
+    for index, value in CURRENT.findall(log):
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"DAC current of point {index} is not a number: {value!r}") from None
+        if np.isfinite(number) and number > 0:
+            values[int(index)] = number
+    return values
+
+
+def dac_currents(ctx, levels):
+    """Output current of every code of each band, at the levels given as {band: (vr, vbp)}.
+
+    An LSB is near 1 % of the summed current, so the default reltol of 1e-3 would leave
+    errors of a tenth of a step. A few codes fail to converge at the tighter tolerance,
+    and only those are run again at the default one."""
+    points = [(index * CODES + code, code, vr[code], vbp[code])
+              for index, (vr, vbp) in enumerate(levels.values()) for code in range(CODES)]
+    values, loose = {}, 0
+    for attempt, tolerance in enumerate(TOLERANCES):
+        remaining = [point for point in points if point[0] not in values]
+        if not remaining:
+            break
+        name = f"dac{attempt}"
+        try:
+            log = spice.run(dac_deck(ctx, remaining, tolerance), ctx.folder, name)
+        except spice.SimulationError as error:
+            # points that did not converge print no current; a run that printed none failed outright
+            log = (Path(ctx.folder) / f"{name}.log").read_text()
+            if not parse_currents(log):
+                raise error
+        found = parse_currents(log)
+        values.update(found)
+        loose += len(found) if attempt else 0
+    missing = [index for index, *_ in points if index not in values]
+    if missing:
+        raise BenchError(f"DAC operating point did not converge at {len(missing)} codes, first {missing[0]}")
+    if loose:
+        print(f"# {loose} DAC operating points at the default tolerance")
+    currents = np.array([values[index] for index, *_ in points])
+    return {band: currents[index * CODES:(index + 1) * CODES] for index, band in enumerate(levels)}
+
+
+def levels_of(windows, band):
+    """vr and vbp of one band at every code, interpolated between the measured codes."""
+    codes = sorted(code for key, code in windows if key == band)
+    if len(codes) < 2:
+        raise BenchError(f"band {band} has {len(codes)} measured codes, at least 2 needed")
+    every = np.arange(CODES)
+    return tuple(np.interp(every, codes, [windows[band, code][name] for code in codes])
+                 for name in ("vr", "vbp"))
+
+
+# ---------------------------------------------------------------------------
+# Fine steps from the measured steps and the DAC currents
+# ---------------------------------------------------------------------------
+def measured_steps(windows, band):
+    """Percent step of each code in STEP_CODES, from the window frequencies."""
+    steps = {}
+    for code in STEP_CODES:
+        if (band, code) not in windows or (band, code + 1) not in windows:
+            raise BenchError(f"band {band}: codes {code} and {code + 1} were not both measured")
+        steps[code] = 100 * (windows[band, code + 1]["f"] / windows[band, code]["f"] - 1)
+    return steps
+
+
+def fine_steps(measured, currents):
+    """Percent step at every code of one band.
+
+    The ring's percent per ampere at each measured step is interpolated over the code and
+    multiplied by the DAC current step of each code, so the measured steps come out unchanged."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (CODES,) or not np.all(np.isfinite(currents)):
+        raise BenchError(f"DAC currents must be {CODES} finite values, got shape {currents.shape}")
+    delta = np.diff(currents)
+    gains = []
+    for code in STEP_CODES:
+        step = measured.get(code)
+        if step is None or not np.isfinite(step):
+            raise BenchError(f"measured step at code {code} is missing or not a number: {step!r}")
+        if delta[code] <= 0:
+            raise BenchError(f"DAC current does not rise from code {code} to {code + 1}")
+        gains.append(step / delta[code])
+    return np.interp(np.arange(CODES - 1), STEP_CODES, gains) * delta
+
+
+def exponents(measured, currents, ring_currents):
+    """Ring exponent (delta f / f) / (delta I / I) at each measured step, I the ring's supply current."""
+    delta = np.diff(np.asarray(currents, dtype=float))
+    return [measured[code] / 100 / (delta[code] / ring_currents[code]) for code in STEP_CODES]
 
 
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else CORNER
     temp = float(sys.argv[2]) if len(sys.argv) > 2 else None
     ctx = spice.context("ring", corner, temp)
     low, high = BAND_LOW_GHZ * 1e9, BAND_HIGH_GHZ * 1e9
+    cpu_start = cpu_seconds()
 
     # quick pass
     centres, f_low, f_high, power = band_pass(ctx)
     if np.any(np.diff(centres) >= 0):
         raise BenchError("coarse bands are not monotonic at fine 32")
 
-    # Bands whose fine span can reach 4.0 to 5.0 GHz get their span measured, and the
-    # band nearest each output frequency N x 250 MHz is the one calibration selects.
+    # The band nearest each output frequency N x 250 MHz is the one calibration selects.
+    # Spans are measured on those and on every pair of neighbours within 4.0 to 5.0 GHz.
     near = [band for band in range(32)
             if centres[band] * (1 + FINE_SPAN) >= low and centres[band] * (1 - FINE_SPAN) <= high]
     if not near:
         raise BenchError("no band reaches 4.0 to 5.0 GHz")
-    spans = span_pass(ctx, near)
     targets = [n * 0.25e9 for n in range(16, 21)]
     in_use = sorted({int(np.argmin(np.abs(centres - target))) for target in targets})
+    pairs = [band for band in near[:-1]
+             if band + 1 in near and centres[band + 1] <= high and centres[band] >= low]
+    if not pairs:
+        raise BenchError("fewer than two bands within 4.0 to 5.0 GHz")
+    measured_bands = sorted(set(in_use) | set(pairs) | {band + 1 for band in pairs})
+    windows = step_pass(ctx, measured_bands, in_use)
+    spans = {band: (windows[band, 0]["f"], windows[band, CODES - 1]["f"]) for band in measured_bands}
 
     # band overlap within 4.0 to 5.0 GHz
-    overlaps = []
-    for band in near[:-1]:
-        slower = band + 1
-        if slower not in spans or centres[slower] > high or centres[band] < low:
-            continue
-        step = centres[band] - centres[slower]
-        overlaps.append(100 * (spans[slower][1] - spans[band][0]) / step)
-    if not overlaps:
-        raise BenchError("fewer than two bands within 4.0 to 5.0 GHz")
+    overlaps = [100 * (spans[band + 1][1] - spans[band][0]) / (centres[band] - centres[band + 1])
+                for band in pairs]
 
-    # fine steps
-    steps = {}
+    # fine steps: ends and carries in frequency, every code through the DAC currents
+    currents = dac_currents(ctx, {band: levels_of(windows, band) for band in in_use})
+    steps, measured, exponent = {}, {}, {}
     for band in in_use:
-        values = fine_sweep(ctx, band)
-        steps[band] = 100 * np.diff(values) / values[:-1]
+        measured[band] = measured_steps(windows, band)
+        steps[band] = fine_steps(measured[band], currents[band])
+        exponent[band] = exponents(measured[band], currents[band],
+                                   {code: windows[band, code]["iring"] for code in STEP_CODES})
     every = np.concatenate(list(steps.values()))
 
     # carries with track set, in the band nearest the design centre
@@ -315,21 +488,30 @@ def main():
     carry = max(carry_run(ctx, centre_band, old, steps[centre_band]) for old in (15, 31, 47))
 
     # report
-    for band in near:
+    for band in measured_bands:
         f0, f63 = spans[band]
         tag = " in use" if band in in_use else ""
         print(f"# band {band:2d}: fine 0 {f0 / 1e9:.4f}  fine 32 {centres[band] / 1e9:.4f}  "
               f"fine 63 {f63 / 1e9:.4f} GHz{tag}")
     for band in in_use:
+        f0, f63 = spans[band]
         print(f"# band {band:2d}: fine step {steps[band].min():.4f} to {steps[band].max():.4f} %, "
-              f"range {100 * (np.prod(1 + steps[band] / 100) - 1):.2f} %")
+              f"range {100 * (f63 / f0 - 1):.2f} % measured, "
+              f"{100 * (np.prod(1 + steps[band] / 100) - 1):.2f} % from the steps")
+        print(f"# band {band:2d}: measured steps "
+              + "  ".join(f"{code}-{code + 1} {value:.4f}" for code, value in measured[band].items())
+              + " %, ring exponent " + " ".join(f"{value:.3f}" for value in exponent[band]))
     print(f"# ring_vco supply power {1e3 * power[centre_band]:.3f} mW in band {centre_band}, fine 32")
+    every_exponent = np.concatenate(list(exponent.values()))
     print(f"f_low_ghz = {f_low / 1e9:.4f}")
     print(f"f_high_ghz = {f_high / 1e9:.4f}")
     print(f"overlap_min_pct = {min(overlaps):.2f}")
     print(f"fine_step_max_pct = {every.max():.4f}")
     print(f"fine_step_min_pct = {every.min():.4f}")
     print(f"carry_excursion_pct = {carry:.4f}")
+    print(f"exponent_min = {every_exponent.min():.4f}")
+    print(f"exponent_max = {every_exponent.max():.4f}")
+    print(f"sim_cpu_s = {cpu_seconds() - cpu_start:.1f}")
 
 
 if __name__ == "__main__":

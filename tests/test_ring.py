@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # tests/test_ring.py : known-answer tests of the ring bench measurements
 # ---------------------------------------------------------------------------
+import re
 import sys
 from types import SimpleNamespace
 
@@ -201,8 +202,10 @@ def test_carry_rejects_a_garbled_step(monkeypatch):
 # ---------------------------------------------------------------------------
 # Bands 125 MHz apart with a wider 200 MHz gap between bands 18 and 19, so the
 # least overlap falls inside the list. The fine step is 0.1 % but for the carries
-# at 31 (0.16 %) and 47 (0.04 %).
-FINE_STEPS = np.where(np.arange(63) == 31, 0.16, np.where(np.arange(63) == 47, 0.04, 0.1))
+# at 31 (0.16 %) and 47 (0.04 %), and for codes 7 (0.18 %) and 23 (0.03 %), which
+# no frequency window measures, so only the DAC currents can find them.
+FINE_STEPS = np.full(63, 0.1)
+FINE_STEPS[[7, 23, 31, 47]] = [0.18, 0.03, 0.16, 0.04]
 OVERSHOOT = {15: 10e6, 31: 30e6, 47: 20e6}
 
 
@@ -232,10 +235,17 @@ def fake_simulate(ctx, name, coarse, fine, track, vi, stop, flat_bias=False):
     return ring_data(profile, stop)
 
 
+def model_currents(ctx, levels):
+    # one microampere a 0.1 % step, so the ring's percent per ampere is the same at every code
+    currents = 100e-6 + 1e-6 * np.concatenate(([0.0], np.cumsum(FINE_STEPS / 0.1)))
+    return {band: currents for band in levels}
+
+
 def test_ring_bench_on_a_model(monkeypatch, capsys):
     monkeypatch.setattr(sys, "argv", ["ring.py"])
     monkeypatch.setattr(ring.spice, "context", lambda *args, **kwargs: SimpleNamespace(vdd=VDD))
     monkeypatch.setattr(ring, "simulate", fake_simulate)
+    monkeypatch.setattr(ring, "dac_currents", model_currents)
     ring.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
 
@@ -245,10 +255,262 @@ def test_ring_bench_on_a_model(monkeypatch, capsys):
     assert float(printed["f_low_ghz"]) == pytest.approx(model(31, 0, ring.VI_LOW) / GHZ, abs=2e-4)
     assert float(printed["f_high_ghz"]) == pytest.approx(model(0, 63, ring.VI_HIGH) / GHZ, abs=2e-4)
     assert float(printed["overlap_min_pct"]) == pytest.approx(min(overlaps), abs=0.02)
-    assert float(printed["fine_step_max_pct"]) == pytest.approx(0.16, abs=2e-3)
-    assert float(printed["fine_step_min_pct"]) == pytest.approx(0.04, abs=2e-3)
+    assert float(printed["fine_step_max_pct"]) == pytest.approx(0.18, abs=2e-3)
+    assert float(printed["fine_step_min_pct"]) == pytest.approx(0.03, abs=2e-3)
     carry_pct = 100 * OVERSHOOT[31] / model(19, 31, ring.VI_MID)
     assert float(printed["carry_excursion_pct"]) == pytest.approx(carry_pct, abs=2e-3)
+
+    # 0.1 % from 1 uA on 1 mA of ring current
+    assert float(printed["exponent_min"]) == pytest.approx(1.0, abs=0.02)
+    assert float(printed["exponent_max"]) == pytest.approx(1.0, abs=0.02)
+    assert float(printed["sim_cpu_s"]) >= 0.0
+
+
+# ---------------------------------------------------------------------------
+# ring: step_plan
+# ---------------------------------------------------------------------------
+PAIR_CODES = [0, 1, 15, 16, 31, 32, 47, 48, 62, 63]
+
+
+def test_step_plan_codes_and_directions():
+    plan, stop = ring.step_plan([10, 11, 12, 13], {11, 12})
+    codes = {}
+    for band, code, _, _ in plan:
+        codes.setdefault(band, []).append(code)
+
+    assert codes == {10: [0, 63], 11: PAIR_CODES[::-1], 12: PAIR_CODES, 13: [63, 0]}
+    assert stop == pytest.approx(plan[-1][3] + ring.WINDOW)
+
+
+def test_step_plan_settles():
+    plan, _ = ring.step_plan([10, 11, 12], {11})
+    settles = {(band, code): start - change for band, code, change, start in plan}
+
+    assert settles[10, 0] == pytest.approx(ring.SPAN_SETTLE)
+    assert settles[10, 63] == pytest.approx(ring.SPAN_SETTLE)
+    assert settles[11, 63] == pytest.approx(ring.JUMP_SETTLE)
+    assert settles[11, 62] == pytest.approx(ring.STEP_SETTLE)
+    assert settles[11, 48] == pytest.approx(ring.JUMP_SETTLE)
+    assert settles[11, 47] == pytest.approx(ring.STEP_SETTLE)
+    assert settles[12, 0] == pytest.approx(ring.SPAN_SETTLE)
+
+
+def test_step_plan_windows_follow_one_another():
+    plan, _ = ring.step_plan([3, 4, 5, 6], {4, 6})
+    for (_, _, _, start), (_, _, change, _) in zip(plan, plan[1:]):
+        assert change == pytest.approx(start + ring.WINDOW)
+
+
+@pytest.mark.parametrize("bands, in_use", [([12], {12}), ([11, 12], {12}), ([10, 11, 12], {10})])
+def test_step_plan_keeps_steps_out_of_the_start_up_tail(bands, in_use):
+    plan, _ = ring.step_plan(bands, in_use)
+    first = min(start for band, _, _, start in plan if band in in_use)
+    assert first >= ring.FIRST_STEP - 1e-15
+    assert plan[0][2] >= ring.START
+
+
+def test_step_plan_starts_at_once_when_the_tail_is_over():
+    plan, _ = ring.step_plan([1, 2, 3, 4], {4})
+    assert plan[0][2] == pytest.approx(ring.START)
+
+
+# ---------------------------------------------------------------------------
+# ring: window_mean and levels_of
+# ---------------------------------------------------------------------------
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0.0, 10 * NS, 1001)
+    data = {"time": time, "vr": 0.3 + 1e7 * time}
+    assert ring.window_mean(data, "vr", 2.05 * NS, 4.05 * NS) == pytest.approx(0.3 + 0.0305, rel=1e-9)
+
+
+def test_window_mean_rejects_bad_windows_and_values():
+    time = np.linspace(0.0, 10 * NS, 1001)
+    data = {"time": time, "vr": np.full(time.size, 0.3)}
+    with pytest.raises(ring.BenchError):
+        ring.window_mean(data, "vr", 9 * NS, 11 * NS)
+    with pytest.raises(ring.BenchError):
+        ring.window_mean(data, "vr", 4 * NS, 3 * NS)
+    data["vr"][300] = np.nan
+    with pytest.raises(ring.BenchError):
+        ring.window_mean(data, "vr", 2 * NS, 4 * NS)
+    with pytest.raises(KeyError):
+        ring.window_mean(data, "vbp", 2 * NS, 4 * NS)
+
+
+def test_levels_of_interpolates_between_measured_codes():
+    windows = {(12, 0): {"vr": 0.30, "vbp": 0.21}, (12, 63): {"vr": 0.363, "vbp": 0.21},
+               (13, 0): {"vr": 0.5, "vbp": 0.5}}
+    vr, vbp = ring.levels_of(windows, 12)
+    assert vr[0] == pytest.approx(0.30) and vr[63] == pytest.approx(0.363)
+    assert vr[21] == pytest.approx(0.321)
+    np.testing.assert_allclose(vbp, 0.21)
+
+
+def test_levels_of_rejects_a_band_without_two_codes():
+    with pytest.raises(ring.BenchError):
+        ring.levels_of({(12, 0): {"vr": 0.3, "vbp": 0.2}}, 12)
+
+
+# ---------------------------------------------------------------------------
+# ring: DAC operating points
+# ---------------------------------------------------------------------------
+def test_dac_deck_sets_the_bits_of_each_code():
+    ctx = SimpleNamespace(vdd=VDD, include=lambda *names: "* include\n")
+    text = ring.dac_deck(ctx, [(5, 37, 0.31, 0.21), (6, 2, 0.32, 0.22)], ring.TOLERANCES[0])
+    blocks = text.split("op\n")
+    first = blocks[0][blocks[0].index(".control"):]
+
+    # 37 is 100101: bits 5, 2 and 0 high
+    for bit, high in zip(range(6), (1, 0, 1, 0, 0, 1)):
+        assert f"alter vfine{bit} = {VDD * high:.6g}" in first
+    assert "alter vvr = 0.31" in first and "alter vvbp = 0.21" in first
+    assert "alter vfine1 = 0.7" in blocks[1] and "alter vfine5 = 0" in blocks[1]
+    assert "echo dacpoint 5 $&current" in blocks[1] and "echo dacpoint 6 $&current" in blocks[2]
+    assert ring.TOLERANCES[0] in text
+
+
+def test_parse_currents_by_point():
+    log = "Circuit: dac\ndacpoint 3 0.00015\nError: op failed\ndacpoint 4 0\ndacpoint 5 0.000225\n"
+    assert ring.parse_currents(log) == {3: pytest.approx(1.5e-4), 5: pytest.approx(2.25e-4)}
+
+
+def test_parse_currents_rejects_a_garbled_value():
+    with pytest.raises(ring.BenchError, match="4"):
+        ring.parse_currents("dacpoint 3 0.00015\ndacpoint 4 1.5e-0x\n")
+
+
+def fake_run(logs):
+    # each deck answers with the currents of the points it holds, where logs allows
+    def run(text, folder, name):
+        lines = []
+        for index in (int(found) for found in re.findall(r"echo dacpoint (\d+)", text)):
+            if index in logs[name]:
+                lines.append(f"dacpoint {index} {1e-4 + 1e-6 * index:.9g}")
+        return "\n".join(lines)
+    return run
+
+
+def test_dac_currents_rerun_the_points_that_failed(monkeypatch, tmp_path, capsys):
+    ctx = SimpleNamespace(vdd=VDD, include=lambda *names: "", folder=tmp_path)
+    levels = {8: (np.full(64, 0.3), np.full(64, 0.21)), 12: (np.full(64, 0.31), np.full(64, 0.21))}
+    logs = {"dac0": set(range(128)) - {5, 70}, "dac1": {5, 70}}
+    monkeypatch.setattr(ring.spice, "run", fake_run(logs))
+    currents = ring.dac_currents(ctx, levels)
+
+    np.testing.assert_allclose(currents[8], 1e-4 + 1e-6 * np.arange(64))
+    np.testing.assert_allclose(currents[12], 1e-4 + 1e-6 * np.arange(64, 128))
+    assert "2 DAC operating points at the default tolerance" in capsys.readouterr().out
+
+
+def test_dac_currents_keep_a_run_that_printed_nothing_as_failed(monkeypatch, tmp_path):
+    ctx = SimpleNamespace(vdd=VDD, include=lambda *names: "", folder=tmp_path)
+
+    def run(text, folder, name):
+        (tmp_path / f"{name}.log").write_text("Error: unknown subckt: fine_dac\n")
+        raise ring.spice.SimulationError("ngspice failed")
+
+    monkeypatch.setattr(ring.spice, "run", run)
+    with pytest.raises(ring.spice.SimulationError):
+        ring.dac_currents(ctx, {8: (np.full(64, 0.3), np.full(64, 0.21))})
+
+
+def test_dac_currents_fail_on_a_point_that_never_converges(monkeypatch, tmp_path):
+    ctx = SimpleNamespace(vdd=VDD, include=lambda *names: "", folder=tmp_path)
+    levels = {8: (np.full(64, 0.3), np.full(64, 0.21))}
+    logs = {"dac0": set(range(64)) - {5, 9}, "dac1": {9}}
+    monkeypatch.setattr(ring.spice, "run", fake_run(logs))
+    with pytest.raises(ring.BenchError, match="1 codes, first 5"):
+        ring.dac_currents(ctx, levels)
+
+
+# ---------------------------------------------------------------------------
+# ring: fine steps from the measured steps and the currents
+# ---------------------------------------------------------------------------
+def currents_from(delta):
+    return 100e-6 + np.concatenate(([0.0], np.cumsum(delta)))
+
+
+def windows_from(band, frequencies):
+    return {(band, code): {"f": value} for code, value in frequencies.items()}
+
+
+def test_measured_steps_known_answer():
+    windows = {}
+    for code in ring.STEP_CODES:
+        windows.update(windows_from(3, {code: 4.0 * GHZ, code + 1: 4.0 * GHZ * (1 + code / 1e4)}))
+    steps = ring.measured_steps(windows, 3)
+    assert steps[0] == pytest.approx(0.0, abs=1e-9)
+    assert steps[31] == pytest.approx(0.31, rel=1e-9)
+    assert steps[62] == pytest.approx(0.62, rel=1e-9)
+
+
+def test_measured_steps_rejects_a_missing_code():
+    windows = windows_from(3, {code: 4.0 * GHZ for code in (0, 1, 15, 16, 31, 32, 47, 48, 62)})
+    with pytest.raises(ring.BenchError, match="62"):
+        ring.measured_steps(windows, 3)
+
+
+def test_fine_steps_scale_with_the_current_step():
+    delta = np.full(63, 4e-6)
+    delta[[7, 40]] = [6e-6, 2e-6]
+    measured = {code: 0.1 for code in ring.STEP_CODES}
+    steps = ring.fine_steps(measured, currents_from(delta))
+
+    assert steps[7] == pytest.approx(0.15, rel=1e-9)
+    assert steps[40] == pytest.approx(0.05, rel=1e-9)
+    assert steps[20] == pytest.approx(0.1, rel=1e-9)
+    for code in ring.STEP_CODES:
+        assert steps[code] == pytest.approx(0.1, rel=1e-9)
+
+
+def test_fine_steps_interpolate_the_gain_over_the_code():
+    # 0.2 % at code 0 falling to 0.1 % at code 62 on equal current steps
+    measured = {code: 0.2 - 0.1 * code / 62 for code in ring.STEP_CODES}
+    steps = ring.fine_steps(measured, currents_from(np.full(63, 4e-6)))
+    np.testing.assert_allclose(steps, 0.2 - 0.1 * np.arange(63) / 62, rtol=1e-9)
+
+
+@pytest.mark.parametrize("large, small", [(3, 60), (60, 3)])
+def test_fine_steps_worst_in_either_order(large, small):
+    delta = np.full(63, 4e-6)
+    delta[large], delta[small] = 8e-6, 1e-6
+    steps = ring.fine_steps({code: 0.1 for code in ring.STEP_CODES}, currents_from(delta))
+    assert int(np.argmax(steps)) == large and steps.max() == pytest.approx(0.2, rel=1e-9)
+    assert int(np.argmin(steps)) == small and steps.min() == pytest.approx(0.025, rel=1e-9)
+
+
+def test_fine_steps_keep_a_falling_current_negative():
+    delta = np.full(63, 4e-6)
+    delta[9] = -1e-6
+    steps = ring.fine_steps({code: 0.1 for code in ring.STEP_CODES}, currents_from(delta))
+    assert steps[9] == pytest.approx(-0.025, rel=1e-9)
+
+
+def test_fine_steps_reject_garbled_input():
+    good = {code: 0.1 for code in ring.STEP_CODES}
+    currents = currents_from(np.full(63, 4e-6))
+    with pytest.raises(ring.BenchError):
+        ring.fine_steps(good, currents[:63])
+    broken = currents.copy()
+    broken[10] = np.nan
+    with pytest.raises(ring.BenchError):
+        ring.fine_steps(good, broken)
+    with pytest.raises(ring.BenchError, match="47"):
+        ring.fine_steps({code: 0.1 for code in (0, 15, 31, 62)}, currents)
+    with pytest.raises(ring.BenchError):
+        ring.fine_steps({**good, 15: np.nan}, currents)
+    flat = currents.copy()
+    flat[32:] = flat[31]
+    with pytest.raises(ring.BenchError, match="31"):
+        ring.fine_steps(good, flat)
+
+
+def test_exponents_of_a_power_law_ring():
+    # f goes as I^0.6 at 1 mA, so a 1 % current step gives 0.6 % of frequency
+    currents = currents_from(np.full(63, 10e-6))
+    measured = {code: 0.6 for code in ring.STEP_CODES}
+    values = ring.exponents(measured, currents, {code: 1e-3 for code in ring.STEP_CODES})
+    np.testing.assert_allclose(values, 0.6, rtol=1e-9)
 
 
 # ---------------------------------------------------------------------------
@@ -294,7 +556,13 @@ def test_drift_and_margin(monkeypatch, capsys, drifting, narrow):
     monkeypatch.setattr(sys, "argv", ["drift.py", "tt", "1"])
     monkeypatch.setattr(drift.spice, "context", lambda *args, **kwargs: None)
     monkeypatch.setattr(drift, "at_temperature", lambda ctx, temp: temp)
-    monkeypatch.setattr(drift, "band_pass", lambda temp: centres[temp])
+    def band_pass(temp, bands=range(32)):
+        # the second temperature measures only the bands asked for
+        values = np.full(32, np.nan)
+        values[list(bands)] = centres[temp][list(bands)]
+        return values
+
+    monkeypatch.setattr(drift, "band_pass", band_pass)
     monkeypatch.setattr(drift, "span_pass", lambda temp, used, centre: (
         {band: spans[temp][band] for band in used}, flat[temp]))
     drift.main()
@@ -303,5 +571,40 @@ def test_drift_and_margin(monkeypatch, capsys, drifting, narrow):
     assert float(printed["drift_pct"]) == pytest.approx(1.0, abs=1e-3)
     assert float(printed["fine_margin_pct"]) == pytest.approx(6.0 - 0.5, abs=1e-3)
     assert float(printed["drift_uncompensated_pct"]) == pytest.approx(10.0, abs=1e-3)
+    assert float(printed["sim_cpu_s"]) >= 0.0
+
+
+# ---------------------------------------------------------------------------
+# drift: partial band pass and span plan
+# ---------------------------------------------------------------------------
+def partial(centres, first, last):
+    values = np.full(centres.size, np.nan)
+    values[first:last + 1] = centres[first:last + 1]
+    return values
+
+
+def test_in_use_on_a_partial_pass():
+    assert drift.in_use(partial(linear_centres(), 5, 19)) == {8, 10, 12, 14, 16}
+
+
+@pytest.mark.parametrize("first, last", [(8, 20), (4, 16)])
+def test_in_use_rejects_a_choice_on_the_edge(first, last):
+    with pytest.raises(ring.BenchError, match="edge"):
+        drift.in_use(partial(linear_centres(), first, last))
+
+
+def test_in_use_accepts_the_last_band_of_the_coarse_bank():
+    # every band above 4.0 GHz: the slowest band is the last one, with none beyond it
+    centres = (5.55 - 0.05 * np.arange(32)) * GHZ
+    assert max(drift.in_use(partial(centres, 9, 31))) == 31
+
+
+def test_span_plan_alternates_and_settles():
+    plan, stop = drift.span_plan([7, 8, 9])
+    assert [(band, code) for band, code, _, _ in plan] == [(7, 0), (7, 63), (8, 63), (8, 0), (9, 0), (9, 63)]
+    settles = [start - change for _, _, change, start in plan]
+    np.testing.assert_allclose(settles, [drift.SPAN_SETTLE] * 2 + [drift.CHANGE_SETTLE, drift.SPAN_SETTLE] * 2)
+    assert plan[0][2] == pytest.approx(ring.START)
+    assert stop == pytest.approx(plan[-1][3] + drift.WINDOW)
 
 
