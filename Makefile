@@ -20,9 +20,15 @@ deps:
 # ---------------------------------------------------------------------------
 # Main job: the closed transistor loop at typical
 # ---------------------------------------------------------------------------
+# A missed row or a failed bench does not stop the plot. signoff sim's own lines say
+# which rows were met and which were missed, and they are repeated at the end.
 loop: deps
-	signoff sim $(CONFIG) loop --corner tt --out $(OUT)/loop_tt
-	$(PYTHON) benches/plot_lock.py $(OUT)/loop_tt/spec/loop/tt/lock.csv doc/plots/lock_tt.png
+	mkdir -p build
+	signoff sim $(CONFIG) loop --corner tt --out $(OUT)/loop_tt 2>&1 | tee build/loop_tt.log || true
+	$(PYTHON) benches/plot_lock.py $(OUT)/loop_tt/spec/loop/tt/lock.csv doc/plots/lock_tt.png \
+	    --label "tt, schematic" || echo "no lock trace to plot"
+	@echo "---- rows of the loop bench at tt ----"
+	@grep -E '^row ' build/loop_tt.log || echo "the loop bench gave no row"
 
 behavioural:
 	$(PYTHON) benches/loop.py --corner tt --stand-in all

@@ -127,3 +127,60 @@ def bench_entry(main, errors):
     except errors as error:
         print(f"{Path(sys.argv[0]).stem} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+# ---------------------------------------------------------------------------
+# Saved operating state
+# ---------------------------------------------------------------------------
+def read_last_point(path):
+    """Node voltages at the last time point of an ASCII raw file (ngspice 'write'
+    with filetype=ascii), keyed by node name without v(...)."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"raw file {path} does not exist")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise SimulationError(f"{path}: not an ASCII raw file with variables and values") from None
+    if points < 1 or count < 2:
+        raise SimulationError(f"{path}: {points} points of {count} variables")
+
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 3:
+            raise SimulationError(f"{path}: garbled variable line {line.strip()!r}")
+        names.append((fields[1], fields[2]))
+    if names[0][0] != "time":
+        raise SimulationError(f"{path}: first variable is {names[0][0]}, not time")
+
+    # each point is its index followed by count values
+    tokens = " ".join(lines[values_at:]).split()
+    if len(tokens) != points * (count + 1):
+        raise SimulationError(f"{path}: {len(tokens)} value tokens, expected {points * (count + 1)}")
+    try:
+        values = [float(token) for token in tokens[-count:]]
+    except ValueError:
+        raise SimulationError(f"{path}: non-numeric value in the last point") from None
+
+    state = {"time": values[0]}
+    for (name, kind), value in zip(names[1:], values[1:]):
+        if kind != "voltage":
+            continue
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        state[name] = value
+    return state
+
+
+def initial_conditions(state, prefix):
+    """.ic lines for the nodes under one instance prefix, device-internal nodes left out."""
+    chosen = {name: value for name, value in state.items()
+              if name.startswith(prefix) and "#" not in name}
+    if not chosen:
+        raise SimulationError(f"no saved node under {prefix}")
+    return [f".ic v({name})={value:.6g}" for name, value in sorted(chosen.items())]

@@ -10,36 +10,48 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ardsample import measure, spice  # noqa: E402
 
 # ===========================================================================
 # Settings
 # ===========================================================================
-F_REF         = 250e6
-N             = 18
-NSEL          = (0, 1, 0)           # nsel2 nsel1 nsel0, N - 16
-KICK_NS       = 3.0                 # band search, from its operating point
-POWER_KICK_NS = 40.0                # whole deck from power-up, bias settled (benches/startup.py)
-CLOSE_NS      = 110.0               # vbp and the ring settle by about 90 ns from power-up
-STOP_CYCLES   = 75                  # 300 ns, 47 closed cycles, see doc/notes/loop-settling.md
-LOCK_CYCLES   = 20
-SPUR_CYCLES   = 40
-INIT_ERROR_PS = 25.0
-FIRST_FALL_NS = (CLOSE_NS + 0.3, CLOSE_NS + 4.0)   # first closed-loop sampling edge
-PROBE_DELAY_NS = 1.0                # reference delay of the pre-run
-FREE_WINDOW_NS = 20.0               # free-running ring measured over the last 20 ns before closure
-RUN_LIMIT_S   = 6600                # one ngspice run, within the bench's 115 minutes
-STEPS_A_CYCLE = [112]               # 50 stalls after the kick, see doc/notes/loop-kick-timestep.md
-STEPS_BEHAV   = 400                 # stand-in ring, see doc/notes/loop-behavioural-timestep.md
-EDGE_PS       = 20
-R_SOURCE      = 200
-R_LOGIC       = "1k"
+F_REF          = 250e6
+N              = 18
+NSEL           = (0, 1, 0)          # nsel2 nsel1 nsel0, N - 16
+EDGE_PS        = 20
+R_SOURCE       = 200
+R_LOGIC        = "1k"
+KICK_EDGE_PS   = 200                # the time step stalls on a 20 ps kick edge (doc/notes/loop-initial-state.md)
 
-SEARCH_NS     = 12.0
-SEARCH_FROM   = 5.0
-FINE_MID      = 32
-FINE_STEP     = 0.00175             # nominal fine LSB, relative
+# state chain: bias alone from power-up, then the whole deck with the ring running
+BIAS_CYCLES    = 38                 # vbp is flat from about 100 ns at tt (doc/notes/loop-initial-state.md)
+BIAS_STEP_PS   = 10
+HOLD_NS        = 24.0               # three time constants of vbp after the kick, whole periods
+REF_DELAY_NS   = 1.0                # first rising edge of the state runs
+CODES_HELD     = (16, 32)
+KICK_NS        = 0.3
+
+# every later run starts from the running state
+SEARCH_NS      = 2.5
+SEARCH_FROM_NS = 0.8                # ring at the new codes' frequency
+CLOSE_NS       = 1.0
+FIRST_FALL_NS  = (CLOSE_NS + 0.3, CLOSE_NS + 4.3)   # first closed-loop sampling edge
+SETTLE_CYCLES  = 8                  # allowed for settling, ahead of the spur window
+LOCK_CYCLES    = 20
+SPUR_CYCLES    = 40
+SETTLE_PS      = 1.0                # least settling band about the final mean
+INIT_ERROR_PS  = 25.0
+STEPS_A_CYCLE  = [50]
+STEPS_BEHAV    = 400                # stand-in ring, see doc/notes/loop-behavioural-timestep.md
+STEP_SCALE     = [1.0]              # ring runs
+BIAS_SCALE     = [1.0]              # bias run, halved for good after a time step stall
+BIAS_RETRIES   = 2
+
+FINE_MID       = 32
+FINE_STEP      = 0.00175            # nominal fine LSB, relative, first secant guess only
 
 CELLS  = spice.ROOT / "cells"
 MODEL  = spice.ROOT / "model" / "behavioural.sp"
@@ -112,21 +124,39 @@ def logic_source(node, value):
     return [f"V{node} {node}_src 0 {value}", f"R{node} {node}_src {node} {R_LOGIC}"]
 
 
+def level(high):
+    return "{vdd}" if high else "0"
+
+
+def code_levels(coarse, fine):
+    """Control nets and whether each is high."""
+    levels = {f"coarse{bit}": coarse >> bit & 1 for bit in range(5)}
+    levels.update({f"fine{bit}": fine >> bit & 1 for bit in range(6)})
+    levels.update({f"nsel{bit}": high for bit, high in zip((2, 1, 0), NSEL)})
+    levels["track"] = 0
+    return levels
+
+
 def code_sources(coarse, fine):
     lines = []
-    for bit in range(5):
-        lines += logic_source(f"coarse{bit}", "{vdd}" if coarse >> bit & 1 else "0")
-    for bit in range(6):
-        lines += logic_source(f"fine{bit}", "{vdd}" if fine >> bit & 1 else "0")
-    for bit, level in zip((2, 1, 0), NSEL):
-        lines += logic_source(f"nsel{bit}", "{vdd}" if level else "0")
-    lines += logic_source("track", "0")
+    for node, high in code_levels(coarse, fine).items():
+        lines += logic_source(node, level(high))
     return lines
 
 
-def step_source(node, high_first, at_ns):
+def source_conditions(vdd, levels):
+    """Start values of the nets that sources drive. Under uic every node without one
+    starts at 0 V, vdd included, so a capacitor returned to vdd would start charged to
+    the wrong voltage and kick its node by a supply's worth at the first step."""
+    start = {"vdd": vdd, "ref_src": 0.0, "ref_in": 0.0}
+    for node, high in levels.items():
+        start[node] = start[f"{node}_src"] = vdd if high else 0.0
+    return [f".ic v({node})={value:.6g}" for node, value in start.items()]
+
+
+def step_source(node, high_first, at_ns, edge_ps=EDGE_PS):
     first, second = ("{vdd}", "0") if high_first else ("0", "{vdd}")
-    return logic_source(node, f"pwl(0 {first} {at_ns}n {first} {at_ns + EDGE_PS / 1000}n {second})")
+    return logic_source(node, f"pwl(0 {first} {at_ns}n {first} {at_ns + edge_ps / 1000}n {second})")
 
 
 def reference_source(delay_ns):
@@ -136,168 +166,226 @@ def reference_source(delay_ns):
             f"Rref ref_src ref_in {R_SOURCE}"]
 
 
-def transient(stop_ns, f_ring, names, data, uic=False):
-    max_step = 1.0 / (STEPS_A_CYCLE[0] * f_ring)
-    return [".options method=trap rshunt=1e9 klu",
-            f".tran {max_step * 1e12 / 4:.3f}p {stop_ns}n 0 {max_step * 1e12:.3f}p" + (" uic" if uic else ""),
-            ".control",
-            "run",
-            f"wrdata {data} {' '.join(names)}",
-            ".endc",
-            ".end"]
+def control(stop_ns, max_step_ps, names, data, start_ns=0.0, state_file=None):
+    """Transient from the saved state (uic), writing the named vectors and, if asked, the
+    ASCII state of every node over the last print step."""
+    lines = [".options method=trap rshunt=1e9 klu",
+             f".tran {max_step_ps / 4:.4f}p {stop_ns:.4f}n {start_ns:.4f}n {max_step_ps:.4f}p uic",
+             ".control"]
+    if state_file:
+        lines.append("set filetype=ascii")
+    lines.append("run")
+    if names:
+        lines.append(f"wrdata {data} {' '.join(names)}")
+    if state_file:
+        lines.append(f"write {state_file}")
+    lines += ["rusage totiter", ".endc", ".end"]
+    return lines
 
 
-def simulate(deck, folder, name):
-    # the whole deck at 2 ps steps runs past an hour at ff, -40 C
-    return spice.run(deck(), folder, name, timeout=RUN_LIMIT_S)
+def ring_step_ps(f_ring):
+    return 1e12 * STEP_SCALE[0] / (STEPS_A_CYCLE[0] * f_ring)
 
 
 # ===========================================================================
-# Band search
+# Initial state
 # ===========================================================================
-def search_deck(ctx, stand_ins, coarse, fine, data, power_up=False):
-    phases = " ".join(f"ph{k}" for k in range(8))
-    coarse_nets = " ".join(f"coarse{bit}" for bit in range(4, -1, -1))
-    fine_nets = " ".join(f"fine{bit}" for bit in range(5, -1, -1))
-    lines = [includes(ctx, stand_ins, ["ring_vco"])]
+BIAS_NETS = {"ref": "xcore.ref", "vbp": "xcore.vbp", "ibias_p": "xcore.ibias_p", "ibias_i": "xcore.ibias_i",
+             "gate_p": "xcore.gate_p", "gate_n": "xcore.gate_n"}
 
-    # supply, reference, controls
-    kick_ns = POWER_KICK_NS if power_up else KICK_NS
-    lines += ["Vsupply vdd 0 " + ("pwl(0 0 1n {vdd})" if power_up else "{vdd}")] + reference_source(1.0)
-    lines += code_sources(coarse, fine)
-    lines += step_source("kick", True, kick_ns)
-    lines += ["Evp vp 0 vdd 0 1",
-              "Evi vi 0 vdd 0 0.5"]
 
-    # bias, ring and its loads
-    bias = "ref_in nsel2 nsel1 nsel0 vbp ibias_p ibias_i vdd 0 bias"
-    lines += [f"Xbias {bias}" if "bias" not in stand_ins else f"Xbias {bias}_beh",
-              "Rpump_p ibias_p 0 {65k*rfac}",
-              "Rpump_i ibias_i 0 {130k*rfac}",
-              f"Xvco {phases} {coarse_nets} {fine_nets} track kick vbp vp vp vi vdd 0 ring_vco"]
-    buffer = "phase_buf_beh" if "phase_buf" in stand_ins else "phase_buf"
-    lines += [f"Xbuf{k} ph{k} phb{k} vdd 0 {buffer}" for k in range(8)]
-    isobuf = "isobuf_beh" if "isobuf" in stand_ins else "isobuf"
-    lines += [f"Xiso ph0 ph4 vbuf_p vbuf_n vbp vdd 0 {isobuf}",
-              "Cbuf_p vbuf_p 0 {16f*cfac}",
-              "Cbuf_n vbuf_n 0 {16f*cfac}"]
-    lines += transient(kick_ns + SEARCH_NS - KICK_NS, N * F_REF, ["v(phb0)"], data, uic=power_up)
+def bias_deck(ctx, stand_ins, stop_ns, state_file):
+    bias = "bias_beh" if "bias" in stand_ins else "bias"
+    refbuf = "refbuf_beh" if "refbuf" in stand_ins else "refbuf"
+    lines = [includes(ctx, stand_ins, [])]
+    lines += ["Vsupply vdd 0 pwl(0 0 1n {vdd})"] + reference_source(REF_DELAY_NS)
+    lines += [f"V{net} {net} 0 {level(high)}" for net, high in zip(("nsel2", "nsel1", "nsel0"), NSEL)]
+
+    # The pumps' bias diodes are the block's only DC load. The sampling gate drive runs
+    # here too, into the sampler at the buffer's mid level, so its boosted rail settles.
+    hbinv = "hbinv_beh" if "hbinv" in stand_ins else "hbinv"
+    sspd = "sspd_beh" if "sspd" in stand_ins else "sspd"
+    lines += [f"Xrefbuf ref_in ref vdd 0 {refbuf}",
+              f"Xbias ref nsel2 nsel1 nsel0 vbp ibias_p ibias_i vdd 0 {bias}",
+              "Nn_load_p ibias_p ibias_p 0 0 nmos_lvt nfin=8 l=42n",
+              "Nn_load_i ibias_i ibias_i 0 0 nmos_lvt nfin=4 l=42n",
+              f"Xhbinv ref gate_p gate_n vdd 0 {hbinv}",
+              f"Xsspd vbuf vbuf gate_p gate_n vsam_p vsam_n vdd 0 {sspd}",
+              "Vbuf vbuf 0 {vdd/2}"]
+    lines += control(stop_ns, BIAS_STEP_PS * BIAS_SCALE[0], ["v(ref_in)", "v(gate_p)"], "gate.txt",
+                     start_ns=stop_ns - PERIOD * 1e9 - 0.2, state_file=state_file)
     return "\n".join(lines) + "\n"
 
 
-def ring_frequency(ctx, stand_ins, coarse, fine, cache):
-    if (coarse, fine) in cache:
-        return cache[(coarse, fine)]
-    name = f"search_c{coarse}_f{fine}"
-    data = f"{name}.txt"
-
-    # At some corners the operating point with the kick held does not converge (ff, -40 C),
-    # and the deck then starts from power-up like the whole deck, 40 ns longer.
-    start = SEARCH_FROM
-    try:
-        simulate(lambda: search_deck(ctx, stand_ins, coarse, fine, data), ctx.folder, name)
-    except spice.SimulationError as failure:
-        if "operating point" not in str(failure).lower():
-            raise
-        simulate(lambda: search_deck(ctx, stand_ins, coarse, fine, data, power_up=True), ctx.folder, name)
-        start += POWER_KICK_NS - KICK_NS
-    wave = measure.read_wrdata(Path(ctx.folder) / data, ["phb0"])
-    value = measure.frequency(wave["time"], wave["phb0"], 0.5 * ctx.vdd, start * 1e-9, wave["time"][-1])
-    cache[(coarse, fine)] = value
-    return value
+def bias_state(ctx, stand_ins):
+    """The bias block from power-up alone, settled, mapped onto the core's node names."""
+    stop_ns = BIAS_CYCLES * PERIOD * 1e9
+    simulate(lambda: bias_deck(ctx, stand_ins, stop_ns, "bias_state.raw"), ctx.folder, "bias_state",
+             BIAS_SCALE, BIAS_RETRIES, 0.5)
+    state = spice.read_last_point(Path(ctx.folder) / "bias_state.raw")
+    mapped = {}
+    for name, value in state.items():
+        block = name.split(".")[0]
+        if block in ("xbias", "xhbinv") and block[1:] not in stand_ins:
+            mapped["xcore." + name] = value
+        elif name in BIAS_NETS:
+            mapped[BIAS_NETS[name]] = value
+    if "xcore.vbp" not in mapped:
+        raise BenchError("bias run: vbp missing from the saved state")
+    wave = measure.read_wrdata(Path(ctx.folder) / "gate.txt", ["ref_in", "gate_p"])
+    return mapped, gate_delay(ctx, wave)
 
 
-def preset_codes(ctx, stand_ins):
-    """Coarse by binary search at mid fine, then fine by two secant steps."""
-    target = N * F_REF
-    cache = {}
-    coarse = 0
-    for bit in range(4, -1, -1):
-        trial = coarse | (1 << bit)
-        if ring_frequency(ctx, stand_ins, trial, FINE_MID, cache) >= target:
-            coarse = trial
-    if ring_frequency(ctx, stand_ins, coarse, FINE_MID, cache) < target:
-        raise BenchError(f"band search: coarse 0 runs below {target / 1e9:g} GHz")
-    if coarse < 31:
-        upper = ring_frequency(ctx, stand_ins, coarse + 1, FINE_MID, cache)
-        if abs(upper - target) < abs(cache[(coarse, FINE_MID)] - target):
-            coarse += 1
-
-    # fine, a higher code raises the frequency
-    fine, measured = FINE_MID, cache[(coarse, FINE_MID)]
-    slope = FINE_STEP * measured
-    for _ in range(2):
-        guess = min(63, max(0, round(fine + (target - measured) / slope)))
-        if guess == fine:
-            break
-        value = ring_frequency(ctx, stand_ins, coarse, guess, cache)
-        slope = (value - measured) / (guess - fine)
-        if slope <= 0:
-            raise BenchError(f"fine bank does not raise the frequency at coarse {coarse}")
-        fine, measured = guess, value
-    tried = {code: value for (band, code), value in cache.items() if band == coarse}
-    fine = min(tried, key=lambda code: abs(tried[code] - target))
-    return coarse, fine, tried[fine], slope, len(cache)
+def defaults(vdd):
+    """Levels of the slow nodes the bias run does not hold: Ci at its preset, the
+    proportional filter precharged, the boosted rail near its clamp."""
+    return {"xcore.iout": vdd / 2, "xcore.vi": vdd / 2,
+            "xcore.vcp_p": vdd, "xcore.vcp_n": vdd, "xcore.vp_p": vdd, "xcore.vp_n": vdd,
+            "xcore.xhbinv.vboost": vdd + 0.28}
 
 
-# ===========================================================================
-# Closed loop
-# ===========================================================================
-SAVED = ["v(ref_in)", "v(tap1_ph0)", "i(vsupply)", "v(xcore.vp_p)", "v(xcore.vp_n)", "v(xcore.vi)"]
-PRE_SAVED = ["v(ref_in)", "v(xcore.vbuf_p)", "v(xcore.vbuf_n)", "v(xcore.gate_p)"]
-
-
-def core_deck(ctx, stand_ins, coarse, fine, ref_delay_ns, stop_ns, names, data, f_ring):
+def core_deck(ctx, stand_ins, coarse, fine, state, stop_ns, names, data, f_ring,
+              ref_delay_ns=REF_DELAY_NS, kick_ns=None, close_ns=None, state_file=None, start_ns=0.0):
+    """The whole deck from a saved state. With kick_ns the ring is held until then, else it
+    runs from the state; close None keeps the loop open."""
     taps = " ".join(f"tap{lane}_ph{k}" for lane in range(1, 5) for k in range(8))
     coarse_nets = " ".join(f"coarse{bit}" for bit in range(4, -1, -1))
     fine_nets = " ".join(f"fine{bit}" for bit in range(5, -1, -1))
     lines = [includes(ctx, stand_ins, ["ring_vco", "spine", "ardsample_core"])]
 
-    # The whole deck starts from power-up: its operating point does not converge with the
-    # spine's inverter chains on transistors, see doc/notes/loop-operating-point.md.
-    lines += ["Vsupply vdd 0 pwl(0 0 1n {vdd})"] + reference_source(ref_delay_ns)
+    lines += ["Vsupply vdd 0 {vdd}"] + reference_source(ref_delay_ns)
     lines += code_sources(coarse, fine)
-    lines += step_source("kick", True, POWER_KICK_NS)
-    lines += step_source("vi_preset", True, CLOSE_NS)
-    lines += step_source("loop_en", False, CLOSE_NS)
+    if kick_ns is None:
+        lines += logic_source("kick", "0")
+    else:
+        lines += step_source("kick", True, kick_ns, KICK_EDGE_PS)
+    if close_ns is None:
+        lines += logic_source("vi_preset", "{vdd}") + logic_source("loop_en", "0")
+    else:
+        lines += step_source("vi_preset", True, close_ns) + step_source("loop_en", False, close_ns)
     lines += [f"Xcore vdd 0 ref_in {coarse_nets} {fine_nets} track nsel2 nsel1 nsel0 kick loop_en "
               f"vi_preset div8 vi_hi vi_lo ph_err {taps} ardsample_core"]
-    lines.append(".save " + " ".join(names))
-    lines += transient(stop_ns, f_ring, names, data, uic=True)
+    levels = code_levels(coarse, fine)
+    levels.update({"kick": int(kick_ns is not None), "vi_preset": 1, "loop_en": 0})
+    lines += source_conditions(ctx.vdd, levels)
+    lines += spice.initial_conditions(state, "xcore.")
+    if names:
+        lines.append(".save " + " ".join(names))
+    lines += control(stop_ns, ring_step_ps(f_ring), names, data, start_ns=start_ns, state_file=state_file)
     return "\n".join(lines) + "\n"
 
 
+def held_state(ctx, stand_ins, bias):
+    """The whole deck from the settled bias, the ring kicked and left running until vbp
+    has settled again, because the running ring's vr loads it differently from the held one."""
+    state = dict(defaults(ctx.vdd))
+    state.update(bias)
+    coarse, fine = CODES_HELD
+    simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, state, HOLD_NS, [], None, N * F_REF,
+                               kick_ns=KICK_NS, state_file="held_state.raw", start_ns=HOLD_NS - 0.02),
+             ctx.folder, "held_state")
+    held = spice.read_last_point(Path(ctx.folder) / "held_state.raw")
+    return {name: value for name, value in held.items() if name.startswith("xcore.")}
 
-def pre_run(ctx, stand_ins, coarse, fine, f_ring):
-    """The whole deck open loop up to closure: the sampling gate's delay from ref_in's falling
-    edge, the last rising zero crossing of vbuf_p - vbuf_n before closure, and the ring period."""
-    data = "prerun.txt"
-    simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, PROBE_DELAY_NS, CLOSE_NS, PRE_SAVED, data,
-                               f_ring), ctx.folder, "prerun")
-    wave = measure.read_wrdata(Path(ctx.folder) / data, ["ref_in", "vbuf_p", "vbuf_n", "gate_p"])
+
+def simulate(build, folder, name, scale=STEP_SCALE, retries=1, factor=0.85):
+    """Run a deck built by build(). After a time step stall, a run with retries left is
+    repeated with its maximum step scaled by factor, which that kind of run keeps from
+    then on (doc/notes/loop-initial-state.md)."""
+    for attempt in range(retries + 1):
+        try:
+            return spice.run(build(), folder, name)
+        except spice.SimulationError as failure:
+            if "timestep too small" not in str(failure).lower() or attempt == retries:
+                raise
+            scale[0] *= factor
+            print(f"note: {name} stalled, maximum step scaled to {scale[0]:g}", file=sys.stderr)
+
+
+# ===========================================================================
+# Band search
+# ===========================================================================
+SEARCH_SAVED = ["v(xcore.phb0)", "v(xcore.vbuf_p)", "v(xcore.vbuf_n)"]
+SEARCH_NAMES = ["phb0", "vbuf_p", "vbuf_n"]
+
+
+def search_run(ctx, stand_ins, state, coarse, fine, cache):
+    """Free-running ring at one code pair, whole deck, loop open."""
+    if (coarse, fine) in cache:
+        return cache[(coarse, fine)]
+    name = f"search_c{coarse}_f{fine}"
+    simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, state, SEARCH_NS, SEARCH_SAVED, f"{name}.txt",
+                               N * F_REF), ctx.folder, name)
+    wave = measure.read_wrdata(Path(ctx.folder) / f"{name}.txt", SEARCH_NAMES)
+    value = measure.frequency(wave["time"], wave["phb0"], 0.5 * ctx.vdd, SEARCH_FROM_NS * 1e-9,
+                              wave["time"][-1])
+    cache[(coarse, fine)] = (value, wave)
+    return value, wave
+
+
+def preset_codes(ctx, stand_ins, state):
+    """Coarse by binary search at mid fine, then fine by two secant steps."""
+    target = N * F_REF
+    cache = {}
+
+    def frequency(coarse, fine):
+        return search_run(ctx, stand_ins, state, coarse, fine, cache)[0]
+
+    coarse = 0
+    for bit in range(4, -1, -1):
+        trial = coarse | (1 << bit)
+        if frequency(trial, FINE_MID) >= target:
+            coarse = trial
+    if frequency(coarse, FINE_MID) < target:
+        raise BenchError(f"band search: coarse 0 runs below {target / 1e9:g} GHz")
+    if coarse < 31 and abs(frequency(coarse + 1, FINE_MID) - target) < abs(frequency(coarse, FINE_MID) - target):
+        coarse += 1
+
+    # fine, a higher code raises the frequency
+    fine, measured = FINE_MID, frequency(coarse, FINE_MID)
+    slope = FINE_STEP * measured
+    for _ in range(2):
+        guess = min(63, max(0, round(fine + (target - measured) / slope)))
+        if guess == fine:
+            break
+        value = frequency(coarse, guess)
+        slope = (value - measured) / (guess - fine)
+        if slope <= 0:
+            raise BenchError(f"fine bank does not raise the frequency at coarse {coarse}")
+        fine, measured = guess, value
+    tried = {code: entry[0] for (band, code), entry in cache.items() if band == coarse}
+    fine = min(tried, key=lambda code: abs(tried[code] - target))
+    return coarse, fine, tried[fine], cache[(coarse, fine)][1], len(cache)
+
+
+# ===========================================================================
+# Closure timing
+# ===========================================================================
+def gate_delay(ctx, wave):
+    """Sampling gate's falling edge after ref_in's, at the last reference fall of a record."""
     t = wave["time"]
-    late = t > (CLOSE_NS - FREE_WINDOW_NS) * 1e-9
-
-    # sampling gate delay from ref_in's falling edge
     gate = wave["gate_p"]
+    late = t > t[-1] - PERIOD
     ref_falls = measure.crossings(t, wave["ref_in"], 0.5 * ctx.vdd, "fall")
-    gate_level = 0.5 * (gate[late].max() + gate[late].min())
-    gate_falls = measure.crossings(t, gate, gate_level, "fall")
-    ref_falls = ref_falls[ref_falls > (CLOSE_NS - FREE_WINDOW_NS) * 1e-9]
+    gate_falls = measure.crossings(t, gate, 0.5 * (gate[late].max() + gate[late].min()), "fall")
     if ref_falls.size == 0 or gate_falls.size == 0:
-        raise BenchError("pre-run: no falling edge of ref_in or of the sampling gate")
+        raise BenchError("no falling edge of ref_in or of the sampling gate")
     following = gate_falls[gate_falls > ref_falls[-1]]
     if following.size == 0:
-        raise BenchError("pre-run: the sampling gate does not fall after ref_in")
-    gate_delay = following[0] - ref_falls[-1]
+        raise BenchError("the sampling gate does not fall after ref_in")
+    return following[0] - ref_falls[-1]
 
-    # ring crossings after the kick
+
+def ring_timing(wave):
+    """One rising zero crossing of vbuf_p - vbuf_n and the ring period, open loop."""
+    t = wave["time"]
+    after = t > SEARCH_FROM_NS * 1e-9
     diff = wave["vbuf_p"] - wave["vbuf_n"]
-    rising = measure.crossings(t[late], diff[late], 0.0, "rise")
-    if rising.size < 10:
-        raise BenchError(f"pre-run: {rising.size} rising crossings of vbuf_p - vbuf_n, the ring is not running")
-    period = (rising[-1] - rising[0]) / (rising.size - 1)
-    return gate_delay, rising[-1], period
+    rising = measure.crossings(t[after], diff[after], 0.0, "rise")
+    if rising.size < 6:
+        raise BenchError(f"open-loop run: {rising.size} rising crossings of vbuf_p - vbuf_n, "
+                         "the ring is not running")
+    return rising[-1], (rising[-1] - rising[0]) / (rising.size - 1)
 
 
 def reference_delay(anchor, period, gate_delay):
@@ -309,69 +397,106 @@ def reference_delay(anchor, period, gate_delay):
         sample += period
     fall = sample - gate_delay
     if fall >= last:
-        raise BenchError("pre-run: no sampling edge fits the closing window")
+        raise BenchError("no sampling edge fits the closing window")
 
     # pulse() falls EDGE_PS + width after its delay, mid-edge is half an edge later
     fall_offset = PERIOD / 2 + 0.5 * EDGE_PS * 1e-12
     return ((fall - fall_offset) % PERIOD) * 1e9
 
 
-def closed_loop(ctx, stand_ins, coarse, fine, ref_delay_ns, f_ring, cycles):
-    stop_ns = cycles * PERIOD * 1e9
-    data = "loop.txt"
-    simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, ref_delay_ns, stop_ns, SAVED, data, f_ring),
+# ===========================================================================
+# Closed loop
+# ===========================================================================
+SAVED = ["v(ref_in)", "v(tap1_ph0)", "i(vsupply)", "v(xcore.vp_p)", "v(xcore.vp_n)", "v(xcore.vi)"]
+NAMES = ["ref_in", "tap1_ph0", "isupply", "vp_p", "vp_n", "vi"]
+
+
+def run_cycles():
+    """Reference cycles after closure: settling allowance and the spur window."""
+    return SETTLE_CYCLES + SPUR_CYCLES
+
+
+def closed_loop(ctx, stand_ins, state, coarse, fine, ref_delay_ns, f_ring):
+    stop_ns = CLOSE_NS + (run_cycles() + 1) * PERIOD * 1e9
+    simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, state, stop_ns, SAVED, "loop.txt", f_ring,
+                               ref_delay_ns=ref_delay_ns, close_ns=CLOSE_NS),
              ctx.folder, "loop")
-    return measure.read_wrdata(Path(ctx.folder) / data, ["ref_in", "tap1_ph0", "isupply", "vp_p", "vp_n", "vi"])
+    return measure.read_wrdata(Path(ctx.folder) / "loop.txt", NAMES)
 
 
-def figures(ctx, wave):
+def settled_index(error, tolerance=SETTLE_PS):
+    """First index from which every error stays within tolerance."""
+    error = np.asarray(error, dtype=float)
+    if error.size == 0:
+        raise measure.MeasureError("no sampled phase error to settle")
+    outside = np.flatnonzero(np.abs(error) > tolerance)
+    return int(outside[-1]) + 1 if outside.size else 0
+
+
+def figures(wave, vdd, close_s, n=N, lock_cycles=LOCK_CYCLES, spur_cycles=SPUR_CYCLES):
+    """Lock, settling, spur and power of a closed-loop record.
+
+    The lock window ends at the record's last reference edge, so a ring that stops early
+    gives a wrong count. Spur and power are measured only when the loop is locked, over
+    the cycles after settling, which must number at least spur_cycles."""
     t = wave["time"]
-    level = 0.5 * ctx.vdd
-    ref_edges = measure.crossings(t, wave["ref_in"], level, "rise")
-    out_edges = measure.crossings(t, wave["tap1_ph0"], level, "rise")
-    stop = t[-1]
-    window = (stop - SPUR_CYCLES * PERIOD, stop)
+    threshold = 0.5 * vdd
+    ref_edges = measure.crossings(t, wave["ref_in"], threshold, "rise")
+    out_edges = measure.crossings(t, wave["tap1_ph0"], threshold, "rise")
+    closed = ref_edges[ref_edges > close_s]
+    if closed.size < lock_cycles + 1:
+        raise measure.MeasureError(f"{closed.size} reference edges after closure, "
+                                   f"{lock_cycles + 1} needed")
+    values = {"closed_cycles": closed.size - 1}
 
-    peak, count = measure.lock_error(ref_edges, out_edges, N, LOCK_CYCLES)
-    lock_error_ps = peak * 1e12 if count == LOCK_CYCLES * N else 999.0
-    spur, carrier = measure.spur_dbc(t, wave["tap1_ph0"], F_REF, *window)
-    power = measure.average_power(t, wave["isupply"], ctx.vdd, *window)
-    f_out = measure.frequency(t, wave["tap1_ph0"], level, *window)
+    # lock over the last cycles of the record
+    span = closed[-(lock_cycles + 1):]
+    count = int(np.count_nonzero((out_edges >= span[0]) & (out_edges < span[-1])))
+    values["lock_count"] = count
+    locked = count == lock_cycles * n and out_edges.size >= 2 and out_edges[-1] > span[-1]
+    try:
+        phase = measure.sampled_phase(closed, out_edges)
+    except measure.MeasureError:
+        phase = np.zeros(0)
+    if not locked or phase.size != closed.size:
+        # the trace of an unlocked loop still shows how it beat, against its last sample
+        values["lock_error_ps"] = 999.0
+        trace = (phase - phase[-1]) * 1e12 if phase.size >= 2 else None
+        return values, False, trace
+    final = phase[-(lock_cycles + 1):]
+    values["lock_error_ps"] = float(np.max(np.abs(final - final.mean()))) * 1e12
+    error = (phase - final.mean()) * 1e12
+    values["init_error_ps"] = float(error[0])
 
-    # sampled phase from closure on
-    closed = ref_edges[ref_edges > CLOSE_NS * 1e-9]
-    phase = measure.sampled_phase(closed, out_edges)
-    kept = closed[:phase.size]
-    final = phase[-(LOCK_CYCLES + 1):].mean()
-    error = (phase - final) * 1e12
-    vi = [float(value) for value in
-          (wave["vi"][min(int(index), t.size - 1)] for index in
-           (t.searchsorted(edge) for edge in kept))]
-
-    # settling, first cycle after which the error stays under 1 ps
-    outside = [index for index, value in enumerate(error) if abs(value) >= 1.0]
-    settle = outside[-1] + 1 if outside else 0
-
-    return {"lock_error_ps": lock_error_ps,
-            "lock_count": count,
-            "spur_dbc": spur,
-            "power_mw": power * 1e3,
-            "f_out_ghz": f_out / 1e9,
-            "carrier_ghz": carrier / 1e9,
-            "init_error_ps": error[0],
-            "settle_cycles": settle,
-            "vi_final_v": float(wave["vi"][-1]),
-            "vp_diff_final_mv": float(wave["vp_p"][-1] - wave["vp_n"][-1]) * 1e3}, kept, error, vi
+    # settled once the error stays inside its final wander, at least SETTLE_PS, then spur
+    # and power from there to the last edge
+    settle = settled_index(error, max(SETTLE_PS, values["lock_error_ps"] * (1 + 1e-9)))
+    values["settle_cycles"] = settle
+    if closed.size - 1 - settle < spur_cycles:
+        return values, False, error
+    start, stop = closed[settle], closed[-1]
+    spur, carrier = measure.spur_dbc(t, wave["tap1_ph0"], F_REF, start, stop)
+    values["spur_dbc"] = spur
+    values["carrier_ghz"] = carrier / 1e9
+    values["power_mw"] = measure.average_power(t, wave["isupply"], vdd, start, stop) * 1e3
+    values["f_out_ghz"] = measure.frequency(t, wave["tap1_ph0"], threshold, start, stop) / 1e9
+    values["spur_window_cycles"] = closed.size - 1 - settle
+    return values, True, error
 
 
-def write_trace(folder, kept, error, vi):
+def write_trace(folder, wave, close_s, error, vdd):
+    """Sampled phase error and vi at each closed-loop reference edge."""
+    t = wave["time"]
+    ref_edges = measure.crossings(t, wave["ref_in"], 0.5 * vdd, "rise")
+    closed = ref_edges[ref_edges > close_s]
     path = Path(folder) / "lock.csv"
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["# generated by benches/loop.py"])
         writer.writerow(["time_ns", "phase_error_ps", "vi_v"])
-        for edge, value, level in zip(kept, error, vi):
-            writer.writerow([f"{edge * 1e9:.4f}", f"{value:.4f}", f"{level:.5f}"])
+        for index, edge in enumerate(closed[:len(error)]):
+            vi = float(np.interp(edge, t, wave["vi"]))
+            writer.writerow([f"{edge * 1e9:.4f}", f"{error[index]:.4f}", f"{vi:.5f}"])
     return path
 
 
@@ -395,14 +520,18 @@ def parse_stand_ins(text):
     return names
 
 
+def report(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="closed-loop bench")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--stand-in", default="", help="leaves to replace by their _beh stand-ins, or all")
-    parser.add_argument("--cycles", type=int, default=STOP_CYCLES, help="run length in reference cycles")
-    parser.add_argument("--preset", default="", help="coarse,fine codes from an earlier search, skips the search")
     args = parser.parse_args()
 
+    values = {}
     try:
         stand_ins = parse_stand_ins(args.stand_in)
         if stand_ins and os.environ.get("SIGNOFF_HEADER"):
@@ -413,41 +542,33 @@ def main():
         ctx = spice.context(tag, corner=args.corner)
         start = cpu_seconds()
 
-        if args.preset:
-            if os.environ.get("SIGNOFF_HEADER"):
-                raise BenchError("the band search is never skipped under signoff")
-            coarse, fine = (int(code) for code in args.preset.split(","))
-            f_preset, slope, runs = N * F_REF, FINE_STEP * N * F_REF, 0
-        else:
-            coarse, fine, f_preset, slope, runs = preset_codes(ctx, stand_ins)
+        bias, gate = bias_state(ctx, stand_ins)
+        state = held_state(ctx, stand_ins, bias)
+        coarse, fine, f_free, wave, runs = preset_codes(ctx, stand_ins, state)
+        anchor, period = ring_timing(wave)
+        delay = reference_delay(anchor, period, gate)
+        values.update({"coarse_code": coarse, "fine_code": fine, "search_runs": runs,
+                       "f_free_ghz": f_free / 1e9, "gate_delay_ps": gate * 1e12})
 
-        # The whole deck runs a little off the search deck (its loads and start-up), so the
-        # pre-run's free-running frequency corrects the fine code before closing. The ring
-        # restarts the same way from the kick, so its crossings stretch with the new period.
-        gate_delay, anchor, period = pre_run(ctx, stand_ins, coarse, fine, f_preset)
-        f_free = 1.0 / period
-        step = max(-fine, min(63 - fine, round((N * F_REF - f_free) / slope)))
-        if step:
-            fine += step
-            release = (POWER_KICK_NS + EDGE_PS / 1000) * 1e-9
-            stretch = f_free / (f_free + step * slope)
-            anchor, period = release + (anchor - release) * stretch, period * stretch
-        delay = reference_delay(anchor, period, gate_delay)
-        if args.cycles * PERIOD < CLOSE_NS * 1e-9 + (SPUR_CYCLES + 5) * PERIOD:
-            raise BenchError(f"{args.cycles} cycles leave no room for the spur window after closing")
-        wave = closed_loop(ctx, stand_ins, coarse, fine, delay, f_preset, args.cycles)
-        values, kept, error, vi = figures(ctx, wave)
-        write_trace(ctx.folder, kept, error, vi)
+        wave = closed_loop(ctx, stand_ins, state, coarse, fine, delay, f_free)
+        found, locked, error = figures(wave, ctx.vdd, CLOSE_NS * 1e-9)
+        values.update(found)
+        values.update({"vi_final_v": float(wave["vi"][-1]),
+                       "vp_diff_final_mv": float(wave["vp_p"][-1] - wave["vp_n"][-1]) * 1e3,
+                       "steps_a_cycle": STEPS_A_CYCLE[0] / STEP_SCALE[0], "sim_cpu_s": cpu_seconds() - start})
+        if error is not None:
+            write_trace(ctx.folder, wave, CLOSE_NS * 1e-9, error, ctx.vdd)
+        if not locked:
+            report(values)
+            reason = ("wrong cycle count over the last reference cycles" if values["lock_error_ps"] == 999.0
+                      else f"settled after {values['settle_cycles']} cycles, leaving fewer than "
+                           f"{SPUR_CYCLES} for spur and power")
+            raise BenchError(f"loop not locked: {reason}")
     except (spice.SimulationError, measure.MeasureError, BenchError, OSError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         return 1
 
-    values.update({"coarse_code": coarse, "fine_code": fine, "search_runs": runs, "fine_correction": step,
-                   "f_preset_ghz": f_preset / 1e9, "f_free_ghz": f_free / 1e9,
-                   "gate_delay_ps": gate_delay * 1e12, "steps_a_cycle": STEPS_A_CYCLE[0],
-                   "sim_cpu_s": cpu_seconds() - start})
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    report(values)
     if not all(math.isfinite(float(value)) for value in values.values()):
         print("loop bench failed: a figure is not finite", file=sys.stderr)
         return 1

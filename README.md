@@ -36,60 +36,60 @@ the ring's frequency at fixed codes barely moves from -40 to 125 C.
 ## 2. Results
 
 Each figure names the run that made it. "schematic" means the transistor
-netlists of `cells/`, "tt" is 25 C at 0.70 V with nominal passives. The
-sign-off run (`make check`) writes every row at every corner to
+netlists of `cells/`, "tt" is 25 C at 0.70 V with nominal passives, "ss" is
+0.665 V, 125 C and passives +15 %, "ff" is 0.735 V, -40 C and passives -15 %.
+The sign-off run (`make check`) writes every row at every corner to
 `build/signoff/ardsample/spec/table.md`.
 
 The rows of the specification are listed below with the best figure of the
 present schematic. "ring run" is `benches/ring.py`, "drift run" is
 `benches/drift.py`, "startup run" is `benches/startup.py`, "loop run" is
-`benches/loop.py` and "spine run" is `benches/spine.py`, each on the
-schematic at the corner named, through `signoff sim` or the first whole
-`signoff run`. The startup figures at tt and ss come from that whole run,
-which still had a self-biased phase buffer that was later taken back
-(`doc/notes/spine-phase-buffer-swing.md`), and the loop figures from the
-loop bench before its pre-run window was corrected.
+`benches/loop.py` and "spine run" is `benches/spine.py`, each run alone at the
+corner named on the schematic of its day (ring and drift at ff with the
+previous isobuf, whose revision is still open).
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| range_low | at most 4.0 GHz | 3.81 GHz (ff, -40 C), the highest of the six points | ring run | met |
-| range_high | at least 5.0 GHz | 6.09 GHz (tt, 125 C), 4.56 GHz (ss, -40 C), 4.59 GHz (ss, 125 C) | ring run | not met at ss |
-| band_overlap | at least 20 % | 102 % (ss, -40 C), the least | ring run | met |
-| fine_step | at most 0.2 % | 0.186 % (tt, 125 C), 0.205 % (ff, 125 C) | ring run | not met at ff, 125 C |
-| fine_monotonic | above 0 % | 0.047 % (ss, 125 C), the least | ring run | met |
-| fine_covers_drift | above 0 % | 6.91 % (tt), 3.08 % (ss) | drift run | met |
-| startup | at most 128 ns | 49.5 ns (tt), 55.9 ns (ss), 47.2 ns (ff) | startup run | met |
-| lock_tt | at most 2 ps | 999 (not locked, fine code at its end) | loop run, tt | not met |
-| lock | at most 2 ps | 999 at tt and ss (first run), no figure at ff (run past its hour) | loop run | not met |
-| ref_spur | at most -35 dBc | -64.2 dBc (tt), -62.2 dBc (ss), loop not locked, no figure at ff | loop run | not judged at ff |
-| power | at most 20 mW | 4.10 mW (tt, loop not locked) | loop run, tt | met |
-| phase_spacing | at most 3 ps | 5.49 ps (tt, 20 seeds) | spine run | not met |
+| range_low | at most 4.0 GHz | 3.88 GHz (ff, 125 C), the highest of the six points | ring run | met |
+| range_high | at least 5.0 GHz | 6.17 GHz (tt, 125 C), 4.59 GHz (ss, -40 C), 4.65 GHz (ss, 125 C) | ring run | not met at ss |
+| band_overlap | at least 20 % | 99.1 % (ss, -40 C), the least | ring run | met |
+| fine_step | at most 0.2 % | 0.186 % (tt, 125 C), 0.184 % (ff, 125 C) | ring run | met |
+| fine_monotonic | above 0 % | 0.052 % (ss, -40 C), the least | ring run | met |
+| fine_covers_drift | above 0 % | 5.69 % (tt), 2.38 % (ss), 9.64 % (ff) | drift run | met |
+| startup | at most 128 ns | 49.4 ns (tt), 59.0 ns (ss), 47.1 ns (ff) | startup run | met |
+| startup_quiet | 0 edges | 0 (tt, ff), 297 (ss) | startup run | not met at ss |
+| lock_tt | at most 2 ps | 999 (the loop beats, 367 edges in 20 cycles) | loop run, tt | not met |
+| lock | at most 2 ps | 999 at tt | loop run | not met |
+| ref_spur | at most -35 dBc | none, the loop is not locked | loop run | not judged |
+| power | at most 20 mW | none, the loop is not locked (about 4.5 mW unlocked at tt) | loop run, tt | not judged |
+| phase_spacing | at most 3 ps | 5.49 ps (tt), 4.14 ps (ss), 7.28 ps (ff), 20 seeds | spine run | not met |
 | model, logic and flow rows | | not built | | pending |
 
-The ring's drift at fixed codes, the design's main risk, was measured on the
-drift run. With a flat unit current the ring runs 7.3 % faster at 125 C than at
--40 C (band 12, tt). The bias block's mix of one PTAT finger and 39 VGS/R
-fingers brings the largest drift of a band in use to 2.14 % at tt and 3.57 %
-at ss, against the plan's 2.5 %, and the fine bank still covers it with 6.9 %
-and 3.1 % to spare.
+The ring's drift at fixed codes, the design's main risk, is measured by the
+drift run. The largest drift of a band in use from -40 to 125 C is 3.24 % at
+tt, 4.14 % at ss and 0.42 % at ff, against the plan's 2.5 %, and the fine bank
+covers it with 5.69 %, 2.38 % and 9.64 % to spare.
+
+The whole transistor loop does not lock yet. The loop bench now starts from a
+saved state (the bias block settled alone, then the whole deck with the ring
+running) instead of from power-up, and the proportional path is linear over
+0.45 % of frequency at tt (pumps bench, `--supply`). After the band search
+the free-running ring drifts 1.5 to 2 % upward within about 30 ns, with vbp
+settling on its 8 ns pole, so the closed loop starts far outside its lock-in
+range and beats (`doc/notes/loop-search-drift.md`). The plot below is from an
+earlier run that closed the loop after a 110 ns pre-run from power-up; `make
+loop` rewrites it from the present bench.
+
+![first transistor loop run at tt](doc/plots/lock_tt.png)
 
 Jitter, bandwidth, phase margin, the temperature ramp and cold start are rows
 of the model, which is not built yet, so no figure is given for them. ngspice
 devices are silent in transient, so no random jitter is quoted from a
 transistor run.
 
-The whole transistor loop has not locked yet. Its first run at tt is shown
-below (loop run, tt, schematic): the pre-run measured the free-running ring
-before the bias had settled, so the fine code went to its end and the ring
-ran 2.4 % fast, beyond the integral path's range. The bench was corrected
-afterwards and has not been run since (`doc/notes/loop-prerun-frequency.md`).
-The fully behavioural loop (`make behavioural`) locks at tt with a peak wander
-of 0.12 ps over its last 20 cycles.
-
-![first transistor loop run at tt](doc/plots/lock_tt.png)
-
 The coarse bands and their fine spans at tt and ss, 125 C, are shown below
-(ring run, schematic).
+(ring run, schematic, before the ring bench measured steps at the ends and
+carries only).
 
 ![tuning curves](doc/plots/tuning.png)
 
@@ -107,7 +107,7 @@ Two commands do all the set-up and work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: band search, then the closed transistor loop at tt; prints its figures and writes `doc/plots/lock_tt.png` |
+| `make loop` | the main job: band search, then the closed transistor loop at tt; prints its figures, writes `doc/plots/lock_tt.png` when the run gives a lock trace, and lists the rows met and missed |
 | `make check` | the tests (`pytest`) and the whole sign-off run; this is what `.ci/run` calls |
 
 Both install the Python packages first. Single benches at tt run with
@@ -115,18 +115,22 @@ Both install the Python packages first. Single benches at tt run with
 behavioural loop with `make behavioural`. The sizing tables are remade by
 `make tables`.
 
-The CPU time of each bench at tt on one core is given below.
+The CPU time of each bench job (one bench at one corner) is given below, as
+each run printed it (sim_cpu_s, ngspice's CPU time on one core) on a machine
+running seven other jobs. A fully loaded machine adds up to about 40 %.
 
-| Bench | CPU minutes at tt | Source |
-|---|---|---|
-| loop | 68 (closing at 60 ns); more than 90 at ff, -40 C | sim_cpu_s of the loop run at tt; the ff run passed an hour of ngspice |
-| ring | about 20 a temperature | ring run at 125 C, 1167 s |
-| drift | about 7 | drift run, 437 s |
-| startup | about 11 (wall time on a loaded machine, CPU not separated) | startup run |
-| spine | about 15 (estimated from 5 minutes at a quarter of the present settling) | spine run |
+| Bench | tt | ss | ff | Run |
+|---|---|---|---|---|
+| loop | 15.8 min (946 s, no stall), 21.1 min (1263 s, one stalled attempt) | not run alone | not run alone | loop run |
+| ring, -40 C | 9.0 min (537 s) | 5.3 min (320 s) | 9.5 min (567 s) | ring run |
+| ring, 125 C | 7.5 min (450 s) | 5.0 min (298 s) | 5.7 min (342 s) | ring run |
+| drift | 4.4 min (264 s) | 3.9 min (236 s) | 4.9 min (293 s) | drift run |
+| startup | 1.5 min (87 s) | 2.1 min (123 s) | 2.5 min (148 s) | startup run |
+| spine | 3.7 min (222 s) | 4.1 min (245 s) | 3.4 min (201 s) | spine run |
 
-The loop bench needs a 2 ps maximum step after the kick
-(`doc/notes/loop-kick-timestep.md`), which is why it is the longest.
+The loop bench is over its 15 minutes at tt. The closed-loop run alone takes
+about 3.7 CPU seconds a simulated nanosecond at 50 steps a ring cycle, and it
+needs 8 settling and 40 spur cycles after closure.
 
 ## 4. Repository
 
@@ -144,7 +148,7 @@ The loop bench needs a 2 ps maximum step after the kick
 ## 5. Open items
 
 Everything that is not met or not built yet stands in `signoff/pending` with
-its reason. The whole transistor loop has not locked yet, so lock_tt is on
-that list too. The control logic, the behavioural model with its noise budget,
-the logic's flow and three of the four planted faults are not built yet. The
-rules that the logic must follow are in `doc/ctrl.rst`.
+its reason. The whole transistor loop does not lock yet, so lock_tt is on that
+list too. The control logic, the behavioural model with its noise budget, the
+logic's flow and three of the four planted faults are not built yet. The rules
+that the logic must follow are in `doc/ctrl.rst`.
