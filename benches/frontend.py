@@ -20,22 +20,37 @@ FREF = 250e6
 TREF = 1 / FREF
 F_CENTRE = 4.5e9
 F_HIGH = 5.0e9
-RING_LOW, RING_HIGH = 0.0, 0.5
 RING_SOURCE_OHM = 1e3
 RING_NODE_F = 3e-15
+REPLAY_SOURCE_OHM = 100
 PUMP_INPUT_F = 4e-15
 TIMING_LOAD_F = 3e-15
 REF_OTHER_LOAD_F = 2.5e-15
-BIAS_DIODE_UA = 40
+SPINE_LOAD_F = 12e-15
+DIVIDER_LOAD_F = 2e-15
 HOLD_F = 16e-15
 CWIRE_F = 0.15e-15
 BOLTZMANN = 1.380649e-23
 
+# ring codes, near 5.0 and 4.5 GHz (the fastest band at ss stops near 4.7 GHz)
+BANDS = {"tt": {"high": 8, "centre": 12},
+         "ss": {"high": 0, "centre": 2},
+         "ff": {"high": 20, "centre": 24}}
+FINE_CODE = 32
+NSEL_CODE = 2
+VI = 0.35
+VP_OFFSET = 0.05
+KICK_END = 0.25e-9
+EDGE = 20e-12
+
 CYCLES = 8
+RING_CYCLES = 4
 MAX_STEP = "1p"
 SLOPE_CYCLES = 3
 FINE_OFFSETS_PS = (-10, -5, 0, 5, 10)
-WORKERS = 2
+PROFILE_BINS = 64
+PROFILE_SETTLE = 2e-9
+WORKERS = 1
 
 
 class BenchError(RuntimeError):
@@ -45,23 +60,63 @@ class BenchError(RuntimeError):
 # ===========================================================================
 # Deck
 # ===========================================================================
-def ring_sources(freq, offset):
-    """ph0 and ph4 as complementary sines delayed by offset seconds."""
-    phase = -360.0 * freq * offset
-    mid, amp = (RING_LOW + RING_HIGH) / 2, (RING_HIGH - RING_LOW) / 2
-    return (f"Vph0 ph0_src vss SIN({mid} {amp} {freq} 0 0 {phase:.6f})\n"
-            f"Vph4 ph4_src vss SIN({mid} {amp} {freq} 0 0 {phase + 180:.6f})\n"
-            f"Rph0 ph0_src ph0 {RING_SOURCE_OHM}\n"
-            f"Rph4 ph4_src ph4 {RING_SOURCE_OHM}\n"
-            f"Cph0 ph0 vss {RING_NODE_F}\n"
-            f"Cph4 ph4 vss {RING_NODE_F}\n")
+def bias_block():
+    """The bias block, whose vbp feeds both the ring header and isobuf."""
+    lines = ["* bias block with the pumps' bias diodes"]
+    lines += [f"Vnsel{bit} nsel{bit} vss {{{'vdd' if (NSEL_CODE >> bit) & 1 else 0}}}" for bit in reversed(range(3))]
+    lines += ["Xbias ref nsel2 nsel1 nsel0 vbias ibias_p ibias_i vdd_tb vss bias",
+              "Nn_pump_p ibias_p ibias_p vss vss nmos_lvt nfin=4 l=42n",
+              "Nn_pump_i ibias_i ibias_i vss vss nmos_lvt nfin=2 l=42n"]
+    return "\n".join(lines)
 
 
-def frontend_deck(ctx, freq, offset, cycles, loop_en=True, vectors=(), boost_start=False):
+def ring_drive(band, vdd):
+    """ring_vco at one coarse band with its loads, kicked at the start."""
+    if not 0 <= band < 32:
+        raise BenchError(f"coarse band {band} is outside 0 to 31")
+    phases = " ".join(f"ph{k}" for k in range(8))
+    lines = ["* ring at its own supply, loop inputs held",
+             f"Vdd_ring vdd_ring vss {vdd}",
+             f"Vkick kick vss pwl(0 {vdd} {KICK_END - EDGE:.4e} {vdd} {KICK_END:.4e} 0)",
+             "Vtrack track vss 0",
+             f"Vvp_p vp_p vss {vdd - VP_OFFSET:.4f}",
+             f"Vvp_n vp_n vss {vdd - VP_OFFSET:.4f}",
+             f"Vvi vi vss {VI}"]
+    lines += [f"Vcoarse{bit} coarse{bit} vss {vdd if (band >> bit) & 1 else 0}" for bit in reversed(range(5))]
+    lines += [f"Vfine{bit} fine{bit} vss {vdd if (FINE_CODE >> bit) & 1 else 0}" for bit in reversed(range(6))]
+    lines += [f"Xvco {phases} coarse4 coarse3 coarse2 coarse1 coarse0",
+              "+ fine5 fine4 fine3 fine2 fine1 fine0 track kick vbias vp_p vp_n vi vdd_ring vss ring_vco",
+              "* phase buffers into spine stand-ins, prescaler"]
+    lines += [f"Xbuf{k} ph{k} phb{k} vdd_tb vss phase_buf" for k in range(8)]
+    lines += [f"Cspine{k} phb{k} vss {SPINE_LOAD_F}" for k in range(8)]
+    lines += ["Xdiv phb0 div8 vdd_tb vss tspc_div8", f"Cdiv div8 vss {DIVIDER_LOAD_F}"]
+    return "\n".join(lines) + "\n"
+
+
+def replay_drive(profile, freq, offset):
+    """ph0 and ph4 replayed from a measured ring period, scaled to freq and delayed by offset."""
+    period = 1 / freq
+    delay = offset % period
+    lines = ["* ring waveform measured at this corner, replayed periodically"]
+    for name in ("ph0", "ph4"):
+        values = profile[name]
+        if len(values) < 8 or not np.all(np.isfinite(values)):
+            raise BenchError(f"ring profile of {name} is missing or garbled")
+        edge = (values[0] + values[-1]) / 2
+        points = [(0.0, edge)]
+        points += [((k + 0.5) / len(values) * period, value) for k, value in enumerate(values)]
+        points.append((period, edge))
+        text = " ".join(f"{time:.5e} {value:.5f}" for time, value in points)
+        lines += [f"V{name} {name}_src vss pwl({text}) r=0 td={delay:.5e}",
+                  f"R{name} {name}_src {name} {REPLAY_SOURCE_OHM}"]
+    return "\n".join(lines) + "\n"
+
+
+def frontend_deck(ctx, drive, cycles, loop_en=True, vectors=(), boost_start=False, ring=False):
     wires = ["ref_in", "ref", "gate_p", "gate_n", "vbuf_p", "vbuf_n", "vsam_p", "vsam_n",
              "rst", "pul", "hold", "ph0", "ph4", "vbias"]
     lines = [
-        ctx.include(),
+        ctx.include("ring_vco") if ring else ctx.include(),
         ".param tref=4n",
         "",
         "* supplies, one a block",
@@ -81,13 +136,9 @@ def frontend_deck(ctx, freq, offset, cycles, loop_en=True, vectors=(), boost_sta
         f"Vloop_en loop_en_src vss {{{'vdd' if loop_en else 0}}}",
         "Rloop_en loop_en_src loop_en 1k",
         "",
-        "* bias stand-in, diode of the bias block",
-        "Np_vbp vbias vbias vdd_tb vdd_tb pmos_lvt nfin=4 l=42n",
-        f"Ivbp vbias vss {BIAS_DIODE_UA}u",
-        "Cvbp vbias vdd_tb 2p",
+        bias_block(),
         "",
-        "* ring-like drive",
-        ring_sources(freq, offset),
+        drive,
         "* blocks",
         "Xrefbuf ref_in ref vdd_refbuf vss refbuf",
         "Xtiming ref loop_en rst pul hold vdd_timing vss timing_gen",
@@ -128,17 +179,17 @@ def frontend_deck(ctx, freq, offset, cycles, loop_en=True, vectors=(), boost_sta
     return "\n".join(lines) + "\n"
 
 
-def isolation_deck(ctx):
-    """Reverse transfer from vbuf to the ring node, at three input levels."""
+def isolation_deck(ctx, low, high):
+    """Reverse transfer from vbuf to the ring node, at the ring's low, middle and high levels."""
     lines = [ctx.include(),
              ".option rshunt=1e9",
              "Vdd vdd vss {vdd}", "Vss vss 0 0",
              "Np_vbp vbias vbias vdd vdd pmos_lvt nfin=4 l=42n",
-             f"Ivbp vbias vss {BIAS_DIODE_UA}u", "Cvbp vbias vdd 2p"]
-    for index, level in enumerate((RING_LOW, (RING_LOW + RING_HIGH) / 2, RING_HIGH)):
-        other = RING_HIGH + RING_LOW - level
-        lines += [f"Vin{index} in{index} vss {level}",
-                  f"Vio{index} io{index} vss {other}",
+             "Ivbp vbias vss 40u", "Cvbp vbias vdd 2p"]
+    for index, level in enumerate((low, (low + high) / 2, high)):
+        other = high + low - level
+        lines += [f"Vin{index} in{index} vss {level:.5f}",
+                  f"Vio{index} io{index} vss {other:.5f}",
                   f"Rin{index} in{index} ph4_{index} {RING_SOURCE_OHM}",
                   f"Rio{index} io{index} ph0_{index} {RING_SOURCE_OHM}",
                   f"Cin{index} ph4_{index} vss {RING_NODE_F}",
@@ -208,11 +259,19 @@ NAMES = ["ref", "pul", "hold", "rst", "gate_p", "gate_n", "vboost", "fly1", "fly
          "i_refbuf", "i_timing", "i_hbinv", "i_isobuf", "i_sspd"]
 
 
-def simulate(ctx, name, freq, offset, cycles, boost_start=True, **options):
+def simulate(ctx, name, drive, cycles, boost_start=True, ring=False, **options):
     folder = ctx.folder / name
-    deck = frontend_deck(ctx, freq, offset, cycles, vectors=MAIN_VECTORS, boost_start=boost_start, **options)
+    deck = frontend_deck(ctx, drive, cycles, vectors=MAIN_VECTORS, boost_start=boost_start, ring=ring, **options)
     spice.run(deck, folder, name)
     return read_waves(folder / "waves.txt", NAMES)
+
+
+def simulate_ring(ctx, name, band):
+    return simulate(ctx, name, ring_drive(band, ctx.vdd), RING_CYCLES, ring=True)
+
+
+def simulate_replay(ctx, name, profile, freq, offset, cycles, **options):
+    return simulate(ctx, name, replay_drive(profile, freq, offset), cycles, **options)
 
 
 def sampled_difference(waves, cycle):
@@ -222,12 +281,58 @@ def sampled_difference(waves, cycle):
             - average(waves, "vsam_n", start + 0.8e-9, start + 1.6e-9))
 
 
+def held_common_mode(waves, cycle):
+    start = cycle * TREF + 1e-9 + TREF / 2
+    return (average(waves, "vsam_p", start + 0.8e-9, start + 1.6e-9)
+            + average(waves, "vsam_n", start + 0.8e-9, start + 1.6e-9)) / 2
+
+
+# ===========================================================================
+# Ring waveform
+# ===========================================================================
+def ring_levels(waves, start=PROFILE_SETTLE):
+    """Low and high levels of ph0 and ph4 after the start-up, as 2nd and 98th percentiles."""
+    keep = waves["time"] >= start
+    if keep.sum() < 100:
+        raise BenchError(f"fewer than 100 ring samples after {start * 1e9:.2f} ns")
+    # each phase must swing on its own, since a latched ring holds ph0 and ph4 apart
+    for name in ("ph0", "ph4"):
+        swing = np.percentile(waves[name][keep], 98) - np.percentile(waves[name][keep], 2)
+        if swing < 0.1:
+            raise BenchError(f"{name} swings {swing * 1e3:.0f} mV, the ring did not start")
+    values = np.concatenate([waves["ph0"][keep], waves["ph4"][keep]])
+    return float(np.percentile(values, 2)), float(np.percentile(values, 98))
+
+
+def ring_profile(waves, start=PROFILE_SETTLE, bins=PROFILE_BINS):
+    """One period of ph0 and ph4, folded over the whole periods after start and averaged in bins.
+
+    The period starts at a rising crossing of ph0 through the middle of the swing."""
+    low, high = ring_levels(waves, start)
+    time = waves["time"]
+    rises = crossings(time, waves["ph0"], (low + high) / 2, True)
+    rises = rises[rises >= start]
+    if len(rises) < 3:
+        raise BenchError(f"{len(rises)} rising ph0 crossings after {start * 1e9:.2f} ns, at least 3 needed")
+    keep = (time >= rises[0]) & (time < rises[-1])
+    index = np.searchsorted(rises, time[keep], side="right") - 1
+    phase = (time[keep] - rises[index]) / (rises[index + 1] - rises[index])
+    slot = np.minimum((phase * bins).astype(int), bins - 1)
+    counts = np.bincount(slot, minlength=bins)
+    if counts.min() == 0:
+        raise BenchError("ring profile has empty bins, the samples are too sparse")
+    profile = {"frequency": (len(rises) - 1) / (rises[-1] - rises[0]), "low": low, "high": high}
+    for name in ("ph0", "ph4"):
+        profile[name] = np.bincount(slot, weights=waves[name][keep], minlength=bins) / counts
+    return profile
+
+
 # ===========================================================================
 # Figures
 # ===========================================================================
-def timing_figures(waves, vdd):
+def timing_figures(waves, vdd, cycles=CYCLES):
     time = waves["time"]
-    last = (CYCLES - 1) * TREF + 1e-9
+    last = (cycles - 1) * TREF + 1e-9
     ref_rise = first_after(crossings(time, waves["ref"], vdd / 2, True), last - 0.2e-9, "ref rise")
     ref_fall_before = first_after(crossings(time, waves["ref"], vdd / 2, False), ref_rise - TREF, "ref fall")
     figures = {}
@@ -249,7 +354,6 @@ def timing_figures(waves, vdd):
     pul_up, pul_down = pulse("pul", ref_fall_before - 0.1e-9)
     hold_up, hold_down = pulse("hold", ref_rise - 0.05e-9)
     rst_up, rst_down = pulse("rst", hold_down)
-    next_pul_up = first_after(crossings(time, waves["pul"], vdd / 2, True), rst_down, "pul rise")
     figures["pul_width_ns"] = (pul_down - pul_up) * 1e9
     figures["hold_width_ns"] = (hold_down - hold_up) * 1e9
     figures["rst_width_ns"] = (rst_down - rst_up) * 1e9
@@ -275,7 +379,7 @@ def timing_figures(waves, vdd):
     figures["boost_over_vdd_v"] = figures["boost_level_v"] - vdd
     figures["boost_drift_mv"] = (figures["boost_level_v"] - value_at(waves, "gate_p", ref_fall - TREF - 20e-12)) * 1e3
     figures["dummy_level_v"] = value_at(waves, "gate_n", ref_rise - 20e-12)
-    settled = time > (CYCLES - 3) * TREF
+    settled = time > (cycles - 3) * TREF
     figures["boost_peak_v"] = float(max(waves["gate_p"][settled].max(), waves["gate_n"][settled].max(),
                                         waves["vboost"][settled].max()))
     figures["pump_node_peak_v"] = float(max(waves["fly1"][settled].max(), waves["fly2"][settled].max()))
@@ -284,8 +388,8 @@ def timing_figures(waves, vdd):
     return figures
 
 
-def power_figures(waves, vdd):
-    start, stop = (CYCLES - 2) * TREF + 1e-9, CYCLES * TREF + 1e-9
+def power_figures(waves, vdd, cycles=CYCLES):
+    start, stop = (cycles - 2) * TREF + 1e-9, cycles * TREF + 1e-9
     figures = {}
     total = 0.0
     for block in ("refbuf", "timing", "hbinv", "isobuf", "sspd"):
@@ -296,14 +400,28 @@ def power_figures(waves, vdd):
     return figures
 
 
-def swing_figure(waves):
-    """Smallest peak-to-peak of vbuf_p and vbuf_n over the last tracking window."""
-    ref_rise = (CYCLES - 1) * TREF + 1e-9
+def tracking_window(waves, cycles):
+    """Samples of the last tracking phase, from 0.5 ns after the reference rises to its fall."""
+    ref_rise = (cycles - 1) * TREF + 1e-9
     time = waves["time"]
     keep = (time > ref_rise + 0.5e-9) & (time < ref_rise + TREF / 2)
     if keep.sum() < 50:
         raise BenchError("tracking window too short")
+    return keep
+
+
+def swing_figure(waves, cycles=CYCLES):
+    """Smallest peak-to-peak of vbuf_p and vbuf_n over the last tracking window, in mV."""
+    keep = tracking_window(waves, cycles)
     return min(np.ptp(waves["vbuf_p"][keep]), np.ptp(waves["vbuf_n"][keep])) * 1e3
+
+
+def output_common_mode(waves, cycles=CYCLES):
+    """Mean of (vbuf_p + vbuf_n) / 2 over the last tracking window."""
+    keep = tracking_window(waves, cycles)
+    time = waves["time"][keep]
+    middle = (waves["vbuf_p"][keep] + waves["vbuf_n"][keep]) / 2
+    return float(np.trapezoid(middle, time) / (time[-1] - time[0]))
 
 
 def ktc_figure(temp, cfac):
@@ -312,9 +430,9 @@ def ktc_figure(temp, cfac):
     return math.sqrt(2 * BOLTZMANN * (temp + 273.15) / farads) * 1e3
 
 
-def isolation_figure(ctx):
+def isolation_figure(ctx, low, high):
     folder = ctx.folder / "isolation"
-    spice.run(isolation_deck(ctx), folder, "isolation")
+    spice.run(isolation_deck(ctx, low, high), folder, "isolation")
     path = folder / "isolation.txt"
     if not path.exists():
         raise BenchError("no isolation result")
@@ -324,43 +442,66 @@ def isolation_figure(ctx):
     return float(data[:, 1:].min())
 
 
-def detector_figures(ctx, pool, freq=F_CENTRE):
-    """Sampled difference against the ring waveform's delay, around the rising crossing."""
+def detector_slope(offsets, values, freq):
+    """Gain in V/rad from the sampled difference against the ring's delay.
+
+    A later ring makes the difference fall at lock, so the gain is minus the slope."""
+    offsets, values = np.asarray(offsets, dtype=float), np.asarray(values, dtype=float)
+    if offsets.shape != values.shape or len(offsets) < 3 or not np.all(np.isfinite(values)):
+        raise BenchError("detector scan is short or garbled")
+    slope, intercept = np.polyfit(offsets, values, 1)
+    residual = float(np.max(np.abs(values - (slope * offsets + intercept))))
+    return -slope / (2 * math.pi * freq), intercept, residual
+
+
+def lock_point(offsets, values):
+    """Offset where the sampled difference falls through zero, interpolated on a closed scan."""
+    count = len(values)
+    if count < 2 or len(offsets) != count:
+        raise BenchError("coarse scan is short or garbled")
+    step = offsets[1] - offsets[0]
+    for k in range(count):
+        this, following = values[k], values[(k + 1) % count]
+        if this > 0 >= following:
+            return offsets[k] + step * this / (this - following)
+    raise BenchError(f"no falling zero in the coarse scan {list(values)}")
+
+
+def detector_figures(ctx, pool, profile, freq=F_CENTRE):
+    """Sampled difference against the ring waveform's delay, around the lock point."""
     period = 1 / freq
     coarse = [k * period / 8 for k in range(8)]
-    jobs = [pool.submit(simulate, ctx, f"slope_{freq / 1e9:g}g_coarse{k}", freq, offset, SLOPE_CYCLES)
+    jobs = [pool.submit(simulate_replay, ctx, f"slope_{freq / 1e9:g}g_coarse{k}", profile, freq, offset, SLOPE_CYCLES)
             for k, offset in enumerate(coarse)]
     values = [sampled_difference(job.result(), SLOPE_CYCLES - 1) for job in jobs]
-
-    # the loop locks where the difference falls as the ring is delayed
-    zero = None
-    for k in range(8):
-        this, following = values[k], values[(k + 1) % 8]
-        if this > 0 >= following:
-            zero = coarse[k] + period / 8 * this / (this - following)
-            break
-    if zero is None:
-        raise BenchError(f"no crossing in the coarse scan {values}")
+    zero = lock_point(coarse, values)
 
     offsets = [zero + step * 1e-12 for step in FINE_OFFSETS_PS]
-    jobs = [pool.submit(simulate, ctx, f"slope_{freq / 1e9:g}g_fine{k}", freq, offset, SLOPE_CYCLES)
+    jobs = [pool.submit(simulate_replay, ctx, f"slope_{freq / 1e9:g}g_fine{k}", profile, freq, offset, SLOPE_CYCLES)
             for k, offset in enumerate(offsets)]
     results = [job.result() for job in jobs]
-    fine = np.array([sampled_difference(waves, SLOPE_CYCLES - 1) for waves in results])
-    start = (SLOPE_CYCLES - 1) * TREF + 1e-9 + TREF / 2
-    centre = results[len(results) // 2]
-    common_mode = (average(centre, "vsam_p", start + 0.8e-9, start + 1.6e-9)
-                   + average(centre, "vsam_n", start + 0.8e-9, start + 1.6e-9)) / 2
-    slope, intercept = np.polyfit(np.array(FINE_OFFSETS_PS) * 1e-12, fine, 1)
-    residual = float(np.max(np.abs(fine - (slope * np.array(FINE_OFFSETS_PS) * 1e-12 + intercept))))
-    figures = {"detector_gain_v_per_rad": -slope / (2 * math.pi * freq),
+    fine = [sampled_difference(waves, SLOPE_CYCLES - 1) for waves in results]
+    gain, intercept, residual = detector_slope(np.array(FINE_OFFSETS_PS) * 1e-12, fine, freq)
+    figures = {"detector_gain_v_per_rad": gain,
                "detector_offset_mv": intercept * 1e3,
                "detector_residual_mv": residual * 1e3,
-               "vsam_common_mode_v": common_mode,
+               "vsam_common_mode_v": held_common_mode(results[len(results) // 2], SLOPE_CYCLES - 1),
                "detector_peak_mv": float(max(values) - min(values)) / 2 * 1e3}
     for step, value in zip(FINE_OFFSETS_PS, fine):
         figures[f"sample_at_{'m' if step < 0 else 'p'}{abs(step)}ps_mv"] = value * 1e3
     return figures
+
+
+def ring_figures(waves, tag):
+    """Frequency, levels and isobuf outputs of a run driven by the ring itself."""
+    profile = ring_profile(waves)
+    figures = {f"ring_{tag}_ghz": profile["frequency"] / 1e9,
+               f"ring_{tag}_low_v": profile["low"],
+               f"ring_{tag}_high_v": profile["high"],
+               f"isobuf_swing_ring_{tag}_mv": swing_figure(waves, RING_CYCLES),
+               f"vbuf_common_mode_ring_{tag}_v": output_common_mode(waves, RING_CYCLES),
+               f"vsam_common_mode_ring_{tag}_v": held_common_mode(waves, RING_CYCLES - 2)}
+    return figures, profile
 
 
 # ===========================================================================
@@ -388,10 +529,11 @@ def main():
     parser.add_argument("--vdd", type=float, default=None, help="supply override, crossing runs only")
     parser.add_argument("--rfac", type=float, default=None, help="resistor factor override")
     parser.add_argument("--cfac", type=float, default=None, help="capacitor factor override")
+    parser.add_argument("--band-high", type=int, default=None, help="coarse band of the run near 5.0 GHz")
+    parser.add_argument("--band-centre", type=int, default=None, help="coarse band of the run near 4.5 GHz")
     parser.add_argument("--quick", action="store_true", help="leave out the detector scan")
     parser.add_argument("--detector-ghz", type=float, default=F_CENTRE / 1e9,
                         help="ring frequency of the detector scan, a multiple of 0.25 GHz")
-    parser.add_argument("--detector-only", action="store_true", help="run the detector scan alone")
     args = parser.parse_args()
 
     if any(value is not None for value in (args.vdd, args.rfac, args.cfac)):
@@ -399,30 +541,41 @@ def main():
     else:
         ctx = spice.context("frontend", corner=args.corner, temp=args.temp)
         settings = spice.CORNERS.get(ctx.corner, spice.CORNERS["tt"])
+    bands = dict(BANDS.get(ctx.corner, BANDS["tt"]))
+    bands.update({key: value for key, value in (("high", args.band_high), ("centre", args.band_centre))
+                  if value is not None})
     vdd = ctx.vdd
-    figures = {"vdd_v": vdd, "temp_c": ctx.temp, "cfac": settings["cfac"], "rfac": settings["rfac"]}
+    figures = {"vdd_v": vdd, "temp_c": ctx.temp, "cfac": settings["cfac"], "rfac": settings["rfac"],
+               "band_high": bands["high"], "band_centre": bands["centre"]}
     try:
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            if args.detector_only:
-                figures.update(detector_figures(ctx, pool, args.detector_ghz * 1e9))
-                return report(figures)
-            centre = pool.submit(simulate, ctx, "centre", F_CENTRE, 0.0, CYCLES)
-            high = pool.submit(simulate, ctx, "high", F_HIGH, 0.0, CYCLES)
-            waves = centre.result()
+            # isobuf on the ring itself, near 5.0 and 4.5 GHz
+            for tag in ("high", "centre"):
+                waves = simulate_ring(ctx, f"ring_{tag}", bands[tag])
+                found, profile = ring_figures(waves, tag)
+                figures.update(found)
+                if tag == "high":
+                    high_profile = profile
+                else:
+                    centre_profile = profile
+                    figures.update({f"ring_{key}": value for key, value in power_figures(waves, vdd, RING_CYCLES).items()
+                                    if key == "power_isobuf_mw"})
+
+            # the ring's own waveform replayed at exactly 5.0 GHz
+            waves = simulate_replay(ctx, "high", high_profile, F_HIGH, 0.0, CYCLES)
             figures.update(timing_figures(waves, vdd))
             figures.update(power_figures(waves, vdd))
-            figures["isobuf_swing_mv"] = swing_figure(high.result())
-            figures["isobuf_swing_4g5_mv"] = swing_figure(waves)
+            figures["isobuf_swing_mv"] = swing_figure(waves)
+            figures["vbuf_common_mode_v"] = output_common_mode(waves)
+            figures["isobuf_isolation_db"] = isolation_figure(ctx, high_profile["low"], high_profile["high"])
 
-            disabled = pool.submit(simulate, ctx, "loop_off", F_CENTRE, 0.0, 3, loop_en=False)
-            figures["isobuf_isolation_db"] = isolation_figure(ctx)
-            waves_off = disabled.result()
+            waves_off = simulate_replay(ctx, "loop_off", centre_profile, F_CENTRE, 0.0, 3, loop_en=False)
             figures["pul_off_peak_v"] = float(waves_off["pul"][waves_off["time"] > 1e-9].max())
             for name in ("hold", "rst"):
                 edges = crossings(waves_off["time"], waves_off[name], vdd / 2, True)
                 figures[f"{name}_pulses_loop_off"] = float(len(edges))
             if not args.quick:
-                figures.update(detector_figures(ctx, pool, args.detector_ghz * 1e9))
+                figures.update(detector_figures(ctx, pool, centre_profile, args.detector_ghz * 1e9))
     except (spice.SimulationError, BenchError) as error:
         print(f"frontend: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,183 @@
+# ---------------------------------------------------------------------------
+# tests/test_frontend.py : known-answer tests of the frontend bench figures
+# ---------------------------------------------------------------------------
+import math
+import re
+
+import numpy as np
+import pytest
+
+from benchload import GHZ, NS, PS, VDD, bench
+
+frontend = bench("frontend")
+
+
+# ---------------------------------------------------------------------------
+# Synthetic waveforms
+# ---------------------------------------------------------------------------
+def ring_waves(freq=5 * GHZ, low=0.0, high=0.33, stop=6 * NS, step=1 * PS, delay=0.0):
+    """ph0 as a clipped sine from low to high, ph4 its complement, ph0 rising at delay."""
+    time = np.arange(0.0, stop, step)
+    shape = np.clip(1.5 * np.sin(2 * math.pi * freq * (time - delay)), -1, 1)
+    middle, half = (low + high) / 2, (high - low) / 2
+    return {"time": time, "ph0": middle + half * shape, "ph4": middle - half * shape}
+
+
+def tracking_waves(cycles, swing_p, swing_n, middle=0.34, freq=5 * GHZ):
+    time = np.arange(0.0, (cycles * frontend.TREF + 1 * NS), 1 * PS)
+    shape = np.sin(2 * math.pi * freq * time)
+    return {"time": time, "vbuf_p": middle + swing_p / 2 * shape, "vbuf_n": middle - swing_n / 2 * shape}
+
+
+# ---------------------------------------------------------------------------
+# Ring waveform
+# ---------------------------------------------------------------------------
+def test_ring_profile_frequency_levels_and_order():
+    profile = frontend.ring_profile(ring_waves(freq=4.8 * GHZ, low=0.01, high=0.31))
+    assert profile["frequency"] == pytest.approx(4.8 * GHZ, rel=1e-4)
+    assert profile["low"] == pytest.approx(0.01, abs=2e-3)
+    assert profile["high"] == pytest.approx(0.31, abs=2e-3)
+
+    # ph0 is high in the first half of a period that starts at its rise, ph4 in the second
+    half = frontend.PROFILE_BINS // 2
+    assert profile["ph0"][:half].mean() > 0.25 > profile["ph0"][half:].mean()
+    assert profile["ph4"][half:].mean() > 0.25 > profile["ph4"][:half].mean()
+
+
+def test_ring_profile_rejects_a_ring_that_never_started():
+    waves = ring_waves()
+    waves["ph0"] = np.full(waves["time"].size, 0.02)
+    waves["ph4"] = np.full(waves["time"].size, 0.30)
+    with pytest.raises(frontend.BenchError, match="did not start"):
+        frontend.ring_profile(waves)
+
+
+def test_ring_profile_rejects_a_short_run():
+    with pytest.raises(frontend.BenchError, match="crossings"):
+        frontend.ring_profile(ring_waves(freq=0.3 * GHZ, stop=6 * NS))
+
+
+def test_replay_repeats_the_profile_at_the_target_period():
+    profile = frontend.ring_profile(ring_waves())
+    text = frontend.replay_drive(profile, 4.5 * GHZ, 1.1 / (4.5 * GHZ))
+    sources = re.findall(r"^Vph[04] .*pwl\((.*)\) r=0 td=(\S+)$", text, re.M)
+    assert len(sources) == 2
+    for points, delay in sources:
+        values = [float(token) for token in points.split()]
+        assert values[0] == 0.0
+        assert values[-2] == pytest.approx(1 / (4.5 * GHZ), rel=1e-4)
+        assert values[1] == pytest.approx(values[-1])
+        assert float(delay) == pytest.approx(0.1 / (4.5 * GHZ), rel=1e-3)
+
+
+def test_replay_rejects_a_garbled_profile():
+    profile = frontend.ring_profile(ring_waves())
+    profile["ph4"] = profile["ph4"].copy()
+    profile["ph4"][3] = float("nan")
+    with pytest.raises(frontend.BenchError, match="ph4"):
+        frontend.replay_drive(profile, 5 * GHZ, 0.0)
+
+
+def test_ring_drive_sets_the_band_bits():
+    text = frontend.ring_drive(12, VDD)
+    levels = {bit: float(value) for bit, value in re.findall(r"^Vcoarse(\d) \S+ vss (\S+)$", text, re.M)}
+    assert levels == {"4": 0.0, "3": VDD, "2": VDD, "1": 0.0, "0": 0.0}
+    with pytest.raises(frontend.BenchError, match="outside"):
+        frontend.ring_drive(32, VDD)
+
+
+class FakeContext:
+    def include(self, *assemblies):
+        return "".join(f".include {name}.sp\n" for name in assemblies)
+
+
+def test_ring_deck_shares_vbp_between_ring_and_isobuf():
+    deck = frontend.frontend_deck(FakeContext(), frontend.ring_drive(8, VDD), 4, ring=True)
+    assert ".include ring_vco.sp" in deck
+    ring = re.search(r"^\+ .* track kick (\S+) vp_p vp_n vi vdd_ring vss ring_vco$", deck, re.M)
+    isobuf = re.search(r"^Xisobuf ph0 ph4 vbuf_p vbuf_n (\S+) vdd_isobuf vss isobuf$", deck, re.M)
+    bias = re.search(r"^Xbias ref nsel2 nsel1 nsel0 (\S+) ", deck, re.M)
+    assert ring and isobuf and bias
+    assert ring.group(1) == isobuf.group(1) == bias.group(1) == "vbias"
+    assert re.search(r"^Vnsel1 nsel1 vss \{vdd\}$", deck, re.M)
+    assert re.search(r"^Vnsel0 nsel0 vss \{0\}$", deck, re.M)
+
+
+# ---------------------------------------------------------------------------
+# Swing and common mode
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("swing_p, swing_n", [(0.50, 0.46), (0.46, 0.50)])
+def test_swing_is_the_smaller_side(swing_p, swing_n):
+    waves = tracking_waves(4, swing_p, swing_n)
+    assert frontend.swing_figure(waves, 4) == pytest.approx(460, abs=1)
+
+
+def test_common_mode_of_the_outputs():
+    waves = tracking_waves(4, 0.5, 0.5, middle=0.36)
+    waves["vbuf_n"] = waves["vbuf_n"] - 0.04
+    assert frontend.output_common_mode(waves, 4) == pytest.approx(0.34, abs=1e-3)
+
+
+def test_swing_fails_on_a_run_cut_short():
+    waves = tracking_waves(2, 0.5, 0.5)
+    with pytest.raises(frontend.BenchError, match="tracking window"):
+        frontend.swing_figure(waves, 4)
+
+
+def test_held_values_in_the_pulse_phase():
+    time = np.arange(0.0, 3 * frontend.TREF + 1 * NS, 1 * PS)
+    waves = {"time": time, "vsam_p": np.full(time.size, 0.36), "vsam_n": np.full(time.size, 0.30)}
+    assert frontend.sampled_difference(waves, 2) == pytest.approx(0.06)
+    assert frontend.held_common_mode(waves, 2) == pytest.approx(0.33)
+
+
+# ---------------------------------------------------------------------------
+# Detector
+# ---------------------------------------------------------------------------
+def test_detector_gain_from_a_falling_slope():
+    offsets = np.array(frontend.FINE_OFFSETS_PS) * PS
+    freq = 4.5 * GHZ
+    gain = 0.5
+    values = 0.003 - gain * 2 * math.pi * freq * offsets
+    found, intercept, residual = frontend.detector_slope(offsets, values, freq)
+    assert found == pytest.approx(gain, rel=1e-6)
+    assert intercept == pytest.approx(0.003)
+    assert residual == pytest.approx(0, abs=1e-9)
+
+    # a rising slope is a sign error and reads negative
+    assert frontend.detector_slope(offsets, -values, freq)[0] == pytest.approx(-gain, rel=1e-6)
+
+
+def test_detector_slope_rejects_a_garbled_scan():
+    with pytest.raises(frontend.BenchError, match="garbled"):
+        frontend.detector_slope([0, 1e-12, 2e-12], [0.1, float("nan"), 0.0], 4.5 * GHZ)
+
+
+def test_lock_point_takes_the_falling_zero():
+    offsets = [k * 10 * PS for k in range(8)]
+    values = [-0.2, 0.1, 0.3, 0.1, -0.1, -0.3, -0.4, -0.3]
+    assert frontend.lock_point(offsets, values) == pytest.approx(35 * PS)
+
+    # reversed, the only falling zero sits between the first rise and its peak
+    reversed_values = values[::-1]
+    assert frontend.lock_point(offsets, reversed_values) == pytest.approx(60 * PS + 10 * PS * 0.2 / 0.5)
+
+
+def test_lock_point_without_a_zero_fails():
+    with pytest.raises(frontend.BenchError, match="no falling zero"):
+        frontend.lock_point([k * 10 * PS for k in range(8)], [0.1] * 8)
+
+
+# ---------------------------------------------------------------------------
+# Files
+# ---------------------------------------------------------------------------
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(frontend.BenchError, match="no waveform file"):
+        frontend.read_waves(tmp_path / "waves.txt", ["vbuf_p"])
+
+
+def test_garbled_waveform_file_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(vbuf_p)\n" + "\n".join(f"{k}e-12 0.3 0.1" for k in range(200)) + "\n")
+    with pytest.raises(frontend.BenchError, match="garbled"):
+        frontend.read_waves(path, ["vbuf_p"])
