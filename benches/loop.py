@@ -28,8 +28,8 @@ KICK_EDGE_PS   = 200                # the time step stalls on a 20 ps kick edge 
 
 # state chain: bias alone from power-up, then the whole deck with the ring running
 BIAS_CYCLES    = 38                 # vbp is flat from about 100 ns at tt (doc/notes/loop-initial-state.md)
-BIAS_STEP_PS   = 10
-HOLD_NS        = 24.0               # three time constants of vbp after the kick, whole periods
+BIAS_STEP_PS   = 5
+HOLD_NS        = 20.0               # vbp's start-up kick down to a tenth, whole periods
 REF_DELAY_NS   = 1.0                # first rising edge of the state runs
 CODES_HELD     = (16, 32)
 KICK_NS        = 0.3
@@ -39,7 +39,7 @@ SEARCH_NS      = 2.5
 SEARCH_FROM_NS = 0.8                # ring at the new codes' frequency
 CLOSE_NS       = 1.0
 FIRST_FALL_NS  = (CLOSE_NS + 0.3, CLOSE_NS + 4.3)   # first closed-loop sampling edge
-SETTLE_CYCLES  = 8                  # allowed for settling, ahead of the spur window
+SETTLE_CYCLES  = 30                 # allowed for settling, ahead of the spur window (doc/notes/loop-gain-trim.md)
 LOCK_CYCLES    = 20
 SPUR_CYCLES    = 40
 SETTLE_PS      = 1.0                # least settling band about the final mean
@@ -166,11 +166,12 @@ def reference_source(delay_ns):
             f"Rref ref_src ref_in {R_SOURCE}"]
 
 
-def control(stop_ns, max_step_ps, names, data, start_ns=0.0, state_file=None):
-    """Transient from the saved state (uic), writing the named vectors and, if asked, the
-    ASCII state of every node over the last print step."""
-    lines = [".options method=trap rshunt=1e9 klu",
-             f".tran {max_step_ps / 4:.4f}p {stop_ns:.4f}n {start_ns:.4f}n {max_step_ps:.4f}p uic",
+def control(stop_ns, max_step_ps, names, data, start_ns=0.0, state_file=None, uic=True):
+    """Transient from the saved state, writing the named vectors and, if asked, the ASCII
+    state of every node over the last print step."""
+    lines = [".options method=trap rshunt=1e9",
+             f".tran {max_step_ps / 4:.4f}p {stop_ns:.4f}n {start_ns:.4f}n {max_step_ps:.4f}p"
+             + (" uic" if uic else ""),
              ".control"]
     if state_file:
         lines.append("set filetype=ascii")
@@ -245,7 +246,8 @@ def defaults(vdd):
 
 
 def core_deck(ctx, stand_ins, coarse, fine, state, stop_ns, names, data, f_ring,
-              ref_delay_ns=REF_DELAY_NS, kick_ns=None, close_ns=None, state_file=None, start_ns=0.0):
+              ref_delay_ns=REF_DELAY_NS, kick_ns=None, close_ns=None, state_file=None, start_ns=0.0,
+              uic=True):
     """The whole deck from a saved state. With kick_ns the ring is held until then, else it
     runs from the state; close None keeps the loop open."""
     taps = " ".join(f"tap{lane}_ph{k}" for lane in range(1, 5) for k in range(8))
@@ -267,11 +269,13 @@ def core_deck(ctx, stand_ins, coarse, fine, state, stop_ns, names, data, f_ring,
               f"vi_preset div8 vi_hi vi_lo ph_err {taps} ardsample_core"]
     levels = code_levels(coarse, fine)
     levels.update({"kick": int(kick_ns is not None), "vi_preset": 1, "loop_en": 0})
-    lines += source_conditions(ctx.vdd, levels)
+    if uic:
+        lines += source_conditions(ctx.vdd, levels)
     lines += spice.initial_conditions(state, "xcore.")
     if names:
         lines.append(".save " + " ".join(names))
-    lines += control(stop_ns, ring_step_ps(f_ring), names, data, start_ns=start_ns, state_file=state_file)
+    lines += control(stop_ns, ring_step_ps(f_ring), names, data, start_ns=start_ns, state_file=state_file,
+                     uic=uic)
     return "\n".join(lines) + "\n"
 
 
@@ -288,7 +292,7 @@ def held_state(ctx, stand_ins, bias):
     return {name: value for name, value in held.items() if name.startswith("xcore.")}
 
 
-def simulate(build, folder, name, scale=STEP_SCALE, retries=1, factor=0.85):
+def simulate(build, folder, name, scale=STEP_SCALE, retries=2, factor=0.95):
     """Run a deck built by build(). After a time step stall, a run with retries left is
     repeated with its maximum step scaled by factor, which that kind of run keeps from
     then on (doc/notes/loop-initial-state.md)."""
@@ -299,7 +303,10 @@ def simulate(build, folder, name, scale=STEP_SCALE, retries=1, factor=0.85):
             if "timestep too small" not in str(failure).lower() or attempt == retries:
                 raise
             scale[0] *= factor
-            print(f"note: {name} stalled, maximum step scaled to {scale[0]:g}", file=sys.stderr)
+            log = Path(folder) / f"{name}.log"
+            if log.is_file():
+                log.replace(log.with_name(f"{name}.stalled{attempt}.log"))
+            print(f"note: {name} stalled ({failure}), maximum step scaled to {scale[0]:g}", file=sys.stderr)
 
 
 # ===========================================================================
@@ -315,7 +322,7 @@ def search_run(ctx, stand_ins, state, coarse, fine, cache):
         return cache[(coarse, fine)]
     name = f"search_c{coarse}_f{fine}"
     simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, state, SEARCH_NS, SEARCH_SAVED, f"{name}.txt",
-                               N * F_REF), ctx.folder, name)
+                               N * F_REF, uic=False), ctx.folder, name)
     wave = measure.read_wrdata(Path(ctx.folder) / f"{name}.txt", SEARCH_NAMES)
     value = measure.frequency(wave["time"], wave["phb0"], 0.5 * ctx.vdd, SEARCH_FROM_NS * 1e-9,
                               wave["time"][-1])
@@ -336,9 +343,9 @@ def preset_codes(ctx, stand_ins, state):
         trial = coarse | (1 << bit)
         if frequency(trial, FINE_MID) >= target:
             coarse = trial
-    if frequency(coarse, FINE_MID) < target:
-        raise BenchError(f"band search: coarse 0 runs below {target / 1e9:g} GHz")
-    if coarse < 31 and abs(frequency(coarse + 1, FINE_MID) - target) < abs(frequency(coarse, FINE_MID) - target):
+    # below the target even at coarse 0, the fine bank is left to make up what it can
+    if frequency(coarse, FINE_MID) >= target and coarse < 31 and \
+            abs(frequency(coarse + 1, FINE_MID) - target) < abs(frequency(coarse, FINE_MID) - target):
         coarse += 1
 
     # fine, a higher code raises the frequency
@@ -419,7 +426,7 @@ def run_cycles():
 def closed_loop(ctx, stand_ins, state, coarse, fine, ref_delay_ns, f_ring):
     stop_ns = CLOSE_NS + (run_cycles() + 1) * PERIOD * 1e9
     simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, state, stop_ns, SAVED, "loop.txt", f_ring,
-                               ref_delay_ns=ref_delay_ns, close_ns=CLOSE_NS),
+                               ref_delay_ns=ref_delay_ns, close_ns=CLOSE_NS, uic=False),
              ctx.folder, "loop")
     return measure.read_wrdata(Path(ctx.folder) / "loop.txt", NAMES)
 

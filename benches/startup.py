@@ -3,6 +3,7 @@
 # benches/startup.py : power-on to the fourth div8 edge
 # ---------------------------------------------------------------------------
 import argparse
+import resource
 import sys
 from pathlib import Path
 
@@ -20,6 +21,7 @@ SUPPLY_OHM   = 2.0         # supply source impedance
 KICK_HOLD    = 40e-9       # kick held after the ramp
 EDGE         = 20e-12      # reference and logic edges
 REF_PERIOD   = 4e-9
+NO_START_NS  = 9999        # start_ns of a ring that never starts
 LIMIT_CYCLES = 50          # reference cycles simulated at most, 200 ns
 MAX_STEP     = 4e-12       # 50 points a cycle at 5 GHz
 MAX_STEP_FF  = 2e-12       # FF cards, where the prescaler stalls the time step at 3.2 and 4 ps
@@ -234,11 +236,23 @@ def main():
         if data["time"][-1] < LIMIT - step_for(ctx.corner):
             raise spice.SimulationError(f"run ended at {data['time'][-1] * 1e9:.3f} ns, before the "
                                         f"{LIMIT * 1e9:.0f} ns limit ({reason})")
-        raise spice.SimulationError(f"no start within {LIMIT_CYCLES} reference cycles "
-                                    f"({LIMIT * 1e9:.0f} ns): {reason}, div8_free_edges = {free}")
+        # A ring that never starts is a measured result, so the row gets a figure that fails it.
+        print(f"note: no start within {LIMIT_CYCLES} reference cycles ({LIMIT * 1e9:.0f} ns): {reason}",
+              file=sys.stderr)
+        print(f"start_ns = {NO_START_NS}")
+        print(f"div8_free_edges = {free}")
+        print(f"vbp_end_v = {data['vbp'][-1]:.4f}")
+        print(f"sim_cpu_s = {cpu_seconds():.1f}")
+        return
     print(f"start_ns = {elapsed * 1e9:.2f}")
     print(f"div8_free_edges = {free}")
     print(f"vbp_end_v = {data['vbp'][-1]:.4f}")
+    print(f"sim_cpu_s = {cpu_seconds():.1f}")
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 if __name__ == "__main__":

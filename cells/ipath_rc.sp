@@ -6,7 +6,7 @@
 * ===========================================================================
 * Integrator and ripple pole
 * ===========================================================================
-Ci        iout     vss      {12p*cfac}                             $ G_I = gm Tpul / C_I near 2.4e-3 with iscp's 14 uS
+Ci        iout     vss      {6p*cfac}                              $ G_I = gm Tpul / C_I near 4.5e-3 with iscp's 13 uS, zero near a fifth of the crossover
 Rripple   iout     vi       {20k*rfac}                             $ with Cripple, a pole at 66 MHz
 Cripple   vi       vss      {120f*cfac}                            $ much larger than the vi gate loads
 
@@ -26,7 +26,7 @@ Nn_presetb presetb vi_preset vss     vss  nmos_lvt  nfin=4 l=21n   $ matched to 
 Np_top_rail div_x  presetb  vdd      vdd  pmos_rvt  nfin=12 l=21n m=23 $ 8.2 kOhm a fin in triode (tt), 30 Ohm
 Np_top_pass div_top presetb div_x    vdd  pmos_rvt  nfin=12 l=21n m=23 $ as Np_top_rail, rvt for 1/5 of lvt's leakage at 125 C
 Nn_clamp_x div_x   presetb  vss      vss  nmos_lvt  nfin=2  l=21n   $ takes Np_top_rail's leakage
-Rtop      div_top  iout     {1.2k*rfac}                            $ 0.6 kOhm Thevenin, about 10 ns on 13.8 pF at ss
+Rtop      div_top  iout     {1.2k*rfac}                            $ 0.6 kOhm Thevenin, about 5 ns on 6.9 pF at ss
 Rbottom   iout     div_bot  {1.2k*rfac}                            $ equal to Rtop, so the preset is vdd / 2
 Nn_bot_pass div_bot vi_preset div_y  vss  nmos_rvt  nfin=12 l=21n m=17 $ 6.0 kOhm a fin in triode (tt), 30 Ohm
 Nn_bot_rail div_y  vi_preset vss     vss  nmos_rvt  nfin=12 l=21n m=17 $ as Nn_bot_pass, matched in drop to the PMOS pair

@@ -16,11 +16,12 @@ Cbias     ibias_p  vss      {20f*cfac}                             $ filters the
 * ===========================================================================
 * Each side is a source follower into its own resistor, so the pair needs no
 * tail headroom and stays linear down to a vsam of 0.1 V. Gp is set by
-* Tpul / (Rdeg Cs) and follows rfac x cfac.
-Nn_in_p   vcp_p    vsam_p   src_p    vss  nmos_slvt nfin=32 l=42n $ 0.35 uA/fin at 11 uA, gm/ID 30, 1/gm near 3 kOhm (gmid_tt)
+* Tpul / (Rdeg Cs) and follows rfac x cfac. With 17k the whole loop at tt took
+* about 0.8 of its error out in one reference cycle and rang, so Rdeg is 42k.
+Nn_in_p   vcp_p    vsam_p   src_p    vss  nmos_slvt nfin=32 l=42n $ about 0.12 uA/fin at 4 uA, gm/ID near 30, 1/gm near 8 kOhm (gmid_tt)
 Nn_in_n   vcp_n    vsam_n   src_n    vss  nmos_slvt nfin=32 l=42n $ matched to Nn_in_p
-Rdeg_p    src_p    common   {17k*rfac}                             $ Gp 0.36 with 270 fF Cs and 2 ns pul
-Rdeg_n    src_n    common   {17k*rfac}                             $ matched to Rdeg_p
+Rdeg_p    src_p    common   {42k*rfac}                             $ Gp near 0.15 with 270 fF Cs and 2 ns pul, crossover near 11 MHz
+Rdeg_n    src_n    common   {42k*rfac}                             $ matched to Rdeg_p
 Nn_switch common   pul      vss      vss  nmos_lvt  nfin=16 l=21n $ common to both sides, so its resistance adds no differential error
 
 * ===========================================================================

@@ -222,12 +222,11 @@ def test_bench_prints_its_figures(monkeypatch, capsys, tmp_path):
     assert "div8_free_edges = 4" in printed
 
 
-def test_bench_fails_without_a_start_by_the_limit(monkeypatch, capsys, tmp_path):
-    with pytest.raises(SystemExit) as exit_status:
-        run_main(monkeypatch, tmp_path, record(FALSE_EDGES + DIV8_EDGES[:3]))
-    assert exit_status.value.code == 1
+def test_bench_without_a_start_by_the_limit_prints_a_failing_figure(monkeypatch, capsys, tmp_path):
+    run_main(monkeypatch, tmp_path, record(FALSE_EDGES + DIV8_EDGES[:3]))
     captured = capsys.readouterr()
-    assert "start_ns" not in captured.out
+    assert "start_ns = 9999" in captured.out.splitlines()
+    assert "div8_free_edges = 4" in captured.out.splitlines()
     assert "no start within 50 reference cycles (200 ns)" in captured.err
 
 

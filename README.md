@@ -58,10 +58,10 @@ previous isobuf, whose revision is still open).
 | fine_covers_drift | above 0 % | 5.69 % (tt), 2.38 % (ss), 9.64 % (ff) | drift run | met |
 | startup | at most 128 ns | 49.4 ns (tt), 59.0 ns (ss), 47.1 ns (ff) | startup run | met |
 | startup_quiet | 0 edges | 0 (tt, ff), 297 (ss) | startup run | not met at ss |
-| lock_tt | at most 2 ps | 999 (the loop beats, 367 edges in 20 cycles) | loop run, tt | not met |
-| lock | at most 2 ps | 999 at tt | loop run | not met |
-| ref_spur | at most -35 dBc | none, the loop is not locked | loop run | not judged |
-| power | at most 20 mW | none, the loop is not locked (about 4.5 mW unlocked at tt) | loop run, tt | not judged |
+| lock_tt | at most 2 ps | 0.23 ps, 360 edges in the last 20 cycles, settled within 1 ps after 24 cycles | loop run, tt | met |
+| lock | at most 2 ps | 0.23 ps at tt; ss and ff not locked yet | loop run | not met at ss and ff |
+| ref_spur | at most -35 dBc | not yet measured from a locked run | loop run | pending |
+| power | at most 20 mW | about 4.5 mW drawn by an earlier unlocked run at tt | loop run, tt | pending |
 | phase_spacing | at most 3 ps | 5.49 ps (tt), 4.14 ps (ss), 7.28 ps (ff), 20 seeds | spine run | not met |
 | model, logic and flow rows | | not built | | pending |
 
@@ -70,17 +70,18 @@ drift run. The largest drift of a band in use from -40 to 125 C is 3.24 % at
 tt, 4.14 % at ss and 0.42 % at ff, against the plan's 2.5 %, and the fine bank
 covers it with 5.69 %, 2.38 % and 9.64 % to spare.
 
-The whole transistor loop does not lock yet. The loop bench now starts from a
-saved state (the bias block settled alone, then the whole deck with the ring
-running) instead of from power-up, and the proportional path is linear over
-0.45 % of frequency at tt (pumps bench, `--supply`). After the band search
-the free-running ring drifts 1.5 to 2 % upward within about 30 ns, with vbp
-settling on its 8 ns pole, so the closed loop starts far outside its lock-in
-range and beats (`doc/notes/loop-search-drift.md`). The plot below is from an
-earlier run that closed the loop after a 110 ns pre-run from power-up; `make
-loop` rewrites it from the present bench.
+The whole transistor loop locks at tt (loop run, tt, schematic, 56 cycles).
+The bench starts from a saved state (the bias block settled alone, then the
+whole deck with the ring running for 20 ns) instead of from power-up, searches
+the band on the whole deck, and closes the loop at 1 ns with the first sample
+12.9 ps ahead of the lock point. The proportional path takes out about 40 % of
+the error a cycle, and the integral path removes the last 3.7 ps over some 25
+cycles (`doc/notes/loop-gain-trim.md`). Spur and power are measured only once
+the loop has settled, over at least 40 cycles, so they come from the sign-off
+run. The plot below shows the sampled phase error and vi after closure in
+that run.
 
-![first transistor loop run at tt](doc/plots/lock_tt.png)
+![lock transient at tt](doc/plots/lock_tt.png)
 
 Jitter, bandwidth, phase margin, the temperature ramp and cold start are rows
 of the model, which is not built yet, so no figure is given for them. ngspice
@@ -116,21 +117,23 @@ behavioural loop with `make behavioural`. The sizing tables are remade by
 `make tables`.
 
 The CPU time of each bench job (one bench at one corner) is given below, as
-each run printed it (sim_cpu_s, ngspice's CPU time on one core) on a machine
-running seven other jobs. A fully loaded machine adds up to about 40 %.
+each job printed it (sim_cpu_s, ngspice's CPU time on one core). Ring, drift
+and spine come from one whole `signoff run` on eight cores, startup from
+single runs of the bench, and the loop from its single run at tt.
 
-| Bench | tt | ss | ff | Run |
-|---|---|---|---|---|
-| loop | 15.8 min (946 s, no stall), 21.1 min (1263 s, one stalled attempt) | not run alone | not run alone | loop run |
-| ring, -40 C | 9.0 min (537 s) | 5.3 min (320 s) | 9.5 min (567 s) | ring run |
-| ring, 125 C | 7.5 min (450 s) | 5.0 min (298 s) | 5.7 min (342 s) | ring run |
-| drift | 4.4 min (264 s) | 3.9 min (236 s) | 4.9 min (293 s) | drift run |
-| startup | 1.5 min (87 s) | 2.1 min (123 s) | 2.5 min (148 s) | startup run |
-| spine | 3.7 min (222 s) | 4.1 min (245 s) | 3.4 min (201 s) | spine run |
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 19.7 min (1184 s, 56 cycles; about 25 min with the 70 cycles it now runs) | not run alone | not run alone |
+| ring, -40 C | 7.6 min (454 s) | 5.4 min (323 s) | 10.3 min (616 s) |
+| ring, 125 C | 6.7 min (400 s) | 5.3 min (316 s) | 6.8 min (407 s) |
+| drift | 3.9 min (233 s) | 3.0 min (179 s) | 5.1 min (306 s) |
+| startup | 1.5 min (87 s) | 2.1 min (123 s) | 2.5 min (148 s) |
+| spine | 3.5 min (207 s) | 3.2 min (191 s) | 3.6 min (218 s) |
 
-The loop bench is over its 15 minutes at tt. The closed-loop run alone takes
-about 3.7 CPU seconds a simulated nanosecond at 50 steps a ring cycle, and it
-needs 8 settling and 40 spur cycles after closure.
+The loop bench is over its 15 minutes at tt. Its closed-loop run alone takes
+about 4.8 CPU seconds a simulated nanosecond at 50 steps a ring cycle (about
+4.6 Newton iterations a time point over some 550 BSIM-CMG devices), and it
+needs the settling cycles and 40 spur cycles after closure.
 
 ## 4. Repository
 
@@ -148,7 +151,8 @@ needs 8 settling and 40 spur cycles after closure.
 ## 5. Open items
 
 Everything that is not met or not built yet stands in `signoff/pending` with
-its reason. The whole transistor loop does not lock yet, so lock_tt is on that
-list too. The control logic, the behavioural model with its noise budget, the
-logic's flow and three of the four planted faults are not built yet. The rules
-that the logic must follow are in `doc/ctrl.rst`.
+its reason. The loop locks at tt but not yet at ss and ff, and the loop bench
+takes about 25 CPU minutes at tt against 15 for a bench job. The control
+logic, the behavioural model with its noise budget, the logic's flow and three
+of the four planted faults are not built yet. The rules that the logic must
+follow are in `doc/ctrl.rst`.
