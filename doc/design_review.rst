@@ -14,7 +14,9 @@ working concrete cases through it: headroom, range, stability and start-up at
 the worst corner, the logic's sequences and the CPU time of the longest run.
 The findings DR-1 to DR-9 were folded into the plan before the first block was
 drawn. A second reading of the plan added DR-10 to DR-12, and the first
-block benches added DR-13. Each row gives the
+block benches added DR-13. A review of the first transistor blocks, benches and
+loop run added DR-14 to DR-25, and a review of the revised plan DR-26 to
+DR-30. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A cover marked *not yet built* names a part that is still
 on the pending list (``signoff/pending``).
@@ -153,3 +155,127 @@ The findings are listed below.
        drop the 18/N scaling from the proportional path. Not yet decided.
      - Still open, listed as detector_gain_over_n. The model's rows over N = 16
        and 20 will show it.
+   * - DR-14
+     - tt. isobuf driven at the ring's own 0 to 0.34 V swing instead of 0 to
+       0.5 V: output swing 191 mV at 5 GHz, detector gain 0.139 V/rad, vsam
+       common mode 0.64 V.
+     - serious
+     - Fixed. An nmos_slvt input stage restored by an inverter drives the
+       cascoded output switches at full swing; common-mode feedback sets vbuf
+       near 0.33 V; the switched sources take a local copy of vbias. 622, 490
+       and 724 mV pp at tt, ss and ff.
+     - ``benches/frontend.py`` driven by ring_vco at tt, ss and ff
+       (``doc/notes/isobuf-ring-swing.md``); the loop run at tt.
+   * - DR-15
+     - tt. The proportional pair is linear over about 62 mV of vp, 10 ps of
+       phase and 0.09 % of frequency, so the loop slips after closing.
+     - serious
+     - Fixed. Resistor-degenerated pair with three times the tail and a 6:1
+       output, linear over 0.45 % at tt, 0.31 % at ss and 0.47 % at ff.
+     - ``benches/pumps.py --supply`` (p_linear_range_pct); the loop run's
+       settling at tt.
+   * - DR-16
+     - ss and ff. Gp, G_I and the detector gain follow rfac x cfac and the
+       isobuf current, so the bandwidth spans 7 to 51 MHz over corners.
+     - serious
+     - Open. The switched-capacitor servo of the pump degeneration and the
+       reference-derived isobuf current are not built.
+     - The model's bandwidth and margin rows (not yet built); listed as
+       pump_gain_spread.
+   * - DR-17
+     - ss. The fastest band reaches 4.56 to 4.60 GHz because the ring current
+       follows the passives.
+     - serious
+     - Open. The switched-capacitor ring current is not built.
+     - Ring bench range_high at every corner (missed at ss, 4.58 GHz); listed
+       as ring_current_reference.
+   * - DR-18
+     - ss, -40 C, band 0. The fine fingers sit near triode and the LSB
+       compresses 44 % over the code range.
+     - serious
+     - Open. The DAC summed at vss is not built. The fine_step row is met at
+       every corner (largest 0.187 %), but the smallest step is 0.055 % against
+       the plan's 0.13 %.
+     - Ring bench fine_step and fine_monotonic, drift bench.
+   * - DR-19
+     - tt. lockcomp's 19 mV threshold on vp is about 3 ps of phase and moves
+       with the gains.
+     - serious
+     - Open. lockdet is not built.
+     - lockdet bench and the logic bench (not yet built); listed as lockdet.
+   * - DR-20
+     - tt. The header copies the bias reference's relative noise through a pole
+       inside the loop bandwidth.
+     - serious
+     - Open. The 50 to 80 kHz gate filters and .noise runs are not built.
+     - The noise budget's jitter row (not yet built).
+   * - DR-21
+     - tt, 20 seeds. phase_buf slices near the top of the 0.34 V swing, 5.47 ps
+       of spacing error and 32 % duty.
+     - serious
+     - Open. The crossing-point restorer is not built.
+     - Spine bench, 5.49, 4.14 and 7.28 ps at tt, ss and ff, with tap duty 29
+       to 71 % at tt.
+   * - DR-22
+     - ss, 125 C, clock held low. tspc_div8 runs as a ring oscillator with the
+       ring dead.
+     - serious
+     - Open. The prescaler keepers are not built.
+     - Startup bench div8_free_edges (startup_quiet): 0 at tt and ff, 297 at
+       ss.
+   * - DR-23
+     - ff with passives +15 %. Boosted nodes peak at 1.109 V.
+     - minor
+     - Open.
+     - The crossing run (not yet run).
+   * - DR-24
+     - The first loop run printed spur and power from an unlocked loop, with a
+       spur window inside acquisition and a count check blind to a ring that
+       stops early.
+     - serious
+     - Fixed. The lock window ends at the record's last reference edge; spur
+       and power come only from a locked loop, over the cycles after settling,
+       at least 40; otherwise the bench fails.
+     - ``tests/test_loop.py``: locked record, stopped ring, wrong frequency,
+       late settling, both signs and both larger sides.
+   * - DR-25
+     - 8 cores. The sign-off run took about 500 CPU minutes, with the loop from
+       power-up at 2 ps steps.
+     - serious
+     - Partly fixed. The loop starts from a saved state at 50 steps a cycle,
+       the ring bench measures steps at the ends and carries with the DAC
+       currents from operating points, and startup stops at its fourth edge.
+       Ring, drift, spine and startup jobs run 3 to 10 CPU minutes; the loop at
+       tt takes about 25.
+     - CPU minutes of every job in the README, from the bench's own sim_cpu_s;
+       listed as loop_cpu_budget.
+   * - DR-26
+     - Cold start at ss or ff passives. The header filter opens on kick while
+       the references still settle.
+     - serious
+     - Open. The filters and the logic's settle count are not built.
+     - Startup or bias bench and logic bench cases (not yet built).
+   * - DR-27
+     - tt, N = 20. lockdet on the bare ring is centred away from the loop's
+       lock point after isobuf.
+     - serious
+     - Open. The isobuf replicas for lockdet are not built.
+     - lockdet bench (not yet built).
+   * - DR-28
+     - tt. Samplers switching 0.5 fF on ring nodes give a spur near -40 dBc.
+     - serious
+     - Open. The replicas and input dummies are not built.
+     - The loop run's ref_spur at every corner.
+   * - DR-29
+     - -40 against 125 C. The ring gain and the detector slope each follow the
+       V mix, only their product is a ratio.
+     - serious
+     - Open.
+     - The model's bandwidth rows over temperature (not yet built).
+   * - DR-30
+     - ss. A binary coarse bank with a ratio of 2.3 steps 3.2 to 3.95 % in the
+       serving bands.
+     - serious
+     - Open. The ring current from switched capacitors and a 1.8 ratio are not
+       built.
+     - Ring bench, serving-band step and calibrated code (not yet printed).

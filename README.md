@@ -42,44 +42,46 @@ The sign-off run (`make check`) writes every row at every corner to
 `build/signoff/ardsample/spec/table.md`.
 
 The rows of the specification are listed below with the best figure of the
-present schematic. "ring run" is `benches/ring.py`, "drift run" is
-`benches/drift.py`, "startup run" is `benches/startup.py`, "loop run" is
-`benches/loop.py` and "spine run" is `benches/spine.py`, each run alone at the
-corner named on the schematic of its day (ring and drift at ff with the
-previous isobuf, whose revision is still open).
+present schematic. "sign-off run" is the whole `signoff run` of the commit
+that added this table, on the schematic, with each bench at each corner; "ring
+run" is `benches/ring.py`, "drift run" is `benches/drift.py`, "startup run" is
+`benches/startup.py`, "loop run" is `benches/loop.py` and "spine run" is
+`benches/spine.py`, each within that sign-off run.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
 | range_low | at most 4.0 GHz | 3.88 GHz (ff, 125 C), the highest of the six points | ring run | met |
-| range_high | at least 5.0 GHz | 6.17 GHz (tt, 125 C), 4.59 GHz (ss, -40 C), 4.65 GHz (ss, 125 C) | ring run | not met at ss |
-| band_overlap | at least 20 % | 99.1 % (ss, -40 C), the least | ring run | met |
-| fine_step | at most 0.2 % | 0.186 % (tt, 125 C), 0.184 % (ff, 125 C) | ring run | met |
-| fine_monotonic | above 0 % | 0.052 % (ss, -40 C), the least | ring run | met |
-| fine_covers_drift | above 0 % | 5.69 % (tt), 2.38 % (ss), 9.64 % (ff) | drift run | met |
-| startup | at most 128 ns | 49.4 ns (tt), 59.0 ns (ss), 47.1 ns (ff) | startup run | met |
+| range_high | at least 5.0 GHz | 6.17 GHz (tt, 125 C), 4.58 GHz (ss, -40 C), 4.65 GHz (ss, 125 C) | ring run | not met at ss |
+| band_overlap | at least 20 % | 99.4 % (ss, -40 C), the least | ring run | met |
+| fine_step | at most 0.2 % | 0.187 % (tt, 125 C), the largest | ring run | met |
+| fine_monotonic | above 0 % | 0.055 % (ss, -40 C), the least | ring run | met |
+| fine_covers_drift | above 0 % | 2.35 % (ss), the least | drift run | met |
+| startup | at most 128 ns | 59.5 ns (ss), the longest | startup run | met |
 | startup_quiet | 0 edges | 0 (tt, ff), 297 (ss) | startup run | not met at ss |
-| lock_tt | at most 2 ps | 0.23 ps, 360 edges in the last 20 cycles, settled within 1 ps after 24 cycles | loop run, tt | met |
-| lock | at most 2 ps | 0.23 ps at tt; ss and ff not locked yet | loop run | not met at ss and ff |
-| ref_spur | at most -35 dBc | not yet measured from a locked run | loop run | pending |
-| power | at most 20 mW | about 4.5 mW drawn by an earlier unlocked run at tt | loop run, tt | pending |
+| lock_tt | at most 2 ps | 0.097 ps, 360 edges in the last 20 cycles, settled within 1 ps after 26 cycles | loop run, tt | met |
+| lock | at most 2 ps | 0.097 ps (tt); 1.84 ps at ss but settled only after 50 cycles, so the bench gave no figure; ff stalled | loop run | not met at ss and ff |
+| ref_spur | at most -35 dBc | -62.5 dBc (tt); none at ss and ff | loop run | not judged at ss and ff |
+| power | at most 20 mW | 4.48 mW (tt, locked, spine included) | loop run, tt | met |
 | phase_spacing | at most 3 ps | 5.49 ps (tt), 4.14 ps (ss), 7.28 ps (ff), 20 seeds | spine run | not met |
 | model, logic and flow rows | | not built | | pending |
 
 The ring's drift at fixed codes, the design's main risk, is measured by the
-drift run. The largest drift of a band in use from -40 to 125 C is 3.24 % at
-tt, 4.14 % at ss and 0.42 % at ff, against the plan's 2.5 %, and the fine bank
-covers it with 5.69 %, 2.38 % and 9.64 % to spare.
+drift run. The fine bank covers the largest drift of a band in use from -40
+to 125 C with 2.35 % to spare at ss, the least margin of the three corners;
+the drift itself exceeds the plan's 2.5 % at tt and ss (3.2 and 4.1 % in the
+drift bench's single runs at those corners).
 
-The whole transistor loop locks at tt (loop run, tt, schematic, 56 cycles).
-The bench starts from a saved state (the bias block settled alone, then the
-whole deck with the ring running for 20 ns) instead of from power-up, searches
-the band on the whole deck, and closes the loop at 1 ns with the first sample
-12.9 ps ahead of the lock point. The proportional path takes out about 40 % of
-the error a cycle, and the integral path removes the last 3.7 ps over some 25
-cycles (`doc/notes/loop-gain-trim.md`). Spur and power are measured only once
-the loop has settled, over at least 40 cycles, so they come from the sign-off
-run. The plot below shows the sampled phase error and vi after closure in
-that run.
+The whole transistor loop locks at tt (loop run, tt, schematic). The bench
+starts from a saved state (the bias block settled alone, then the whole deck
+with the ring running for 20 ns) instead of from power-up, searches the band
+on the whole deck (coarse 12, fine 25, 4.4986 GHz free-running), and closes
+the loop at 1 ns with the first sample 13.1 ps ahead of the lock point. The
+proportional path takes out about 40 % of the error a cycle, and the integral
+path removes the last 3.7 ps over some 25 cycles (`doc/notes/loop-gain-trim.md`).
+Spur and power are measured over the 44 cycles after settling. The plot below
+shows the sampled phase error and vi after closure in the single loop run at
+tt that preceded the sign-off run (56 cycles, the same codes and figures to
+within 0.2 ps).
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
@@ -117,23 +119,23 @@ behavioural loop with `make behavioural`. The sizing tables are remade by
 `make tables`.
 
 The CPU time of each bench job (one bench at one corner) is given below, as
-each job printed it (sim_cpu_s, ngspice's CPU time on one core). Ring, drift
-and spine come from one whole `signoff run` on eight cores, startup from
-single runs of the bench, and the loop from its single run at tt.
+each job printed it (sim_cpu_s, ngspice's CPU time on one core) in the
+sign-off run on eight cores. That run took 39 minutes of wall time and about
+140 CPU minutes, the planted fault's three startup runs included.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 19.7 min (1184 s, 56 cycles; about 25 min with the 70 cycles it now runs) | not run alone | not run alone |
-| ring, -40 C | 7.6 min (454 s) | 5.4 min (323 s) | 10.3 min (616 s) |
-| ring, 125 C | 6.7 min (400 s) | 5.3 min (316 s) | 6.8 min (407 s) |
-| drift | 3.9 min (233 s) | 3.0 min (179 s) | 5.1 min (306 s) |
-| startup | 1.5 min (87 s) | 2.1 min (123 s) | 2.5 min (148 s) |
-| spine | 3.5 min (207 s) | 3.2 min (191 s) | 3.6 min (218 s) |
+| loop | 25.1 min (1507 s) | 21.3 min (1276 s) | under 1 min, stalled in its state run |
+| ring, -40 C | 9.4 min (563 s) | 6.4 min (382 s) | 12.0 min (721 s) |
+| ring, 125 C | 8.0 min (478 s) | 6.0 min (358 s) | 7.9 min (475 s) |
+| drift | 4.5 min (271 s) | 3.4 min (203 s) | 5.9 min (352 s) |
+| startup | 1.2 min (72 s) | 2.1 min (126 s) | 2.2 min (130 s) |
+| spine | 3.9 min (232 s) | 3.4 min (206 s) | 4.0 min (242 s) |
 
-The loop bench is over its 15 minutes at tt. Its closed-loop run alone takes
-about 4.8 CPU seconds a simulated nanosecond at 50 steps a ring cycle (about
-4.6 Newton iterations a time point over some 550 BSIM-CMG devices), and it
-needs the settling cycles and 40 spur cycles after closure.
+The loop bench is over its 15 minutes at tt and ss. Its closed-loop run alone
+takes about 4.8 CPU seconds a simulated nanosecond at 50 steps a ring cycle
+(about 4.6 Newton iterations a time point over some 550 BSIM-CMG devices), and
+it needs 30 settling and 40 spur cycles after closure.
 
 ## 4. Repository
 

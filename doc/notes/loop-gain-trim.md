@@ -9,3 +9,5 @@ With 42k the error fell smoothly, by about 40 % a cycle, but then held near -2.9
 The plateau scales with the frequency offset left by the band search, up to half a fine step (0.07 %, about 8 ps), over the proportional gain of about 0.009 % a picosecond. Holding it under 1 ps within a dozen cycles needs a faster integral path than its phase margin allows, or a finer last step of the search.
 
 These gains are trimmed at tt alone. The bandwidth and phase margin rows belong to the model, which is not built yet, and the gains still follow rfac x cfac at the other corners.
+
+In the sign-off run with 70 cycles the loop at tt gave lock_error_ps = 0.097, settle_cycles = 26, spur_dbc = -62.5 and power_mw = 4.48 over 44 settled cycles, at 1507 CPU s. At ss it reached the right count with 1.84 ps of wander but took 50 cycles to settle within 1 ps, so that corner's bench gives no figure yet.
