@@ -4,7 +4,7 @@ The first loop bench started every deck from power-up and closed the loop at 110
 
 The bench now builds its initial state in two short runs and starts every later run from it.
 
-1. The bias block alone, driven by refbuf from the reference and loaded by the pumps' bias diodes, with hbinv driving the sampler's gates, runs from power-up for 38 reference cycles. Its nodes, vbp, the pump bias lines and the boosted rail are saved from the last print step of an ASCII raw file, and the sampling gate's delay after ref_in's falling edge is measured over the last period.
+1. The bias block alone, driven by refbuf from the reference and loaded by the pumps' bias diodes, with hbinv driving the sampler's gates, runs from power-up for 38 reference cycles. The sampler's inputs are held at vdd/2 by a source in this run, which only preconditions the bias and the boosted rail and measures no figure of any row. Its nodes, vbp, the pump bias lines and the boosted rail are saved from the last print step of an ASCII raw file, and the sampling gate's delay after ref_in's falling edge is measured over the last period.
 2. The whole deck starts from the saved bias with `uic`, Ci and vi at the preset, the proportional filter precharged to vdd and the boosted rail near its clamp. Kick is released at 0.3 ns and the ring runs for 20 ns, five reference periods, at mid codes. Every node of the core is saved again.
 
 The band search and the closed loop then start from this running state, with `.ic` on every node of the core and without `uic`, so that ngspice solves the devices' internal nodes against the saved voltages before the transient starts. The loop is closed at 1 ns. Each state run ends a whole number of reference periods after a rising reference edge, so every chained run starts in the same reference phase.
