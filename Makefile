@@ -9,7 +9,7 @@ CONFIG  := signoff/ardsample.toml
 JOBS    ?= 8
 OUT     := build/signoff
 
-.PHONY: deps loop check test signoff tables ring drift startup spine behavioural clean
+.PHONY: deps loop check test signoff tables ring drift startup spine behavioural logic clean
 
 # ---------------------------------------------------------------------------
 # Python packages the benches and tests import
@@ -38,6 +38,11 @@ behavioural:
 # ---------------------------------------------------------------------------
 ring drift startup spine: deps
 	signoff sim $(CONFIG) $@ --corner tt --out $(OUT)/$@_tt
+
+# The logic's Verilator bench and its Icarus reset test
+logic:
+	signoff sim $(CONFIG) logic --out $(OUT)/logic
+	signoff sim $(CONFIG) reset --out $(OUT)/reset
 
 tables:
 	$(PYTHON) sizing/sweep.py

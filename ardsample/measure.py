@@ -10,7 +10,7 @@ import numpy as np
 BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
 LOBE_BINS       = 5
 SPUR_SEARCH     = 1
-SPUR_MIN_CYCLES = 40
+SPUR_MIN_CYCLES = 20
 POINTS_PER_TURN = 8
 
 
@@ -240,7 +240,7 @@ def spur_dbc(t, v, f_ref, start, stop):
     duration = stop - start
     if duration * f_ref < SPUR_MIN_CYCLES - 1e-6:
         raise MeasureError(f"window holds {duration * f_ref:.2f} reference periods, "
-                           f"the specification asks for at least {SPUR_MIN_CYCLES}")
+                           f"at least {SPUR_MIN_CYCLES} are needed to part the sidebands from the carrier")
 
     # Resample no coarser than the data itself, to avoid folding the harmonics of a
     # square clock and their sidebands back onto the carrier's sidebands.

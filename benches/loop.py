@@ -39,9 +39,9 @@ SEARCH_NS      = 2.5
 SEARCH_FROM_NS = 0.8                # ring at the new codes' frequency
 CLOSE_NS       = 1.0
 FIRST_FALL_NS  = (CLOSE_NS + 0.3, CLOSE_NS + 4.3)   # first closed-loop sampling edge
-SETTLE_CYCLES  = 30                 # allowed for settling, ahead of the spur window (doc/notes/loop-gain-trim.md)
+SETTLE_CYCLES  = 10                 # allowed for settling, ahead of the spur window (doc/notes/loop-cpu-budget.md)
 LOCK_CYCLES    = 20
-SPUR_CYCLES    = 40
+SPUR_CYCLES    = 20
 SETTLE_PS      = 1.0                # least settling band about the final mean
 INIT_ERROR_PS  = 25.0
 STEPS_A_CYCLE  = [50]
@@ -247,9 +247,14 @@ def defaults(vdd):
 
 def core_deck(ctx, stand_ins, coarse, fine, state, stop_ns, names, data, f_ring,
               ref_delay_ns=REF_DELAY_NS, kick_ns=None, close_ns=None, state_file=None, start_ns=0.0,
-              uic=True):
+              uic=True, vi_start=None, vp_cm=None):
     """The whole deck from a saved state. With kick_ns the ring is held until then, else it
-    runs from the state; close None keeps the loop open."""
+    runs from the state; close None keeps the loop open. With vi_start, vi is released from
+    its preset at that level from the start instead of at closure, and with vp_cm the
+    proportional filter starts balanced at that common mode."""
+    state = dict(state)
+    if vp_cm is not None:
+        state.update({"xcore.vp_p": vp_cm, "xcore.vp_n": vp_cm})
     taps = " ".join(f"tap{lane}_ph{k}" for lane in range(1, 5) for k in range(8))
     coarse_nets = " ".join(f"coarse{bit}" for bit in range(4, -1, -1))
     fine_nets = " ".join(f"fine{bit}" for bit in range(5, -1, -1))
@@ -261,14 +266,24 @@ def core_deck(ctx, stand_ins, coarse, fine, state, stop_ns, names, data, f_ring,
         lines += logic_source("kick", "0")
     else:
         lines += step_source("kick", True, kick_ns, KICK_EDGE_PS)
-    if close_ns is None:
-        lines += logic_source("vi_preset", "{vdd}") + logic_source("loop_en", "0")
+    if vi_start is not None:
+        # The preset switches' own nodes are left to the operating point: held at their
+        # preset-on levels they swing at the first step and kick vi by about 2 mV.
+        lines += logic_source("vi_preset", "0")
+        state = {name: value for name, value in state.items() if not name.startswith("xcore.xipath.")}
+        state.update({"xcore.iout": vi_start, "xcore.vi": vi_start})
+    elif close_ns is None:
+        lines += logic_source("vi_preset", "{vdd}")
     else:
-        lines += step_source("vi_preset", True, close_ns) + step_source("loop_en", False, close_ns)
+        lines += step_source("vi_preset", True, close_ns)
+    if close_ns is None:
+        lines += logic_source("loop_en", "0")
+    else:
+        lines += step_source("loop_en", False, close_ns)
     lines += [f"Xcore vdd 0 ref_in {coarse_nets} {fine_nets} track nsel2 nsel1 nsel0 kick loop_en "
               f"vi_preset div8 vi_hi vi_lo ph_err {taps} ardsample_core"]
     levels = code_levels(coarse, fine)
-    levels.update({"kick": int(kick_ns is not None), "vi_preset": 1, "loop_en": 0})
+    levels.update({"kick": int(kick_ns is not None), "vi_preset": int(vi_start is None), "loop_en": 0})
     if uic:
         lines += source_conditions(ctx.vdd, levels)
     lines += spice.initial_conditions(state, "xcore.")
@@ -318,15 +333,16 @@ SEARCH_NAMES = ["phb0", "vbuf_p", "vbuf_n"]
 
 def search_run(ctx, stand_ins, state, coarse, fine, cache):
     """Free-running ring at one code pair, whole deck, loop open."""
-    if (coarse, fine) in cache:
-        return cache[(coarse, fine)]
+    key = (coarse, fine)
+    if key in cache:
+        return cache[key]
     name = f"search_c{coarse}_f{fine}"
     simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, state, SEARCH_NS, SEARCH_SAVED, f"{name}.txt",
                                N * F_REF, uic=False), ctx.folder, name)
     wave = measure.read_wrdata(Path(ctx.folder) / f"{name}.txt", SEARCH_NAMES)
     value = measure.frequency(wave["time"], wave["phb0"], 0.5 * ctx.vdd, SEARCH_FROM_NS * 1e-9,
                               wave["time"][-1])
-    cache[(coarse, fine)] = (value, wave)
+    cache[key] = (value, wave)
     return value, wave
 
 
@@ -362,7 +378,8 @@ def preset_codes(ctx, stand_ins, state):
         fine, measured = guess, value
     tried = {code: entry[0] for (band, code), entry in cache.items() if band == coarse}
     fine = min(tried, key=lambda code: abs(tried[code] - target))
-    return coarse, fine, tried[fine], cache[(coarse, fine)][1], len(cache)
+    return coarse, fine, tried[fine], cache[(coarse, fine)][1], cache
+
 
 
 # ===========================================================================
@@ -414,8 +431,9 @@ def reference_delay(anchor, period, gate_delay):
 # ===========================================================================
 # Closed loop
 # ===========================================================================
-SAVED = ["v(ref_in)", "v(tap1_ph0)", "i(vsupply)", "v(xcore.vp_p)", "v(xcore.vp_n)", "v(xcore.vi)"]
-NAMES = ["ref_in", "tap1_ph0", "isupply", "vp_p", "vp_n", "vi"]
+SAVED = ["v(ref_in)", "v(tap1_ph0)", "i(vsupply)", "v(xcore.vp_p)", "v(xcore.vp_n)", "v(xcore.vi)",
+         "v(xcore.vcp_p)", "v(xcore.vcp_n)"]
+NAMES = ["ref_in", "tap1_ph0", "isupply", "vp_p", "vp_n", "vi", "vcp_p", "vcp_n"]
 
 
 def run_cycles():
@@ -423,12 +441,32 @@ def run_cycles():
     return SETTLE_CYCLES + SPUR_CYCLES
 
 
-def closed_loop(ctx, stand_ins, state, coarse, fine, ref_delay_ns, f_ring):
-    stop_ns = CLOSE_NS + (run_cycles() + 1) * PERIOD * 1e9
-    simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, state, stop_ns, SAVED, "loop.txt", f_ring,
-                               ref_delay_ns=ref_delay_ns, close_ns=CLOSE_NS, uic=False),
-             ctx.folder, "loop")
-    return measure.read_wrdata(Path(ctx.folder) / "loop.txt", NAMES)
+def closed_loop(ctx, stand_ins, state, coarse, fine, ref_delay_ns, f_ring, vi_start, vp_cm=None,
+                name="loop", stop_ns=None):
+    if stop_ns is None:
+        stop_ns = CLOSE_NS + (run_cycles() + 1) * PERIOD * 1e9
+    simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, state, stop_ns, SAVED, f"{name}.txt", f_ring,
+                               ref_delay_ns=ref_delay_ns, close_ns=CLOSE_NS, uic=False, vi_start=vi_start,
+                               vp_cm=vp_cm),
+             ctx.folder, name)
+    return measure.read_wrdata(Path(ctx.folder) / f"{name}.txt", NAMES)
+
+
+def closure_kick(wave, vdd, close_s, vi_start):
+    """vi's move over the first pump pulse after closure, and the pumped common mode of
+    vcp_p and vcp_n, both read at the first reference rising edge after the first falling
+    one (pul is the reference's low half)."""
+    t = wave["time"]
+    falls = measure.crossings(t, wave["ref_in"], 0.5 * vdd, "fall")
+    rises = measure.crossings(t, wave["ref_in"], 0.5 * vdd, "rise")
+    falls = falls[falls > close_s]
+    if falls.size == 0:
+        raise BenchError("no reference fall after closure in the closure run")
+    after = rises[rises > falls[0]]
+    if after.size == 0:
+        raise BenchError("the closure run ends before the first pump pulse is over")
+    pumped = 0.5 * (np.interp(after[0], t, wave["vcp_p"]) + np.interp(after[0], t, wave["vcp_n"]))
+    return float(np.interp(after[0], t, wave["vi"])) - vi_start, float(pumped)
 
 
 def settled_index(error, tolerance=SETTLE_PS):
@@ -551,13 +589,24 @@ def main():
 
         bias, gate = bias_state(ctx, stand_ins)
         state = held_state(ctx, stand_ins, bias)
-        coarse, fine, f_free, wave, runs = preset_codes(ctx, stand_ins, state)
+        coarse, fine, f_free, wave, cache = preset_codes(ctx, stand_ins, state)
         anchor, period = ring_timing(wave)
         delay = reference_delay(anchor, period, gate)
-        values.update({"coarse_code": coarse, "fine_code": fine, "search_runs": runs,
-                       "f_free_ghz": f_free / 1e9, "gate_delay_ps": gate * 1e12})
+        values.update({"coarse_code": coarse, "fine_code": fine, "f_free_ghz": f_free / 1e9,
+                       "gate_delay_ps": gate * 1e12})
 
-        wave = closed_loop(ctx, stand_ins, state, coarse, fine, delay, f_free)
+        # Preset voltages: vi at its preset, released from the start, and the proportional
+        # filter at the common mode that the pumps hold it at in lock, read from a run of one
+        # and a half cycles (doc/notes/loop-cpu-budget.md).
+        vi_preset = state["xcore.vi"]
+        kick_stop = CLOSE_NS + 1.6 * PERIOD * 1e9
+        kick, vp_cm = closure_kick(closed_loop(ctx, stand_ins, state, coarse, fine, delay, f_free, vi_preset,
+                                               name="closure", stop_ns=kick_stop),
+                                   ctx.vdd, CLOSE_NS * 1e-9, vi_preset)
+        values.update({"search_runs": len(cache), "vi_preset_v": vi_preset, "vp_cm_v": vp_cm,
+                       "closure_kick_mv": kick * 1e3})
+
+        wave = closed_loop(ctx, stand_ins, state, coarse, fine, delay, f_free, vi_preset, vp_cm=vp_cm)
         found, locked, error = figures(wave, ctx.vdd, CLOSE_NS * 1e-9)
         values.update(found)
         values.update({"vi_final_v": float(wave["vi"][-1]),

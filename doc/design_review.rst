@@ -58,8 +58,8 @@ The findings are listed below.
      - serious
      - lockcomp flags ph_err beyond one eighth of a period. Lock needs 64
        clean cycles and the right count.
-     - lockcomp is built and runs in the loop bench. The logic bench case with
-       a beating plant is not yet built.
+     - lockcomp is built and runs in the loop bench. The logic bench case
+       with a plant beating at 12 MHz (never declared locked).
    * - DR-4
      - Tracker step 31 to 32 with each finger slewed by its own RC. At 5 %
        supply error the fingers overlap or leave a gap, and the frequency
@@ -76,16 +76,19 @@ The findings are listed below.
      - serious
      - kick holds ph0 low and ph4 high during reset. The logic's watchdog
        kicks again and sets cal_fail after three tries.
-     - Startup row (fourth div8 edge within 128 ns, every corner) and the
-       planted fault under ``tests/faults``. The logic case with div8 dead is
-       not yet built.
+     - Startup row (fourth div8 edge within 128 ns, every corner), the
+       planted fault under ``tests/faults``, and the logic bench case with
+       div8 dead (three kicks, then cal_fail).
    * - DR-6
      - A higher coarse code lowers the frequency and a higher fine code
        raises it, so one move rule drives the coarse search to an end code.
      - minor
      - The move is sign x gain x e x 8 / k, with the sign stated per bank.
-     - Logic bench cases at N = 16, 18, 20 and with the gain 50 % off (not
-       yet built).
+     - Logic bench cases at N = 16, 18, 20 and with the gain 50 % off, and
+       the planted fault ``tests/faults/logic_fine_sign.patch``. The plan's
+       written sign was reversed for e = count - kN; the logic moves coarse
+       by +gain x e x 8 / k and fine by the opposite sign
+       (``doc/notes/logic-move-sign.md``).
    * - DR-7
      - pul lasts half a period and vp changes only at hold, so the loop delay
        is at least 4 ns, not 3.5 ns.
@@ -132,8 +135,8 @@ The findings are listed below.
      - serious
      - Take one more k = 16 count after the last coarse move and base the
        fine jump on it (136 more cycles, 3.36 us in all).
-     - Rule written into the logic's description. Cold start at every N in
-       the logic bench and model (not yet built).
+     - Rule built into the logic. Cold start at N = 16, 18 and 20 in the
+       logic bench; the model's cold start is not yet built.
    * - DR-12
      - Locked at N = 16, the user writes n = 20. The locked loop has no
        divider and stays on the 16th harmonic, the count reads 64 where 80 is
@@ -142,8 +145,8 @@ The findings are listed below.
      - serious
      - Restart the whole band search on an accepted change of N, and whenever
        a relock has not reached lock with the right count within a set time.
-     - Rule written into the logic's description. Both cases in the logic
-       bench (not yet built).
+     - Rule built into the logic. The logic bench cases with N changed while
+       locked (whole search restarts) and with a forced relock.
    * - DR-13
      - The isobuf output is a slew into the sampler's hold capacitance, so the
        detector gain A falls as 1/f (0.57 V/rad at 4.5 GHz and 0.49 V/rad at
@@ -253,8 +256,11 @@ The findings are listed below.
      - Cold start at ss or ff passives. The header filter opens on kick while
        the references still settle.
      - serious
-     - Open. The filters and the logic's settle count are not built.
-     - Startup or bias bench and logic bench cases (not yet built).
+     - Open for the filters, which are not built. The logic's reference
+       watch (a stopped reference clears lock and restarts from the settle
+       step) is built.
+     - Logic bench case with a stopped reference; the startup or bias bench
+       case with the filters is not yet built.
    * - DR-27
      - tt, N = 20. lockdet on the bare ring is centred away from the loop's
        lock point after isobuf.

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from ardsample import spice
+from ardsample import measure, spice
 from ardsample.measure import MeasureError
 from benchload import NS, PS, VDD, bench
 
@@ -130,11 +130,13 @@ def test_wrong_frequency_is_not_locked():
 
 
 def test_late_settling_leaves_no_spur_window():
+    # With equal lock and spur windows a locked record always leaves a whole spur window,
+    # so the branch is driven with a spur window longer than the lock window.
     wave = record(decaying(25.0, tau=40 * NS), cycles=50)
-    values, locked, _ = loop.figures(wave, VDD, CLOSE)
+    values, locked, _ = loop.figures(wave, VDD, CLOSE, spur_cycles=40)
     assert not locked
     assert values["lock_error_ps"] < 999.0
-    assert values["settle_cycles"] > 50 - loop.SPUR_CYCLES
+    assert values["settle_cycles"] > 50 - 40
     assert "spur_dbc" not in values
 
 
@@ -244,3 +246,38 @@ def test_read_last_point_rejects_missing(tmp_path):
 def test_initial_conditions_need_a_node():
     with pytest.raises(spice.SimulationError):
         spice.initial_conditions({"time": 0.0, "vdd": 0.7}, "xcore.")
+
+
+# ---------------------------------------------------------------------------
+# Closure run
+# ---------------------------------------------------------------------------
+
+def test_closure_kick_read_after_the_first_pulse():
+    wave = record(decaying(0.0), cycles=3)
+    t = wave["time"]
+    # vi steps by +4 mV during the first low half of the reference after closure
+    first_fall = measure.crossings(t, wave["ref_in"], 0.5 * VDD, "fall")
+    first_fall = first_fall[first_fall > CLOSE][0]
+    pulse = t > first_fall + 0.5 * NS
+    wave["vi"] = 0.35 + np.where(pulse, 0.004, 0.0)
+    wave["vcp_p"] = 0.70 - np.where(pulse, 0.030, 0.0)
+    wave["vcp_n"] = 0.70 - np.where(pulse, 0.020, 0.0)
+    kick, pumped = loop.closure_kick(wave, VDD, CLOSE, 0.35)
+    assert kick == pytest.approx(0.004, abs=1e-9)
+    assert pumped == pytest.approx(0.675, abs=1e-9)
+    wave["vi"] = 0.35 - np.where(pulse, 0.002, 0.0)
+    assert loop.closure_kick(wave, VDD, CLOSE, 0.35)[0] == pytest.approx(-0.002, abs=1e-9)
+
+
+def test_closure_kick_needs_a_whole_pulse():
+    wave = record(decaying(0.0), cycles=3)
+    t = wave["time"]
+    first_fall = measure.crossings(t, wave["ref_in"], 0.5 * VDD, "fall")
+    first_fall = first_fall[first_fall > CLOSE][0]
+    wave["vcp_p"] = wave["vcp_n"] = np.full(t.size, 0.7)
+    short = {name: values[t < first_fall + 1 * NS] for name, values in wave.items()}
+    with pytest.raises(loop.BenchError, match="ends before"):
+        loop.closure_kick(short, VDD, CLOSE, 0.35)
+    early = {name: values[t < CLOSE] for name, values in wave.items()}
+    with pytest.raises(loop.BenchError, match="no reference fall"):
+        loop.closure_kick(early, VDD, CLOSE, 0.35)

@@ -189,9 +189,10 @@ def sidebands(carrier, lower_dbc, upper_dbc, step=2 * PS, stop=170 * NS):
 
 @pytest.mark.parametrize("carrier", [4.5e9, 4.5e9 + 3.125e6])
 @pytest.mark.parametrize("level", [-40.0, -55.0])
-def test_spur_of_known_sidebands(carrier, level):
+@pytest.mark.parametrize("cycles", [20, 40])
+def test_spur_of_known_sidebands(carrier, level, cycles):
     t, v = sidebands(carrier, level, level)
-    spur, found = measure.spur_dbc(t, v, F_REF, 5 * NS, 165 * NS)
+    spur, found = measure.spur_dbc(t, v, F_REF, 5 * NS, 5 * NS + cycles * T_REF)
     assert spur == pytest.approx(level, abs=0.1)
     assert found == pytest.approx(carrier, abs=0.1e6)
 
@@ -214,8 +215,8 @@ def test_spur_of_a_modulated_clock():
 
 def test_spur_bad_window():
     t, v = sidebands(4.5e9, -40.0, -40.0)
-    with pytest.raises(MeasureError, match="40"):
-        measure.spur_dbc(t, v, F_REF, 5 * NS, 5 * NS + 39 * T_REF)
+    with pytest.raises(MeasureError, match="at least 20"):
+        measure.spur_dbc(t, v, F_REF, 5 * NS, 5 * NS + 19 * T_REF)
     with pytest.raises(MeasureError):
         measure.spur_dbc(t, v, F_REF, 5 * NS, 200 * NS)
     with pytest.raises(MeasureError):
