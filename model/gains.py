@@ -1,0 +1,450 @@
+# ---------------------------------------------------------------------------
+# gains.py : block gains of the loop from short transistor runs
+# ---------------------------------------------------------------------------
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+for folder in (ROOT / "benches", ROOT):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+import frontend  # noqa: E402
+import pumps  # noqa: E402
+import ring  # noqa: E402
+from ardsample import measure as waveform, spice  # noqa: E402
+
+# ===========================================================================
+# Settings
+# ===========================================================================
+F_REF         = 250e6
+PERIOD        = 1 / F_REF
+
+# ring run: vp and vi stepped on ring_vco at one band, fine 32
+RING_BAND     = {"tt": 12, "ss": 1, "ff": 25}   # near 4.5 GHz at fine 32 (pumps supply run)
+RING_FINE     = 32
+VP_OFFSET     = 0.05        # vp common mode below vdd, as the ring and front-end benches
+VP_STEP       = 0.05        # within the proportional path's linear range at every corner
+VI_STEP       = 0.05
+RING_FIRST    = 6e-9        # first stepped window; the base level runs from the kick
+RING_HOLD     = 1.6e-9
+RING_SETTLE   = 0.6e-9
+PROFILE_FROM  = 4.5e-9      # ring waveform folded for the front end over the base window
+# (vp_p - vp_n, vi - vi_mid) a window; base windows first and last carry the drift trend
+RING_LEVELS   = [(0.0, 0.0), (VP_STEP, 0.0), (-VP_STEP, 0.0), (0.0, VI_STEP), (0.0, -VI_STEP), (0.0, 0.0)]
+
+# front end: replayed ring, the tracked sample's slope at its rising zero crossings
+TRACK_WINDOW  = 1.2e-9      # end of each tracking phase, isobuf settled at the new frequency
+TRACK_SPAN    = 5e-12       # points about each crossing in the slope fit
+FRONT_STEP    = "2p"        # about 100 steps a ring cycle
+
+# pumps: vsam stepped from a held source at the sampler's measured common mode
+PUMP_STEP     = 0.01
+PUMP_CYCLES   = 6           # holds a step; the rest of a slow approach is fitted
+PUMP_VP_LOAD  = "5f"        # ring_supply pair gate and lockcomp input
+PUMP_STEPS    = ["5p", "2p", "1p"]   # stalled at 5 ps on a reference edge at tt, 125 C
+VP_SAMPLE     = 1.9e-9      # in a pumps cycle: after the last hold, before the next pul
+
+
+class GainError(RuntimeError):
+    pass
+
+
+# ===========================================================================
+# Contexts
+# ===========================================================================
+def at_temperature(ctx, temp, tag):
+    """A context of the same corner at another temperature, with a header of its own."""
+    text = Path(ctx.header).read_text()
+    text, count = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.M | re.I)
+    if count != 1:
+        raise GainError(f"header {ctx.header} has {count} .temp lines, expected one")
+    folder = Path(ctx.folder) / tag
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(text)
+    return spice.Context(header, ctx.netlist, folder, ctx.corner, temp, ctx.vdd)
+
+
+def scaled_passives(ctx):
+    """rfac and cfac of the corner, from the header's .param lines."""
+    text = Path(ctx.header).read_text()
+    found = {}
+    for name in ("rfac", "cfac"):
+        match = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.eE+-]+)", text, flags=re.M | re.I)
+        if not match:
+            raise GainError(f"header {ctx.header} sets no {name}")
+        found[name] = float(match.group(1))
+    return found["rfac"], found["cfac"]
+
+
+ENGINEERING = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([0-9.]+(?:e[+-]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise GainError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * ENGINEERING.get(match.group(2) or "", 1.0)
+
+
+def ipath_values(netlist_text, rfac, cfac):
+    """Ci, Rripple and Cripple of ipath_rc in the netlist, scaled to the corner."""
+    block = re.search(r"^\.subckt\s+ipath_rc\b(.*?)^\.ends", netlist_text, flags=re.M | re.S | re.I)
+    if not block:
+        raise GainError("the netlist has no ipath_rc subcircuit")
+    values = {}
+    for name, scale in (("Ci", cfac), ("Rripple", rfac), ("Cripple", cfac)):
+        match = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([^}}*]+)\*(rfac|cfac)\}}", block.group(1), flags=re.M)
+        if not match:
+            raise GainError(f"ipath_rc has no {name} of the form {{value*factor}}")
+        values[name] = spice_number(match.group(1)) * scale
+    return values["Rripple"], values["Ci"], values["Cripple"]
+
+
+# ===========================================================================
+# Ring run
+# ===========================================================================
+def ring_deck(ctx, band, vi_mid, output, step=None):
+    stop = RING_FIRST + (len(RING_LEVELS) - 1) * RING_HOLD
+    vi = [(0.0, vi_mid + RING_LEVELS[0][1])]
+    for index, (_, vi_offset) in enumerate(RING_LEVELS[1:], start=1):
+        vi.append((RING_FIRST + (index - 1) * RING_HOLD, vi_mid + vi_offset))
+    text = ring.deck(ctx, coarse=[(0.0, band)], fine=[(0.0, RING_FINE)], track=[(0.0, 0)],
+                     vi=vi, stop=stop, output=output, step=step)
+    common = ctx.vdd - VP_OFFSET
+    for side, sign in (("p", 1), ("n", -1)):
+        points = [(0.0, common + sign * RING_LEVELS[0][0] / 2)]
+        for index, (vp, _) in enumerate(RING_LEVELS[1:], start=1):
+            edge = RING_FIRST + (index - 1) * RING_HOLD
+            points += [(edge, points[-1][1]), (edge + ring.EDGE, common + sign * vp / 2)]
+        driven = f"Vvp_{side} vp_{side} 0 {pumps.pwl(points)}"
+        text, count = re.subn(rf"^Vvp_{side}\s.*$", lambda _: driven, text, flags=re.M)
+        if count != 1:
+            raise GainError(f"ring deck has {count} vp_{side} sources, expected one")
+    return text
+
+
+def window_of(index):
+    """Measuring window of one ring level."""
+    if index == 0:
+        return RING_FIRST - RING_HOLD + RING_SETTLE, RING_FIRST
+    start = RING_FIRST + (index - 1) * RING_HOLD
+    return start + RING_SETTLE, start + RING_HOLD
+
+
+def ring_gains(times, frequencies, levels=RING_LEVELS):
+    """kvco_p and kvco_i (Hz/V) and the base frequency from the stepped windows.
+
+    The base windows give a straight drift line, and each stepped window is read
+    against that line at its own time."""
+    times, frequencies = np.asarray(times, float), np.asarray(frequencies, float)
+    if times.shape != frequencies.shape or times.size != len(levels):
+        raise GainError("ring windows and levels differ in number")
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise GainError("a ring window frequency is missing or not positive")
+    base = [k for k, level in enumerate(levels) if level == (0.0, 0.0)]
+    if len(base) < 2:
+        raise GainError("at least two base windows are needed for the drift line")
+    slope, intercept = np.polyfit(times[base], frequencies[base], 1)
+    residual = frequencies - (slope * times + intercept)
+
+    def gain(axis):
+        plus = [k for k, level in enumerate(levels) if level[axis] > 0]
+        minus = [k for k, level in enumerate(levels) if level[axis] < 0]
+        if len(plus) != 1 or len(minus) != 1:
+            raise GainError("each input needs one plus and one minus window")
+        return (residual[plus[0]] - residual[minus[0]]) / (levels[plus[0]][axis] - levels[minus[0]][axis])
+
+    return gain(0), gain(1), float(np.mean(frequencies[base]))
+
+
+def run_ring(ctx, band, vi_mid):
+    output = "ring_gains.txt"
+    last = None
+    for step in ring.RETRY_STEPS:
+        try:
+            spice.run(ring_deck(ctx, band, vi_mid, output, step), ctx.folder, "ring_gains")
+            break
+        except spice.SimulationError as error:
+            last = error
+            if "timestep too small" not in str(error).lower():
+                raise
+    else:
+        raise last
+    data = waveform.read_wrdata(Path(ctx.folder) / output, ring.PHASES + ["vr", "vbp", "iring"])
+    level = ring.level_of(data)
+    times, frequencies = [], []
+    for index in range(len(RING_LEVELS)):
+        start, stop = window_of(index)
+        times.append((start + stop) / 2)
+        frequencies.append(ring.window_frequency(data, start, stop, level))
+    kvco_p, kvco_i, f_base = ring_gains(times, frequencies)
+
+    # frequency a unit of ring supply current, from the vp steps, for the noise budget
+    currents = []
+    for index in (1, 2):
+        start, stop = window_of(index)
+        inside = (data["time"] >= start) & (data["time"] <= stop)
+        currents.append(float(np.mean(data["iring"][inside])))
+    if currents[0] == currents[1]:
+        raise GainError("the ring supply current does not move with vp")
+    df_di = (frequencies[1] - frequencies[2]) / (currents[0] - currents[1])
+
+    # the base window's waveform for the front end
+    keep = (data["time"] >= PROFILE_FROM) & (data["time"] <= RING_FIRST)
+    profile = frontend.ring_profile({"time": data["time"][keep], "ph0": data["ph0"][keep],
+                                     "ph4": data["ph4"][keep]}, start=PROFILE_FROM)
+    return {"kvco_p": kvco_p, "kvco_i": kvco_i, "f_ring": f_base, "profile": profile, "df_di": df_di}
+
+
+# ===========================================================================
+# Front end
+# ===========================================================================
+def replay_schedule(profile, frequencies, starts, stop):
+    """ph0 and ph4 replayed from the measured ring period, the frequency changing at
+    each start time with the phase kept continuous."""
+    lines = ["* ring waveform measured at this temperature, replayed"]
+    bins = len(profile["ph0"])
+    for name in ("ph0", "ph4"):
+        values = np.asarray(profile[name], float)
+        if values.size < 8 or not np.all(np.isfinite(values)):
+            raise GainError(f"ring profile of {name} is missing or garbled")
+        points, time, index = [], 0.0, 0
+        section = 0
+        while time < stop:
+            while section + 1 < len(starts) and time >= starts[section + 1]:
+                section += 1
+            points.append((time, values[index % bins]))
+            time += 1 / (frequencies[section] * bins)
+            index += 1
+        text = " ".join(f"{when:.6e} {value:.5f}" for when, value in points)
+        lines += [f"V{name} {name}_src vss pwl({text})",
+                  f"R{name} {name}_src {name} {frontend.REPLAY_SOURCE_OHM}"]
+    return "\n".join(lines) + "\n"
+
+
+def sampling_instant(waves, cycle):
+    """Falling edge of the boosted sampling gate after the reference falls in a cycle."""
+    ref_fall = cycle * PERIOD + 1e-9 + PERIOD / 2
+    gate = waves["gate_p"]
+    level = 0.5 * (gate.max() + gate.min())
+    falls = waveform.crossings(waves["time"], gate, level, "fall")
+    falls = falls[(falls > ref_fall - 0.1e-9) & (falls < ref_fall + 0.5e-9)]
+    if falls.size == 0:
+        raise GainError(f"no falling sampling gate after the reference fall of cycle {cycle}")
+    return float(falls[0])
+
+
+def tracking_slope(time, difference, start, stop, span=TRACK_SPAN):
+    """Mean slope (V/s) of difference at its rising zero crossings between start and stop.
+
+    The held sample is the tracked difference at the sampling instant, so a ring later
+    by e lowers it by this slope times e when the sample sits on a rising crossing."""
+    time, difference = np.asarray(time, float), np.asarray(difference, float)
+    if time.shape != difference.shape or time.size < 10 or not np.all(np.isfinite(difference)):
+        raise GainError("tracked sample is short or garbled")
+    rises = waveform.crossings(time, difference, 0.0, "rise")
+    rises = rises[(rises - span >= start) & (rises + span <= stop)]
+    if rises.size < 2:
+        raise GainError(f"{rises.size} rising zero crossings of vsam_p - vsam_n while tracking, "
+                        "at least 2 needed")
+    slopes = []
+    for rise in rises:
+        keep = (time >= rise - span) & (time <= rise + span)
+        if keep.sum() < 3:
+            raise GainError("too few points about a zero crossing, the time step is too coarse")
+        slopes.append(np.polyfit(time[keep] - rise, difference[keep], 1)[0])
+    slope = float(np.mean(slopes))
+    if slope <= 0:
+        raise GainError("vsam_p - vsam_n falls at its rising crossings")
+    return slope
+
+
+def detector(ctx, profile, ns):
+    """kdet at f = n f_ref for each n of ns, one reference cycle each after a warm-up
+    cycle, and the delay, pul width and vsam common mode of the run."""
+    frontend.NSEL_CODE = 2
+    cycles = len(ns) + 1
+    frequencies = [ns[0] * F_REF] + [n * F_REF for n in ns]
+    # each frequency from the end of the previous sample, a nanosecond before tracking starts
+    starts = [0.0] + [cycle * PERIOD for cycle in range(1, cycles)]
+    stop = cycles * PERIOD + 1e-9
+    drive = replay_schedule(profile, frequencies, starts, stop + 0.1e-9)
+    saved = frontend.MAX_STEP
+    frontend.MAX_STEP = FRONT_STEP
+    try:
+        waves = frontend.simulate(ctx, "detector", drive, cycles)
+    finally:
+        frontend.MAX_STEP = saved
+    difference = waves["vsam_p"] - waves["vsam_n"]
+
+    kdet = {}
+    for cycle, n in enumerate(ns, start=1):
+        sample = sampling_instant(waves, cycle)
+        kdet[n] = tracking_slope(waves["time"], difference, sample - TRACK_WINDOW, sample - 10e-12)
+
+    timing = frontend.timing_figures(waves, ctx.vdd, cycles)
+    hold_middle = 0.5 * (timing["latency_ns"] + timing["latency_hold_start_ns"]) * 1e-9
+    return {"kdet": kdet, "delay": hold_middle - timing["sample_delay_ps"] * 1e-12,
+            "t_pul": timing["pul_width_ns"] * 1e-9, "vsam_common": frontend.held_common_mode(waves, cycles - 1),
+            "latency_ns": timing["latency_ns"]}
+
+
+# ===========================================================================
+# Pumps
+# ===========================================================================
+PUMP_PLAN = [("zero", 0.0, 3), ("plus", PUMP_STEP, PUMP_CYCLES), ("minus", -PUMP_STEP, PUMP_CYCLES)]
+
+
+def pump_deck(ctx, common, nsel, output, plan=PUMP_PLAN, step=None):
+    """bias, refbuf and timing_gen driving pscp, dtscf, iscp and ipath_rc, vsam held
+    at the sampler's common mode and stepped while ref is high."""
+    vdd = ctx.vdd
+    starts, cycle = {}, 0
+    for label, _, count in plan:
+        starts[label] = cycle
+        cycle += count
+    clocks, stop = pumps.clock_sources(vdd, cycle, True)
+    vsam_p, vsam_n = [(0.0, common)], [(0.0, common)]
+    for label, difference, _ in plan:
+        edge = pumps.REF_DELAY + starts[label] * PERIOD + 0.6e-9
+        vsam_p += [(edge, vsam_p[-1][1]), (edge + 20e-12, common + difference / 2)]
+        vsam_n += [(edge, vsam_n[-1][1]), (edge + 20e-12, common - difference / 2)]
+    release = pumps.REF_DELAY + 0.6e-9
+    lines = [ctx.include(), "* supplies", f"Vdd_pumps vdd_pumps 0 {vdd}", f"Vdd_bias vdd_bias 0 {vdd}",
+             "* clocks", *clocks,
+             "* vsam held as the sampler holds it",
+             f"Vsam_p vsam_p_src 0 {pumps.pwl(vsam_p)}", f"Vsam_n vsam_n_src 0 {pumps.pwl(vsam_n)}",
+             f"Rsam_p vsam_p_src vsam_p {pumps.VSAM_SOURCE_OHM:g}", f"Rsam_n vsam_n_src vsam_n {pumps.VSAM_SOURCE_OHM:g}",
+             f"Csam_p vsam_p 0 {pumps.VSAM_HOLD_CAP}", f"Csam_n vsam_n 0 {pumps.VSAM_HOLD_CAP}",
+             "* controls",
+             f"Vpreset preset_src 0 {pumps.pwl([(0, vdd), (release, vdd), (release + 20e-12, 0)])}",
+             "Rpreset preset_src vi_preset 200", f"Csource_preset vi_preset 0 {pumps.SOURCE_CAP}"]
+    lines += [f"Vnsel{bit} nsel{bit} 0 {vdd if (nsel >> bit) & 1 else 0}" for bit in range(3)]
+    lines += [f"Cw_{net} {net} 0 {{cwire*cfac}}" for net in ("vsam_p", "vsam_n", "vi_preset", "vbp", "ibias_p",
+                                                             "ibias_i", "vcp_p", "vcp_n", "iout", "vp_p", "vp_n", "vi")]
+    lines += ["* blocks",
+              "Xbias ref nsel2 nsel1 nsel0 vbp ibias_p ibias_i vdd_bias 0 bias",
+              "Xpscp vsam_p vsam_n pul vcp_p vcp_n ibias_p vdd_pumps 0 pscp",
+              "Xdtscf vcp_p vcp_n rst hold vp_p vp_n vdd_pumps 0 dtscf",
+              "Xiscp vsam_p vsam_n pul iout ibias_i vdd_pumps 0 iscp",
+              "Xipath iout vi_preset vi vdd_pumps 0 ipath_rc",
+              "* next stages: ring_supply and lockcomp gates on vp, ring_supply and wincomp on vi",
+              f"Cload_vp_p vp_p 0 {PUMP_VP_LOAD}", f"Cload_vp_n vp_n 0 {PUMP_VP_LOAD}", f"Cload_vi vi 0 {PUMP_VP_LOAD}",
+              "Np_vbp_load vbp_drain vbp vdd_bias vdd_bias pmos_lvt nfin=4 l=42n", "Vvbp_drain vbp_drain 0 0.35",
+              # a 1 GOhm shunt on every node lets the operating point of the bias block converge
+              ".option method=trap rshunt=1e9", f".tran 0.5p {stop:.6g} 0 {step or PUMP_STEPS[0]}",
+              ".control", "run", f"wrdata {output} v(vp_p) v(vp_n) v(vi)", ".endc", ".end", ""]
+    return "\n".join(lines), starts, {label: count for label, _, count in plan}
+
+
+def settled_level(values):
+    """Final level of a geometric approach, from the ratio of successive steps.
+
+    A large hold capacitor leaves vp short of its level after the step's cycles,
+    so the rest of the approach is added from the fitted ratio."""
+    steps = np.diff(np.asarray(values, float))
+    if steps.size < 2:
+        raise GainError("at least three samples are needed to fit a share")
+    before, after = steps[:-1], steps[1:]
+    denominator = float(np.dot(before, before))
+    ratio = float(np.dot(after, before)) / denominator if denominator > 0 else 0.0
+    ratio = min(max(ratio, 0.0), 0.95)
+    return float(values[-1] + steps[-1] * ratio / (1 - ratio))
+
+
+def pump_gains(cycle_value, cycles, step=PUMP_STEP):
+    """gcp, share and the vi slope per volt from the zero, plus and minus steps.
+
+    cycle_value(label, cycle, phase) gives (vp_p, vp_n, vi) in a cycle of a step."""
+    def vp(label, cycle):
+        sample = cycle_value(label, cycle, VP_SAMPLE)
+        return sample[0] - sample[1]
+
+    def vi(label, cycle):
+        return cycle_value(label, cycle, VP_SAMPLE)[2]
+
+    last = cycles["plus"] - 1
+    if last < 3 or cycles["minus"] - 1 != last:
+        raise GainError("pump steps need at least four equal cycles")
+    settled, shares = {}, []
+    for label in ("plus", "minus"):
+        values = np.array([vp(label, cycle) for cycle in range(last + 1)])
+        settled[label] = settled_level(values)
+        if abs(settled[label] - values[0]) < 1e-6:
+            raise GainError("vp does not move with vsam")
+        shares.append((values[1] - values[0]) / (settled[label] - values[0]))
+
+    def slope(label):
+        return (vi(label, last) - vi(label, 1)) / (last - 1)
+
+    vi_per_volt = -(slope("plus") - slope("minus")) / (2 * step)
+    # settled, vp equals the held pump output, so the settled gain is one pulse's
+    gcp = -(settled["plus"] - settled["minus"]) / (2 * step)
+    rest = cycle_value("zero", cycles["zero"] - 1, VP_SAMPLE)
+    return {"gcp": gcp, "share": float(np.mean(shares)), "vi_per_cycle_per_v": vi_per_volt,
+            "vp_common": float((rest[0] + rest[1]) / 2)}
+
+
+def pump_run(ctx, common, n):
+    name = f"pumps_n{n}"
+    for step in PUMP_STEPS:
+        deck, starts, cycles = pump_deck(ctx, common, n - 16, f"{name}.txt", step=step)
+        (Path(ctx.folder) / f"{name}.txt").unlink(missing_ok=True)
+        try:
+            spice.run(deck, ctx.folder, name)
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step == PUMP_STEPS[-1]:
+                raise
+    time, values = pumps.load(Path(ctx.folder) / f"{name}.txt", 3)
+
+    def cycle_value(label, offset, phase):
+        return pumps.at(time, values, pumps.REF_DELAY + (starts[label] + offset) * PERIOD + phase)
+
+    return pump_gains(cycle_value, cycles)
+
+
+# ===========================================================================
+# Whole set
+# ===========================================================================
+def measure_set(ctx, temp, ns=(18,), tag=None):
+    """Gains at one temperature for each N of ns. One ring run and one front-end run
+    serve every N, and the pumps run once at N = 18, since pscp and iscp take no gain
+    from nsel (their pairs are degenerated by resistors alone).
+
+    The ring gains are measured in one band near 4.5 GHz and scaled to n f_ref,
+    because the proportional and integral paths act on the header current and so
+    move every band by the same fraction a volt."""
+    ns = list(ns)
+    if not ns or any(n not in range(16, 21) for n in ns):
+        raise GainError(f"N must lie in 16 to 20, got {ns}")
+    local = at_temperature(ctx, temp, tag or f"gains_{temp:g}c")
+    rfac, cfac = scaled_passives(local)
+    ri, ci, c2 = ipath_values(Path(local.netlist).read_text(), rfac, cfac)
+    band = RING_BAND.get(local.corner)
+    if band is None:
+        raise GainError(f"no ring band for corner {local.corner}")
+
+    found = run_ring(local, band, local.vdd / 2)
+    front = detector(local, found["profile"], ns)
+    pump = pump_run(local, front["vsam_common"], 18)
+    results = {}
+    for n in ns:
+        results[n] = {
+            "f_ref": F_REF, "n": n, "kdet": front["kdet"][n], "gcp": pump["gcp"], "share": pump["share"],
+            "kvco_p": found["kvco_p"] * n * F_REF / found["f_ring"],
+            "qi": pump["vi_per_cycle_per_v"] * (ci + c2),
+            "ri": ri, "ci": ci, "c2": c2, "kvco_i": found["kvco_i"] * n * F_REF / found["f_ring"],
+            "delay": front["delay"],
+            "t_pul": front["t_pul"], "temp": temp, "f_ring": found["f_ring"], "df_di": found["df_di"],
+            "vsam_common": front["vsam_common"], "vp_common": pump["vp_common"]}
+    return results
+
+
+def measure(ctx, n, temp):
+    """Gains of the loop at N and temperature, at the corner of ctx."""
+    return measure_set(ctx, temp, ns=(n,))[n]
