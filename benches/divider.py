@@ -35,13 +35,17 @@ INTERNAL_NETS  = [f"{net}{k}" for k in "123" for net in ("mid", "a", "b", "foot"
 # Deck pieces
 # ---------------------------------------------------------------------------
 def ring_source(name, freq, ring_high, delay=0.0):
-    """Ring-like node (vss to vr, slow edges) behind a source resistance."""
+    """Ring-like node pair (vss to vr, slow edges, half a period apart) behind a source
+    resistance, as ph k and ph k+4 reach phase_buf."""
     period = 1.0 / freq
     edge = period / 6.5
-    return [f"Vring_{name} ring_{name} 0 pulse(0 {ring_high} {delay:.6e} {edge:.4e} {edge:.4e} "
-            f"{period / 2 - edge:.6e} {period:.6e})",
-            f"Rsrc_{name} ring_{name} node_{name} {SOURCE_R}",
-            f"Cnode_{name} node_{name} 0 {RING_NODE_C}"]
+    lines = []
+    for node, start in ((f"node_{name}", delay), (f"nodeb_{name}", delay + period / 2)):
+        lines += [f"Vring_{node} ring_{node} 0 pulse(0 {ring_high} {start:.6e} {edge:.4e} {edge:.4e} "
+                  f"{period / 2 - edge:.6e} {period:.6e})",
+                  f"Rsrc_{node} ring_{node} {node} {SOURCE_R}",
+                  f"C{node} {node} 0 {RING_NODE_C}"]
+    return lines
 
 
 def clock_source(name, freq, vdd):
@@ -54,7 +58,7 @@ def clock_source(name, freq, vdd):
 
 def divider_copy(name, supply, pb_supply, buffered=True):
     """Divider with the spine's first repeater on phb0 and a logic load on div8."""
-    lines = [f"Xpb_{name} node_{name} clk_{name} {pb_supply} 0 phase_buf"] if buffered else []
+    lines = [f"Xpb_{name} node_{name} nodeb_{name} clk_{name} {pb_supply} 0 phase_buf"] if buffered else []
     return lines + [f"Xrep_{name} clk_{name} rep_{name} {pb_supply} 0 spine_rep",
                     f"Crep_{name} rep_{name} 0 10f",
                     f"Xdiv_{name} clk_{name} div8_{name} {supply} 0 tspc_div8",
@@ -118,8 +122,10 @@ def startup_deck(ctx, ring_high, data_file):
         names.append(name)
     lines.append(".ic " + " ".join(conditions))
 
+    # 1 GOhm on every node lets the .ic operating point converge on the FF cards at -40 C,
+    # where the keeper stack nodes sit between two off devices
     saved = [f"v(div8_{name})" for name in names]
-    lines += [".option method=trap",
+    lines += [".option method=trap rshunt=1e9",
               f".save {' '.join(saved)}",
               f".tran 0.25p {STARTUP_STOP_NS}n 0 0.5p",
               ".control", "run", "set wr_singlescale", f"wrdata {data_file} {' '.join(saved)}",

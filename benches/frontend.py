@@ -87,7 +87,7 @@ def ring_drive(band, vdd):
     lines += [f"Xvco {phases} coarse4 coarse3 coarse2 coarse1 coarse0",
               "+ fine5 fine4 fine3 fine2 fine1 fine0 track kick vbias vp_p vp_n vi vdd_ring vss ring_vco",
               "* phase buffers into spine stand-ins, prescaler"]
-    lines += [f"Xbuf{k} ph{k} phb{k} vdd_tb vss phase_buf" for k in range(8)]
+    lines += [f"Xbuf{k} ph{k} ph{(k + 4) % 8} phb{k} vdd_tb vss phase_buf" for k in range(8)]
     lines += [f"Cspine{k} phb{k} vss {SPINE_LOAD_F}" for k in range(8)]
     lines += ["Xdiv phb0 div8 vdd_tb vss tspc_div8", f"Cdiv div8 vss {DIVIDER_LOAD_F}"]
     return "\n".join(lines) + "\n"
@@ -253,10 +253,18 @@ def average(waves, name, start, stop):
 MAIN_VECTORS = ["v(ref)", "v(pul)", "v(hold)", "v(rst)", "v(gate_p)", "v(gate_n)",
                 "v(xhbinv.vboost)", "v(xhbinv.fly1)", "v(xhbinv.fly2)",
                 "v(vbuf_p)", "v(vbuf_n)", "v(vsam_p)", "v(vsam_n)", "v(ph0)", "v(ph4)",
-                "i(vdd_refbuf)", "i(vdd_timing)", "i(vdd_hbinv)", "i(vdd_isobuf)", "i(vdd_sspd)"]
+                "i(vdd_refbuf)", "i(vdd_timing)", "i(vdd_hbinv)", "i(vdd_isobuf)", "i(vdd_sspd)",
+                "v(xhbinv.refn)", "v(xhbinv.refd)", "v(xhbinv.ck1)", "v(xhbinv.ck2)",
+                "v(vdd_hbinv)", "v(vss)"]
 NAMES = ["ref", "pul", "hold", "rst", "gate_p", "gate_n", "vboost", "fly1", "fly2",
          "vbuf_p", "vbuf_n", "vsam_p", "vsam_n", "ph0", "ph4",
-         "i_refbuf", "i_timing", "i_hbinv", "i_isobuf", "i_sspd"]
+         "i_refbuf", "i_timing", "i_hbinv", "i_isobuf", "i_sspd",
+         "refn", "refd", "ck1", "ck2", "vdd_hbinv", "vss"]
+
+# hbinv nets as the deck names them, keyed by the cell's own names
+HBINV_NETS = {"ref": "ref", "gate_p": "gate_p", "gate_n": "gate_n", "vdd": "vdd_hbinv", "vss": "vss",
+              "vboost": "vboost", "fly1": "fly1", "fly2": "fly2",
+              "refn": "refn", "refd": "refd", "ck1": "ck1", "ck2": "ck2"}
 
 
 def simulate(ctx, name, drive, cycles, boost_start=True, ring=False, **options):
@@ -386,6 +394,64 @@ def timing_figures(waves, vdd, cycles=CYCLES):
     figures["sample_delay_ps"] = (first_after(crossings(time, waves["gate_p"], vdd / 2, False), ref_fall - 0.1e-9,
                                               "gate_p fall") - ref_fall) * 1e12
     return figures
+
+
+# ===========================================================================
+# Device stress
+# ===========================================================================
+def subckt_devices(text, name):
+    """Transistors of one subcircuit as (instance, [drain, gate, source, body]).
+
+    Continuation lines are joined and comments dropped. A missing subcircuit, a
+    subcircuit without transistors or a short instance line fails."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    inside, devices = False, []
+    for line in lines:
+        fields = line.split()
+        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1].lower() == name.lower():
+            inside = True
+        elif fields[0].lower() == ".ends" and inside:
+            break
+        elif inside and fields[0][0] in "Nn":
+            if len(fields) < 6:
+                raise BenchError(f"{name}: short device line {line!r}")
+            devices.append((fields[0], fields[1:5]))
+    else:
+        if not inside:
+            raise BenchError(f"no subcircuit {name} in the netlist")
+        raise BenchError(f"subcircuit {name} has no .ends")
+    if not devices:
+        raise BenchError(f"subcircuit {name} has no transistors")
+    return devices
+
+
+def max_terminal_voltage(waves, devices, nets=HBINV_NETS):
+    """Largest voltage across any two terminals of any device over the run, with the device and time."""
+    worst = (-math.inf, None, None)
+    for device, terminals in devices:
+        missing = [net for net in terminals if nets.get(net) not in waves]
+        if missing:
+            raise BenchError(f"no waveform of {', '.join(missing)} for {device}")
+        stack = np.array([waves[nets[net]] for net in terminals])
+        if stack.shape[1] != len(waves["time"]) or not np.all(np.isfinite(stack)):
+            raise BenchError(f"garbled terminal waveforms of {device}")
+        spread = stack.max(axis=0) - stack.min(axis=0)
+        index = int(np.argmax(spread))
+        if spread[index] > worst[0]:
+            worst = (float(spread[index]), device, float(waves["time"][index]))
+    return worst
+
+
+def stress_figures(waves, netlist):
+    value, device, when = max_terminal_voltage(waves, subckt_devices(netlist, "hbinv"))
+    print(f"note: hbinv's largest terminal voltage is across {device} at {when * 1e9:.3f} ns", file=sys.stderr)
+    return {"hbinv_max_terminal_v": value}
 
 
 def power_figures(waves, vdd, cycles=CYCLES):
@@ -564,6 +630,7 @@ def main():
             # the ring's own waveform replayed at exactly 5.0 GHz
             waves = simulate_replay(ctx, "high", high_profile, F_HIGH, 0.0, CYCLES)
             figures.update(timing_figures(waves, vdd))
+            figures.update(stress_figures(waves, ctx.netlist.read_text()))
             figures.update(power_figures(waves, vdd))
             figures["isobuf_swing_mv"] = swing_figure(waves)
             figures["vbuf_common_mode_v"] = output_common_mode(waves)

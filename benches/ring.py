@@ -119,7 +119,7 @@ Xvco {" ".join(PHASES)} coarse4 coarse3 coarse2 coarse1 coarse0
 + fine5 fine4 fine3 fine2 fine1 fine0 track kick vbp vp_p vp_n vi vdd_ring vss ring_vco
 
 * loads: phase buffers into a spine stand-in, isolation buffer, prescaler
-{chr(10).join(f"Xbuf{k} ph{k} phb{k} vdd vss phase_buf" for k in range(8))}
+{chr(10).join(f"Xbuf{k} ph{k} ph{(k + 4) % 8} phb{k} vdd vss phase_buf" for k in range(8))}
 {chr(10).join(f"Cspine{k} phb{k} 0 12f" for k in range(8))}
 Xiso    ph0 ph4 vbuf_p vbuf_n vbp vdd vss isobuf
 Csam_p  vbuf_p 0 5f

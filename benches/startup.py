@@ -24,7 +24,7 @@ REF_PERIOD   = 4e-9
 NO_START_NS  = 9999        # start_ns of a ring that never starts
 LIMIT_CYCLES = 50          # reference cycles simulated at most, 200 ns
 MAX_STEP     = 4e-12       # 50 points a cycle at 5 GHz
-MAX_STEP_FF  = 2e-12       # FF cards, where the prescaler stalls the time step at 3.2 and 4 ps
+MAX_STEP_FF  = 3.5e-12     # 50 points a cycle at 5.7 GHz, the ring at ff
 COARSE       = 16
 FINE         = 32
 NSEL         = 2
@@ -110,7 +110,7 @@ Nn_pump_i ibias_i ibias_i vss vss nmos_lvt nfin=4 l=42n
 * ring, phase buffers into spine stand-ins, prescaler
 Xvco {" ".join(PHASES)} coarse4 coarse3 coarse2 coarse1 coarse0
 + fine5 fine4 fine3 fine2 fine1 fine0 track kick vbp vp_p vp_n vi vdd vss ring_vco
-{chr(10).join(f"Xbuf{k} ph{k} phb{k} vdd vss phase_buf" for k in range(8))}
+{chr(10).join(f"Xbuf{k} ph{k} ph{(k + 4) % 8} phb{k} vdd vss phase_buf" for k in range(8))}
 {chr(10).join(f"Cspine{k} phb{k} 0 12f" for k in range(8))}
 Xdiv    phb0 div8 vdd vss tspc_div8
 Cdiv    div8 0 2f

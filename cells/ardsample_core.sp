@@ -34,14 +34,14 @@ Xbias       ref nsel2 nsel1 nsel0 vbp ibias_p ibias_i vdd vss bias
 * ===========================================================================
 * Phase buffers, prescaler and spine
 * ===========================================================================
-Xphase_buf0 ph0 phb0 vdd vss phase_buf
-Xphase_buf1 ph1 phb1 vdd vss phase_buf
-Xphase_buf2 ph2 phb2 vdd vss phase_buf
-Xphase_buf3 ph3 phb3 vdd vss phase_buf
-Xphase_buf4 ph4 phb4 vdd vss phase_buf
-Xphase_buf5 ph5 phb5 vdd vss phase_buf
-Xphase_buf6 ph6 phb6 vdd vss phase_buf
-Xphase_buf7 ph7 phb7 vdd vss phase_buf
+Xphase_buf0 ph0 ph4 phb0 vdd vss phase_buf
+Xphase_buf1 ph1 ph5 phb1 vdd vss phase_buf
+Xphase_buf2 ph2 ph6 phb2 vdd vss phase_buf
+Xphase_buf3 ph3 ph7 phb3 vdd vss phase_buf
+Xphase_buf4 ph4 ph0 phb4 vdd vss phase_buf
+Xphase_buf5 ph5 ph1 phb5 vdd vss phase_buf
+Xphase_buf6 ph6 ph2 phb6 vdd vss phase_buf
+Xphase_buf7 ph7 ph3 phb7 vdd vss phase_buf
 Xdiv8       phb0 div8 vdd vss tspc_div8
 Xspine      phb0 phb1 phb2 phb3 phb4 phb5 phb6 phb7 tap1_ph0 tap1_ph1 tap1_ph2 tap1_ph3 tap1_ph4
 + tap1_ph5 tap1_ph6 tap1_ph7 tap2_ph0 tap2_ph1 tap2_ph2 tap2_ph3 tap2_ph4 tap2_ph5 tap2_ph6 tap2_ph7

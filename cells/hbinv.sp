@@ -23,6 +23,12 @@ Nn_lsn    gate_n   refd     vss    vss    nmos_slvt nfin=6  l=21n  $ 3x Np_lsn, 
 Np_lsp    gate_p   gate_n   vboost vboost pmos_lvt  nfin=2  l=21n  $ charges the switch gates as tracking starts
 Np_lsn    gate_n   gate_p   vboost vboost pmos_lvt  nfin=2  l=21n  $ charges the dummy gates after the sample
 
+* gate_p is released by Nn_lsp one inverter delay before gate_n falls, and the
+* falling dummy gates then pulled it 73 mV below vss (tt), which put 1.07 V
+* across Np_lsp. Nn_hold keeps gate_p at vss until gate_n is low and forms an
+* inverter with Np_lsp, so gate_p never floats.
+Nn_hold   gate_p   gate_n   vss    vss    nmos_lvt  nfin=2  l=21n  $ matched to Np_lsp, off before Np_lsp takes gate_p up
+
 * ===========================================================================
 * Charge pump
 * ===========================================================================
@@ -38,8 +44,8 @@ Cfly1     ck1      fly1     {18f*cfac}                                $ surplus 
 Cfly2     ck2      fly2     {18f*cfac}                                $ matched to Cfly1
 Nn_pre1   vdd      fly2     fly1   vss    nmos_slvt nfin=2  l=21n  $ precharge, gate at the other node's boosted level
 Nn_pre2   vdd      fly1     fly2   vss    nmos_slvt nfin=2  l=21n  $ matched to Nn_pre1
-Np_tr1    vboost   fly2     fly1   vboost pmos_lvt  nfin=4  l=21n  $ transfer switch, keeps fly1 within 0.1 V of the rail
-Np_tr2    vboost   fly1     fly2   vboost pmos_lvt  nfin=4  l=21n  $ matched to Np_tr1
+Np_tr1    vboost   fly2     fly1   vboost pmos_lvt  nfin=8  l=21n  $ transfer switch at vsg near 0.35 V, 5 uA/fin (gmid_ff), holds fly1 near the rail
+Np_tr2    vboost   fly1     fly2   vboost pmos_lvt  nfin=8  l=21n  $ matched to Np_tr1
 Cres      vboost   vss      {300f*cfac}                               $ 200x the gate load, pump ripple under 15 mV
 
 * ===========================================================================
@@ -49,9 +55,9 @@ Cres      vboost   vss      {300f*cfac}                               $ 200x the
 * that density the nmos_lvt gate voltage moves under 15 mV from ss hot to ff
 * cold (2.6 to 2.8 uA/fin at 0.3 V, gmid_tt, gmid_ss and gmid_ff), so the
 * rail stays near vdd + 0.28 V whatever the pump current and the passives.
-* The rail (at most 1.04 V) and the flying nodes (up to 1.11 V) are beyond the
-* kit's 0.7 V nominal. No device sees more than about 1.1 V between any two
-* of its terminals, body included.
+* The rail (at most 1.05 V) and the flying nodes (1.08 V settled at ff) are
+* beyond the kit's 0.7 V nominal. No device may see 1.1 V between any two of
+* its terminals, body included, and the frontend bench prints the largest.
 Nn_clamp  vboost   vboost   vdd    vss    nmos_lvt  nfin=1  l=21n  $ 2.6 uA/fin at vgs 0.3 V (gmid_tt)
 Nn_start  vdd      vdd      vboost vss    nmos_lvt  nfin=1  l=21n  $ lifts the rail to vdd - vth at power-on, off after
 

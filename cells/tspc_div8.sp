@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* tspc_div8.sp : TSPC divide-by-8 prescaler
+* tspc_div8.sp : TSPC divide-by-8 prescaler with state keepers
 * ---------------------------------------------------------------------------
 .subckt tspc_div8 clk div8 vdd vss
 
@@ -8,12 +8,18 @@
 * precharged once a clock period, so a stage leaves any power-up state
 * within two clock edges and no reset is needed.
 
+* A stopped clock leaves q floating while the clock is low, and b (and in
+* stage 1 also a) while it is high. Weak keepers hold each of them at the
+* level that the stage itself drives in the other clock phase, so no keeper
+* fights a driver in steady state. Without them, off-state leakage of the
+* slvt devices at ss, 125 C lifts q1 to mid-rail and stage 2 runs as a ring.
+
 * clock input buffer
 * phb0 also feeds the spine, so the divider shows it only one small gate to
 * keep phase 0 loaded like the other seven phases.
 Np_clkb    clkb   clk    vdd    vdd  pmos_lvt   nfin=1 l=21n  $ minimum load on phb0, about 0.1 fF
 Nn_clkb    clkb   clk    vss    vss  nmos_lvt   nfin=1 l=21n  $ minimum load on phb0, about 0.1 fF
-Np_clki    clki   clkb   vdd    vdd  pmos_lvt   nfin=2 l=21n  $ drives the 8 clock fins of stage 1
+Np_clki    clki   clkb   vdd    vdd  pmos_lvt   nfin=2 l=21n  $ drives the 10 clock fins of stage 1
 Nn_clki    clki   clkb   vss    vss  nmos_lvt   nfin=2 l=21n  $ equal fins balance the edges (inverter_tt)
 
 * ===========================================================================
@@ -29,12 +35,20 @@ Np_out1    q1     b1     vdd    vdd  pmos_slvt  nfin=2 l=21n  $ output pull-up
 Nn_oclk1   q1     clki   tail1  vss  nmos_slvt  nfin=2 l=21n  $ clock gate of the output stage
 Nn_out1    tail1  b1     vss    vss  nmos_slvt  nfin=2 l=21n  $ output pull-down
 
+* keepers
+Np_kclk1   kq1    clki   vdd    vdd  pmos_rvt   nfin=1 l=42n  $ q1 high while the clock is low, 12 uA at ss (gmid_ss)
+Np_kq1     q1     a1     kq1    vdd  pmos_rvt   nfin=1 l=42n  $ two in series, about 1/8 of Np_out1 at ss
+Nn_kq1     q1     a1     tail1  vss  nmos_rvt   nfin=1 l=42n  $ q1 low while the clock is low, through Nn_out1 (b1 high)
+Np_kb1     b1     q1     vdd    vdd  pmos_rvt   nfin=1 l=42n  $ b1 high while q1 is low, about 1/3 of the evaluate stack at ss
+Nn_kb1     b1     q1     foot1  vss  nmos_rvt   nfin=1 l=42n  $ b1 low while the clock and q1 are high
+Nn_ka1     a1     b1     kfoot1 vss  nmos_rvt   nfin=1 l=42n  $ a1 low while the clock is high, 300x the Np_dclk1 leakage at ss
+Nn_kfoot1  kfoot1 clki   vss    vss  nmos_rvt   nfin=1 l=42n  $ own foot, since foot1 would tie b1 to a1 while the clock is low
+
 * operating-point leakers
-* A static clock leaves one or two nodes of each stage floating, and the
-* Newton solve of a large deck then fails. These resistors set them to the
-* state a=0, b=1, q=0 (clock high) or a=1, b=1, q=0 (clock low). At 10 MOhm a
-* node held for the slowest half period (stage 3, 0.53 ns at 3.8 GHz) moves
-* under 0.1 V.
+* A static clock used to leave one or two nodes of each stage floating, and
+* the Newton solve of a large deck then failed. These resistors still steer
+* the operating point to a=0, b=1, q=0 (clock high) or a=1, b=1, q=0 (clock
+* low), 100 times weaker than the keepers.
 Rleak_a1   a1     vss    {10meg*rfac}  $ 500 times the on resistance of the drive
 Rleak_b1   b1     vdd    {10meg*rfac}  $ 500 times the on resistance of the drive
 Rleak_q1   q1     vss    {10meg*rfac}  $ 500 times the on resistance of the drive
@@ -51,6 +65,15 @@ Nn_foot2   foot2  q1     vss    vss  nmos_lvt   nfin=1 l=21n  $ clock foot
 Np_out2    q2     b2     vdd    vdd  pmos_lvt   nfin=1 l=21n  $ output pull-up
 Nn_oclk2   q2     q1     tail2  vss  nmos_lvt   nfin=1 l=21n  $ clock gate of the output stage
 Nn_out2    tail2  b2     vss    vss  nmos_lvt   nfin=1 l=21n  $ output pull-down
+
+* keepers
+* a2 needs none, since the lvt leakage of Np_dclk2 (6 nA at ss) moves it
+* under 0.1 V through Rleak_a2.
+Np_kclk2   kq2    q1     vdd    vdd  pmos_rvt   nfin=1 l=42n  $ as in stage 1
+Np_kq2     q2     a2     kq2    vdd  pmos_rvt   nfin=1 l=42n  $ as in stage 1
+Nn_kq2     q2     a2     tail2  vss  nmos_rvt   nfin=1 l=42n  $ as in stage 1
+Np_kb2     b2     q2     vdd    vdd  pmos_rvt   nfin=1 l=42n  $ as in stage 1
+Nn_kb2     b2     q2     foot2  vss  nmos_rvt   nfin=1 l=42n  $ as in stage 1
 Rleak_a2   a2     vss    {10meg*rfac}  $ as in stage 1
 Rleak_b2   b2     vdd    {10meg*rfac}  $ as in stage 1
 Rleak_q2   q2     vss    {10meg*rfac}  $ as in stage 1
@@ -67,6 +90,13 @@ Nn_foot3   foot3  q2     vss    vss  nmos_lvt   nfin=1 l=21n  $ clock foot
 Np_out3    q3     b3     vdd    vdd  pmos_lvt   nfin=1 l=21n  $ output pull-up
 Nn_oclk3   q3     q2     tail3  vss  nmos_lvt   nfin=1 l=21n  $ clock gate of the output stage
 Nn_out3    tail3  b3     vss    vss  nmos_lvt   nfin=1 l=21n  $ output pull-down
+
+* keepers
+Np_kclk3   kq3    q2     vdd    vdd  pmos_rvt   nfin=1 l=42n  $ as in stage 1
+Np_kq3     q3     a3     kq3    vdd  pmos_rvt   nfin=1 l=42n  $ as in stage 1
+Nn_kq3     q3     a3     tail3  vss  nmos_rvt   nfin=1 l=42n  $ as in stage 1
+Np_kb3     b3     q3     vdd    vdd  pmos_rvt   nfin=1 l=42n  $ as in stage 1
+Nn_kb3     b3     q3     foot3  vss  nmos_rvt   nfin=1 l=42n  $ as in stage 1
 Rleak_a3   a3     vss    {10meg*rfac}  $ as in stage 1
 Rleak_b3   b3     vdd    {10meg*rfac}  $ as in stage 1
 Rleak_q3   q3     vss    {10meg*rfac}  $ as in stage 1
@@ -84,17 +114,21 @@ Cb1     b1     vss {cwire*cfac}  $ wire estimate
 Cfoot1  foot1  vss {cwire*cfac}  $ wire estimate
 Ctail1  tail1  vss {cwire*cfac}  $ wire estimate
 Cq1     q1     vss {cwire*cfac}  $ wire estimate
+Ckq1    kq1    vss {cwire*cfac}  $ wire estimate
+Ckfoot1 kfoot1 vss {cwire*cfac}  $ wire estimate
 Cmid2   mid2   vss {cwire*cfac}  $ wire estimate
 Ca2     a2     vss {cwire*cfac}  $ wire estimate
 Cb2     b2     vss {cwire*cfac}  $ wire estimate
 Cfoot2  foot2  vss {cwire*cfac}  $ wire estimate
 Ctail2  tail2  vss {cwire*cfac}  $ wire estimate
 Cq2     q2     vss {cwire*cfac}  $ wire estimate
+Ckq2    kq2    vss {cwire*cfac}  $ wire estimate
 Cmid3   mid3   vss {cwire*cfac}  $ wire estimate
 Ca3     a3     vss {cwire*cfac}  $ wire estimate
 Cb3     b3     vss {cwire*cfac}  $ wire estimate
 Cfoot3  foot3  vss {cwire*cfac}  $ wire estimate
 Ctail3  tail3  vss {cwire*cfac}  $ wire estimate
 Cq3     q3     vss {cwire*cfac}  $ wire estimate
+Ckq3    kq3    vss {cwire*cfac}  $ wire estimate
 Cdiv8   div8   vss {cwire*cfac}  $ wire estimate
 .ends tspc_div8

@@ -204,33 +204,43 @@ The findings are listed below.
      - tt. lockcomp's 19 mV threshold on vp is about 3 ps of phase and moves
        with the gains.
      - serious
-     - Open. lockdet is not built.
-     - lockdet bench and the logic bench (not yet built); listed as lockdet.
+     - Partly fixed. lockdet is built with two isobuf replicas behind it and
+       its comparators clocked from the boosted gate; the core still uses
+       lockcomp.
+     - ``benches/lockdet.py``: the flags turn within 1.21 degrees of plus and
+       minus 45 at N = 16 and 20 at tt, ss and ff. Listed as lockdet until it
+       is in the core.
    * - DR-20
      - tt. The header copies the bias reference's relative noise through a pole
        inside the loop bandwidth.
      - serious
-     - Open. The 50 to 80 kHz gate filters and .noise runs are not built.
-     - The noise budget's jitter row (not yet built).
+     - Open. A gated filter (a 64 kHz pole bypassed while track is low) has
+       been drawn and run in ring_supply alone, but is not yet in the core.
+     - The model bench's noise budget: 17.7 ps at tt, 17.5 ps of it from the
+       bias block through the unfiltered header (``doc/notes/model-jitter-bias-noise.md``).
    * - DR-21
      - tt, 20 seeds. phase_buf slices near the top of the 0.34 V swing, 5.47 ps
        of spacing error and 32 % duty.
      - serious
-     - Open. The crossing-point restorer is not built.
-     - Spine bench, 5.49, 4.14 and 7.28 ps at tt, ss and ff, with tap duty 29
-       to 71 % at tt.
+     - Fixed. phase_buf is a PMOS pair on ph k against ph k+4 with a mirror
+       load and a slicer, restoring to full swing.
+     - Spine bench driven by ring_vco, 20 seeds: 1.97, 2.86 and 1.61 ps at
+       tt, ss and ff; tap duty 47.5 to 52.8 % (outside 50 plus or minus 2 %
+       at tt and ss).
    * - DR-22
      - ss, 125 C, clock held low. tspc_div8 runs as a ring oscillator with the
        ring dead.
      - serious
-     - Open. The prescaler keepers are not built.
-     - Startup bench div8_free_edges (startup_quiet): 0 at tt and ff, 297 at
-       ss.
+     - Fixed. Weak keepers hold every dynamic node of tspc_div8 at the level
+       its stage drives in the other clock phase.
+     - Startup bench div8_free_edges (startup_quiet): 0 at tt, ss and ff.
    * - DR-23
      - ff with passives +15 %. Boosted nodes peak at 1.109 V.
      - minor
-     - Open.
-     - The crossing run (not yet run).
+     - Fixed. Wider transfer switches and a hold device on gate_p.
+     - ``benches/frontend.py`` prints hbinv_max_terminal_v: 1.028, 0.984 and
+       1.096 V at tt, ss and ff, 1.093 V at ff with passives +15 % (4 mV of
+       margin at the first pump edge).
    * - DR-24
      - The first loop run printed spur and power from an unlocked loop, with a
        spur window inside acquisition and a count check blind to a ring that
@@ -238,7 +248,7 @@ The findings are listed below.
      - serious
      - Fixed. The lock window ends at the record's last reference edge; spur
        and power come only from a locked loop, over the cycles after settling,
-       at least 40; otherwise the bench fails.
+       at least 20; otherwise the bench fails.
      - ``tests/test_loop.py``: locked record, stopped ring, wrong frequency,
        late settling, both signs and both larger sides.
    * - DR-25

@@ -264,9 +264,10 @@ Cvr   vr     vdd {cwire*cfac}
 * ===========================================================================
 * phase_buf_beh
 * ===========================================================================
-.subckt phase_buf_beh in out vdd vss
-Cin   in     vss 3f
-Bdrv  drv    vss V = v(vdd,vss) * 0.5 * (1 + tanh((v(in,vss) - 0.27) / 0.03))
+.subckt phase_buf_beh in_p in_n out vdd vss
+Cinp  in_p   vss 3f
+Cinn  in_n   vss 3f
+Bdrv  drv    vss V = v(vdd,vss) * 0.5 * (1 + tanh(v(in_p,in_n) / 0.03))
 Rout  drv    out 150
 Cout  out    vss {cwire*cfac}
 .ends phase_buf_beh

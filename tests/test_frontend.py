@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -166,6 +167,89 @@ def test_lock_point_takes_the_falling_zero():
 def test_lock_point_without_a_zero_fails():
     with pytest.raises(frontend.BenchError, match="no falling zero"):
         frontend.lock_point([k * 10 * PS for k in range(8)], [0.1] * 8)
+
+
+# ---------------------------------------------------------------------------
+# Device stress
+# ---------------------------------------------------------------------------
+CASES = Path(__file__).resolve().parent / "cases"
+STRESS_NETS = {"ref": "ref", "gate_p": "gate_p", "vboost": "vboost", "vss": "vss"}
+
+
+def stress_waves(peak_at=1 * NS, peak=1.12):
+    """ref pulses 0 to VDD, vboost at 1.0 V with one bump to peak, gate_p the inverse of ref on the rail."""
+    time = np.arange(0.0, 4 * NS, 1 * PS)
+    ref = VDD * (np.sin(2 * math.pi * time / (2 * NS)) > 0)
+    boost = 1.0 + (peak - 1.0) * np.exp(-((time - peak_at) / (20 * PS)) ** 2)
+    return {"time": time, "ref": ref, "vboost": boost, "gate_p": np.where(ref > 0, 0.0, boost),
+            "vss": np.zeros(time.size)}
+
+
+def test_subckt_devices_joins_continuations_and_skips_other_cells():
+    devices = frontend.subckt_devices((CASES / "frontend_stress.sp").read_text(), "hbinv")
+    assert devices == [("Np_up", ["gate_p", "ref", "vboost", "vboost"]),
+                       ("Nn_down", ["gate_p", "ref", "vss", "vss"])]
+
+
+@pytest.mark.parametrize("name, message", [("nocell", "no subcircuit nocell"),
+                                           ("empty", "no transistors"),
+                                           ("open", "no .ends")])
+def test_subckt_devices_rejects_a_missing_or_broken_cell(name, message):
+    with pytest.raises(frontend.BenchError, match=message):
+        frontend.subckt_devices((CASES / "frontend_stress.sp").read_text(), name)
+
+
+def test_subckt_devices_rejects_a_short_device_line():
+    with pytest.raises(frontend.BenchError, match="short device line"):
+        frontend.subckt_devices(".subckt hbinv a b\nNn_cut a b a\n.ends\n", "hbinv")
+
+
+def test_max_terminal_voltage_finds_the_peak_and_its_device():
+    devices = [("Np_up", ["gate_p", "ref", "vboost", "vboost"]), ("Nn_down", ["gate_p", "ref", "vss", "vss"])]
+    # the bump comes while ref is high, so gate_p is low and only Np_up spans it
+    value, device, when = frontend.max_terminal_voltage(stress_waves(peak_at=0.5 * NS), devices, STRESS_NETS)
+    assert value == pytest.approx(1.12, abs=1e-6)
+    assert device == "Np_up"
+    assert when == pytest.approx(0.5 * NS, abs=1 * PS)
+
+    # Nn_down sees the settled rail on gate_p while ref is low, never the bump
+    value, device, _ = frontend.max_terminal_voltage(stress_waves(peak_at=0.5 * NS), devices[1:], STRESS_NETS)
+    assert value == pytest.approx(1.0, abs=1e-6)
+    assert device == "Nn_down"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_max_terminal_voltage_takes_the_worst_device_in_either_order(order):
+    waves = stress_waves(peak_at=0.5 * NS, peak=1.05)
+    waves["gate_n"] = np.full(waves["time"].size, 1.16)
+    nets = dict(STRESS_NETS, gate_n="gate_n")
+    devices = [("Nn_low", ["gate_p", "ref", "vss", "vss"]), ("Nn_high", ["gate_n", "ref", "vss", "vss"])]
+    value, device, _ = frontend.max_terminal_voltage(waves, [devices[k] for k in order], nets)
+    assert value == pytest.approx(1.16)
+    assert device == "Nn_high"
+
+
+def test_max_terminal_voltage_rejects_missing_or_garbled_waveforms():
+    devices = [("Np_up", ["gate_p", "ref", "vboost", "vboost"])]
+    waves = stress_waves()
+    del waves["vboost"]
+    with pytest.raises(frontend.BenchError, match="no waveform of vboost"):
+        frontend.max_terminal_voltage(waves, devices, STRESS_NETS)
+    with pytest.raises(frontend.BenchError, match="no waveform of fly9"):
+        frontend.max_terminal_voltage(stress_waves(), [("Np_x", ["fly9", "ref", "vss", "vss"])], STRESS_NETS)
+    waves = stress_waves()
+    waves["ref"] = waves["ref"].copy()
+    waves["ref"][10] = float("nan")
+    with pytest.raises(frontend.BenchError, match="garbled"):
+        frontend.max_terminal_voltage(waves, devices, STRESS_NETS)
+
+
+def test_every_hbinv_net_has_a_saved_waveform():
+    cell = (Path(__file__).resolve().parent.parent / "cells" / "hbinv.sp").read_text()
+    nets = {net for _, terminals in frontend.subckt_devices(cell, "hbinv") for net in terminals}
+    assert nets <= set(frontend.HBINV_NETS)
+    assert set(frontend.HBINV_NETS.values()) <= set(frontend.NAMES)
+    assert len(frontend.NAMES) == len(frontend.MAIN_VECTORS)
 
 
 # ---------------------------------------------------------------------------

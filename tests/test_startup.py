@@ -195,7 +195,7 @@ def test_deck_stops_at_the_fourth_div8_rise():
     assert "method" not in text
 
 
-@pytest.mark.parametrize("corner, step", [("tt", "4.000e-12"), ("ss", "4.000e-12"), ("ff", "2.000e-12")])
+@pytest.mark.parametrize("corner, step", [("tt", "4.000e-12"), ("ss", "4.000e-12"), ("ff", "3.500e-12")])
 def test_deck_step_by_corner(corner, step):
     text = startup.deck(SimpleNamespace(vdd=VDD, corner=corner, include=lambda *names: ""), "startup.txt")
     assert f".tran {step} 2.0000e-07 0 {step}" in text

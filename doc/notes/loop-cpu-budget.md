@@ -28,3 +28,7 @@ The last row is the bench's present start. Since it settled after 6 cycles, the 
 ## ss
 
 At ss the bench with the open-loop vi estimate gave the right count with lock_error_ps = 14.96 (coarse 0, fine 39, 866 CPU s). The proportional path took out under 10 % of the error a cycle, and vi fell by about 0.9 mV a cycle whatever the sign of the error, so the loop rang over some 100 ns with a growing swing. The gains at ss follow the passives and the ring's spread, which the switched-capacitor references are to remove, so the lock row at ss stays pending.
+
+## With the crossing-point phase buffers
+
+The crossing-point phase_buf loads the ring's nodes differently, and the band search then ended at coarse 12, fine 32 with the free-running ring 0.058 % above 18 times the reference. The closed loop at tt settled the first 10 ps of phase error in a few cycles but then carried a tail: vi had to fall by about 12 mV, which the integral path does with a time constant near 25 reference cycles, and lock_error_ps was 3.07 over cycles 10 to 30 (846 CPU s). A fit of the closed-loop ring frequency against vp and vi, cycle by cycle, shows the closed loop running 0.05 % (old buffers) to 0.07 to 0.09 % (new buffers) faster than the open-loop runs predict at the same vp and vi, from its first cycles on. The cause of that offset is not found. Until it is, the bench cannot place vi on the closed loop's own target, so it allows 40 settling cycles ahead of the 20-cycle window (60 cycles after closure), at an estimated 20 CPU minutes at tt. The overrun stands in the pending list as loop_cpu_budget.

@@ -57,3 +57,7 @@ The following table gives the figures of benches/spine.py as it now stands (20 s
 The duty figures of the before column were taken afterwards from its stored waveforms in period 16. At tt the run is 4.6 times shorter and the spacing figures move by less than 0.005 ps.
 
 The duty is taken at every tap of all 21 spines, nominal included, from the rising edge in the measured period to the falling edge after it. The taps alternate near 32 % and 68 %, because the buffer's output duty is near 32 % and each repeater inverts. This is the buffer's fault of slicing near the top of the ring swing, not a fault of the bench.
+
+## 6. Ring-driven bench
+
+The bench described above drove every spine from the same 0.34 V ring-like source. It now runs ring_vco itself at every corner, as described in doc/notes/spine-ring-driven-bench.md, so the figures of section 5 are superseded.

@@ -51,3 +51,7 @@ The settling of benches/spine.py must be raised to about 16 periods for this cel
 ## 6. Taken back
 
 In the first whole sign-off run with this buffer, every ring bench run at -40 C (tt, ss and ff) and the drift bench at tt and ss stopped at their operating point ("Transient op failed, timestep too small"), where the same benches had converged with the DC-coupled buffer. The self-biased first stage and its driver sit near mid-rail at DC, and with eight of them on the ring and the kick held, Newton found no operating point at -40 C. Because the ring rows outweigh the spacing row, the DC-coupled buffer was put back. A self-biased buffer needs the ring and drift benches to start from power-up, as benches/loop.py does, before it can return.
+
+## 7. Replaced
+
+The DC-coupled buffer with its switching point at 0.27 V has since been replaced by the crossing-point restorer of doc/notes/phase_buf-crossing-restorer.md, which compares ph k with ph k+4 and has no self-biased stage.

@@ -11,3 +11,15 @@ At ss (125 C, 0.665 V) the run gives div8_free_edges = 297 (benches/startup.py, 
 ## 3. Late first phb0 edge at ss
 
 At ss the ring oscillates as soon as kick falls (61.0 ns), but ph0 swings only from 0 to 0.25 V while vbp is still settling (0.30 V at the release, 0.25 V at 66.5 ns). phb0 reaches a full swing at 66.16 ns, so the counted div8 edges start 5 ns after the release and start_ns is 58.98 against 49.36 at tt. 29 of the 297 free edges fall in this interval. They are counted as free because the prescaler is not yet clocked, and the row would still fail without them.
+
+## 4. Prescaler with keepers
+
+tspc_div8 now holds its state with its clock stopped (doc/notes/divider-stopped-clock.md). The startup bench then gives the figures below (schematic, one ngspice run each, CPU time of the bench process).
+
+| Corner | Step | start_ns | div8_free_edges | CPU |
+|---|---|---|---|---|
+| tt, 25 C | 4 ps | 49.34 | 0 | 84 s |
+| ss, 125 C | 4 ps | 58.82 | 0 | 105 s |
+| ff, -40 C | 3.5 ps | 47.17 | 0 | 94 s |
+
+The late first phb0 edge at ss (section 3) is unchanged, since it comes from the ring and vbp.
