@@ -189,18 +189,23 @@ def main():
     failures = []
     figures, centre = loop_part(ctx)
     report(figures)
+    print(f"# model: block gains, {cpu_seconds() - start:.1f} CPU s", file=sys.stderr)
 
     if not args.skip_behavioural:
+        part = cpu_seconds()
         try:
             report(behavioural_part(ctx, centre))
         except Exception as error:  # the other part's own errors vary; each is a failure here
             failures.append(f"behavioural part: {error}")
+        print(f"# model: ring table and behavioural loop, {cpu_seconds() - part:.1f} CPU s", file=sys.stderr)
 
     if ctx.corner == "tt" and not args.skip_noise:
+        part = cpu_seconds()
         try:
             report(noise_part(ctx, centre, args.plot))
         except Exception as error:
             failures.append(f"noise budget: {error}")
+        print(f"# model: noise budget, {cpu_seconds() - part:.1f} CPU s", file=sys.stderr)
 
     print(f"sim_cpu_s = {cpu_seconds() - start:.1f}")
     if failures:

@@ -31,7 +31,8 @@ LOGIC_TOP     = "ardsample_ctrl_cosim"
 LEVEL         = 1.0         # model logic level
 EDGE          = 20e-12      # reference edges
 LOGIC_EDGE    = 1e-9        # logic outputs into the analog part
-PAIR_STEPS    = 50          # transient steps a cycle of the pair at N f_ref
+REF_STEPS     = 10          # longest transient step, in steps a reference cycle
+DIV8_POINTS   = 4           # least time points a div8 cycle, at 1.2 times the fastest band
 APERTURE      = 0.5e-9      # sampler tracks over the last part of ref high
 TRACK_TAU     = 50e-12
 HOLD_WIDTH    = 0.4e-9      # dtscf share window
@@ -54,7 +55,8 @@ TAIL_CYCLES   = 250
 
 NO_LOCK_US    = 9999.0      # figure of a run that never locks
 SLIP_FRACTION = 0.75        # of a period, away from the lock point, counted as a slip
-PROBES        = ["x", "y", "hc", "hs", "fring", "lock", "loop_en", "vi", "vp", "temp", "ccode", "fcode"]
+PROBES        = ["x", "y", "xb", "yb", "hc", "hs", "fring", "lock", "loop_en", "vi", "vp", "temp", "ccode",
+                 "fcode"]
 
 
 # ===========================================================================
@@ -154,12 +156,16 @@ def ring_terms(ring):
     return terms
 
 
-def timing(loop):
-    """Reference period and transient step; the hold window must fit between the sample
-    and the next aperture."""
+def timing(loop, ring=None):
+    """Reference period and longest transient step; the hold window must fit between the
+    sample and the next aperture.
+
+    The logic counts div8 edges sampled at the time points, so the step also stays
+    below a quarter of div8's period at the fastest band."""
     period = 1 / loop["f_ref"]
-    steps = math.ceil(PAIR_STEPS * loop["n"] / 8)
-    step = period / steps
+    step = period / REF_STEPS
+    if ring is not None:
+        step = min(step, 8 / (DIV8_POINTS * 1.2 * float(np.max(ring["band_hz"]))))
     start = loop["delay"] - HOLD_WIDTH / 2 - WINDOW_EDGE
     end = loop["delay"] + HOLD_WIDTH / 2 + WINDOW_EDGE
     if start < WINDOW_EDGE or end > period - APERTURE - WINDOW_EDGE:
@@ -192,7 +198,7 @@ def pwl_text(points):
 def deck(loop, ring, plan, folder_files, output):
     """Deck text of one run. plan holds cycles, relock (cycle or None) and temps,
     a list of (cycle, degrees C)."""
-    period, step = timing(loop)
+    period, step = timing(loop, ring)
     ref, _ = window(0.75 * period, period / 2, period, EDGE)
     aperture, _ = window(period - APERTURE / 2, APERTURE, period)
     hold, hold_area = window(loop["delay"], HOLD_WIDTH, period)
@@ -237,21 +243,24 @@ Bfring   fring   0 V = v(band) * exp({math.log1p(ring['fine_step']):.9g} * (v(fc
 + * (1 + {tilt:.9g} * (v(temp) - {ring['temp']:.6g}))
 + * (1 - {BIAS_STEP} * exp(-max(time - {release:.9e}, 0) / {BIAS_TAU:.4e}))
 + * (1 + {kp:.9g} * v(vp) + {ki:.9g} * (v(vi) - {ring['vi_mid']:.9g}))
-Nosc     fring x y c8 s8 pair
-.model pair quadrature_osc fscale=1e9 hstep={step:.9e}
+
+* The pair turns at the ring's offset from N f_ref, so it moves slowly in lock
+* and its integration error stays far below a picosecond at any step. x and y
+* are the pair at f/8, rotated back by the N f_ref phase for the divider.
+Boffset  offset  0 V = v(fring) - {f_target / 1e9:.12g}
+Nosc     offset xb yb c8 s8 pair
+.model pair quadrature_osc fscale=1e9 wfloor={2 * math.pi * loop['f_ref'] / 8:.6g}
+Bx       x       0 V = v(xb) * cos(omega / 8 * time) - v(yb) * sin(omega / 8 * time)
+By       y       0 V = v(yb) * cos(omega / 8 * time) + v(xb) * sin(omega / 8 * time)
 Bdiv     div8    0 V = {LEVEL} * 0.5 * (1 + tanh(v(x) / 0.3))
 
 * ===========================================================================
 * Sampler: the ring's cosine at the sampling edge
 * ===========================================================================
-* The pair's eighth harmonic is mixed down by the N f_ref phase, which is a
-* whole number of turns at every sampling edge. The held value is that of the
-* ring's own cosine, but it moves only at the error rate, so the hold needs no
-* picosecond steps.
-Bucos    ucos    0 V = v(c8) * cos(omega * time) + v(s8) * sin(omega * time)
-Busin    usin    0 V = v(s8) * cos(omega * time) - v(c8) * sin(omega * time)
-Bsam_c   hc      0 I = {HOLD_CAP / TRACK_TAU:.6g} * v(aper) * (v(hc) - v(ucos))
-Bsam_s   hs      0 I = {HOLD_CAP / TRACK_TAU:.6g} * v(aper) * (v(hs) - v(usin))
+* The N f_ref phase is a whole number of turns at every sampling edge, so the
+* ring's cosine and sine there are the eighth harmonics of the slow pair.
+Bsam_c   hc      0 I = {HOLD_CAP / TRACK_TAU:.6g} * v(aper) * (v(hc) - v(c8))
+Bsam_s   hs      0 I = {HOLD_CAP / TRACK_TAU:.6g} * v(aper) * (v(hs) - v(s8))
 Chc      hc      0 {HOLD_CAP}
 Chs      hs      0 {HOLD_CAP}
 Bvsam    vsam    0 V = {detector:.9g} * v(hc)
@@ -295,7 +304,7 @@ Aout     [d_cal_fail d_lock d_vi_preset d_loop_en d_track d_f5 d_f4 d_f3 d_f2 d_
 .model from_logic dac_bridge(out_low=0 out_high={LEVEL} out_undef={LEVEL / 2} t_rise={LOGIC_EDGE:.3e} t_fall={LOGIC_EDGE:.3e})
 * kick has no load here, since the pair always starts
 
-.ic v(x)=1 v(y)=0 v(hc)=0 v(hs)=0 v(vp)=0 v(iout)={ring['vi_mid']:.9g} v(vi)={ring['vi_mid']:.9g} v(fcode)=32
+.ic v(xb)=1 v(yb)=0 v(hc)=0 v(hs)=0 v(vp)=0 v(iout)={ring['vi_mid']:.9g} v(vi)={ring['vi_mid']:.9g} v(fcode)=32
 .option method=trap interp
 .tran {period:.9e} {stop:.9e} 0 {step:.9e}
 .control
@@ -343,6 +352,15 @@ def phase_error(x, y, n, start=0):
     ring = 8 * np.concatenate(([angle[0]], angle[0] + np.cumsum(step)))
     error = (ring + np.pi / 2) / (2 * np.pi)
     return error - np.round(error[0])
+
+
+def full_frame(time, xb, yb, f_target):
+    """The pair at f/8 from its offset states, turned by the N f_ref phase at each time."""
+    time, xb, yb = (np.asarray(value, dtype=float) for value in (time, xb, yb))
+    if not (time.shape == xb.shape == yb.shape) or time.ndim != 1:
+        raise ModelError("time, xb and yb must be vectors of one length")
+    turn = 2 * np.pi * f_target / 8 * time
+    return xb * np.cos(turn) - yb * np.sin(turn), yb * np.cos(turn) + xb * np.sin(turn)
 
 
 def count_slips(error, fraction=SLIP_FRACTION):
@@ -447,7 +465,8 @@ def ramp(loop, ring, files, folder, start_temp):
         print(f"note: {name} did not lock before the ramp", file=sys.stderr)
         return None
     first = int(np.searchsorted(data["time"], locked))
-    error = phase_error(data["x"], data["y"], loop["n"], first)
+    x, y = full_frame(data["time"], data["xb"], data["yb"], loop["n"] * loop["f_ref"])
+    error = phase_error(x, y, loop["n"], first)
     to_ps = 1e12 / (loop["n"] * loop["f_ref"])
     return {"slips": count_slips(error), "peak_ps": peak_error(error) * to_ps,
             "fine": (int(round(np.min(data["fcode"][first:]))), int(round(np.max(data["fcode"][first:]))))}

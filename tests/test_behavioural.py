@@ -111,6 +111,39 @@ def test_collapsed_pair_fails():
         behavioural.phase_error(0.01 * x, 0.01 * y, 18)
 
 
+@pytest.mark.parametrize("offset_hz", [2e6, -2e6])
+def test_full_frame_of_an_offset_pair(offset_hz):
+    # the pair turns at an eighth of the ring's offset, so the error grows by
+    # offset / f_ref periods a cycle with the offset's sign
+    f_ref, n = 250e6, 18
+    time = np.arange(40) / f_ref
+    angle = 2 * np.pi * offset_hz / 8 * time - np.pi / 16
+    x, y = behavioural.full_frame(time, np.cos(angle), np.sin(angle), n * f_ref)
+    error = behavioural.phase_error(x, y, n)
+    assert np.diff(error) == pytest.approx(np.full(39, offset_hz / f_ref), rel=1e-6)
+    assert error[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_full_frame_turns_the_pair_forward():
+    x, y = behavioural.full_frame(np.array([0.0, 0.5e-9]), np.ones(2), np.zeros(2), 4e9)
+    assert (x[1], y[1]) == pytest.approx((0.0, 1.0), abs=1e-9)
+
+
+def test_full_frame_unequal_lengths_fail():
+    with pytest.raises(behavioural.ModelError, match="one length"):
+        behavioural.full_frame(np.zeros(3), np.zeros(3), np.zeros(2), 4.5e9)
+
+
+def test_step_follows_the_fastest_band():
+    loop = behavioural.magnitudes(GAINS)
+    period, step = behavioural.timing(loop)
+    assert step == pytest.approx(period / behavioural.REF_STEPS)
+    fast = dict(behavioural.ring_terms(RING), band_hz=np.full(32, 8e9))
+    assert behavioural.timing(loop, fast)[1] == pytest.approx(8 / (behavioural.DIV8_POINTS * 1.2 * 8e9))
+    slow = dict(behavioural.ring_terms(RING), band_hz=np.full(32, 1e9))
+    assert behavioural.timing(loop, slow)[1] == pytest.approx(period / behavioural.REF_STEPS)
+
+
 # ---------------------------------------------------------------------------
 # Lock time from a record
 # ---------------------------------------------------------------------------
@@ -190,7 +223,8 @@ def test_smoke_run_oscillator_follows_its_input(tmp_path):
     # reset holds the codes, so the input moves only with the bias settling
     first, last = 20, 88
     assert np.ptp(data["ccode"][first:last + 1]) < 1e-6
-    error = behavioural.phase_error(data["x"], data["y"], loop["n"], first)
+    x, y = behavioural.full_frame(data["time"], data["xb"], data["yb"], loop["n"] * loop["f_ref"])
+    error = behavioural.phase_error(x, y, loop["n"], first)
     period = 1 / loop["f_ref"]
     found = loop["n"] * loop["f_ref"] + (error[last - first] - error[0]) / ((last - first) * period)
     wanted = 1e9 * np.trapezoid(data["fring"][first:last + 1], data["time"][first:last + 1]) / (
@@ -201,10 +235,10 @@ def test_smoke_run_oscillator_follows_its_input(tmp_path):
     # reset codes leave the ring some 500 MHz off, so the hold's own lag of a few
     # tens of ps turns the held angle by up to 0.2 rad and shrinks it by 2 %.
     held = np.arctan2(data["hs"][first:], data["hc"][first:])
-    turn = np.angle(np.exp(1j * (held - 8 * np.arctan2(data["y"][first:], data["x"][first:]))))
+    turn = np.angle(np.exp(1j * (held - 8 * np.arctan2(y[first:], x[first:]))))
     assert np.hypot(data["hc"][first:], data["hs"][first:]) == pytest.approx(1, abs=0.05)
     assert np.max(np.abs(turn)) < 0.3
-    assert np.all(np.abs(np.hypot(data["x"], data["y"]) - 1) < 0.02)
+    assert np.all(np.abs(np.hypot(data["xb"], data["yb"]) - 1) < 0.02)
 
 
 # ---------------------------------------------------------------------------

@@ -7,3 +7,5 @@ At 20 steps a pair cycle (89 ps, w h = 0.31) that error is 0.8 %. The first deck
 The deck now takes 50 steps a pair cycle at N f_ref (w h = 0.13, error at most 0.13 % while steps are short). A shortened ramp (12 000 cycles, so the temperature moves four times faster than in the specification's ramp) then gave a peak error of 4.6 ps and no slip, against 18.4 ps at 20 steps for the same run. The smoke test in tests/test_behavioural.py checks the pair's frequency against its input within 0.1 % over 68 reference cycles at the reset codes.
 
 While the wider gates were tried (1 ns aperture, 0.8 ns hold window, 0.25 ns edges, 20 steps a pair cycle), one cold start closed the loop with the ring 45 MHz off and held it near the wrong zero crossing of the sampled cosine for about 1 us, until the logic restarted the search. That variant was dropped, and its cause was not established.
+
+The pair has since been moved to the ring's offset from N f_ref (behavioural-offset-pair.md). Its rotation a step is then tiny in lock, so the error described here no longer arises, the warp was removed, and the step is set by the reference events and the divider instead.

@@ -36,3 +36,7 @@ The startup bench now uses trap and 4 ps everywhere except on the FF cards, wher
 | ff, -40 C | 2 ps | 47.12 | 0 | 148 s |
 
 The prescaler stall at 4 ps on the FF cards is open. The loop bench's own stall at tt, which that deck showed with the kick present, was not rerun here.
+
+## 5. With the prescaler keepers
+
+tspc_div8 now holds its dynamic nodes with weak keepers (doc/notes/divider-stopped-clock.md), and the startup bench at ff, -40 C runs through at 4 ps where the old cell stalled at 61.12 ns (doc/notes/divider-ff-timestep.md). The bench steps ff at 3.5 ps, 50 steps a cycle. The loop bench's state run at ff still stalls the time step three times, at 0.55 to 1.1 ns with trouble reported at ref_in, and its log carries a singular-matrix warning at an internal node of a sampler dummy (Nn_dm_n in sspd, whose drain and source are one net). That stall is open.
