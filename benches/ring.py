@@ -127,7 +127,7 @@ Csam_n  vbuf_n 0 5f
 Xdiv    phb0 div8 vdd vss tspc_div8
 Cdiv    div8 0 2f
 
-.option method=trap
+.option method=trap rshunt=1e9
 .tran {step:.3e} {stop:.6e} 0 {step:.3e}
 .control
 run

@@ -181,15 +181,18 @@ The findings are listed below.
      - ss and ff. Gp, G_I and the detector gain follow rfac x cfac and the
        isobuf current, so the bandwidth spans 7 to 51 MHz over corners.
      - serious
-     - Open. The switched-capacitor servo of the pump degeneration and the
-       reference-derived isobuf current are not built.
-     - The model's bandwidth and margin rows (not yet built); listed as
-       pump_gain_spread.
+     - Open. A servo of triode degeneration to a switched capacitor is drawn
+       and run on the pumps alone (Gp -9.8 % at ss, +19.3 % at ff), not yet in
+       the core.
+     - The model bench's bandwidth and margin rows: 5.9 to 63.7 MHz over
+       corners; listed as pump_gain_spread.
    * - DR-17
      - ss. The fastest band reaches 4.56 to 4.60 GHz because the ring current
        follows the passives.
      - serious
-     - Open. The switched-capacitor ring current is not built.
+     - Open. The switched-capacitor ring current is drawn and run in the bias
+       and drift benches (frequency at fixed codes within 1.8 % over the
+       passives), not yet in the core.
      - Ring bench range_high at every corner (missed at ss, 4.58 GHz); listed
        as ring_current_reference.
    * - DR-18
@@ -256,10 +259,13 @@ The findings are listed below.
        power-up at 2 ps steps.
      - serious
      - Partly fixed. The loop starts from a saved state at 50 steps a cycle,
-       the ring bench measures steps at the ends and carries with the DAC
-       currents from operating points, and startup stops at its fourth edge.
-       Ring, drift, spine and startup jobs run 3 to 10 CPU minutes; the loop at
-       tt takes about 25.
+       with vi and the proportional filter's common mode preset, the ring bench
+       measures steps at the ends and carries with the DAC currents from
+       operating points, and startup stops at its fourth edge. Ring, drift,
+       spine, startup and model jobs run 1 to 12 CPU minutes; the loop at tt
+       takes about 22, since it runs 60 cycles to let the integral path take
+       out a frequency offset that the open-loop runs do not predict
+       (``doc/notes/loop-cpu-budget.md``).
      - CPU minutes of every job in the README, from the bench's own sim_cpu_s;
        listed as loop_cpu_budget.
    * - DR-26

@@ -12,7 +12,7 @@ schematic or from the behavioural stand-ins, never from an extracted layout.
 ## 1. Block diagram
 
 The loop is shown below. Each block is one hand-written SPICE subcircuit under
-`cells/`.
+`cells/`, and the control logic is SystemVerilog under `rtl/`.
 
 ```
  ref_in ─ refbuf ─┬─ timing_gen ─ rst, pul, hold ────────────────┐
@@ -22,8 +22,8 @@ The loop is shown below. Each block is one hand-written SPICE subcircuit under
                                                └─ iscp ─ ipath_rc ─ vi ┤
                                vp± ─ lockcomp ─ ph_err    vi ─ wincomp ─ vi_hi, vi_lo
  ring_vco: 4 ring_stage, 8 coarse_bank, fine_dac, ring_supply ◄────────┘
-   ├─ ph0..ph7 ─ phase_buf ─ spine (32 spine_rep) ─ tap1..tap4 × ph0..ph7
-   └─ phb0 ─ tspc_div8 ─ div8 (to the control logic)
+   ├─ ph k, ph k+4 ─ phase_buf (crossing point) ─ spine (32 spine_rep) ─ tap1..tap4 × ph0..ph7
+   └─ phb0 ─ tspc_div8 ─ div8 ─ ardsample_ctrl ─ coarse, fine, kick, track, loop_en, vi_preset
 ```
 
 The proportional path (discharge-only pump and reset, pulse and hold filter)
@@ -31,80 +31,95 @@ sets the bandwidth, and the integral path (folded-input pump into an RC
 filter) holds the frequency. Both act on the ring's PMOS header current, as
 does the 6-bit fine bank, so their gains in percent of frequency are the same
 in every coarse band. The bias block mixes a PTAT and a flat current so that
-the ring's frequency at fixed codes barely moves from -40 to 125 C.
+the ring's frequency at fixed codes moves little from -40 to 125 C. Each phase
+buffer slices ph k against ph k+4 at their crossing and restores it to full
+swing. The control logic starts the ring, searches the band through the
+counting helper, closes the loop, detects lock and tracks drift with the fine
+bank (`doc/ctrl.rst`). lockdet, which is to replace lockcomp, is built and
+benched on its own (`benches/lockdet.py`) but is not yet in the core.
 
 ## 2. Results
 
 Each figure names the run that made it. "schematic" means the transistor
-netlists of `cells/`, "tt" is 25 C at 0.70 V with nominal passives, "ss" is
-0.665 V, 125 C and passives +15 %, "ff" is 0.735 V, -40 C and passives -15 %.
-The sign-off run (`make check`) writes every row at every corner to
-`build/signoff/ardsample/spec/table.md`.
+netlists of `cells/`, "model" the model bench's equations and behavioural loop
+with gains measured on the schematic, "tt" is 25 C at 0.70 V with nominal
+passives, "ss" is 0.665 V, 125 C and passives +15 %, "ff" is 0.735 V, -40 C
+and passives -15 %. The sign-off run (`make check`) writes every row at every
+corner to `build/signoff/ardsample/spec/table.md`.
 
 The rows of the specification are listed below with the best figure of the
-present schematic. "sign-off run" is the whole `signoff run` of the commit
-that added this table, on the schematic, with each bench at each corner; "ring
-run" is `benches/ring.py`, "drift run" is `benches/drift.py`, "startup run" is
-`benches/startup.py`, "loop run" is `benches/loop.py` and "spine run" is
-`benches/spine.py`, each within that sign-off run.
+present design. "Sign-off run" is the clean-clone `signoff run` of commit
+615ac7f (schematic), whose ring bench at ff, -40 C ran out of its 20-minute
+time-out after its time step stalled at 3 ps; the ring at that point comes from
+a single run of `benches/ring.py` with the deck's shunt conductance added
+(ring run, ff, -40 C). "Model run" is a single run of `benches/model.py` at each
+corner, and "logic run" the logic and reset benches.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| range_low | at most 4.0 GHz | 3.88 GHz (ff, 125 C), the highest of the six points | ring run | met |
-| range_high | at least 5.0 GHz | 6.17 GHz (tt, 125 C), 4.58 GHz (ss, -40 C), 4.65 GHz (ss, 125 C) | ring run | not met at ss |
-| band_overlap | at least 20 % | 99.4 % (ss, -40 C), the least | ring run | met |
-| fine_step | at most 0.2 % | 0.187 % (tt, 125 C), the largest | ring run | met |
-| fine_monotonic | above 0 % | 0.055 % (ss, -40 C), the least | ring run | met |
-| fine_covers_drift | above 0 % | 2.35 % (ss), the least | drift run | met |
-| startup | at most 128 ns | 59.5 ns (ss), the longest | startup run | met |
-| startup_quiet | 0 edges | 0 (tt, ff), 297 (ss) | startup run | not met at ss |
-| lock_tt | at most 2 ps | 0.097 ps, 360 edges in the last 20 cycles, settled within 1 ps after 26 cycles | loop run, tt | met |
-| lock | at most 2 ps | 0.097 ps (tt); 1.84 ps at ss but settled only after 50 cycles, so the bench gave no figure; ff stalled | loop run | not met at ss and ff |
-| ref_spur | at most -35 dBc | -62.5 dBc (tt); none at ss and ff | loop run | not judged at ss and ff |
-| power | at most 20 mW | 4.48 mW (tt, locked, spine included) | loop run, tt | met |
-| phase_spacing | at most 3 ps | 5.49 ps (tt), 4.14 ps (ss), 7.28 ps (ff), 20 seeds | spine run | not met |
-| model, logic and flow rows | | not built | | pending |
+| range_low | at most 4.0 GHz | 3.84 GHz (ff, 125 C), the highest; 3.82 GHz at ff, -40 C | sign-off run, ring run | met |
+| range_high | at least 5.0 GHz | 4.55 GHz (ss, -40 C), 4.63 GHz (ss, 125 C) | sign-off run | not met at ss |
+| band_overlap | at least 20 % | 100.5 % (ss, -40 C), the least | sign-off run | met |
+| fine_step | at most 0.2 % | 0.2000 % (tt, 125 C, band 13, from the DAC currents), the largest | sign-off run | met, without margin |
+| fine_monotonic | above 0 % | 0.056 % (ss, -40 C), the least | sign-off run | met |
+| fine_covers_drift | above 0 % | 1.99 % (ss), the least | sign-off run | met |
+| startup | at most 128 ns | 55.4 ns (ss), the longest | sign-off run | met |
+| startup_quiet | 0 edges | 0 at tt, ss and ff | sign-off run | met |
+| lock_tt | at most 2 ps | 0.50 ps, 360 edges in the last 20 cycles, within 1 ps after 35 cycles | sign-off run, tt | met |
+| lock | at most 2 ps | 0.50 ps (tt); 6.80 ps at ss; ff stalls in its state run | sign-off run | not met at ss and ff |
+| ref_spur | at most -35 dBc | -64.4 dBc (tt); at ss -68.6 dBc from an unlocked loop, so no figure | sign-off run | not judged at ss and ff |
+| power | at most 20 mW | 5.08 mW (tt, locked, spine included) | sign-off run, tt | met |
+| phase_spacing | at most 3 ps | 1.97 ps (tt), 2.86 ps (ss), 1.61 ps (ff), 20 seeds, ring-driven | sign-off run | met |
+| loop_bandwidth | 15 to 25 MHz | 30.0 (tt), 5.9 (ss), 63.7 (ff) MHz | model run | not met |
+| phase_margin | at least 50 deg | 58.9 (tt), 65.7 (ss), 29.3 (ff) deg | model run | not met at ff |
+| loop_bandwidth_low, _high | 15 and 25 MHz | 16.8 to 35.9 (tt), 5.9 to 10.6 (ss), 43.6 to 64.6 (ff) MHz | model run | not met |
+| phase_margin_span | at least 50 deg | 55.7 (tt), 65.6 (ss), 27.9 (ff) deg | model run | not met at ff |
+| ramp_slips | 0 | 0 (tt, ff); no lock at ss | model run | not met at ss |
+| ramp_phase_error | at most 25 ps | 2.11 ps (tt), 0.49 ps (ff); no lock at ss | model run | not met at ss |
+| cold_start | at most 4 us | 3.53 us (tt), 3.52 us (ff); no lock at ss | model run | not met at ss |
+| jitter | at most 4 ps | 17.7 ps (tt), an estimate; 17.5 ps of it from the bias block | model run | not met |
+| logic_bench, logic_cases | 0 failures, 6 cases | 0 failures in 16 cases | logic run | met |
+| logic_reset | 0 unknown outputs | 0 | logic run | met |
+| model_agreement, flow rows | | not built | | pending |
 
-The ring's drift at fixed codes, the design's main risk, is measured by the
-drift run. The fine bank covers the largest drift of a band in use from -40
-to 125 C with 2.35 % to spare at ss, the least margin of the three corners;
-the drift itself exceeds the plan's 2.5 % at tt and ss (3.2 and 4.1 % in the
-drift bench's single runs at those corners).
+The loop's bandwidth follows from gains that were trimmed on the transistor
+loop at tt alone. The model finds it 1.4 times the plan's at tt, and the
+proportional and integral gains, the detector slope and the ring's gain move
+with the passives and the temperature, so the crossover spans 8.6 times from
+ss to ff (`doc/notes/model-bandwidth.md`). The switched-capacitor references
+that make these gains ratios are drawn and run block by block, but are not yet
+in the core. The jitter estimate uses BSIM-CMG's default noise parameters,
+since the kit's cards leave the noise section empty, and the header's gate
+filter that would remove most of the bias block's share is not yet in the
+core. ngspice devices are silent in transient, so no random jitter is quoted
+from a transistor run.
 
-The whole transistor loop locks at tt (loop run, tt, schematic). The bench
+The whole transistor loop locks at tt (sign-off run, schematic). The bench
 starts from a saved state (the bias block settled alone, then the whole deck
 with the ring running for 20 ns) instead of from power-up, searches the band
-on the whole deck (coarse 12, fine 25, 4.4986 GHz free-running), and closes
-the loop at 1 ns with the first sample 13.1 ps ahead of the lock point. The
-proportional path takes out about 40 % of the error a cycle, and the integral
-path removes the last 3.7 ps over some 25 cycles (`doc/notes/loop-gain-trim.md`).
-Spur and power are measured over the 44 cycles after settling. The plot below
-shows the sampled phase error and vi after closure in the single loop run at
-tt that preceded the sign-off run (56 cycles, the same codes and figures to
-within 0.2 ps).
+on the whole deck (coarse 12, fine 32, 4.5026 GHz free-running), presets vi
+and the proportional filter's common mode, and closes the loop at 1 ns with
+the first sample 13.9 ps off the lock point. The proportional path takes out
+the phase error in a few cycles, and the integral path takes out the
+frequency offset over some 35 cycles (`doc/notes/loop-cpu-budget.md`). Spur
+and power are measured over the 25 cycles after settling.
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
-Jitter, bandwidth, phase margin, the temperature ramp and cold start are rows
-of the model, which is not built yet, so no figure is given for them. ngspice
-devices are silent in transient, so no random jitter is quoted from a
-transistor run.
-
 The coarse bands and their fine spans at tt and ss, 125 C, are shown below
-(ring run, schematic, before the ring bench measured steps at the ends and
-carries only).
+(ring run, schematic, an earlier design of the phase buffers).
 
 ![tuning curves](doc/plots/tuning.png)
 
 ## 3. Tools and set-up
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`,
-Python 3 with the packages of `requirements.txt`, and the sign-off command
-`signoff`. `signoff run signoff/ardsample.toml` judges every row of the
-specification at the typical, slow and fast corners. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-item that failed is listed in `signoff/pending`, which is printed at the end of
-every check.
+OpenVAF, Verilator, Icarus Verilog and a C++ compiler, Python 3 with the
+packages of `requirements.txt`, and the sign-off command `signoff`.
+`signoff run signoff/ardsample.toml` judges every row of the specification at
+the typical, slow and fast corners. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is
+listed in `signoff/pending`, which is printed at the end of every check.
 
 Two commands do all the set-up and work on a fresh machine:
 
@@ -114,47 +129,60 @@ Two commands do all the set-up and work on a fresh machine:
 | `make check` | the tests (`pytest`) and the whole sign-off run; this is what `.ci/run` calls |
 
 Both install the Python packages first. Single benches at tt run with
-`make ring`, `make drift`, `make startup` and `make spine`, and the fully
-behavioural loop with `make behavioural`. The sizing tables are remade by
+`make ring`, `make drift`, `make startup` and `make spine`, the logic's benches
+with `make logic`, and the fully behavioural stand-in loop with
+`make behavioural`. The model bench runs alone with
+`python3 benches/model.py --corner tt`. The sizing tables are remade by
 `make tables`.
 
 The CPU time of each bench job (one bench at one corner) is given below, as
 each job printed it (sim_cpu_s, ngspice's CPU time on one core) in the
-sign-off run on eight cores. That run took 39 minutes of wall time and about
-140 CPU minutes, the planted fault's three startup runs included.
+sign-off run of commit 615ac7f on eight cores, with other simulations on the
+machine. That run took 47 minutes of wall time and about 160 CPU minutes,
+the planted faults' runs included. The model bench was not in that run; its
+figures are from its single runs.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 25.1 min (1507 s) | 21.3 min (1276 s) | under 1 min, stalled in its state run |
-| ring, -40 C | 9.4 min (563 s) | 6.4 min (382 s) | 12.0 min (721 s) |
-| ring, 125 C | 8.0 min (478 s) | 6.0 min (358 s) | 7.9 min (475 s) |
-| drift | 4.5 min (271 s) | 3.4 min (203 s) | 5.9 min (352 s) |
-| startup | 1.2 min (72 s) | 2.1 min (126 s) | 2.2 min (130 s) |
-| spine | 3.9 min (232 s) | 3.4 min (206 s) | 4.0 min (242 s) |
+| loop | 21.9 min (1313 s) | 19.9 min (1197 s) | under 1 min, stalled in its state run |
+| ring, -40 C | 10.2 min (609 s) | 7.9 min (477 s) | out of its 20-minute time-out at a 2 ps step; 13.6 min (816 s) in the ring run |
+| ring, 125 C | 9.5 min (569 s) | 7.5 min (452 s) | 9.6 min (574 s) |
+| drift | 6.1 min (363 s) | 4.4 min (266 s) | 5.3 min (316 s) |
+| startup | 1.5 min (88 s) | 1.8 min (109 s) | 1.3 min (80 s) |
+| spine | 8.0 min (479 s) | 7.4 min (444 s) | 8.9 min (533 s) |
+| logic, reset | 0.2 min (10 s), no corner | | |
+| model (single runs) | 12.3 min (737 s) | 7.6 min (457 s) | 9.1 min (549 s) |
 
-The loop bench is over its 15 minutes at tt and ss. Its closed-loop run alone
-takes about 4.8 CPU seconds a simulated nanosecond at 50 steps a ring cycle
-(about 4.6 Newton iterations a time point over some 550 BSIM-CMG devices), and
-it needs 30 settling and 40 spur cycles after closure.
+The loop bench is over its 15 minutes at tt and ss. Its closed-loop run takes
+about 4.2 CPU seconds a simulated nanosecond at 50 steps a ring cycle over
+some 550 BSIM-CMG devices, and it runs 60 cycles after closure, because the
+closed loop runs 0.05 to 0.09 % faster than the open-loop runs predict, so vi
+starts off its target.
 
 ## 4. Repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf blocks, the assemblies `ring_vco`, `spine` and `ardsample_core`, and the wire load |
-| `benches/` | sign-off benches (`loop`, `ring`, `drift`, `startup`, `spine`) and development benches |
+| `rtl/` | the control logic `ardsample_ctrl` and its co-simulation wrapper |
+| `tb/` | the logic's Verilator bench with its plant model, and the Icarus reset test |
+| `benches/` | sign-off benches (`loop`, `ring`, `drift`, `startup`, `spine`, `logic`, `reset`), the model bench, the lockdet bench and development benches |
 | `ardsample/` | ngspice runs and the waveform measurements |
-| `model/` | behavioural stand-ins of every leaf, used to close the loop first |
+| `model/` | block gains, the sampled loop equations, the noise budget, the behavioural loop with its Verilog-A oscillator, and the behavioural stand-ins of every leaf |
 | `sizing/` | the gm/ID and inverter delay sweep and its tables (generated) |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurements, and the planted faults |
-| `doc/` | design review table, control logic rules, design notes and plots |
+| `tests/` | tests of the measurements and the benches, their inputs, and the planted faults |
+| `doc/` | control logic datasheet, design review table, design notes and plots |
 
 ## 5. Open items
 
 Everything that is not met or not built yet stands in `signoff/pending` with
 its reason. The loop locks at tt but not yet at ss and ff, and the loop bench
-takes about 25 CPU minutes at tt against 15 for a bench job. The control
-logic, the behavioural model with its noise budget, the logic's flow and three
-of the four planted faults are not built yet. The rules that the logic must
-follow are in `doc/ctrl.rst`.
+takes about 22 CPU minutes at tt against 15 for a bench job. The model's
+bandwidth, margin and jitter rows are not met, since the loop's gains still
+follow the passives, the process and the temperature; the switched-capacitor
+ring current, the triode pump degeneration, the fine DAC summed at vss and the
+1.8 coarse bank are drawn and run as blocks but are not yet in the core,
+because together they move rows that are met today. lockdet is not yet in
+the core. The logic's OpenROAD flow and two of the four planted faults are
+not built yet.
