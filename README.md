@@ -137,27 +137,28 @@ with `make logic`, and the fully behavioural stand-in loop with
 
 The CPU time of each bench job (one bench at one corner) is given below, as
 each job printed it (sim_cpu_s, ngspice's CPU time on one core) in the
-sign-off run of commit 615ac7f on eight cores, with other simulations on the
-machine. That run took 47 minutes of wall time and about 160 CPU minutes,
-the planted faults' runs included. The model bench was not in that run; its
-figures are from its single runs.
+clean-clone sign-off run of commit 0b3b4ea on eight cores, with other
+simulations on the machine. That run took 31 minutes of wall time and about
+158 CPU minutes, the planted faults' runs included, and ended SIGNOFF OPEN.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 21.9 min (1313 s) | 19.9 min (1197 s) | under 1 min, stalled in its state run |
-| ring, -40 C | 10.2 min (609 s) | 7.9 min (477 s) | out of its 20-minute time-out at a 2 ps step; 13.6 min (816 s) in the ring run |
-| ring, 125 C | 9.5 min (569 s) | 7.5 min (452 s) | 9.6 min (574 s) |
-| drift | 6.1 min (363 s) | 4.4 min (266 s) | 5.3 min (316 s) |
-| startup | 1.5 min (88 s) | 1.8 min (109 s) | 1.3 min (80 s) |
-| spine | 8.0 min (479 s) | 7.4 min (444 s) | 8.9 min (533 s) |
+| loop | 18.9 min (1133 s) | 16.5 min (988 s) | under 1 min, stalled in its state run |
+| ring, -40 C | 10.1 min (605 s) | 6.9 min (416 s) | 13.9 min (835 s) |
+| ring, 125 C | 9.3 min (556 s) | 6.8 min (408 s) | 9.3 min (560 s) |
+| drift | 5.6 min (334 s) | 4.5 min (267 s) | 4.7 min (281 s) |
+| startup | 1.2 min (71 s) | 1.5 min (88 s) | 1.4 min (85 s) |
+| spine | 5.9 min (355 s) | 5.2 min (309 s) | 7.3 min (440 s) |
+| model | 9.6 min (577 s) | 7.1 min (425 s) | 8.7 min (522 s) |
 | logic, reset | 0.2 min (10 s), no corner | | |
-| model (single runs) | 12.3 min (737 s) | 7.6 min (457 s) | 9.1 min (549 s) |
 
 The loop bench is over its 15 minutes at tt and ss. Its closed-loop run takes
 about 4.2 CPU seconds a simulated nanosecond at 50 steps a ring cycle over
 some 550 BSIM-CMG devices, and it runs 60 cycles after closure, because the
 closed loop runs 0.05 to 0.09 % faster than the open-loop runs predict, so vi
-starts off its target.
+starts off its target. The same run repeated the loop, spine, startup and
+model figures of the table above (lock_error_ps 0.50 at tt, 6.80 at ss), and
+its ring bench at ff, -40 C ran through with the deck's shunt conductance.
 
 ## 4. Repository
 

@@ -66,3 +66,7 @@ The quick pass keeps its 3 ps step, which gives about 41 points a cycle in the f
 The carry runs start 2 ns after the kick, inside the start-up tail of section 2, so part of carry_excursion_pct may be that tail rather than the carry.
 
 A code rerun at the default tolerance can carry an error of up to a third of an LSB into its two steps. In the runs of section 4 (3 or 4 such codes at -40 C, none at 125 C) the largest and smallest steps of every band were measured ones, so no figure came from such a code.
+
+## 6. The ff, -40 C job with the crossing-point phase buffers
+
+In the sign-off run of commit 615ac7f the ring bench at ff, -40 C stalled at 3 ps in its band pass, reran it at 2 ps, and then ran out of its 20-minute time-out in the step pass at 2 ps, with eight other jobs and three other simulations on the machine. The stall at 3 ps was reported at the bias block's PTAT gate node (xbias.ptat_gn). With a shunt conductance of 1 nS on every node (`.option rshunt=1e9`, as the loop, spine and lockdet decks carry) the band pass ran through at 3 ps; the step pass still stalled at 3 ps at 35 ns and ran at 2 ps. That single run (ring run, ff, -40 C, schematic) took 816 CPU s and gave f_low_ghz = 3.8229, f_high_ghz = 8.4423, overlap_min_pct = 342.64 and fine steps of 0.1116 to 0.1831 %. The bench's time-out is 30 minutes so that the job survives a loaded machine; its CPU time stays under 15 minutes in that run.
