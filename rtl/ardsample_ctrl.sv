@@ -374,6 +374,47 @@ module ardsample_ctrl (
       vi_lo_q  <= vi_lo;
     end
 
+  // State-entry groups of the sequencer. They assign with <=, so a later
+  // assignment in the same branch still wins.
+  task automatic open_loop();
+    gate_abort <= 1'b1;
+    locked     <= 1'b0;
+    track      <= 1'b0;
+    loop_en    <= 1'b0;
+    vi_preset  <= 1'b1;
+  endtask
+
+  task automatic start_codes();
+    coarse <= COARSE_START;
+    fine   <= FINE_START;
+  endtask
+
+  task automatic restart_search();
+    state   <= S_WAIT;
+    step    <= '0;
+    retries <= '0;
+    timer   <= 10'(STEP_SETTLE - 1);
+  endtask
+
+  task automatic clear_lock_window();
+    locked      <= 1'b0;
+    lock_timer  <= '0;
+    clean       <= '0;
+    errors      <= '0;
+    window      <= '0;
+    count_ok    <= 1'b0;
+    count_fresh <= 1'b0;
+  endtask
+
+  task automatic close_loop();
+    state      <= S_LOCK;
+    track      <= 1'b1;
+    loop_en    <= 1'b1;
+    vi_preset  <= 1'b0;
+    track_wait <= '0;
+    clear_lock_window();
+  endtask
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state       <= S_IDLE;
@@ -450,21 +491,12 @@ module ardsample_ctrl (
         fine       <= FINE_START;
       end else if (ref_event && state != S_KICK && state != S_FAIL) begin
         // the ring current follows the reference, so settle again
-        state      <= S_SETTLE;
-        timer      <= 10'(SETTLE_CYCLES - 1);
-        gate_abort <= 1'b1;
-        locked     <= 1'b0;
-        track      <= 1'b0;
-        loop_en    <= 1'b0;
-        vi_preset  <= 1'b1;
-        coarse     <= COARSE_START;
-        fine       <= FINE_START;
+        open_loop();
+        start_codes();
+        state <= S_SETTLE;
+        timer <= 10'(SETTLE_CYCLES - 1);
       end else if (watchdog_active && watchdog == 7'(WATCHDOG)) begin
-        gate_abort <= 1'b1;
-        locked     <= 1'b0;
-        track      <= 1'b0;
-        loop_en    <= 1'b0;
-        vi_preset  <= 1'b1;
+        open_loop();
         if (kick_tries == 2'(KICK_TRIES)) begin
           state    <= S_FAIL;
           cal_fail <= 1'b1;
@@ -473,23 +505,14 @@ module ardsample_ctrl (
           kick       <= 1'b1;
           timer      <= 10'(KICK_CYCLES - 1);
           kick_tries <= kick_tries + 2'd1;
-          coarse     <= COARSE_START;
-          fine       <= FINE_START;
+          start_codes();
         end
       end else if (n_change && state != S_KICK && state != S_SETTLE) begin
         // a new N always takes a whole band search
-        state      <= S_WAIT;
-        step       <= '0;
-        retries    <= '0;
-        timer      <= 10'(STEP_SETTLE - 1);
-        gate_abort <= 1'b1;
-        locked     <= 1'b0;
-        cal_fail   <= 1'b0;
-        track      <= 1'b0;
-        loop_en    <= 1'b0;
-        vi_preset  <= 1'b1;
-        coarse     <= COARSE_START;
-        fine       <= FINE_START;
+        open_loop();
+        start_codes();
+        restart_search();
+        cal_fail <= 1'b0;
       end else begin
         case (state)
           S_KICK:
@@ -503,29 +526,16 @@ module ardsample_ctrl (
 
           S_SETTLE:
             if (timer == '0) begin
-              state   <= S_WAIT;
-              step    <= '0;
-              retries <= '0;
-              timer   <= 10'(STEP_SETTLE - 1);
+              restart_search();
             end else begin
               timer <= timer - 10'd1;
             end
 
           S_WAIT:
             if (manual) begin
-              coarse      <= manual_coarse;
-              fine        <= manual_fine;
-              state       <= S_LOCK;
-              track       <= 1'b1;
-              loop_en     <= 1'b1;
-              vi_preset   <= 1'b0;
-              lock_timer  <= '0;
-              clean       <= '0;
-              errors      <= '0;
-              window      <= '0;
-              count_ok    <= 1'b0;
-              count_fresh <= 1'b0;
-              track_wait  <= '0;
+              coarse <= manual_coarse;
+              fine   <= manual_fine;
+              close_loop();
             end else if (timer == '0) begin
               state   <= S_COUNT;
               started <= 1'b0;
@@ -562,17 +572,7 @@ module ardsample_ctrl (
                   // a gain far off leaves a large error, so count again
                   fine_steps <= fine_steps + 2'd1;
                 end else begin
-                  state       <= S_LOCK;
-                  track       <= 1'b1;
-                  loop_en     <= 1'b1;
-                  vi_preset   <= 1'b0;
-                  lock_timer  <= '0;
-                  clean       <= '0;
-                  errors      <= '0;
-                  window      <= '0;
-                  count_ok    <= 1'b0;
-                  count_fresh <= 1'b0;
-                  track_wait  <= '0;
+                  close_loop();
                 end
               end
             end
@@ -584,13 +584,7 @@ module ardsample_ctrl (
 
             if (relock_req) begin
               // codes and vi are kept
-              locked      <= 1'b0;
-              lock_timer  <= '0;
-              clean       <= '0;
-              errors      <= '0;
-              window      <= '0;
-              count_ok    <= 1'b0;
-              count_fresh <= 1'b0;
+              clear_lock_window();
             end else if (!locked) begin
               lock_timer <= lock_timer + 9'd1;
               if (clean == 7'(LOCK_CLEAN) && count_ok) begin
@@ -598,25 +592,12 @@ module ardsample_ctrl (
                 kick_tries <= '0;
                 track_wait <= '0;
               end else if (lock_timer == 9'(RELOCK_CYCLES - 1)) begin
-                state      <= S_WAIT;
-                step       <= '0;
-                retries    <= '0;
-                timer      <= 10'(STEP_SETTLE - 1);
-                gate_abort <= 1'b1;
-                track      <= 1'b0;
-                loop_en    <= 1'b0;
-                vi_preset  <= 1'b1;
-                coarse     <= COARSE_START;
-                fine       <= FINE_START;
+                open_loop();
+                start_codes();
+                restart_search();
               end
             end else if (errors >= 7'(LOSS_ERRORS) || (gate_done && count_fresh && !count_near)) begin
-              locked      <= 1'b0;
-              lock_timer  <= '0;
-              clean       <= '0;
-              errors      <= '0;
-              window      <= '0;
-              count_ok    <= 1'b0;
-              count_fresh <= 1'b0;
+              clear_lock_window();
               if (loss_count != '1) loss_count <= loss_count + 4'd1;
             end else if (!manual) begin
               // drift tracker
@@ -636,13 +617,9 @@ module ardsample_ctrl (
 
           S_FAIL:
             if (relock_req) begin
-              state    <= S_WAIT;
-              step     <= '0;
-              retries  <= '0;
-              timer    <= 10'(STEP_SETTLE - 1);
+              start_codes();
+              restart_search();
               cal_fail <= 1'b0;
-              coarse   <= COARSE_START;
-              fine     <= FINE_START;
             end
 
           default: state <= S_IDLE;
