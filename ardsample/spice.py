@@ -101,6 +101,13 @@ class Context:
         return "\n".join(lines) + "\n"
 
 
+def command_folder(bench):
+    """signoff's run folder for a command bench, else one under build/dev."""
+    folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "dev" / bench
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
 def context(bench, corner="tt", temp=None):
     """signoff's header, netlist and folder when it runs the bench; else made here for a corner."""
     if os.environ.get("SIGNOFF_HEADER"):

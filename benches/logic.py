@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------------------
 # benches/logic.py : closed-loop Verilator bench of the control logic
 # ---------------------------------------------------------------------------
-import os
 import re
 import resource
 import shutil
@@ -35,12 +34,6 @@ class LogicError(RuntimeError):
 # ---------------------------------------------------------------------------
 # Build and run
 # ---------------------------------------------------------------------------
-def run_folder():
-    folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "dev" / "logic"
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
-
-
 def build_command(folder):
     # -Wall makes any lint warning in the RTL fail the build.
     return ["verilator", "--cc", "--exe", "--build", "-j", "1", "-Wall", "--top-module", TOP,
@@ -117,7 +110,7 @@ def cpu_seconds():
 
 
 def main():
-    folder = run_folder()
+    folder = spice.command_folder("logic")
     binary = build(folder)
     failures, cases, misses = parse(run(binary, folder))
     for miss in misses:

@@ -3,7 +3,6 @@
 # benches/reset.py : Icarus reset test of the control logic
 # ---------------------------------------------------------------------------
 import argparse
-import os
 import re
 import resource
 import shutil
@@ -26,12 +25,6 @@ TIMEOUT = 300
 
 class ResetError(RuntimeError):
     pass
-
-
-def run_folder():
-    folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "dev" / "reset"
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
 
 
 def call(command, folder, what):
@@ -86,7 +79,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--rtl", default=str(RTL), help="logic source under test")
     args = parser.parse_args()
-    count, names = parse(simulate(Path(args.rtl).resolve(), run_folder()))
+    count, names = parse(simulate(Path(args.rtl).resolve(), spice.command_folder("reset")))
     for name in names:
         print(f"unknown: {name}")
     print(f"unknown_outputs = {count}")
