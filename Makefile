@@ -6,7 +6,7 @@ SHELL   := bash
 
 PYTHON  ?= python3
 CONFIG  := signoff/ardsample.toml
-JOBS    ?= 8
+JOBS    ?= $(shell nproc)
 OUT     := build/signoff
 
 .PHONY: deps loop check test signoff tables ring drift startup spine behavioural logic clean
