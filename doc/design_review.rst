@@ -16,10 +16,13 @@ The findings DR-1 to DR-9 were folded into the plan before the first block was
 drawn. A second reading of the plan added DR-10 to DR-12, and the first
 block benches added DR-13. A review of the first transistor blocks, benches and
 loop run added DR-14 to DR-25, and a review of the revised plan DR-26 to
-DR-30. Each row gives the
+DR-30. A review of the first loop at tt and of the blocks over corners added
+DR-31 to DR-53 and DR-59 to DR-61, and a review of the second revision added
+DR-54 to DR-58, which replace some of the fixes before them. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or
-run that covers it. A cover marked *not yet built* names a part that is still
-on the pending list (``signoff/pending``).
+run that covers it. A fix or cover marked not built names a circuit, bench or
+case that the repository does not hold yet. A circuit counts as built only
+once its cell and the run that measured it are committed.
 
 2. Findings
 ===========
@@ -42,8 +45,10 @@ The findings are listed below.
      - serious
      - Crossover centred at 11.2 MHz, bandwidth computed from the sampled
        loop, gain spread held to 15 %.
-     - Model bench rows loop_bandwidth and phase_margin at every corner
-       (not yet built).
+     - Model bench rows loop_bandwidth and phase_margin at every corner, and
+       loop_bandwidth_low, loop_bandwidth_high and phase_margin_span over
+       N = 16, 18 and 20. ``tests/test_model.py`` checks the loop calculation
+       by hand.
    * - DR-2
      - Typical, every other term fixed. The detector slope is 2 pi f A, so the
        crossover follows N (12.6, 14.1 and 15.6 MHz for N = 16, 18, 20).
@@ -51,7 +56,7 @@ The findings are listed below.
      - The bias block scales both pump currents by 18/N from nsel.
      - ``benches/bias.py`` prints the pump bias for each nsel and
        ``benches/pumps.py`` prints Gp for each nsel (development benches).
-       Model rows over N = 16 and 20 not yet built.
+       The model bench's span rows run N = 16 and 20 at every corner.
    * - DR-3
      - Loop closure at N = 20 with 12 MHz of error at the lowest gain. A loop
        slipping 1.5 cycles in a 32-cycle window still counts 4N.
@@ -95,7 +100,7 @@ The findings are listed below.
      - minor
      - 4.1 ns budgeted, dtscf modelled as a discrete charge share.
      - ``benches/frontend.py`` prints the sampling-to-hold latency. The model
-       that takes it is not yet built.
+       bench takes the delay from its own front-end run at each corner.
    * - DR-8
      - The boosted gate level follows vdd and the boost capacitor's spread.
        Passives +15 % with ff at 0.735 V give 1.075 V, passives -15 % with ss
@@ -136,7 +141,8 @@ The findings are listed below.
      - Take one more k = 16 count after the last coarse move and base the
        fine jump on it (136 more cycles, 3.36 us in all).
      - Rule built into the logic. Cold start at N = 16, 18 and 20 in the
-       logic bench; the model's cold start is not yet built.
+       logic bench. The model bench's cold start (cold_start) runs at N = 18
+       only.
    * - DR-12
      - Locked at N = 16, the user writes n = 20. The locked loop has no
        divider and stays on the 16th harmonic, the count reads 64 where 80 is
@@ -156,8 +162,8 @@ The findings are listed below.
      - serious
      - Either feed isobuf from a current that follows the reference rate, or
        drop the 18/N scaling from the proportional path. Not yet decided.
-     - Still open, listed as detector_gain_over_n. The model's rows over N = 16
-       and 20 will show it.
+     - Still open, listed as detector_gain_over_n. The model bench's span rows
+       run N = 16 and 20 at every corner.
    * - DR-14
      - tt. isobuf driven at the ring's own 0 to 0.34 V swing instead of 0 to
        0.5 V: output swing 191 mV at 5 GHz, detector gain 0.139 V/rad, vsam
@@ -181,18 +187,17 @@ The findings are listed below.
      - ss and ff. Gp, G_I and the detector gain follow rfac x cfac and the
        isobuf current, so the bandwidth spans 7 to 51 MHz over corners.
      - serious
-     - Open. A servo of triode degeneration to a switched capacitor is drawn
-       and run on the pumps alone (Gp -9.8 % at ss, +19.3 % at ff), not yet in
-       the core.
+     - Open. A servo of triode degeneration to a switched capacitor is not
+       built. No cell or run of it is committed, so no figure is given for
+       it.
      - The model bench's bandwidth and margin rows: 5.9 to 63.7 MHz over
        corners; listed as pump_gain_spread.
    * - DR-17
      - ss. The fastest band reaches 4.56 to 4.60 GHz because the ring current
        follows the passives.
      - serious
-     - Open. The switched-capacitor ring current is drawn and run in the bias
-       and drift benches (frequency at fixed codes within 1.8 % over the
-       passives), not yet in the core.
+     - Open. The switched-capacitor ring current is not built. No cell or run
+       of it is committed.
      - Ring bench range_high at every corner (missed at ss, 4.58 GHz); listed
        as ring_current_reference.
    * - DR-18
@@ -217,8 +222,8 @@ The findings are listed below.
      - tt. The header copies the bias reference's relative noise through a pole
        inside the loop bandwidth.
      - serious
-     - Open. A gated filter (a 64 kHz pole bypassed while track is low) has
-       been drawn and run in ring_supply alone, but is not yet in the core.
+     - Open. The gated filter (a pole of 50 to 80 kHz bypassed while track is
+       low) is not built, and ring_supply has no track input.
      - The model bench's noise budget: 17.7 ps at tt, 17.5 ps of it from the
        bias block through the unfiltered header (``doc/notes/model-jitter-bias-noise.md``).
    * - DR-21
@@ -276,24 +281,29 @@ The findings are listed below.
        watch (a stopped reference clears lock and restarts from the settle
        step) is built.
      - Logic bench case with a stopped reference; the startup or bias bench
-       case with the filters is not yet built.
+       case with the filters is not built.
    * - DR-27
      - tt, N = 20. lockdet on the bare ring is centred away from the loop's
        lock point after isobuf.
      - serious
-     - Open. The isobuf replicas for lockdet are not built.
-     - lockdet bench (not yet built).
+     - Partly fixed. ``benches/lockdet.py`` drives lockdet through two isobuf
+       replicas, with an isobuf input dummy on ph2 and ph6. The core still
+       uses lockcomp.
+     - ``benches/lockdet.py`` at N = 16 and 20 at tt, ss and ff (DR-19). The
+       loop run's check for ph_err in lock is not built (DR-46).
    * - DR-28
      - tt. Samplers switching 0.5 fF on ring nodes give a spur near -40 dBc.
      - serious
-     - Open. The replicas and input dummies are not built.
+     - Open. The replicas and input dummies are in the lockdet bench only,
+       not in the core.
      - The loop run's ref_spur at every corner.
    * - DR-29
      - -40 against 125 C. The ring gain and the detector slope each follow the
        V mix, only their product is a ratio.
      - serious
      - Open.
-     - The model's bandwidth rows over temperature (not yet built).
+     - The model bench's span rows over -40 and 125 C at every corner, with
+       25 C interpolated where the corner sits at an end of the range.
    * - DR-30
      - ss. A binary coarse bank with a ratio of 2.3 steps 3.2 to 3.95 % in the
        serving bands.
@@ -301,3 +311,347 @@ The findings are listed below.
      - Open. The ring current from switched capacitors and a 1.8 ratio are not
        built.
      - Ring bench, serving-band step and calibrated code (not yet printed).
+   * - DR-31
+     - tt, N = 18. The measured gains give a 15.3 MHz crossover, 29.6 MHz of
+       bandwidth and 59 degrees, 1.37 times the centre gain, and the product
+       of detector slope, Gp and ring gain runs from 0.25 of tt (ss, 125 C)
+       to 2.49 (ff, -40 C).
+     - serious
+     - Open. Every gain term is to be a ratio held within 1.10 over process,
+       supply, passives, temperature and N, with the gain centred at 0.73 of
+       today's. The switched-capacitor references, the servoed pump
+       degeneration and the servoed proportional transconductor are not
+       built.
+     - Model bench rows loop_bandwidth, phase_margin, loop_bandwidth_low,
+       loop_bandwidth_high and phase_margin_span at every corner: 30.0, 5.9
+       and 63.7 MHz at tt, ss and ff (model, single runs).
+   * - DR-32
+     - tt. The span's extremes (16.5 MHz at N = 20, 125 C, and 35.5 MHz at
+       N = 16, -40 C) were derived from 25 C detector ratios and a ring gain
+       measured in band 12 alone, while the ring's gain falls about 10 % from
+       N = 16 to 20 (4.74, 4.58 and 4.29 % per volt in bands 17, 12 and 7).
+       At ss the points for N = 19 and 20 lie beyond the ring's range.
+     - serious
+     - Open. The ring's gains are to be measured in the band nearest each N,
+       each span figure is to say which points were simulated, and
+       unreachable points are to be dropped and named. Not built. The model
+       measures the ring in one band a corner (12, 1 and 25) and scales it to
+       N f_ref.
+     - The model bench's span rows. Their printout marks only the
+       interpolated temperature as derived, and the provenance of every other
+       point is not built.
+   * - DR-33
+     - tt. About 80 nV per root hertz of thermal noise on vbp reaches the
+       header unfiltered and makes 17.5 of the 17.7 ps estimate, with
+       BSIM-CMG's default noise parameters since the kit's cards leave them
+       empty.
+     - serious
+     - Open. An RC of 50 to 80 kHz with at least 20 pF on the header, finger
+       and tail gates, bypassed while track is low (bias share about 0.3 ps,
+       computed), a 3.0 ps budget, the reference path, hbinv and timing_gen
+       as sources, and 20 to 50 kicks for the impulse sensitivity. The filter
+       and the added sources are not built, and the noise budget uses 10
+       kicks.
+     - Model bench row jitter at tt and ``doc/plots/phase_noise.png`` by
+       source: 17.7 ps (model, single run).
+   * - DR-34
+     - ss, 125 C, N = 18. The lock-in range is 3.9 MHz against 18 MHz of error
+       at closure, so pulling in to 45 degrees takes about 740 cycles
+       (computed), past the 256-cycle relock timeout, and the logic searches
+       again without end.
+     - serious
+     - Open. DR-31's gain centring, closure only within 11.5 MHz and DR-37's
+       count of closures, none of them built.
+     - The model bench's cold start and ramp at ss, which reach no lock and
+       print 9999 (model, single run).
+   * - DR-35
+     - The logic bench's plant with a fine step of 0.19 to 0.20 % locks after
+       4.57 to 4.67 us at N = 17, 19 and 20 (run). No single GAIN value serves
+       fine steps of 0.13 to 0.19 %, f0 within 7 % and N = 16 to 20 (10 to 12
+       of 75 runs miss), and after the fourth k = 32 count the loop closes up
+       to 49 MHz off.
+     - serious
+     - Open. DR-54 replaces the measured slope of this fix. After the fourth
+       k = 32 count the logic is to move the band or set cal_fail, never
+       close. Not built. The RTL closes the loop after the fourth fine count
+       whatever the count reads.
+     - Logic bench cases cold_n16, cold_n18 and cold_n20, all at the plant's
+       0.16 % step. Cases with fine steps of 0.10 and 0.20 % and the model's
+       cold start at N = 16 and 20 are not built.
+   * - DR-36
+     - GAIN at half, N = 20. The search locks at fine 56, a -2.5 % ramp over
+       100 us drives the tracker to 63 at 61 us, lock drops at 87 us and a
+       whole search runs in the middle of the ramp (logic bench plant, run).
+       Nothing flags the tracker held at its end.
+     - serious
+     - Open. DR-55 replaces the closing rule. STATUS is to flag the tracker
+       held at fine 0 or 63. Neither is built. The RTL moves the band only
+       for a fine target outside 0 to 63, and STATUS counts tracker steps but
+       has no flag for the tracker held at an end.
+     - A logic bench case with the ramp from a calibration at fine 56, not
+       built. The tracker case ramps from the cold-start lock only.
+   * - DR-37
+     - The logic bench's beat case closes the loop five times in 20 us with
+       cal_fail low, and the case expects repeated closures.
+     - serious
+     - Open. Closures that time out are to be counted, and the third is to set
+       cal_fail. Not built.
+     - beat_12mhz expecting cal_fail, not built. The case checks only that
+       lock is never declared and that the loop closes at least twice.
+   * - DR-38
+     - One-line mutants of the logic each give logic.failures = 0: lock
+       without the count check, no count-based loss of lock, no tracker end
+       stops (fine wraps from 63 to 0) and N = 15 accepted. gain_high runs at
+       N = 16 only.
+     - serious
+     - Open. Cases for a wrong harmonic in manual mode, fine at 63 with vi_hi
+       held, writes of N = 15 and 0, gain_high at N = 20, and the cases of
+       DR-35 and DR-36. None is built. The RTL refuses N outside 16 to 20, but
+       n_refused writes only 21.
+     - Those cases, not built. A mutant that survives them stays listed.
+   * - DR-39
+     - ss, N = 16. Calibrated at 125 C in band 5 near fine 26, the ring
+       reaches only 3.978 GHz at -40 C with fine 63 and vi 0.55 V (run). The
+       DAC summed at vr compresses its LSB to 0.67 of the mean at -40 C, and
+       the drift bench passes because it subtracts the drift from the whole
+       fine range, not from the headroom left at the calibrated code.
+     - serious
+     - Open. The DAC summed at vss (DR-18), and the drift bench judging the
+       headroom from the calibrated code for a calibration at either end.
+       Neither is built.
+     - Drift bench row fine_covers_drift at every corner (1.99 % at ss,
+       sign-off run), which still judges the whole range.
+   * - DR-40
+     - ss, -40 C. 240 header fins reach 5.25 GHz but lift band 31 at ff,
+       125 C to 4.68 GHz (run). The fixed-code spread over corners is 1.86
+       where a 1.8 bank needs at most 1.30, and doubled wire load costs
+       another 1 % at ss.
+     - serious
+     - Open. The switched-capacitor ring current, accepted only with a
+       fixed-code spread of at most 1.30. Not built.
+     - Ring bench rows range_low and range_high at every corner (range_high
+       4.55 GHz at ss, -40 C, sign-off run). The spread is not printed.
+   * - DR-41
+     - ss, flat unit current. Band 5 drifts 4.5 % from -40 to 125 C and band 0
+       0.9 %, and with switches four times wider band 5 drifts 2.0 % (run).
+       The PTAT mix was set at tt alone and moves the ss drift by 0.08 %.
+     - serious
+     - Open. Coarse switches whose on-resistance times their capacitor is
+       under a tenth of a stage delay, and the mix set from the drift at ss
+       and ff too. Not built. coarse_bank keeps its 1-fin nmos_lvt unit
+       switch.
+     - Drift bench, which prints the drift of each band in use at every
+       corner (drift_pct is the largest).
+   * - DR-42
+     - tt, 125 C, ten seeds at the stated sigma. The 31 to 32 carry of the
+       fine DAC is 0.51 to 1.63 LSB, up to 0.28 % (run).
+     - serious
+     - Open. The top three bits as seven thermometer cells of 8 LSB, or four
+       times the finger area. Not built.
+     - Ring bench fine_step over seeds. The seeded DAC pass is not built, and
+       the ring bench draws no mismatch.
+   * - DR-43
+     - ff, 125 C, 0.665 V. phb0 drifts to 0.49 V during the kick and div8
+       falls at 25.7 ns, one free edge (run). ss at -40 C passes.
+     - serious
+     - Open. tspc_div8 held in reset while kick is high, with the case of
+       DR-58. Not built, and tspc_div8 has no reset input.
+     - startup_quiet at both crossings, not built. The startup bench runs at
+       tt, ss and ff only.
+   * - DR-44
+     - The pending list, the README and this table said that the
+       switched-capacitor ring current, the triode pump servo and the gated
+       header filter had been drawn and run, with figures, although no commit
+       holds any of them, and two rows of this table contradicted each other.
+     - serious
+     - Such lines say not built until the cell and its run are committed. The
+       pending list and rows DR-16, DR-17 and DR-20 now say so, and rows
+       DR-27 and DR-28 now agree with DR-19. README.md (sections 2 and 5) and
+       ``doc/ctrl.rst`` (reference watch) still describe these circuits as
+       present.
+     - No test or bench. The pending list is to be read against the tree at
+       each review.
+   * - DR-45
+     - ss, 20 seeds. The spacing error is 2.86 ps at 4.57 GHz, the ring's
+       fastest at ss, and nearly all of it comes from phase_buf. Mismatch on
+       the ring stages adds about 0.25 ps rms a pair (run), for about 2.95 ps,
+       and about 3.0 ps with doubled wire load (computed).
+     - serious
+     - Open. Mismatch on the ring stages, coarse switches and kick, the
+       leading phase_buf devices at four times the area, and at most 2.2 ps
+       at ss. Not built.
+     - Spine bench row phase_spacing at every corner over 20 seeds, with
+       mismatch on phase_buf and spine_rep only. The ring's mismatch and the
+       doubled wire load are not built.
+   * - DR-46
+     - tt, lockcomp alone at vp's locked common mode. ph_err is high before
+       every reference edge for every vp difference from 0 to 200 mV (run),
+       so lock never asserts in the core, and no sign-off bench reads ph_err.
+     - serious
+     - Open. lockdet in the core with its replicas and dummies, hbinv resized
+       for the load, lockcomp removed, and the loop bench failing on ph_err
+       in lock. Not built. ardsample_core still holds lockcomp.
+     - The loop bench's check of ph_err over the last 20 cycles, not built.
+   * - DR-47
+     - tt, reference at 45 and 55 % duty through 200 Ohm. pul lasts 2.2 and
+       1.8 ns (run), so Gp and G_I move by 10 % against a 4 % budget. refbuf
+       is two inverters with no duty loop.
+     - serious
+     - Open. DR-56 replaces the refbuf duty loop with a servoed pul in
+       timing_gen. Not built.
+     - Front-end cases at 45 and 55 % duty, not built.
+   * - DR-48
+     - lockdet's 2-fin input pairs at the stated sigma give about 3 degrees
+       rms at tt and 4.8 at ss (computed), so a 3-sigma turn falls at 31
+       degrees, inside the ramp row's 25 ps.
+     - serious
+     - Open. Input pairs of about 16 fins at twice the minimum length. Not
+       built. lockdet keeps its 2-fin pairs at 42 nm.
+     - The lockdet bench over seeds, not built. ``benches/lockdet.py`` runs
+       without mismatch.
+   * - DR-49
+     - tt, codes 12 and 32. The loop bench's search window covers under half
+       a reference period and reads +0.058 %, while whole periods read
+       +0.086 % and rise as vbp settles beyond the 20 ns held state (run).
+       This is the 0.05 to 0.09 % offset that costs about 30 extra settling
+       cycles.
+     - serious
+     - Open. Whole reference periods from a reference edge, the held state
+       run for at least five of vbp's time constants, about 10 settling
+       cycles and the job under 15 CPU minutes. Not built.
+     - Loop bench figures settle_cycles and sim_cpu_s (18.9 CPU minutes at
+       tt, sign-off run of 0b3b4ea). Listed as loop_cpu_budget.
+   * - DR-50
+     - ss, codes 0 and 39. The ring drifts 0.096 % in 12 ns as vbp settles,
+       while the integral pump sits at its limit of 0.83 mV a cycle (run).
+       The linear loop is stable (computed).
+     - minor
+     - Open. DR-49 first, then DR-31.
+     - The loop bench at ss, whose lock row is not met (pending list).
+   * - DR-51
+     - tt. The logic raises track and loop_en and drops vi_preset in one
+       clock, while the loop bench holds track low, releases vi_preset early
+       and presets vp from a closed-loop pre-run. Raising track alone moves
+       the ring by +0.155 %, about 0.8 of a fine step (run), for a reason not
+       found.
+     - serious
+     - Open. The bench is to close as the logic does, the track step is to be
+       found and cancelled to under a quarter LSB, and the preset switches'
+       channel charge is to be balanced. Not built.
+     - The loop bench's first cycles after a closure made as the logic makes
+       it, not built.
+   * - DR-52
+     - ff, -40 C. The held state stalls 50 to 140 ps after the kick's release
+       with or without the sspd dummies (run), while a lone dummy runs clean.
+     - minor
+     - Open. The smallest kick devices that break the common-mode latch,
+       doubled by DR-58. Not built. The kick stays at 128 fins.
+     - The loop bench at ff, which still stalls in its state run (pending
+       list).
+   * - DR-53
+     - Clean-clone ``.ci/run`` of 5d75667 on 8 cores with other simulations
+       running. The drift job at tt passed its 12-minute time-out at about 6
+       CPU minutes, so the met row fine_covers_drift became an error and the
+       run ended SIGNOFF FAIL after 57 minutes. The Makefile started 8 jobs
+       whatever the machine.
+     - serious
+     - Fixed in 5f022e9. ``signoff run`` takes -j from the machine's core
+       count, and each bench's time-out is about twice its CPU minutes.
+     - CI's run of the next landing. No committed figure comes from a run
+       made after the change.
+   * - DR-54
+     - N = 18, 26.6 MHz left after the coarse search. e16 = 1 gives a 2-code
+       jump and e32 = 2 follows, so 2 e16 - e32 = 0 and the slope divides by
+       zero. Near 30 MHz e32 = 3 reverses the slope and sends fine 6 codes the
+       wrong way, 58 MHz off.
+     - serious
+     - Open. In place of DR-35's measured slope, both gains are scaled by 18/N
+       from nsel, and GAIN covers only the LSB's 0.13 to 0.19 %. Not built.
+       The RTL applies GAIN with no scale for N.
+     - The review names no cover. DR-35's cold-start cases at N = 16 and 20
+       with fine steps of 0.10 and 0.20 % would take it, and are not built.
+   * - DR-55
+     - N = 20, LSB 0.19 %, 60 MHz left. The jump leaves e32 = -3 (23.4 MHz),
+       over Fref / 32 plus one LSB, so DR-36's rule moves the band although
+       fine sits at 23 and three codes would close. The repeated search takes
+       the cold start to 5.2 us.
+     - serious
+     - Open. The loop closes whenever the fine target is in 16 to 47, and the
+       band moves only when the target leaves that range, toward the side it
+       left. Not built.
+     - The review names no cover. DR-35's cold-start cases and DR-36's ramp
+       case would take it, and are not built.
+   * - DR-56
+     - Reference at 45 % duty with 20 ps edges. A trip-point shift moves each
+       edge by at most 20 ps where 100 ps is needed, so pul stays near 1.82 ns
+       and both gains are 9 % low.
+     - serious
+     - Open. In place of DR-47's refbuf loop, timing_gen starts pul at rising
+       edges only and ends it through a delay that a 1 MHz integrator servos
+       to half the period. Not built. pul is still the reference's low half.
+     - DR-47's front-end cases at 45 and 55 % duty, not built.
+   * - DR-57
+     - With the 1.8 bank, N = 18 is served near code 7 at ss, 11 at tt and 16
+       at ff, so pump fingers chosen by nsel leave the ring gain 5 % low at ss
+       and 4 % high at ff, a ratio of 1.10 on a 2 % line.
+     - serious
+     - Open. The pump fingers follow the coarse code that the search chose,
+       about 1 % a code. Not built. The bias block still scales the pump bias
+       by 18/N from nsel.
+     - The model bench's span rows over N at every corner. The fingers that
+       follow the band are not built.
+   * - DR-58
+     - ss, 125 C. With div8 held in reset during kick, the slip of DR-22 (div8
+       at 3.1 GHz with its clock stopped) reads 0 edges, since
+       startup_quiet counts only while kick is high. A kick at its smallest
+       can leave the ring latched at a crossing, and a free-running div8 then
+       satisfies the watchdog, so no second kick comes.
+     - serious
+     - Open. A startup case that releases kick with the ring held stopped and
+       counts div8 edges for 64 reference cycles at ss, 125 C and both
+       crossings, and the kick at twice the smallest size that breaks the
+       latch. Not built.
+     - That startup case, not built.
+   * - DR-59
+     - tt, N = 18, locked. vdd moving 35 mV takes the ring from 4.500 to
+       about 4.28 GHz within two reference cycles (run), 16 times the
+       proportional path's 0.3 % range, and the loop slips to another
+       harmonic. Static runs give 149 % per volt in band 12, most of it from
+       the bias block's unit current, the header's output conductance, the
+       integral tail and the fine fingers in triode.
+     - serious
+     - Open. At most 8 % per volt of vdd at fixed codes and vi, in every band
+       and at every corner, with each path from vdd supply-independent to
+       about 1 to 2 % per volt, or the ring on a regulated rail whose dropout
+       at ss with vdd 5 % low is shown. A cascoded header alone still moved
+       42 % per volt. Not built.
+     - A ring bench row of supply pushing in band 0, the bands in use and
+       band 31 at every corner, not built. No row of the specification
+       measures it.
+   * - DR-60
+     - A bench current standing for the switched-capacitor reference, mixed
+       to zero band 15's drift at tt. Band 0 drifts -5.45 % from -40 to 125 C
+       and band 31 +0.94 % at tt, and at ss band 0 drifts -5.27 % and band 31
+       +4.49 % (runs). Band 0 without its bank capacitors drifts the same, so
+       the cause is the ring itself.
+     - serious
+     - Open. The n VT ln 8 share follows the coarse code (about 26 % of the
+       mix in band 0, 11 % in band 15 and 9 % in band 31 at tt), set from the
+       drift bench at tt, ss and ff. Not built, nor is the reference it
+       belongs to.
+     - The drift bench runs the bands in use at every corner. Passes in band
+       0 and band 31 are not built.
+   * - DR-61
+     - ss, -40 C, the same bench current. The unit current is 1.20 times
+       tt's but the ring's supply current is the same (2.167 against
+       2.174 mA), because vbp sits at 0.10 V and the header delivers 0.85 of
+       its diode-condition current (0.94 at tt, 0.99 at ff, runs). The fine
+       DAC summed at vr loses its range there in band 0 (3.35 % over 63
+       codes).
+     - serious
+     - Open. A wider vbp diode and header in proportion, the other vbp
+       mirrors re-ratioed, the header within 3 % of its diode current at ss,
+       -40 C with vdd 5 % low, and the fine DAC summed at vss built together
+       with the reference. Not built.
+     - Ring bench rows range_low and range_high at every corner. The
+       header-current figure at ss, -40 C is not built.
