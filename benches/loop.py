@@ -29,17 +29,26 @@ KICK_EDGE_PS   = 200                # the time step stalls on a 20 ps kick edge 
 # state chain: bias alone from power-up, then the whole deck with the ring running
 BIAS_CYCLES    = 38                 # vbp is flat from about 100 ns at tt (doc/notes/loop-initial-state.md)
 BIAS_STEP_PS   = 5
-HOLD_NS        = 20.0               # vbp's start-up kick down to a tenth, whole periods
+HOLD_PERIODS   = 9                  # first part of the held run, then extended to VBP_TAUS
+HOLD_EXTEND    = 2                  # extensions at most
+HOLD_MOST      = 20                 # held periods at most, vbp's time constant up to 16 ns
+VBP_TAUS       = 5.0                # held run against vbp's time constant (doc/notes/loop-band-search.md)
+VBP_FLOOR_V    = 5e-6               # period-to-period move of vbp below which it counts as settled
 REF_DELAY_NS   = 1.0                # first rising edge of the state runs
 CODES_HELD     = (16, 32)
 KICK_NS        = 0.3
 
 # every later run starts from the running state
-SEARCH_NS      = 2.5
+SEARCH_PERIODS = 1                  # whole reference periods read from the first rising edge
+SEARCH_NS      = REF_DELAY_NS + SEARCH_PERIODS / F_REF * 1e9 + 0.3
 SEARCH_FROM_NS = 0.8                # ring at the new codes' frequency
+BAND_NS        = 1.8                # a band read, about four ring cycles
+HOLD_READ_PS   = 40                 # held sample read this long after the gate's mid-fall
+TRACK_AT_NS    = 5.5                # track step run: one period read each side of the step
+TRACK_NS       = 13.3
 CLOSE_NS       = 1.0
 FIRST_FALL_NS  = (CLOSE_NS + 0.3, CLOSE_NS + 4.3)   # first closed-loop sampling edge
-SETTLE_CYCLES  = 40                 # the integral path takes a frequency offset out over some 25 cycles (doc/notes/loop-cpu-budget.md)
+SETTLE_CYCLES  = 10
 LOCK_CYCLES    = 20
 SPUR_CYCLES    = 20
 SETTLE_PS      = 1.0                # least settling band about the final mean
@@ -133,7 +142,6 @@ def code_levels(coarse, fine):
     levels = {f"coarse{bit}": coarse >> bit & 1 for bit in range(5)}
     levels.update({f"fine{bit}": fine >> bit & 1 for bit in range(6)})
     levels.update({f"nsel{bit}": high for bit, high in zip((2, 1, 0), NSEL)})
-    levels["track"] = 0
     return levels
 
 
@@ -166,11 +174,13 @@ def reference_source(delay_ns):
             f"Rref ref_src ref_in {R_SOURCE}"]
 
 
-def control(stop_ns, max_step_ps, names, data, start_ns=0.0, state_file=None, uic=True):
+def control(stop_ns, max_step_ps, names, data, start_ns=0.0, state_file=None, uic=True, print_ps=None):
     """Transient from the saved state, writing the named vectors and, if asked, the ASCII
-    state of every node over the last print step."""
-    lines = [".options method=trap rshunt=1e9",
-             f".tran {max_step_ps / 4:.4f}p {stop_ns:.4f}n {start_ns:.4f}n {max_step_ps:.4f}p"
+    state of every node over the last print step. With print_ps every vector is kept only
+    on that grid, so a long run can keep all its nodes."""
+    print_step = max_step_ps / 4 if print_ps is None else print_ps
+    lines = [".options method=trap rshunt=1e9" + (" interp" if print_ps else ""),
+             f".tran {print_step:.4f}p {stop_ns:.4f}n {start_ns:.4f}n {max_step_ps:.4f}p"
              + (" uic" if uic else ""),
              ".control"]
     if state_file:
@@ -213,8 +223,8 @@ def bias_deck(ctx, stand_ins, stop_ns, state_file):
               f"Xhbinv ref gate_p gate_n vdd 0 {hbinv}",
               f"Xsspd vbuf vbuf gate_p gate_n vsam_p vsam_n vdd 0 {sspd}",
               "Vbuf vbuf 0 {vdd/2}"]
-    lines += control(stop_ns, BIAS_STEP_PS * BIAS_SCALE[0], ["v(ref_in)", "v(gate_p)"], "gate.txt",
-                     start_ns=stop_ns - PERIOD * 1e9 - 0.2, state_file=state_file)
+    lines += control(stop_ns, BIAS_STEP_PS * BIAS_SCALE[0], [], None, start_ns=stop_ns - 0.02,
+                     state_file=state_file)
     return "\n".join(lines) + "\n"
 
 
@@ -233,8 +243,7 @@ def bias_state(ctx, stand_ins):
             mapped[BIAS_NETS[name]] = value
     if "xcore.vbp" not in mapped:
         raise BenchError("bias run: vbp missing from the saved state")
-    wave = measure.read_wrdata(Path(ctx.folder) / "gate.txt", ["ref_in", "gate_p"])
-    return mapped, gate_delay(ctx, wave)
+    return mapped
 
 
 def defaults(vdd):
@@ -246,15 +255,12 @@ def defaults(vdd):
 
 
 def core_deck(ctx, stand_ins, coarse, fine, state, stop_ns, names, data, f_ring,
-              ref_delay_ns=REF_DELAY_NS, kick_ns=None, close_ns=None, state_file=None, start_ns=0.0,
-              uic=True, vi_start=None, vp_cm=None):
+              ref_delay_ns=REF_DELAY_NS, kick_ns=None, close_ns=None, track_ns=None, state_file=None,
+              start_ns=0.0, uic=True, print_ps=None, save_all=False):
     """The whole deck from a saved state. With kick_ns the ring is held until then, else it
-    runs from the state; close None keeps the loop open. With vi_start, vi is released from
-    its preset at that level from the start instead of at closure, and with vp_cm the
-    proportional filter starts balanced at that common mode."""
-    state = dict(state)
-    if vp_cm is not None:
-        state.update({"xcore.vp_p": vp_cm, "xcore.vp_n": vp_cm})
+    runs from the state. At close_ns track and loop_en rise and vi_preset falls together, as
+    the logic closes the loop; close None keeps the loop open, and track_ns raises track
+    alone."""
     taps = " ".join(f"tap{lane}_ph{k}" for lane in range(1, 5) for k in range(8))
     coarse_nets = " ".join(f"coarse{bit}" for bit in range(4, -1, -1))
     fine_nets = " ".join(f"fine{bit}" for bit in range(5, -1, -1))
@@ -266,45 +272,102 @@ def core_deck(ctx, stand_ins, coarse, fine, state, stop_ns, names, data, f_ring,
         lines += logic_source("kick", "0")
     else:
         lines += step_source("kick", True, kick_ns, KICK_EDGE_PS)
-    if vi_start is not None:
-        # The preset switches' own nodes are left to the operating point: held at their
-        # preset-on levels they swing at the first step and kick vi by about 2 mV.
-        lines += logic_source("vi_preset", "0")
-        state = {name: value for name, value in state.items() if not name.startswith("xcore.xipath.")}
-        state.update({"xcore.iout": vi_start, "xcore.vi": vi_start})
-    elif close_ns is None:
-        lines += logic_source("vi_preset", "{vdd}")
-    else:
-        lines += step_source("vi_preset", True, close_ns)
+
+    # closure, all three in one logic clock
     if close_ns is None:
-        lines += logic_source("loop_en", "0")
+        lines += logic_source("vi_preset", "{vdd}") + logic_source("loop_en", "0")
+        lines += logic_source("track", "0") if track_ns is None else step_source("track", False, track_ns)
     else:
-        lines += step_source("loop_en", False, close_ns)
+        lines += step_source("vi_preset", True, close_ns) + step_source("loop_en", False, close_ns)
+        lines += step_source("track", False, close_ns)
     lines += [f"Xcore vdd 0 ref_in {coarse_nets} {fine_nets} track nsel2 nsel1 nsel0 kick loop_en "
               f"vi_preset div8 vi_hi vi_lo ph_err {taps} ardsample_core"]
     levels = code_levels(coarse, fine)
-    levels.update({"kick": int(kick_ns is not None), "vi_preset": int(vi_start is None), "loop_en": 0})
+    levels.update({"kick": int(kick_ns is not None), "vi_preset": 1, "loop_en": 0, "track": 0})
     if uic:
         lines += source_conditions(ctx.vdd, levels)
     lines += spice.initial_conditions(state, "xcore.")
-    if names:
+    if names and not save_all:
         lines.append(".save " + " ".join(names))
     lines += control(stop_ns, ring_step_ps(f_ring), names, data, start_ns=start_ns, state_file=state_file,
-                     uic=uic)
+                     uic=uic, print_ps=print_ps)
     return "\n".join(lines) + "\n"
 
 
+HELD_SAVED = ["v(ref_in)", "v(xcore.vbp)"]
+HELD_NAMES = ["ref_in", "vbp"]
+HELD_PRINT_PS = 100
+
+
+def held_run(ctx, stand_ins, state, periods, name, kick):
+    stop_ns = periods * PERIOD * 1e9
+    coarse, fine = CODES_HELD
+    simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, state, stop_ns, HELD_SAVED, f"{name}.txt",
+                               N * F_REF, kick_ns=KICK_NS if kick else None, state_file=f"{name}.raw",
+                               uic=kick, print_ps=HELD_PRINT_PS, save_all=True),
+             ctx.folder, name)
+    held = spice.read_last_point(Path(ctx.folder) / f"{name}.raw")
+    wave = measure.read_wrdata(Path(ctx.folder) / f"{name}.txt", HELD_NAMES)
+    return {key: value for key, value in held.items() if key.startswith("xcore.")}, wave
+
+
+def period_means(t, v, edges):
+    """Mean of v over each whole period between consecutive edges."""
+    means = []
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = (t >= first) & (t <= last)
+        if np.count_nonzero(inside) < 3:
+            raise measure.MeasureError(f"fewer than 3 points between {first:.4g} and {last:.4g} s")
+        tt, vv = t[inside], v[inside]
+        means.append(float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt))) / (tt[-1] - tt[0]))
+    return np.array(means)
+
+
+def settling_time_constant(t, v, edges, floor=VBP_FLOOR_V):
+    """Time constant of a node settling under a ripple at the reference rate: the moves of its
+    period means from the second period on, where they exceed floor, fitted to an exponential."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 5:
+        raise measure.MeasureError(f"{edges.size} reference edges, at least 5 needed for a settling fit")
+    moves = np.diff(period_means(t, v, edges))[1:]
+    when = edges[2:-1]
+    kept = np.abs(moves) > floor
+    if np.count_nonzero(kept) < 3:
+        raise measure.MeasureError(f"{np.count_nonzero(kept)} period moves above {floor:g} V, "
+                                   "at least 3 needed for a settling fit")
+    slope = np.polyfit(when[kept], np.log(np.abs(moves[kept])), 1)[0]
+    if not slope < 0:
+        raise measure.MeasureError("the period means do not settle")
+    return -1.0 / slope
+
+
 def held_state(ctx, stand_ins, bias):
-    """The whole deck from the settled bias, the ring kicked and left running until vbp
-    has settled again, because the running ring's vr loads it differently from the held one."""
+    """The whole deck from the settled bias, the ring kicked and left running until vbp has
+    settled for VBP_TAUS of its own time constants, because the running ring's vr loads it
+    differently from the held one and the band search reads frequencies against it."""
     state = dict(defaults(ctx.vdd))
     state.update(bias)
-    coarse, fine = CODES_HELD
-    simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, state, HOLD_NS, [], None, N * F_REF,
-                               kick_ns=KICK_NS, state_file="held_state.raw", start_ns=HOLD_NS - 0.02),
-             ctx.folder, "held_state")
-    held = spice.read_last_point(Path(ctx.folder) / "held_state.raw")
-    return {name: value for name, value in held.items() if name.startswith("xcore.")}
+    state, wave = held_run(ctx, stand_ins, state, HOLD_PERIODS, "held_state", True)
+    times, vbp, refs = [wave["time"]], [wave["vbp"]], [wave["ref_in"]]
+    elapsed = HOLD_PERIODS
+    for extension in range(1, HOLD_EXTEND + 2):
+        t = np.concatenate(times)
+        edges = measure.crossings(t, np.concatenate(refs), 0.5 * ctx.vdd, "rise")
+        tau = settling_time_constant(t, np.concatenate(vbp), edges)
+        short = VBP_TAUS * tau - elapsed * PERIOD
+        if short <= 0:
+            return state, {"vbp_tau_ns": tau * 1e9, "hold_ns": elapsed * PERIOD * 1e9}
+        periods = int(math.ceil(short / PERIOD))
+        if extension > HOLD_EXTEND or elapsed + periods > HOLD_MOST:
+            break
+        state, wave = held_run(ctx, stand_ins, state, periods, f"held_state{extension}", False)
+        # the first point repeats the last one of the part before
+        times.append(wave["time"][1:] + elapsed * PERIOD)
+        vbp.append(wave["vbp"][1:])
+        refs.append(wave["ref_in"][1:])
+        elapsed += periods
+    raise BenchError(f"vbp's time constant of {tau * 1e9:.3g} ns is not settled {VBP_TAUS:g} times over "
+                     f"in {elapsed} held periods, and {HOLD_MOST} are allowed")
 
 
 def simulate(build, folder, name, scale=STEP_SCALE, retries=2, factor=0.95):
@@ -327,21 +390,45 @@ def simulate(build, folder, name, scale=STEP_SCALE, retries=2, factor=0.95):
 # ===========================================================================
 # Band search
 # ===========================================================================
-SEARCH_SAVED = ["v(xcore.phb0)", "v(xcore.vbuf_p)", "v(xcore.vbuf_n)"]
-SEARCH_NAMES = ["phb0", "vbuf_p", "vbuf_n"]
+SEARCH_SAVED = ["v(ref_in)", "v(xcore.phb0)", "v(xcore.vsam_p)", "v(xcore.vsam_n)", "v(xcore.gate_p)"]
+SEARCH_NAMES = ["ref_in", "phb0", "vsam_p", "vsam_n", "gate_p"]
 
 
-def search_run(ctx, stand_ins, state, coarse, fine, cache):
-    """Free-running ring at one code pair, whole deck, loop open."""
-    key = (coarse, fine)
+def ring_phase(crossings, at):
+    """Cycles of a wave at the times at, interpolated between its rising crossings."""
+    crossings = np.asarray(crossings, dtype=float)
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if crossings.size < 2 or at.min() < crossings[0] or at.max() > crossings[-1]:
+        raise measure.MeasureError("the rising crossings do not span the reference edges")
+    return np.interp(at, crossings, np.arange(crossings.size, dtype=float))
+
+
+def period_frequency(t, v, level, ref, periods=SEARCH_PERIODS):
+    """Frequency over whole reference periods, from the first rising reference edge."""
+    edges = measure.crossings(t, ref, level, "rise")
+    if edges.size < periods + 1:
+        raise measure.MeasureError(f"{edges.size} rising reference edges, {periods + 1} needed")
+    first, last = edges[0], edges[periods]
+    cycles = np.diff(ring_phase(measure.crossings(t, v, level, "rise"), [first, last]))[0]
+    return cycles / (last - first)
+
+
+def search_run(ctx, stand_ins, state, coarse, fine, cache, whole=True):
+    """Free-running ring at one code pair, whole deck, loop open. A band read is shorter than a
+    reference period and off by up to 0.1 %, which is enough to choose the band."""
+    key = (coarse, fine, whole)
     if key in cache:
         return cache[key]
-    name = f"search_c{coarse}_f{fine}"
-    simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, state, SEARCH_NS, SEARCH_SAVED, f"{name}.txt",
+    name = f"search_c{coarse}_f{fine}" + ("" if whole else "_band")
+    stop_ns = SEARCH_NS if whole else BAND_NS
+    simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, state, stop_ns, SEARCH_SAVED, f"{name}.txt",
                                N * F_REF, uic=False), ctx.folder, name)
     wave = measure.read_wrdata(Path(ctx.folder) / f"{name}.txt", SEARCH_NAMES)
-    value = measure.frequency(wave["time"], wave["phb0"], 0.5 * ctx.vdd, SEARCH_FROM_NS * 1e-9,
-                              wave["time"][-1])
+    if whole:
+        value = period_frequency(wave["time"], wave["phb0"], 0.5 * ctx.vdd, wave["ref_in"])
+    else:
+        value = measure.frequency(wave["time"], wave["phb0"], 0.5 * ctx.vdd, SEARCH_FROM_NS * 1e-9,
+                                  wave["time"][-1])
     cache[key] = (value, wave)
     return value, wave
 
@@ -351,34 +438,36 @@ def preset_codes(ctx, stand_ins, state):
     target = N * F_REF
     cache = {}
 
-    def frequency(coarse, fine):
-        return search_run(ctx, stand_ins, state, coarse, fine, cache)[0]
+    def frequency(coarse, fine, whole=True):
+        return search_run(ctx, stand_ins, state, coarse, fine, cache, whole)[0]
 
     coarse = 0
     for bit in range(4, -1, -1):
         trial = coarse | (1 << bit)
-        if frequency(trial, FINE_MID) >= target:
+        if frequency(trial, FINE_MID, False) >= target:
             coarse = trial
     # below the target even at coarse 0, the fine bank is left to make up what it can
-    if frequency(coarse, FINE_MID) >= target and coarse < 31 and \
-            abs(frequency(coarse + 1, FINE_MID) - target) < abs(frequency(coarse, FINE_MID) - target):
+    if frequency(coarse, FINE_MID, False) >= target and coarse < 31 and \
+            abs(frequency(coarse + 1, FINE_MID, False) - target) < abs(frequency(coarse, FINE_MID, False) - target):
         coarse += 1
 
-    # fine, a higher code raises the frequency
-    fine, measured = FINE_MID, frequency(coarse, FINE_MID)
+    # fine, a higher code raises the frequency; secant steps from the band read, whole reads
+    # from then on, until one lands within half a step
+    fine, measured = FINE_MID, frequency(coarse, FINE_MID, False)
     slope = FINE_STEP * measured
-    for _ in range(2):
+    for _ in range(3):
         guess = min(63, max(0, round(fine + (target - measured) / slope)))
-        if guess == fine:
-            break
         value = frequency(coarse, guess)
-        slope = (value - measured) / (guess - fine)
+        if guess != fine:
+            slope = (value - measured) / (guess - fine)
         if slope <= 0:
             raise BenchError(f"fine bank does not raise the frequency at coarse {coarse}")
         fine, measured = guess, value
-    tried = {code: entry[0] for (band, code), entry in cache.items() if band == coarse}
+        if abs(value - target) < 0.5 * slope or guess in (0, 63):
+            break
+    tried = {code: entry[0] for (band, code, whole), entry in cache.items() if band == coarse and whole}
     fine = min(tried, key=lambda code: abs(tried[code] - target))
-    return coarse, fine, tried[fine], cache[(coarse, fine)][1], cache
+    return coarse, fine, tried[fine], cache[(coarse, fine, True)][1], cache
 
 
 
@@ -400,21 +489,57 @@ def gate_delay(ctx, wave):
     return following[0] - ref_falls[-1]
 
 
-def ring_timing(wave):
-    """One rising zero crossing of vbuf_p - vbuf_n and the ring period, open loop."""
+def hold_timing(wave, vdd):
+    """Ring timing at the sampler's hold node, open loop, from the first sample of a record:
+    one rising zero crossing of vsam_p - vsam_n while the gate tracks, the ring period, and how
+    long after the instant at which the switch opens the gate's falling edge crosses its mid
+    level, with the held value as a fraction of the tracked swing. The held value is found again
+    on the tracked wave of the cycle before, and a value near the swing's peak leaves the
+    instant poorly defined."""
     t = wave["time"]
+    gate = wave["gate_p"]
+    diff = wave["vsam_p"] - wave["vsam_n"]
     after = t > SEARCH_FROM_NS * 1e-9
-    diff = wave["vbuf_p"] - wave["vbuf_n"]
-    rising = measure.crossings(t[after], diff[after], 0.0, "rise")
-    if rising.size < 6:
-        raise BenchError(f"open-loop run: {rising.size} rising crossings of vbuf_p - vbuf_n, "
-                         "the ring is not running")
-    return rising[-1], (rising[-1] - rising[0]) / (rising.size - 1)
+    middle = 0.5 * (gate[after].max() + gate[after].min())
+    falls = measure.crossings(t[after], gate[after], middle, "fall")
+    rises = measure.crossings(t[after], gate[after], middle, "rise")
+    if falls.size == 0 or rises.size == 0 or rises[0] >= falls[0]:
+        raise BenchError("open-loop run: no whole tracking window of the sampling gate")
+    fall = falls[0]
+    tracking = (t > rises[0] + 0.1e-9) & (t < fall - 0.1e-9)
+    crossing = measure.crossings(t[tracking], diff[tracking], 0.0, "rise")
+    if crossing.size < 4:
+        raise BenchError(f"open-loop run: {crossing.size} rising crossings of vsam_p - vsam_n while "
+                         "tracking, the ring is not running")
+    period = (crossing[-1] - crossing[0]) / (crossing.size - 1)
+
+    # the held value on the last tracked cycles, both sides, the instant nearest the gate's fall
+    held = float(np.interp(fall + HOLD_READ_PS * 1e-12, t, diff))
+    cycle = (t >= crossing[-2] - period / 4) & (t <= crossing[-1] + period / 4)
+    candidates = np.concatenate([measure.crossings(t[cycle], diff[cycle], held, edge)
+                                 for edge in ("rise", "fall")])
+    if candidates.size == 0:
+        # beyond the tracked peak, which then stands for the instant
+        peak = np.argmax(diff[cycle]) if held > 0 else np.argmin(diff[cycle])
+        candidates = t[cycle][peak:peak + 1]
+    phases = candidates - crossing[-1]
+    instants = crossing[-1] + phases + np.round((fall - crossing[-1] - phases) / period) * period
+    instant = instants[np.argmin(np.abs(fall - instants))]
+    swing = 0.5 * (diff[cycle].max() - diff[cycle].min())
+    return crossing[-1], period, fall - instant, abs(held) / swing
+
+
+def sampler_opening(waves, vdd):
+    """Gate's mid-level fall after the switch opens, from the open-loop run whose held value
+    lies nearest the middle of its swing."""
+    timings = [hold_timing(wave, vdd) for wave in waves]
+    return min(timings, key=lambda timing: timing[3])[2]
 
 
 def reference_delay(anchor, period, gate_delay):
     """The reference delay that puts the first closed-loop sample INIT_ERROR_PS after a
-    rising zero crossing of vbuf_p - vbuf_n, anchor being one such crossing."""
+    rising zero crossing at the hold node, anchor being one such crossing moved on by the
+    time from the switch's opening to the gate's mid-level fall."""
     first, last = (bound * 1e-9 for bound in FIRST_FALL_NS)
     sample = anchor + INIT_ERROR_PS * 1e-12
     while sample - gate_delay < first:
@@ -441,32 +566,50 @@ def run_cycles():
     return SETTLE_CYCLES + SPUR_CYCLES
 
 
-def closed_loop(ctx, stand_ins, state, coarse, fine, ref_delay_ns, f_ring, vi_start, vp_cm=None,
-                name="loop", stop_ns=None):
+def closed_loop(ctx, stand_ins, state, coarse, fine, ref_delay_ns, f_ring, name="loop", stop_ns=None):
     if stop_ns is None:
-        stop_ns = CLOSE_NS + (run_cycles() + 1) * PERIOD * 1e9
+        # the record ends a few ring cycles after the last counted reference edge
+        period_ns = PERIOD * 1e9
+        first = ref_delay_ns + 0.5 * EDGE_PS / 1000
+        first += math.ceil((CLOSE_NS - first) / period_ns) * period_ns
+        stop_ns = first + run_cycles() * period_ns + 0.3
     simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, state, stop_ns, SAVED, f"{name}.txt", f_ring,
-                               ref_delay_ns=ref_delay_ns, close_ns=CLOSE_NS, uic=False, vi_start=vi_start,
-                               vp_cm=vp_cm),
+                               ref_delay_ns=ref_delay_ns, close_ns=CLOSE_NS, uic=False),
              ctx.folder, name)
     return measure.read_wrdata(Path(ctx.folder) / f"{name}.txt", NAMES)
 
 
-def closure_kick(wave, vdd, close_s, vi_start):
-    """vi's move over the first pump pulse after closure, and the pumped common mode of
-    vcp_p and vcp_n, both read at the first reference rising edge after the first falling
-    one (pul is the reference's low half)."""
+def release_step(wave, vdd, close_s):
+    """vi's move from closure to the first reference fall after it, where the first pump pulse
+    starts (pul is the reference's low half), so the preset switches' charge alone."""
     t = wave["time"]
+    if t[0] > close_s or t[-1] < close_s:
+        raise BenchError("the closed-loop record does not hold the closure")
     falls = measure.crossings(t, wave["ref_in"], 0.5 * vdd, "fall")
-    rises = measure.crossings(t, wave["ref_in"], 0.5 * vdd, "rise")
     falls = falls[falls > close_s]
     if falls.size == 0:
-        raise BenchError("no reference fall after closure in the closure run")
-    after = rises[rises > falls[0]]
-    if after.size == 0:
-        raise BenchError("the closure run ends before the first pump pulse is over")
-    pumped = 0.5 * (np.interp(after[0], t, wave["vcp_p"]) + np.interp(after[0], t, wave["vcp_n"]))
-    return float(np.interp(after[0], t, wave["vi"])) - vi_start, float(pumped)
+        raise BenchError("no reference fall after closure in the closed-loop record")
+    return float(np.interp(falls[0], t, wave["vi"]) - np.interp(close_s, t, wave["vi"]))
+
+
+def track_step(ctx, stand_ins, state, coarse, fine, f_ring):
+    """The ring's relative step when track alone rises, loop open, from whole reference periods
+    on each side, and the fine DAC's filtered gate over the same periods."""
+    names = ["v(ref_in)", "v(xcore.phb0)", "v(xcore.xvco.xfine.gate)", "v(xcore.xvco.xfine.sum)"]
+    simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, state, TRACK_NS, names, "track.txt", f_ring,
+                               track_ns=TRACK_AT_NS, uic=False), ctx.folder, "track")
+    wave = measure.read_wrdata(Path(ctx.folder) / "track.txt", ["ref_in", "phb0", "gate", "sum"])
+    t = wave["time"]
+    edges = measure.crossings(t, wave["ref_in"], 0.5 * ctx.vdd, "rise")
+    before = edges[edges < TRACK_AT_NS * 1e-9]
+    after = edges[edges > TRACK_AT_NS * 1e-9 + 0.5e-9]
+    if before.size < 2 or after.size < 2:
+        raise BenchError("track step run: no whole reference period on each side of the step")
+    ring = measure.crossings(t, wave["phb0"], 0.5 * ctx.vdd, "rise")
+    spans = [(before[-2], before[-1]), (after[0], after[1])]
+    f_before, f_after = (np.diff(ring_phase(ring, span))[0] / (span[1] - span[0]) for span in spans)
+    gates = [period_means(t, wave["gate"] - wave["sum"], np.array(span))[0] for span in spans]
+    return {"track_step_pct": (f_after / f_before - 1) * 100, "track_gate_step_mv": (gates[1] - gates[0]) * 1e3}
 
 
 def settled_index(error, tolerance=SETTLE_PS):
@@ -574,6 +717,8 @@ def main():
     parser = argparse.ArgumentParser(description="closed-loop bench")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--stand-in", default="", help="leaves to replace by their _beh stand-ins, or all")
+    parser.add_argument("--track-step", action="store_true",
+                        help="after the band search, step track alone instead of closing the loop")
     args = parser.parse_args()
 
     values = {}
@@ -587,26 +732,28 @@ def main():
         ctx = spice.context(tag, corner=args.corner)
         start = cpu_seconds()
 
-        bias, gate = bias_state(ctx, stand_ins)
-        state = held_state(ctx, stand_ins, bias)
+        bias = bias_state(ctx, stand_ins)
+        state, held = held_state(ctx, stand_ins, bias)
+        values.update(held)
         coarse, fine, f_free, wave, cache = preset_codes(ctx, stand_ins, state)
-        anchor, period = ring_timing(wave)
-        delay = reference_delay(anchor, period, gate)
+        gate = gate_delay(ctx, wave)
+        anchor, period, _, _ = hold_timing(wave, ctx.vdd)
+        opening = sampler_opening([entry[1] for key, entry in cache.items() if key[2]], ctx.vdd)
+        delay = reference_delay(anchor + opening, period, gate)
         values.update({"coarse_code": coarse, "fine_code": fine, "f_free_ghz": f_free / 1e9,
-                       "gate_delay_ps": gate * 1e12})
+                       "f_free_error_pct": (f_free / (N * F_REF) - 1) * 100, "search_runs": len(cache),
+                       "gate_delay_ps": gate * 1e12, "gate_after_opening_ps": opening * 1e12})
 
-        # Preset voltages: vi at its preset, released from the start, and the proportional
-        # filter at the common mode that the pumps hold it at in lock, read from a run of one
-        # and a half cycles (doc/notes/loop-cpu-budget.md).
-        vi_preset = state["xcore.vi"]
-        kick_stop = CLOSE_NS + 1.6 * PERIOD * 1e9
-        kick, vp_cm = closure_kick(closed_loop(ctx, stand_ins, state, coarse, fine, delay, f_free, vi_preset,
-                                               name="closure", stop_ns=kick_stop),
-                                   ctx.vdd, CLOSE_NS * 1e-9, vi_preset)
-        values.update({"search_runs": len(cache), "vi_preset_v": vi_preset, "vp_cm_v": vp_cm,
-                       "closure_kick_mv": kick * 1e3})
+        if args.track_step:
+            values.update(track_step(ctx, stand_ins, state, coarse, fine, f_free))
+            values["sim_cpu_s"] = cpu_seconds() - start
+            report(values)
+            return 0
 
-        wave = closed_loop(ctx, stand_ins, state, coarse, fine, delay, f_free, vi_preset, vp_cm=vp_cm)
+        # vi at its preset and vp at the filter's own precharge, both from the held state
+        wave = closed_loop(ctx, stand_ins, state, coarse, fine, delay, f_free)
+        values.update({"vi_preset_v": state["xcore.vi"],
+                       "vi_release_mv": release_step(wave, ctx.vdd, CLOSE_NS * 1e-9) * 1e3})
         found, locked, error = figures(wave, ctx.vdd, CLOSE_NS * 1e-9)
         values.update(found)
         values.update({"vi_final_v": float(wave["vi"][-1]),

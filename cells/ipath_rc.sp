@@ -13,8 +13,12 @@ Cripple   vi       vss      {120f*cfac}                            $ much larger
 * ===========================================================================
 * Preset control
 * ===========================================================================
-Np_presetb presetb vi_preset vdd     vdd  pmos_lvt  nfin=4 l=21n   $ 34 fF of switch gates, about 70 ps (inverter_tt, 1 ps a fanout)
-Nn_presetb presetb vi_preset vss     vss  nmos_lvt  nfin=4 l=21n   $ matched to Np_presetb
+Np_presetb presetb vi_preset vdd     vdd  pmos_lvt  nfin=32 l=21n  $ 34 fF of switch gates in about 20 ps (inverter_tt, 1 ps a fanout)
+Nn_presetb presetb vi_preset vss     vss  nmos_lvt  nfin=32 l=21n  $ matched to Np_presetb
+* The two arms must open together at release: an arm still on while the other is off
+* pulls Ci toward its rail through 1.2 kOhm, about 26 uV a picosecond at tt. The NMOS
+* gates therefore sit behind Rgate_n, which delays them by about presetb's own lag.
+Rgate_n   vi_preset preset_n {1k*rfac}                             $ with the 20 fF of NMOS arm gates, about 20 ps, presetb's lag at tt
 
 * ===========================================================================
 * Preset divider
@@ -28,15 +32,16 @@ Np_top_pass div_top presetb div_x    vdd  pmos_rvt  nfin=12 l=21n m=23 $ as Np_t
 Nn_clamp_x div_x   presetb  vss      vss  nmos_lvt  nfin=2  l=21n   $ takes Np_top_rail's leakage
 Rtop      div_top  iout     {1.2k*rfac}                            $ 0.6 kOhm Thevenin, about 5 ns on 6.9 pF at ss
 Rbottom   iout     div_bot  {1.2k*rfac}                            $ equal to Rtop, so the preset is vdd / 2
-Nn_bot_pass div_bot vi_preset div_y  vss  nmos_rvt  nfin=12 l=21n m=17 $ 6.0 kOhm a fin in triode (tt), 30 Ohm
-Nn_bot_rail div_y  vi_preset vss     vss  nmos_rvt  nfin=12 l=21n m=17 $ as Nn_bot_pass, matched in drop to the PMOS pair
-Np_clamp_y div_y   vi_preset vdd     vdd  pmos_lvt  nfin=2  l=21n   $ takes Nn_bot_rail's leakage
+Nn_bot_pass div_bot preset_n  div_y  vss  nmos_rvt  nfin=12 l=21n m=17 $ 6.0 kOhm a fin in triode (tt), 30 Ohm
+Nn_bot_rail div_y  preset_n  vss     vss  nmos_rvt  nfin=12 l=21n m=17 $ as Nn_bot_pass, matched in drop to the PMOS pair
+Np_clamp_y div_y   preset_n  vdd     vdd  pmos_lvt  nfin=2  l=21n   $ takes Nn_bot_rail's leakage
 
 * ===========================================================================
 * Wire load
 * ===========================================================================
 Cw_vi      vi      vss {cwire*cfac}
 Cw_presetb presetb vss {cwire*cfac}
+Cw_preset_n preset_n vss {cwire*cfac}
 Cw_div_x   div_x   vss {cwire*cfac}
 Cw_div_top div_top vss {cwire*cfac}
 Cw_div_bot div_bot vss {cwire*cfac}

@@ -249,35 +249,211 @@ def test_initial_conditions_need_a_node():
 
 
 # ---------------------------------------------------------------------------
-# Closure run
+# Band search
 # ---------------------------------------------------------------------------
+def reference_wave(t):
+    wave = record(decaying(0.0), cycles=int(t[-1] / PERIOD) + 1)
+    return np.interp(t, wave["time"], wave["ref_in"])
 
-def test_closure_kick_read_after_the_first_pulse():
+
+@pytest.mark.parametrize("depth", [0.0, 0.01])
+def test_period_frequency_reads_whole_reference_periods(depth):
+    # the ring is 1 % faster in the first half of each reference period and slower in the second,
+    # which a window shorter than a period would read as an offset
+    t = np.arange(0.0, 10 * NS, STEP / 4)
+    f = 4.51 * 1e9
+    phase = f * t + f * depth * PERIOD / (2 * np.pi) * (1 - np.cos(2 * np.pi * (t - 1 * NS) / PERIOD))
+    ring = 0.5 * VDD * (1 + np.sin(2 * np.pi * phase))
+    value = loop.period_frequency(t, ring, 0.5 * VDD, reference_wave(t), periods=2)
+    assert value == pytest.approx(f, rel=2e-6)
+
+
+def test_period_frequency_needs_its_periods():
+    t = np.arange(0.0, 4 * NS, STEP)
+    ring = 0.5 * VDD * (1 + np.sin(2 * np.pi * 4.5e9 * t))
+    with pytest.raises(MeasureError):
+        loop.period_frequency(t, ring, 0.5 * VDD, reference_wave(t), periods=1)
+    with pytest.raises(MeasureError):
+        loop.period_frequency(t, np.full(t.size, 0.1), 0.5 * VDD, reference_wave(np.arange(0, 10 * NS, STEP)),
+                              periods=1)
+
+
+@pytest.mark.parametrize("tau, amplitude", [(8 * NS, -4e-3), (16 * NS, 3e-3)])
+def test_settling_time_constant_through_reference_ripple(tau, amplitude):
+    t = np.arange(0.0, 48 * NS, 10 * PS)
+    edges = 1 * NS + np.arange(12) * PERIOD
+    vbp = 0.2 + amplitude * np.exp(-t / tau) + 2e-3 * np.sin(2 * np.pi * t / PERIOD)
+    assert loop.settling_time_constant(t, vbp, edges) == pytest.approx(tau, rel=0.02)
+
+
+def test_settling_time_constant_fails_without_settling():
+    t = np.arange(0.0, 48 * NS, 10 * PS)
+    edges = 1 * NS + np.arange(12) * PERIOD
+    with pytest.raises(MeasureError, match="at least 3"):
+        loop.settling_time_constant(t, np.full(t.size, 0.2), edges)
+    with pytest.raises(MeasureError, match="do not settle"):
+        loop.settling_time_constant(t, 0.2 + 1e-3 * np.exp(t / (8 * NS)), edges)
+    with pytest.raises(MeasureError, match="at least 5"):
+        loop.settling_time_constant(t, np.full(t.size, 0.2), edges[:3])
+
+
+def sampler_record(lag, opening, swing=0.3):
+    """Open-loop sampler waves: the gate tracks while the reference is high, the hold node
+    follows the ring lag late and keeps its value from opening before the gate's mid fall."""
+    t = np.arange(0.0, loop.SEARCH_NS * NS, 0.25 * PS)
+    reference = reference_wave(t)
+    gate = 1.0 * reference / VDD
+    period = 1 / F_OUT
+    tracked = swing * np.sin(2 * np.pi * (t - lag) / period)
+    fall = measure.crossings(t, gate, 0.5, "fall")
+    fall = fall[fall > loop.SEARCH_FROM_NS * NS][0]
+    held = np.interp(fall - opening, t, tracked)
+    diff = np.where(t < fall - opening, tracked, held)
+    return {"time": t, "ref_in": reference, "gate_p": gate, "vsam_p": 0.35 + diff / 2,
+            "vsam_n": 0.35 - diff / 2}, period
+
+
+@pytest.mark.parametrize("lag, opening", [(15 * PS, 6 * PS), (40 * PS, -4 * PS), (100 * PS, 12 * PS)])
+def test_hold_timing_finds_the_crossing_and_the_opening(lag, opening):
+    wave, period = sampler_record(lag, opening)
+    anchor, found, offset, held = loop.hold_timing(wave, VDD)
+    assert found == pytest.approx(period, rel=1e-4)
+    assert ((anchor - lag + period / 2) % period - period / 2) == pytest.approx(0.0, abs=0.1 * PS)
+    assert offset == pytest.approx(opening, abs=0.3 * PS)
+    assert 0.0 <= held < 1.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sampler_opening_takes_the_run_held_nearest_mid_swing(order):
+    # a sample near the peak of the swing can match the other side of the cycle
+    period = 1 / F_OUT
+    fall = measure.crossings(*(lambda w: (w["time"], w["gate_p"]))(sampler_record(0.0, 0.0)[0]), 0.5, "fall")
+    fall = fall[fall > loop.SEARCH_FROM_NS * NS][0]
+    near_peak = sampler_record(fall - 30 * PS - period / 4, 30 * PS)[0]
+    near_zero = sampler_record(fall - 30 * PS, 30 * PS)[0]
+    waves = [near_peak, near_zero][::order]
+    assert loop.sampler_opening(waves, VDD) == pytest.approx(30 * PS, abs=0.3 * PS)
+    assert loop.hold_timing(near_zero, VDD)[3] < 0.05
+
+
+def test_hold_timing_fails_on_a_stopped_ring():
+    wave, _ = sampler_record(15 * PS, 6 * PS)
+    wave["vsam_p"] = wave["vsam_n"] + 0.01
+    with pytest.raises(loop.BenchError):
+        loop.hold_timing(wave, VDD)
+    wave["gate_p"] = np.zeros(wave["time"].size)
+    with pytest.raises((loop.BenchError, MeasureError)):
+        loop.hold_timing(wave, VDD)
+
+
+# ---------------------------------------------------------------------------
+# Closure
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("step", [0.0015, -0.0007])
+def test_release_step_stops_at_the_first_pulse(step):
     wave = record(decaying(0.0), cycles=3)
     t = wave["time"]
-    # vi steps by +4 mV during the first low half of the reference after closure
     first_fall = measure.crossings(t, wave["ref_in"], 0.5 * VDD, "fall")
     first_fall = first_fall[first_fall > CLOSE][0]
-    pulse = t > first_fall + 0.5 * NS
-    wave["vi"] = 0.35 + np.where(pulse, 0.004, 0.0)
-    wave["vcp_p"] = 0.70 - np.where(pulse, 0.030, 0.0)
-    wave["vcp_n"] = 0.70 - np.where(pulse, 0.020, 0.0)
-    kick, pumped = loop.closure_kick(wave, VDD, CLOSE, 0.35)
-    assert kick == pytest.approx(0.004, abs=1e-9)
-    assert pumped == pytest.approx(0.675, abs=1e-9)
-    wave["vi"] = 0.35 - np.where(pulse, 0.002, 0.0)
-    assert loop.closure_kick(wave, VDD, CLOSE, 0.35)[0] == pytest.approx(-0.002, abs=1e-9)
+    released = (t > CLOSE + 0.05 * NS).astype(float)
+    pumped = np.clip((t - first_fall) / NS, 0.0, 1.0)
+    wave["vi"] = 0.35 + step * released + 0.004 * pumped
+    assert loop.release_step(wave, VDD, CLOSE) == pytest.approx(step, abs=1e-6)
 
 
-def test_closure_kick_needs_a_whole_pulse():
+def test_release_step_needs_the_closure_and_a_fall():
     wave = record(decaying(0.0), cycles=3)
     t = wave["time"]
+    early = {name: values[t < CLOSE + 0.1 * NS] for name, values in wave.items()}
     first_fall = measure.crossings(t, wave["ref_in"], 0.5 * VDD, "fall")
     first_fall = first_fall[first_fall > CLOSE][0]
-    wave["vcp_p"] = wave["vcp_n"] = np.full(t.size, 0.7)
-    short = {name: values[t < first_fall + 1 * NS] for name, values in wave.items()}
-    with pytest.raises(loop.BenchError, match="ends before"):
-        loop.closure_kick(short, VDD, CLOSE, 0.35)
-    early = {name: values[t < CLOSE] for name, values in wave.items()}
+    early = {name: values[t < first_fall - 0.1 * NS] for name, values in wave.items()}
     with pytest.raises(loop.BenchError, match="no reference fall"):
-        loop.closure_kick(early, VDD, CLOSE, 0.35)
+        loop.release_step(early, VDD, CLOSE)
+    late = {name: values[t > CLOSE + 0.1 * NS] for name, values in wave.items()}
+    with pytest.raises(loop.BenchError, match="does not hold"):
+        loop.release_step(late, VDD, CLOSE)
+
+
+# ---------------------------------------------------------------------------
+# Kick size
+# ---------------------------------------------------------------------------
+kick = bench("loop_kick")
+
+
+def kick_record(swing, vr=0.3, stop=4 * NS):
+    t = np.arange(0.0, stop, 2 * PS)
+    diff = swing * vr * np.sin(2 * np.pi * 5.0e9 * t)
+    return t, 0.5 * vr + diff / 2, 0.5 * vr - diff / 2, np.full(t.size, vr)
+
+
+@pytest.mark.parametrize("swing, broken", [(0.9, True), (0.35, True), (0.2, False), (0.0, False)])
+def test_latch_broken_needs_a_differential_swing(swing, broken):
+    t, ph0, ph4, vr = kick_record(swing)
+    assert kick.latch_broken(t, ph0, ph4, vr, 2 * NS)[0] is broken
+
+
+def test_latch_broken_needs_cycles_after_release():
+    t, ph0, ph4, vr = kick_record(0.9)
+    stopped = t > 2.4 * NS
+    ph0, ph4 = np.where(stopped, 0.3, ph0), np.where(stopped, 0.0, ph4)
+    assert kick.latch_broken(t, ph0, ph4, vr, 2 * NS)[0] is False
+
+
+def test_latch_broken_fails_on_a_short_or_dead_record():
+    t, ph0, ph4, vr = kick_record(0.9)
+    with pytest.raises(MeasureError):
+        kick.latch_broken(t, ph0, ph4, vr, t[-1] - 5 * PS)
+    with pytest.raises(MeasureError):
+        kick.latch_broken(t, ph0, ph4, np.zeros(t.size), 2 * NS)
+
+
+def test_sized_ring_changes_every_kick_device(tmp_path):
+    path = kick.sized_ring(tmp_path, 16)
+    text = path.read_text()
+    assert text.count("nfin=16 ") == 16 and "nfin=128" not in text
+
+
+# ---------------------------------------------------------------------------
+# Held state
+# ---------------------------------------------------------------------------
+class HeldContext:
+    vdd = VDD
+
+
+def fake_held_runs(monkeypatch, tau):
+    """held_run replaced by records of vbp settling with tau from the kick on."""
+    calls = []
+
+    def held_run(ctx, stand_ins, state, periods, name, kick):
+        offset = sum(calls) * PERIOD
+        calls.append(periods)
+        t = np.arange(0.0, periods * PERIOD + 0.5 * PS, 20 * PS)
+        reference = reference_wave(t)
+        vbp = 0.2 + 3e-3 * np.exp(-(t + offset) / tau) + 1e-3 * np.sin(2 * np.pi * t / PERIOD)
+        return {"xcore.vbp": float(vbp[-1])}, {"time": t, "ref_in": reference, "vbp": vbp}
+
+    monkeypatch.setattr(loop, "held_run", held_run)
+    monkeypatch.setattr(loop, "defaults", lambda vdd: {})
+    return calls
+
+
+def test_held_state_stops_after_five_time_constants(monkeypatch):
+    calls = fake_held_runs(monkeypatch, 5 * NS)
+    _, values = loop.held_state(HeldContext(), set(), {})
+    assert calls == [loop.HOLD_PERIODS]
+    assert values["vbp_tau_ns"] == pytest.approx(5.0, rel=0.03)
+
+
+def test_held_state_extends_a_slow_settling(monkeypatch):
+    calls = fake_held_runs(monkeypatch, 10 * NS)
+    _, values = loop.held_state(HeldContext(), set(), {})
+    assert values["vbp_tau_ns"] == pytest.approx(10.0, rel=0.03)
+    assert values["hold_ns"] >= loop.VBP_TAUS * 10.0 and values["hold_ns"] < loop.VBP_TAUS * 10.0 + 4.0
+    assert len(calls) == 2
+
+
+def test_held_state_fails_when_it_cannot_settle(monkeypatch):
+    fake_held_runs(monkeypatch, 40 * NS)
+    with pytest.raises(loop.BenchError, match="not settled"):
+        loop.held_state(HeldContext(), set(), {})
