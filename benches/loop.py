@@ -49,6 +49,8 @@ TRACK_NS       = 13.3
 CLOSE_NS       = 1.0
 FIRST_FALL_NS  = (CLOSE_NS + 0.3, CLOSE_NS + 4.3)   # first closed-loop sampling edge
 SETTLE_CYCLES  = 10
+NUDGE_PS       = 0.5                # reference moved after a closed-loop stall
+NUDGES         = 2
 LOCK_CYCLES    = 20
 SPUR_CYCLES    = 20
 SETTLE_PS      = 1.0                # least settling band about the final mean
@@ -567,16 +569,29 @@ def run_cycles():
 
 
 def closed_loop(ctx, stand_ins, state, coarse, fine, ref_delay_ns, f_ring, name="loop", stop_ns=None):
+    """The loop closed at CLOSE_NS. A closed-loop stall at a reference edge recurs at the same
+    edge with a smaller step, so a stalled run is repeated with the whole reference moved by
+    NUDGE_PS, which moves the aimed first sample by as much."""
     if stop_ns is None:
         # the record ends a few ring cycles after the last counted reference edge
         period_ns = PERIOD * 1e9
         first = ref_delay_ns + 0.5 * EDGE_PS / 1000
         first += math.ceil((CLOSE_NS - first) / period_ns) * period_ns
         stop_ns = first + run_cycles() * period_ns + 0.3
-    simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, state, stop_ns, SAVED, f"{name}.txt", f_ring,
-                               ref_delay_ns=ref_delay_ns, close_ns=CLOSE_NS, uic=False),
-             ctx.folder, name)
-    return measure.read_wrdata(Path(ctx.folder) / f"{name}.txt", NAMES)
+    for attempt in range(NUDGES + 1):
+        delay = ref_delay_ns + attempt * NUDGE_PS / 1000
+        try:
+            simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, state, stop_ns + delay - ref_delay_ns, SAVED,
+                                       f"{name}.txt", f_ring, ref_delay_ns=delay, close_ns=CLOSE_NS, uic=False),
+                     ctx.folder, name, retries=0)
+            return measure.read_wrdata(Path(ctx.folder) / f"{name}.txt", NAMES), attempt
+        except spice.SimulationError as failure:
+            if "timestep too small" not in str(failure).lower() or attempt == NUDGES:
+                raise
+            log = Path(ctx.folder) / f"{name}.log"
+            if log.is_file():
+                log.replace(log.with_name(f"{name}.stalled{attempt}.log"))
+            print(f"note: {name} stalled ({failure}), reference moved by {NUDGE_PS:g} ps", file=sys.stderr)
 
 
 def release_step(wave, vdd, close_s):
@@ -751,8 +766,8 @@ def main():
             return 0
 
         # vi at its preset and vp at the filter's own precharge, both from the held state
-        wave = closed_loop(ctx, stand_ins, state, coarse, fine, delay, f_free)
-        values.update({"vi_preset_v": state["xcore.vi"],
+        wave, nudges = closed_loop(ctx, stand_ins, state, coarse, fine, delay, f_free)
+        values.update({"vi_preset_v": state["xcore.vi"], "reference_nudges": nudges,
                        "vi_release_mv": release_step(wave, ctx.vdd, CLOSE_NS * 1e-9) * 1e3})
         found, locked, error = figures(wave, ctx.vdd, CLOSE_NS * 1e-9)
         values.update(found)

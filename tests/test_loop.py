@@ -411,7 +411,7 @@ def test_latch_broken_fails_on_a_short_or_dead_record():
 def test_sized_ring_changes_every_kick_device(tmp_path):
     path = kick.sized_ring(tmp_path, 16)
     text = path.read_text()
-    assert text.count("nfin=16 ") == 16 and "nfin=128" not in text
+    assert text.count("nfin=16 ") == 16 and "nfin=24 " not in text
 
 
 # ---------------------------------------------------------------------------
@@ -457,3 +457,11 @@ def test_held_state_fails_when_it_cannot_settle(monkeypatch):
     fake_held_runs(monkeypatch, 40 * NS)
     with pytest.raises(loop.BenchError, match="not settled"):
         loop.held_state(HeldContext(), set(), {})
+
+
+def test_ring_held_sees_a_ring_running_against_the_kick():
+    t, ph0, ph4, _ = kick_record(0.9)
+    assert kick.ring_held(t, ph0, ph4, 3 * NS) is False
+    assert kick.ring_held(t, np.zeros(t.size), np.full(t.size, 0.3), 3 * NS) is True
+    with pytest.raises(MeasureError):
+        kick.ring_held(t, ph0, ph4, 0.0)
