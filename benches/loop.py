@@ -258,7 +258,7 @@ def defaults(vdd):
 
 def core_deck(ctx, stand_ins, coarse, fine, state, stop_ns, names, data, f_ring,
               ref_delay_ns=REF_DELAY_NS, kick_ns=None, close_ns=None, track_ns=None, state_file=None,
-              start_ns=0.0, uic=True, print_ps=None, save_all=False):
+              start_ns=0.0, uic=True, print_ps=None, save_all=False, close_track=True):
     """The whole deck from a saved state. With kick_ns the ring is held until then, else it
     runs from the state. At close_ns track and loop_en rise and vi_preset falls together, as
     the logic closes the loop; close None keeps the loop open, and track_ns raises track
@@ -281,7 +281,7 @@ def core_deck(ctx, stand_ins, coarse, fine, state, stop_ns, names, data, f_ring,
         lines += logic_source("track", "0") if track_ns is None else step_source("track", False, track_ns)
     else:
         lines += step_source("vi_preset", True, close_ns) + step_source("loop_en", False, close_ns)
-        lines += step_source("track", False, close_ns)
+        lines += step_source("track", False, close_ns) if close_track else logic_source("track", "0")
     lines += [f"Xcore vdd 0 ref_in {coarse_nets} {fine_nets} track nsel2 nsel1 nsel0 kick loop_en "
               f"vi_preset div8 vi_hi vi_lo ph_err {taps} ardsample_core"]
     levels = code_levels(coarse, fine)
@@ -568,7 +568,7 @@ def run_cycles():
     return SETTLE_CYCLES + SPUR_CYCLES
 
 
-def closed_loop(ctx, stand_ins, state, coarse, fine, ref_delay_ns, f_ring, name="loop", stop_ns=None):
+def closed_loop(ctx, stand_ins, state, coarse, fine, ref_delay_ns, f_ring, name="loop", stop_ns=None, track=True):
     """The loop closed at CLOSE_NS. A closed-loop stall at a reference edge recurs at the same
     edge with a smaller step, so a stalled run is repeated with the whole reference moved by
     NUDGE_PS, which moves the aimed first sample by as much."""
@@ -582,7 +582,8 @@ def closed_loop(ctx, stand_ins, state, coarse, fine, ref_delay_ns, f_ring, name=
         delay = ref_delay_ns + attempt * NUDGE_PS / 1000
         try:
             simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, state, stop_ns + delay - ref_delay_ns, SAVED,
-                                       f"{name}.txt", f_ring, ref_delay_ns=delay, close_ns=CLOSE_NS, uic=False),
+                                       f"{name}.txt", f_ring, ref_delay_ns=delay, close_ns=CLOSE_NS, uic=False,
+                                       close_track=track),
                      ctx.folder, name, retries=0)
             return measure.read_wrdata(Path(ctx.folder) / f"{name}.txt", NAMES), attempt
         except spice.SimulationError as failure:
@@ -734,6 +735,8 @@ def main():
     parser.add_argument("--stand-in", default="", help="leaves to replace by their _beh stand-ins, or all")
     parser.add_argument("--track-step", action="store_true",
                         help="after the band search, step track alone instead of closing the loop")
+    parser.add_argument("--track-low", action="store_true",
+                        help="development only: keep track low at closure, unlike the logic")
     args = parser.parse_args()
 
     values = {}
@@ -759,6 +762,8 @@ def main():
                        "f_free_error_pct": (f_free / (N * F_REF) - 1) * 100, "search_runs": len(cache),
                        "gate_delay_ps": gate * 1e12, "gate_after_opening_ps": opening * 1e12})
 
+        if args.track_low and os.environ.get("SIGNOFF_HEADER"):
+            raise BenchError("track is never kept low under signoff")
         if args.track_step:
             values.update(track_step(ctx, stand_ins, state, coarse, fine, f_free))
             values["sim_cpu_s"] = cpu_seconds() - start
@@ -766,7 +771,7 @@ def main():
             return 0
 
         # vi at its preset and vp at the filter's own precharge, both from the held state
-        wave, nudges = closed_loop(ctx, stand_ins, state, coarse, fine, delay, f_free)
+        wave, nudges = closed_loop(ctx, stand_ins, state, coarse, fine, delay, f_free, track=not args.track_low)
         values.update({"vi_preset_v": state["xcore.vi"], "reference_nudges": nudges,
                        "vi_release_mv": release_step(wave, ctx.vdd, CLOSE_NS * 1e-9) * 1e3})
         found, locked, error = figures(wave, ctx.vdd, CLOSE_NS * 1e-9)
