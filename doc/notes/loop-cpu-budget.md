@@ -32,3 +32,17 @@ At ss the bench with the open-loop vi estimate gave the right count with lock_er
 ## With the crossing-point phase buffers
 
 The crossing-point phase_buf loads the ring's nodes differently, and the band search then ended at coarse 12, fine 32 with the free-running ring 0.058 % above 18 times the reference. The closed loop at tt settled the first 10 ps of phase error in a few cycles but then carried a tail: vi had to fall by about 12 mV, which the integral path does with a time constant near 25 reference cycles, and lock_error_ps was 3.07 over cycles 10 to 30 (846 CPU s). A fit of the closed-loop ring frequency against vp and vi, cycle by cycle, shows the closed loop running 0.05 % (old buffers) to 0.07 to 0.09 % (new buffers) faster than the open-loop runs predict at the same vp and vi, from its first cycles on. The cause of that offset is not found. Until it is, the bench cannot place vi on the closed loop's own target, so it allows 40 settling cycles ahead of the 20-cycle window (60 cycles after closure), at an estimated 20 CPU minutes at tt. The overrun stands in the pending list as loop_cpu_budget.
+
+## With the whole-period search and the logic's closure
+
+The bench now holds the running ring for five of vbp's time constants (36 ns at tt), reads the fine codes over whole reference periods and closes the loop as the logic does (doc/notes/loop-band-search.md, doc/notes/loop-closure.md). It runs 30 reference cycles after closure, 10 for settling and 20 for the window. About 178 ns of the whole deck are simulated at tt instead of about 288 ns. The split of one run (signoff sim, tt, commit 932cb30, schematic, about nine simulations on the 8-core machine) is listed below, from the times of the run folder's files.
+
+| Part | Simulated | Wall time, one core |
+|---|---|---|
+| bias from power-up | 152 ns, bias alone | 42 s |
+| held state | 36 ns | 186 s |
+| band reads, five | 1.8 ns each | 59 s |
+| whole read, one | 5.3 ns | 28 s |
+| closed loop | 124 ns | about 650 s |
+
+The development run with track kept low (benches/loop.py --track-low, tt, same code) took 967 CPU s, 16.1 minutes, on the same loaded machine, where the previous bench took 1133 s in the last sign-off run for 60 cycles after closure. At the closed loop's 5.3 CPU s a simulated nanosecond under that load, the job is over its 15 minutes by about a minute, and 12 minutes is out of reach without fewer closed cycles. A run that stalls at a reference edge costs up to a whole closed-loop run more. The loop bench's time-out is 30 minutes, the most allowed, which a stalled and repeated run at tt can exceed.

@@ -1,0 +1,47 @@
+# Ring kick size
+
+## 1. Failure
+
+The loop bench's held run at ff stalled the time step 50 to 140 ps after the kick's release, with or without the sampler dummies, while a lone dummy ran clean (DR-52). The kick devices in ring_vco were 128 fins each, with 128-fin dummies on every other ring node, a size chosen when a PMOS kick from vr could not pull ph4 up (doc/notes/ring-common-mode-latch.md).
+
+## 2. Kick bench
+
+benches/loop_kick.py sizes the kick and its fourteen dummies together in a copy of ring_vco and runs it with its phase buffers, 12 fF spine loads and tspc_div8, at coarse 16 and fine 32, vi at 0.35 V and vp 50 mV below vdd as in the startup bench. vbp is the level that the bias block settles to at the same corner, temperature and supply, from a bias run of 38 reference cycles driven through refbuf. kick comes from a 1 kOhm source with 20 ps edges, trap at 2 ps. Two decks are run for each size:
+
+- Latch: the ring starts in its common-mode state (ph k equal to ph k+4), kick rises at 1 ns and falls at 2 ns. The latch counts as broken when ph0 - ph4 makes at least three rising zero crossings with a swing of at least 0.3 vr in the second half of the 2 ns after the release.
+- Hold: the ring starts running, kick rises at 1 ns. The ring counts as held when ph0 - ph4 makes no rising zero crossing in the 0.5 ns before the release. The core has no reset on tspc_div8 yet, so a ring that runs against the kick clocks the prescaler and fails startup_quiet.
+
+## 3. Results
+
+The smallest sizes found are listed below (benches/loop_kick.py, schematic). ss and ff are at their own corner temperatures and supplies, ss_cold is ss at -40 C, and ff_hot is ff at 125 C with 0.665 V. The latch was tried at 128, 64, 48, 32, 24, 16, 8, 4 and 2 fins at every case, and at 14, 12 and 10 fins at ss and ff, 125 C. The hold was tried at 128, 64, 48, 32 and 24 fins.
+
+| Case | vbp | Smallest that breaks the latch | Largest that leaves it | Smallest that holds a running ring | Largest that does not |
+|---|---|---|---|---|---|
+| tt, 25 C, 0.70 V | 0.2020 V | 8 | 4 | 48 | 32 |
+| ss, 125 C, 0.665 V | 0.1584 V | 12 | 10 | 48 | 32 |
+| ff, -40 C, 0.735 V | 0.2500 V | 8 | 4 | 32 | 24 |
+| ss, -40 C, 0.665 V | 0.1659 V | 8 | 4 | 32 | 24 |
+| ff, 125 C, 0.665 V | 0.2034 V | 10 | 8 | 48 | 32 |
+
+The three sweeps took 692, 131 and 965 CPU s. No run of the kick bench stalled the time step at 2 ps, with any size, at any case, so the bench gives no sign that a smaller kick removes the loop bench's stall at ff.
+
+## 4. Startup with a smaller kick
+
+Twice the smallest size that breaks the latch is 24 fins. The startup bench was run with the kick and its dummies set to smaller sizes in the working tree (signoff sim startup, schematic, each corner at its own temperature and supply), with the results below.
+
+| Kick and dummies | Corner | start_ns | div8_free_edges | CPU s |
+|---|---|---|---|---|
+| 24 fins | tt | 48.75 | 5 | 100 |
+| 64 fins | tt | 49.23 | 0 | 152 |
+| 64 fins | ss | 54.89 | 1 | 150 |
+| 64 fins | ff | 47.05 | 0 | 141 |
+| 96 fins | ss | 54.96 | 1 | 136 |
+| 128 fins | ss | 55.42 | 0 | 121 |
+
+Every run met startup. At 24 fins the ring ran from about 48 ns while kick was still high and clocked the prescaler five times. At 64 and 96 fins the ring stayed stopped until the release, but div8 fell once at 26.7 ns at ss, while the header current came up through the bias start-up, which counts as a free edge. Only 128 fins kept startup_quiet at ss.
+
+The kick therefore stays at 128 fins in this branch. In the present core the kick must hold the ring still through the bias start-up, because tspc_div8 has no reset, and that need sets the size, not the latch. Once the prescaler is held in reset while kick is high (DR-43, DR-58), a kick of 24 fins, twice the 12 that break the latch at ss, 125 C, is enough for the latch and should be run again through the startup bench at every corner and crossing.
+
+## 5. Loop bench at ff
+
+With the kick and its dummies at 24 fins in a scratch copy of the cells, the loop bench's held run at ff still stalled the time step three times, at 0.35 to 0.72 ns, as it does at 128 fins (doc/notes/loop-corners.md). A smaller kick therefore does not remove the stall of DR-52 by itself.
