@@ -12,9 +12,17 @@ The bench aims the first closed-loop sample INIT_ERROR_PS (25 ps) after a rising
 
 Raising track alone, with the loop open and the codes of the search, moves the ring by +0.135 % at tt (benches/loop.py --track-step, schematic, 25 C, coarse 12, fine 31, 474 CPU s for the bench), about 0.8 of a fine step. The ring's frequency over the reference period before the step and the one that starts 3.5 ns after it are compared.
 
-The step comes from the fine DAC's filter bypass (Np_bypass in cells/fine_dac.sp). While track is low the bypass ties the gate of Nn_out to the summing diode. When track rises the bypass turns off, and its channel charge and its gate-to-drain overlap push the isolated gate node up. The same run reads the gate 0.78 mV above the summing node over the first whole period after the step and 0.82 mV over the next, against 0.00 mV before it. Nn_out runs in weak inversion, so 0.8 mV raises its current by about 2.4 % (n VT near 33 mV), and the whole fine current, about 40 fine steps with the 8-step offset, by about one fine step. The step then decays only through the 0.5 us filter itself.
+The step comes from the fine DAC's filter bypass (Np_bypass in cells/fine_dac.sp). While track is low the bypass ties the gate of Nn_out to the summing diode. When track rises the bypass turns off, and its channel charge and its gate-to-drain overlap push the isolated gate node up. The same run reads the gate 0.83 mV above the summing node over the period that starts 3.5 ns after the step, against 0.00 mV over the period before it. Nn_out runs in weak inversion, so 0.8 mV raises its current by about 2.4 % (n VT near 33 mV), and the whole fine current, about 40 fine steps with the 8-step offset, by about one fine step. The step then decays only through the 0.5 us filter itself.
 
-The fine DAC is not changed here. The bypass needs a compensating device on the gate node (a half-size PMOS dummy driven by the complement of track, or the bypass made a transmission gate with matched halves) to bring the step under a quarter of a fine step.
+The cause was checked in a scratch copy of the cells, which is not kept. A 1-fin inverter from track to a trackb node between vdd and vr, and a PMOS dummy with its drain and source on the gate node and its gate on trackb, were added to fine_dac, and the same track step run was repeated (benches/loop.py --track-step, tt, schematic).
+
+| Dummy on the gate node | track_step_pct | track_gate_step_mv | CPU s |
+|---|---|---|---|
+| none (cells/fine_dac.sp) | +0.135 | +0.83 | 474 |
+| 2-fin PMOS on trackb | +0.046 | +0.42 | 306 |
+| 4-fin PMOS on trackb | -0.006 | +0.12 | 294 |
+
+A dummy of the bypass's own size takes out the step, to under a twentieth of a fine step. The fine DAC is not changed in this branch, since the cell is being rebuilt on its own, so the loop bench at tt still carries the +0.135 % step.
 
 ## 4. Preset release
 

@@ -26,6 +26,8 @@ The loop gain is far from its centre at these corners (the model bench puts the 
 |---|---|---|---|
 | signoff sim ff, commit 932cb30 | failed: the held run stalled the time step at 0.64, 0.55 and 1.01 ns (trouble reported at ref_in), 0.3 to 0.7 ns after the kick's release, at the ring step and at 0.95 and 0.90 of it | none | 71 |
 | benches/loop.py ff, code of 932cb30, kick and dummies at 24 fins in a scratch copy | failed: the held run stalled at 0.43, 0.72 and 0.35 ns | none | 65 |
-| signoff sim ss, commit 932cb30 | SS_RESULT | | SS_CPU |
+| signoff sim ss, commit 932cb30 | failed: not locked, 359 output edges in the last 20 cycles instead of 360 | vbp_tau_ns 11.8, hold_ns 64, coarse 0, fine 43, f_free_error_pct -0.022, vi_release_mv -0.08, vp_diff_final_mv +40.5, vi_final_v 0.3439 | 819 |
 
 At ff the loop never reaches its band search. The held run stalls the time step within 0.7 ns of the kick's release with the drawn 128-fin kick, and also with the kick and its dummies at 24 fins, twice the smallest that breaks the latch (doc/notes/loop-kick-size.md). The kick bench, ring_vco with its own loads alone, runs clean at ff with every size, so the stall needs the rest of the deck, and the kick's size is not its cause. It was not found further.
+
+At ss the held run was extended to 64 ns, since vbp settles with 11.8 ns there, and the search ended at coarse 0, fine 43, at the slow end of the bank. After closure the ring ran 0.05 to 0.10 % slow for the whole run. vp_p - vp_n went to -23 mV, then climbed to +42 mV and stayed there, and vi rose by about 1.1 mV a cycle from the 9th cycle on, so both paths sat at their limits and the loop slewed instead of pulling in, as DR-50 describes. The loop lost one output edge over its last 20 cycles. The run did not stall, and at 819 CPU s it stayed within the job's 15 minutes with the longer hold.
