@@ -32,7 +32,7 @@ LEVEL         = 1.0         # model logic level
 EDGE          = 20e-12      # reference edges
 LOGIC_EDGE    = 1e-9        # logic outputs into the analog part
 REF_STEPS     = 10          # longest transient step, in steps a reference cycle
-DIV8_POINTS   = 4           # least time points a div8 cycle, at 1.2 times the fastest band
+DIV8_POINTS   = 2.5         # least time points a div8 cycle, at 1.2 times the fastest band
 APERTURE      = 0.5e-9      # sampler tracks over the last part of ref high
 TRACK_TAU     = 50e-12
 HOLD_WIDTH    = 0.4e-9      # dtscf share window
@@ -161,7 +161,8 @@ def timing(loop, ring=None):
     sample and the next aperture.
 
     The logic counts div8 edges sampled at the time points, so the step also stays
-    below a quarter of div8's period at the fastest band."""
+    below 0.4 of div8's period at 1.2 times the fastest band. Each half of a div8
+    cycle then holds at least one time point, and no edge is lost."""
     period = 1 / loop["f_ref"]
     step = period / REF_STEPS
     if ring is not None:

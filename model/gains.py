@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # gains.py : block gains of the loop from short transistor runs
 # ---------------------------------------------------------------------------
+import math
 import re
 import sys
 from pathlib import Path
@@ -28,10 +29,10 @@ RING_FINE     = 32
 VP_OFFSET     = 0.05        # vp common mode below vdd, as the ring and front-end benches
 VP_STEP       = 0.05        # within the proportional path's linear range at every corner
 VI_STEP       = 0.05
-RING_FIRST    = 6e-9        # first stepped window; the base level runs from the kick
+RING_FIRST    = 4e-9        # first stepped window; the ring holds within 0.01 % of its level from 2.5 ns
 RING_HOLD     = 1.6e-9
 RING_SETTLE   = 0.6e-9
-PROFILE_FROM  = 4.5e-9      # ring waveform folded for the front end over the base window
+PROFILE_FROM  = 2.5e-9      # ring waveform folded for the front end over the base window
 # (vp_p - vp_n, vi - vi_mid) a window; base windows first and last carry the drift trend
 RING_LEVELS   = [(0.0, 0.0), (VP_STEP, 0.0), (-VP_STEP, 0.0), (0.0, VI_STEP), (0.0, -VI_STEP), (0.0, 0.0)]
 
@@ -44,7 +45,7 @@ FRONT_STEP    = "2p"        # about 100 steps a ring cycle
 PUMP_STEP     = 0.01
 PUMP_CYCLES   = 6           # holds a step; the rest of a slow approach is fitted
 PUMP_VP_LOAD  = "5f"        # ring_supply pair gate and lockcomp input
-PUMP_STEPS    = ["5p", "2p", "1p"]   # stalled at 5 ps on a reference edge at tt, 125 C
+PUMP_STEPS    = ["5p", "4p", "2p", "1p"]   # stalls at 5 ps on a reference edge at tt, 125 C, not at 4 ps
 VP_SAMPLE     = 1.9e-9      # in a pumps cycle: after the last hold, before the next pul
 
 
@@ -203,25 +204,41 @@ def run_ring(ctx, band, vi_mid):
 # ===========================================================================
 # Front end
 # ===========================================================================
+def ring_series(values):
+    """Mean and (cosine, sine) amplitudes of a profile sampled at phases k / bins, up to
+    the harmonic below half the bin count."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size < 8 or not np.all(np.isfinite(values)):
+        raise GainError("ring profile is missing or garbled")
+    spectrum = np.fft.rfft(values) / values.size
+    harmonics = values.size // 2 - 1
+    return float(spectrum[0].real), [(2 * spectrum[h].real, -2 * spectrum[h].imag) for h in range(1, harmonics + 1)]
+
+
+def turns(frequencies, starts, stop):
+    """Ring cycles run since time zero at each frequency change, for a pwl of phase."""
+    if len(frequencies) != len(starts) or starts[0] != 0 or any(b <= a for a, b in zip(starts, starts[1:])):
+        raise GainError("replay starts must rise from zero, one frequency each")
+    points, phase = [(0.0, 0.0)], 0.0
+    for section, end in enumerate(list(starts[1:]) + [stop]):
+        phase += (end - points[-1][0]) * frequencies[section]
+        points.append((end, phase))
+    return points
+
+
 def replay_schedule(profile, frequencies, starts, stop):
     """ph0 and ph4 replayed from the measured ring period, the frequency changing at
-    each start time with the phase kept continuous."""
-    lines = ["* ring waveform measured at this temperature, replayed"]
-    bins = len(profile["ph0"])
+    each start time with the phase kept continuous.
+
+    Each phase is the Fourier series of its measured profile, so the sources set no
+    breakpoints and the time step follows the circuit alone."""
+    phase = "pwl(time, " + ", ".join(f"{when:.9e}, {value:.9f}" for when, value in turns(frequencies, starts, stop)) + ")"
+    lines = ["* ring waveform measured at this temperature, replayed", f"Bturn turn vss V = {phase}"]
     for name in ("ph0", "ph4"):
-        values = np.asarray(profile[name], float)
-        if values.size < 8 or not np.all(np.isfinite(values)):
-            raise GainError(f"ring profile of {name} is missing or garbled")
-        points, time, index = [], 0.0, 0
-        section = 0
-        while time < stop:
-            while section + 1 < len(starts) and time >= starts[section + 1]:
-                section += 1
-            points.append((time, values[index % bins]))
-            time += 1 / (frequencies[section] * bins)
-            index += 1
-        text = " ".join(f"{when:.6e} {value:.5f}" for when, value in points)
-        lines += [f"V{name} {name}_src vss pwl({text})",
+        mean, terms = ring_series(profile[name])
+        text = [f"{mean:.7g}"] + [f"{a:+.7g} * cos({2 * math.pi * h:.10g} * v(turn)) {b:+.7g} * sin({2 * math.pi * h:.10g} * v(turn))"
+                                  for h, (a, b) in enumerate(terms, start=1)]
+        lines += [f"B{name} {name}_src vss V = " + "\n+ ".join(text),
                   f"R{name} {name}_src {name} {frontend.REPLAY_SOURCE_OHM}"]
     return "\n".join(lines) + "\n"
 

@@ -165,6 +165,28 @@ def test_ring_gains_fail_on_missing_window():
         block_gains.ring_gains(np.arange(len(levels)), frequencies)
 
 
+def test_ring_series_returns_each_harmonic():
+    phase = np.arange(64) / 64
+    values = 0.3 + 0.2 * np.sin(2 * math.pi * phase) - 0.05 * np.cos(6 * math.pi * phase)
+    mean, terms = block_gains.ring_series(values)
+    assert mean == pytest.approx(0.3)
+    assert terms[0] == pytest.approx((0.0, 0.2), abs=1e-12)
+    assert terms[2] == pytest.approx((-0.05, 0.0), abs=1e-12)
+    assert len(terms) == 31
+
+
+def test_ring_series_fails_on_garbled_profile():
+    with pytest.raises(block_gains.GainError, match="garbled"):
+        block_gains.ring_series([0.1, 0.2, float("nan")] * 4)
+
+
+def test_turns_keep_the_phase_continuous():
+    points = block_gains.turns([4.0e9, 5.0e9], [0.0, 4e-9], 9e-9)
+    assert points == [(0.0, 0.0), (4e-9, pytest.approx(16.0)), (9e-9, pytest.approx(41.0))]
+    with pytest.raises(block_gains.GainError, match="rise"):
+        block_gains.turns([4.0e9, 5.0e9], [0.0, 0.0], 9e-9)
+
+
 def tracked(frequency=4.5e9, amplitude=0.2, step=0.5e-12, stop=2e-9):
     time = np.arange(0, stop, step)
     return time, amplitude * np.sin(2 * math.pi * frequency * time)

@@ -1,19 +1,35 @@
 # Model: CPU time of the bench against its budget
 
-The model bench runs at three corners, and its planted fault reruns it at all three, so the sign-off run's 200 CPU minutes leave it 8 CPU minutes at tt (noise budget included) and 6 at ss and ff. The bench still takes more than that. The pair of the behavioural loop now turns at the ring's offset (behavioural-offset-pair.md) and the noise budget uses 10 charge kicks (model-noise-kicks.md). Nothing else has changed in what the bench measures.
+The model bench runs at three corners, and its planted fault reruns it at all three, so the sign-off run's 200 CPU minutes leave it about 6 CPU minutes a corner. The last sign-off run gave 752, 572 and 680 CPU s at tt, ss and ff.
 
-Each part's CPU time is given below for single runs of benches/model.py on the schematic with other simulations on the machine. The parts are taken from the run folders' time stamps and add up to the bench's sim_cpu_s within 1 %.
+## 1. Where the time goes
 
-| Part | tt, s | ss, s | ff, s |
+The runs of one bench at tt (commit 5f022e9, schematic, build/base_tt) are listed below. Each time is the wall time of its ngspice run on a machine loaded by other simulations, and the bench gave sim_cpu_s = 873.
+
+| Part | Runs | s |
+|---|---|---|
+| ring gains, 25, -40 and 125 C | one ring_vco run of 14 ns each | 46, 57, 45 |
+| detector, 25 C (N = 16, 18, 20) and each end (N = 18) | front end with the ring replayed, 17 and 9 ns | 64, 49, 40 |
+| pumps, 25, -40 and 125 C | 15 reference cycles | 34, 40, 89 |
+| ring table | bands, fine span, two drift points | 39, 22, 11, 10 |
+| behavioural | build, cold start, two 200 us ramps | 20, 6, 101, 102 |
+| noise budget | ten kicks at 200 steps a cycle, twelve .noise runs | 97, 1 |
+
+At 125 C the pumps run stalls at a 5 ps step on a reference edge and was rerun at 2 ps, which cost about 55 s more than a run at 5 ps. The detector costs about 4 s a simulated nanosecond, because its replayed ring was a PWL source with 64 points a ring cycle and each point was a breakpoint.
+
+## 2. Changes
+
+The changes below were made. Each was checked on the runs named beside it at tt, 25 C, schematic.
+
+| Change | Check | Effect on the measured terms | CPU |
 |---|---|---|---|
-| block gains, corner temperature, N = 16, 18 and 20 | 121 | 138 | 172 |
-| block gains, each other temperature, N = 18 | 102 and 150 | 108 | 122 |
-| ring table | 84 | 49 | 72 |
-| behavioural build, cold start and relock | 18 | 19 | 18 |
-| two 200 us ramps | 190 | 148 | 173 |
-| noise budget | 77 | | |
-| sim_cpu_s | 737 | 457 | 549 |
+| behavioural step below 0.4 of a div8 period at 1.2 times the fastest band, was a quarter | bench run | cold lock 3.496 to 3.504 us, ramp peak 2.099 to 2.106 ps, no slip | ramps 101 and 102 to 83 and 83 s |
+| pumps step ladder 5, 4, 2 and 1 ps, was 5, 2 and 1 ps | 125 C pumps deck at 4 ps against 2 ps | gcp, share and the vi slope within 0.03 % | 89 to 47 s at 125 C |
+| ring gains stepped from 4 ns, was 6 ns | frequency of the 6 ns run in 0.25 ns bins | 3 to 4 ns and 5 to 6 ns agree within 0.001 % | a seventh of each ring run |
+| ring replayed in the front end as the Fourier series of its 64-bin profile, was a PWL of the bins | two-cycle detector run, N = 18 | kdet +0.28 %, delay within 5 fs, vsam common mode -0.4 mV | 44 to 30 s |
 
-The behavioural part fell from about 830 to about 190 CPU s a corner. The block gains are now the largest part, at 245 to 373 CPU s. At tt, 125 C the pumps run stalls at its first step of 5 ps and is rerun at 2 ps, which costs about 50 CPU s more than at the other temperatures.
+The following were tried and not kept. A 32-point PWL replay saved as much as the Fourier series but moved kdet by 0.62 %. A 10 ps pumps step halved the run and moved gcp by 0.5 %. A ring step of 4.4 ps (50 points a cycle at 4.5 GHz) saved nothing and moved the ring gains by 0.3 to 0.9 %. The KLU solver ran the ring deck in 58 s against 46 s. Starting the noise kicks 1 ns earlier saved about 9 s but moved the ring stages' jitter share from 0.887 to 0.833 ps, through the bias points folded from the quiet cycles.
 
-Taking four reference cycles of each pump step instead of six was tried on the pump records of earlier runs and rejected. It left gcp and share unchanged but moved qi by 5 % at tt and by 14 to 23 % at ss, because vi has not yet reached a steady slope in the first cycles. The ring is settled within about 1 ns of its kick (its frequency moves by under 0.1 % from 1 to 6 ns at ss and ff), so the gains' ring run could start its stepped windows earlier than 6 ns. That would save about a fifth of each ring run, but the drift line through the base windows would then fit a more curved trend, and the change has not been made or measured.
+## 3. Measuring under load
+
+The CPU time of a run depends on the load that other simulations put on the machine (load average 6 to 8 on 8 cores while these runs were made). The bench with the first three changes (build/step1_tt) gave sim_cpu_s = 986, with its block gains at 643 CPU s against 465 s in the run of section 1, although it simulates fewer points. Parts are therefore compared run against run under the same load where possible, and the totals are quoted with the load they ran under.
