@@ -23,8 +23,7 @@ from ardsample import measure as waveform, spice  # noqa: E402
 F_REF         = 250e6
 PERIOD        = 1 / F_REF
 
-# ring run: vp and vi stepped on ring_vco at one band, fine 32
-RING_BAND     = {"tt": 12, "ss": 1, "ff": 25}   # near 4.5 GHz at fine 32 (pumps supply run)
+# ring run: vp and vi stepped on ring_vco in the band of N = 18, fine 32
 RING_FINE     = 32
 VP_OFFSET     = 0.05        # vp common mode below vdd, as the ring and front-end benches
 VP_STEP       = 0.05        # within the proportional path's linear range at every corner
@@ -35,6 +34,13 @@ RING_SETTLE   = 0.6e-9
 PROFILE_FROM  = 2.5e-9      # ring waveform folded for the front end over the base window
 # (vp_p - vp_n, vi - vi_mid) a window; base windows first and last carry the drift trend
 RING_LEVELS   = [(0.0, 0.0), (VP_STEP, 0.0), (-VP_STEP, 0.0), (0.0, VI_STEP), (0.0, -VI_STEP), (0.0, 0.0)]
+
+# the same run then visits the bands of other N with vp alone stepped plus, minus, plus,
+# so that a straight drift cancels
+BAND_SETTLE   = 0.8e-9      # after the coarse code changes
+BAND_HOLD     = RING_HOLD   # shorter holds read the vp step far from settled at 125 C
+BAND_WINDOW   = RING_HOLD - RING_SETTLE
+BAND_LEVELS   = (VP_STEP, -VP_STEP, VP_STEP)
 
 # front end: replayed ring, the tracked sample's slope at its rising zero crossings
 TRACK_WINDOW  = 1.2e-9      # end of each tracking phase, isobuf settled at the new frequency
@@ -108,19 +114,39 @@ def ipath_values(netlist_text, rfac, cfac):
 # ===========================================================================
 # Ring run
 # ===========================================================================
-def ring_deck(ctx, band, vi_mid, output, step=None):
-    stop = RING_FIRST + (len(RING_LEVELS) - 1) * RING_HOLD
-    vi = [(0.0, vi_mid + RING_LEVELS[0][1])]
-    for index, (_, vi_offset) in enumerate(RING_LEVELS[1:], start=1):
-        vi.append((RING_FIRST + (index - 1) * RING_HOLD, vi_mid + vi_offset))
-    text = ring.deck(ctx, coarse=[(0.0, band)], fine=[(0.0, RING_FINE)], track=[(0.0, 0)],
-                     vi=vi, stop=stop, output=output, step=step)
+def ring_schedule(extra_bands=()):
+    """Coarse codes, vp and vi levels and windows of one ring run.
+
+    Changes are (time, band or level); each window is (start, stop, band)."""
+    coarse, vp, vi = [], [(0.0, RING_LEVELS[0][0])], [(0.0, RING_LEVELS[0][1])]
+    for index, (vp_level, vi_level) in enumerate(RING_LEVELS[1:], start=1):
+        edge = RING_FIRST + (index - 1) * RING_HOLD
+        vp.append((edge, vp_level))
+        vi.append((edge, vi_level))
+    time = RING_FIRST + (len(RING_LEVELS) - 1) * RING_HOLD
+    windows = []
+    for band in extra_bands:
+        coarse.append((time, band))
+        vp.append((time, BAND_LEVELS[0]))
+        time += BAND_SETTLE
+        for index, level in enumerate(BAND_LEVELS):
+            if index:
+                vp.append((time, level))
+            windows.append((time + BAND_HOLD - BAND_WINDOW, time + BAND_HOLD, band))
+            time += BAND_HOLD
+    return coarse, vp, vi, windows, time
+
+
+def ring_deck(ctx, band, vi_mid, output, step=None, extra_bands=()):
+    coarse, vp, vi, _, stop = ring_schedule(extra_bands)
+    vi_points = [(when, vi_mid + level) for when, level in vi]
+    text = ring.deck(ctx, coarse=[(0.0, band)] + coarse, fine=[(0.0, RING_FINE)], track=[(0.0, 0)],
+                     vi=vi_points, stop=stop, output=output, step=step)
     common = ctx.vdd - VP_OFFSET
     for side, sign in (("p", 1), ("n", -1)):
-        points = [(0.0, common + sign * RING_LEVELS[0][0] / 2)]
-        for index, (vp, _) in enumerate(RING_LEVELS[1:], start=1):
-            edge = RING_FIRST + (index - 1) * RING_HOLD
-            points += [(edge, points[-1][1]), (edge + ring.EDGE, common + sign * vp / 2)]
+        points = [(0.0, common + sign * vp[0][1] / 2)]
+        for edge, level in vp[1:]:
+            points += [(edge, points[-1][1]), (edge + ring.EDGE, common + sign * level / 2)]
         driven = f"Vvp_{side} vp_{side} 0 {pumps.pwl(points)}"
         text, count = re.subn(rf"^Vvp_{side}\s.*$", lambda _: driven, text, flags=re.M)
         if count != 1:
@@ -162,12 +188,28 @@ def ring_gains(times, frequencies, levels=RING_LEVELS):
     return gain(0), gain(1), float(np.mean(frequencies[base]))
 
 
-def run_ring(ctx, band, vi_mid):
+def band_gain(frequencies, levels=BAND_LEVELS):
+    """kvco_p (Hz/V) and the frequency at the base level from plus, minus, plus windows
+    at equal spacing. A straight drift adds the same to the mean of the plus windows
+    as to the minus window, so it cancels."""
+    frequencies = np.asarray(frequencies, float)
+    if frequencies.shape != (3,) or len(levels) != 3:
+        raise GainError("a band's gain needs three windows")
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise GainError("a band window frequency is missing or not positive")
+    if not (levels[0] == levels[2] and levels[1] == -levels[0] and levels[0] > 0):
+        raise GainError("band levels must run plus, minus, plus")
+    plus = 0.5 * (frequencies[0] + frequencies[2])
+    return (plus - frequencies[1]) / (2 * levels[0]), 0.5 * (plus + frequencies[1])
+
+
+def run_ring(ctx, band, vi_mid, extra_bands=()):
+    """Gains in band, then kvco_p and the frequency in each of extra_bands."""
     output = "ring_gains.txt"
     last = None
     for step in ring.RETRY_STEPS:
         try:
-            spice.run(ring_deck(ctx, band, vi_mid, output, step), ctx.folder, "ring_gains")
+            spice.run(ring_deck(ctx, band, vi_mid, output, step, extra_bands), ctx.folder, "ring_gains")
             break
         except spice.SimulationError as error:
             last = error
@@ -198,7 +240,16 @@ def run_ring(ctx, band, vi_mid):
     keep = (data["time"] >= PROFILE_FROM) & (data["time"] <= RING_FIRST)
     profile = frontend.ring_profile({"time": data["time"][keep], "ph0": data["ph0"][keep],
                                      "ph4": data["ph4"][keep]}, start=PROFILE_FROM)
-    return {"kvco_p": kvco_p, "kvco_i": kvco_i, "f_ring": f_base, "profile": profile, "df_di": df_di}
+
+    # each further band's gain, as a fraction of its frequency a volt
+    bands = {band: {"fraction_p": kvco_p / f_base, "f_ring": f_base}}
+    windows = ring_schedule(extra_bands)[3]
+    for other in extra_bands:
+        found = [ring.window_frequency(data, start, stop, level) for start, stop, code in windows if code == other]
+        gain, f_band = band_gain(found)
+        bands[other] = {"fraction_p": gain / f_band, "f_ring": f_band}
+    return {"kvco_p": kvco_p, "kvco_i": kvco_i, "f_ring": f_base, "profile": profile, "df_di": df_di,
+            "bands": bands}
 
 
 # ===========================================================================
@@ -428,40 +479,44 @@ def pump_run(ctx, common, n):
 # ===========================================================================
 # Whole set
 # ===========================================================================
-def measure_set(ctx, temp, ns=(18,), tag=None):
-    """Gains at one temperature for each N of ns. One ring run and one front-end run
-    serve every N, and the pumps run once at N = 18, since pscp and iscp take no gain
-    from nsel (their pairs are degenerated by resistors alone).
+def measure_set(ctx, temp, bands, detector_ns=(18,), tag=None):
+    """Gains at one temperature, from one ring run, one front-end run and one pumps run.
 
-    The ring gains are measured in one band near 4.5 GHz and scaled to n f_ref,
-    because the proportional and integral paths act on the header current and so
-    move every band by the same fraction a volt."""
-    ns = list(ns)
-    if not ns or any(n not in range(16, 21) for n in ns):
-        raise GainError(f"N must lie in 16 to 20, got {ns}")
+    bands maps each N whose ring gain is measured onto its band; N = 18's band gets
+    the full ring run, and the others vp steps alone, since the proportional and
+    integral paths both act on the header current (their ratio is taken from N = 18's
+    band). kdet is measured at each N of detector_ns. The pumps run once at N = 18,
+    since pscp and iscp take no gain from nsel (their pairs are degenerated by
+    resistors alone)."""
+    detector_ns = list(detector_ns)
+    if not detector_ns or any(n not in range(16, 21) for n in detector_ns) or any(n not in range(16, 21) for n in bands):
+        raise GainError(f"N must lie in 16 to 20, got {detector_ns} and {sorted(bands)}")
+    if 18 not in bands:
+        raise GainError("the ring gains need the band of N = 18")
     local = at_temperature(ctx, temp, tag or f"gains_{temp:g}c")
     rfac, cfac = scaled_passives(local)
     ri, ci, c2 = ipath_values(Path(local.netlist).read_text(), rfac, cfac)
-    band = RING_BAND.get(local.corner)
-    if band is None:
-        raise GainError(f"no ring band for corner {local.corner}")
 
-    found = run_ring(local, band, local.vdd / 2)
-    front = detector(local, found["profile"], ns)
+    main = bands[18]
+    extra = sorted({band for band in bands.values() if band != main})
+    found = run_ring(local, main, local.vdd / 2, extra)
+    front = detector(local, found["profile"], detector_ns)
     pump = pump_run(local, front["vsam_common"], 18)
-    results = {}
-    for n in ns:
-        results[n] = {
-            "f_ref": F_REF, "n": n, "kdet": front["kdet"][n], "gcp": pump["gcp"], "share": pump["share"],
-            "kvco_p": found["kvco_p"] * n * F_REF / found["f_ring"],
-            "qi": pump["vi_per_cycle_per_v"] * (ci + c2),
-            "ri": ri, "ci": ci, "c2": c2, "kvco_i": found["kvco_i"] * n * F_REF / found["f_ring"],
-            "delay": front["delay"],
-            "t_pul": front["t_pul"], "temp": temp, "f_ring": found["f_ring"], "df_di": found["df_di"],
-            "vsam_common": front["vsam_common"], "vp_common": pump["vp_common"]}
-    return results
+    common = {"f_ref": F_REF, "gcp": pump["gcp"], "share": pump["share"],
+              "qi": pump["vi_per_cycle_per_v"] * (ci + c2), "ri": ri, "ci": ci, "c2": c2,
+              "delay": front["delay"], "t_pul": front["t_pul"], "temp": temp, "band": main,
+              "f_ring": found["f_ring"], "df_di": found["df_di"], "ratio_i": found["kvco_i"] / found["kvco_p"],
+              "vsam_common": front["vsam_common"], "vp_common": pump["vp_common"]}
+    return {"common": common, "kdet": dict(front["kdet"]),
+            "fraction_p": {n: found["bands"][band]["fraction_p"] for n, band in bands.items()},
+            "f_band": {n: found["bands"][band]["f_ring"] for n, band in bands.items()},
+            "band_of": dict(bands)}
 
 
-def measure(ctx, n, temp):
-    """Gains of the loop at N and temperature, at the corner of ctx."""
-    return measure_set(ctx, temp, ns=(n,))[n]
+def gains_at(common, n, kdet, fraction_p):
+    """The loop's gains at N from the terms of one temperature. The ring gains are
+    fixed in fraction of frequency a volt, so they scale with n f_ref."""
+    chosen = dict(common)
+    chosen.update({"n": n, "kdet": kdet, "kvco_p": fraction_p * n * F_REF,
+                   "kvco_i": fraction_p * common["ratio_i"] * n * F_REF})
+    return chosen

@@ -96,7 +96,7 @@ def fold(time, values, rises, bins=BIAS_POINTS):
 
 def kick_run(ctx, gains):
     period = 1 / gains["f_ring"]
-    band = block_gains.RING_BAND[ctx.corner]
+    band = gains["band"]
     deck, kicks, _ = kick_deck(ctx, band, ctx.vdd / 2, period, "kicks.txt")
     spice.run(deck, ctx.folder, "kicks")
     data = waveform.read_wrdata(Path(ctx.folder) / "kicks.txt", ring.PHASES + ["vr", "vbp", "iring"])

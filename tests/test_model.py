@@ -165,6 +165,50 @@ def test_ring_gains_fail_on_missing_window():
         block_gains.ring_gains(np.arange(len(levels)), frequencies)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_band_gain_cancels_a_straight_drift(sign):
+    step = block_gains.VP_STEP
+    times = np.array([0.0, 1.0, 2.0]) * 1e-9
+    levels = np.array(block_gains.BAND_LEVELS)
+    frequencies = 4.0e9 + sign * 3e15 * times + 1.9e8 * levels
+    gain, base = block_gains.band_gain(frequencies)
+    assert gain == pytest.approx(1.9e8, rel=1e-9)
+    assert base == pytest.approx(4.0e9 + sign * 3e15 * 1e-9, rel=1e-12)
+    assert block_gains.band_gain(4.0e9 - 1.9e8 * levels)[0] == pytest.approx(-1.9e8, rel=1e-9)
+    assert step > 0
+
+
+def test_band_gain_fails_on_missing_window():
+    with pytest.raises(block_gains.GainError, match="three"):
+        block_gains.band_gain([4e9, 4e9])
+    with pytest.raises(block_gains.GainError, match="missing"):
+        block_gains.band_gain([4e9, np.nan, 4e9])
+
+
+def test_ring_schedule_windows_follow_each_band():
+    coarse, vp, vi, windows, stop = block_gains.ring_schedule((17, 8))
+    assert [band for _, band in coarse] == [17, 8]
+    assert [band for _, _, band in windows] == [17, 17, 17, 8, 8, 8]
+    starts = [start for start, _, _ in windows]
+    assert np.allclose(np.diff(starts[:3]), block_gains.BAND_HOLD)
+    assert windows[-1][1] == pytest.approx(stop)
+    # every window sits at its own level, after the band's change
+    for start, end, band in windows:
+        change = max(when for when, code in coarse if code == band)
+        assert start > change
+        level = [value for when, value in vp if when <= start][-1]
+        assert abs(level) == pytest.approx(block_gains.VP_STEP)
+    assert block_gains.ring_schedule(())[3] == []
+
+
+def test_gains_at_scales_the_ring_with_n():
+    common = {"ratio_i": 2.0, "gcp": 0.16}
+    gains = block_gains.gains_at(common, 20, 1.3e10, 0.046)
+    assert gains["kvco_p"] == pytest.approx(0.046 * 20 * F_REF)
+    assert gains["kvco_i"] == pytest.approx(2 * 0.046 * 20 * F_REF)
+    assert gains["n"] == 20 and gains["kdet"] == 1.3e10 and "n" not in common
+
+
 def test_ring_series_returns_each_harmonic():
     phase = np.arange(64) / 64
     values = 0.3 + 0.2 * np.sin(2 * math.pi * phase) - 0.05 * np.cos(6 * math.pi * phase)
@@ -315,10 +359,59 @@ def measured(n, temp, kdet=1.3e10, kvco_p=2.1e8):
     return gains
 
 
+def one_set(temp, kdet, fraction_p, band_of):
+    common = proportional(0.3, qi=1.5e-14)
+    common.update({"temp": temp, "t_pul": 2e-9, "ratio_i": 2.0})
+    for name in ("n", "kdet", "kvco_p", "kvco_i"):
+        common.pop(name)
+    return {"common": common, "kdet": kdet, "fraction_p": fraction_p, "band_of": band_of,
+            "f_band": {n: n * F_REF for n in band_of}}
+
+
+TABLE = {"band_hz": list(np.linspace(6.0e9, 3.0e9, 32)), "fine_step": 0.002, "drift": 0.02, "temp": 25.0}
+
+
 def test_temperatures_of_each_corner():
     assert model_bench.temperatures(25.0) == ([25.0, -40.0, 125.0], None)
     assert model_bench.temperatures(125.0) == ([125.0, -40.0], 25.0)
     assert model_bench.temperatures(-40.0) == ([-40.0, 125.0], 25.0)
+
+
+def test_band_plan_picks_the_nearest_band():
+    nearest, unreachable = model_bench.band_plan(TABLE, 25.0)
+    bands = np.array(TABLE["band_hz"])
+    for n, band in nearest.items():
+        assert band == int(np.argmin(np.abs(bands - n * F_REF)))
+    assert nearest[16] > nearest[18] > nearest[20] and not unreachable
+
+
+def test_band_plan_follows_the_drift():
+    table = dict(TABLE, band_hz=[4.6e9 - 0.1e9 * code for code in range(32)], drift=0.033)
+    # band 1 runs at 4.5 GHz at 25 C, band 2 at 4.488 GHz at 125 C, band 0 at 4.54 GHz at -40 C
+    assert model_bench.band_plan(table, 25.0, ns=(18,))[0][18] == 1
+    assert model_bench.band_plan(table, 125.0, ns=(18,))[0][18] == 2
+    assert model_bench.band_plan(table, -40.0, ns=(18,))[0][18] == 0
+
+
+def test_band_plan_drops_what_the_ring_cannot_reach():
+    slow = dict(TABLE, band_hz=list(np.linspace(4.4e9, 2.5e9, 32)), fine_step=0.002)
+    nearest, unreachable = model_bench.band_plan(slow, 25.0)
+    # band 0 reaches 4.4 GHz * 1.002 ** 31, about 4.68 GHz
+    assert sorted(unreachable) == [19, 20] and sorted(nearest) == [16, 17, 18]
+    assert unreachable[20][1] == pytest.approx(4.4e9 * 1.002 ** 31)
+
+
+def test_band_plan_fails_on_garbled_table():
+    with pytest.raises(model_bench.BenchError, match="garbled"):
+        model_bench.band_plan(dict(TABLE, band_hz=[4.5e9, float("nan")]), 25.0)
+
+
+def test_line_through_by_hand():
+    assert model_bench.line_through({16: 1.0, 18: 2.0, 20: 4.0}, 17) == pytest.approx(1.5)
+    assert model_bench.line_through({16: 1.0, 18: 2.0, 20: 4.0}, 19) == pytest.approx(3.0)
+    assert model_bench.line_through({18: 2.0}, 19) == 2.0
+    with pytest.raises(model_bench.BenchError):
+        model_bench.line_through({}, 19)
 
 
 def test_interpolation_by_hand():
@@ -334,25 +427,67 @@ def test_interpolation_outside_fails():
         model_bench.interpolate(measured(18, -40.0), measured(18, 25.0), 125.0)
 
 
-def test_at_n_takes_the_corner_ratio():
-    corner = {16: measured(16, 25.0, kdet=1.4e10), 18: measured(18, 25.0, kdet=1.3e10),
-              20: measured(20, 25.0, kdet=1.2e10)}
-    hot = measured(18, 125.0, kdet=2.6e10, kvco_p=1.8e8)
-    low = model_bench.at_n(corner, hot, 16)
-    assert low["kdet"] == pytest.approx(2.8e10)
-    assert low["kvco_p"] == pytest.approx(1.8e8 * 16 / 18)
-    assert low["n"] == 16 and hot["n"] == 18
+def test_detector_takes_the_corner_ratio():
+    corner = one_set(25.0, {16: 1.4e10, 18: 1.3e10, 20: 1.2e10}, {}, {})
+    hot = one_set(125.0, {18: 2.6e10}, {}, {})
+    assert model_bench.detector_at(hot, corner, 16)[0] == pytest.approx(2.8e10)
+    assert model_bench.detector_at(hot, corner, 17)[0] == pytest.approx(2.7e10)
+    assert "ratio" in model_bench.detector_at(hot, corner, 20)[1]
+    assert model_bench.detector_at(corner, corner, 19) == (pytest.approx(1.25e10), "detector interpolated over N")
+    assert model_bench.detector_at(corner, corner, 16) == (1.4e10, "detector simulated")
 
 
-def test_gain_grid_covers_every_point():
-    corner = {n: measured(n, 125.0) for n in (16, 18, 20)}
-    grid = model_bench.gain_grid(corner, {-40.0: measured(18, -40.0)}, 125.0, 25.0)
-    assert sorted(grid) == sorted((n, temp) for n in (16, 18, 20) for temp in (-40.0, 25.0, 125.0))
+def test_ring_gain_between_bands():
+    found = one_set(25.0, {}, {16: 0.0474, 18: 0.0458, 20: 0.0429}, {16: 17, 18: 12, 20: 7})
+    value, how = model_bench.ring_at(found, 17, 14)
+    assert value == pytest.approx(0.0458 + (0.0474 - 0.0458) * 2 / 5)
+    assert "interpolated" in how
+    assert model_bench.ring_at(found, 20, 7) == (0.0429, "ring simulated in band 7")
 
 
-def test_gain_grid_needs_every_n():
-    with pytest.raises(model_bench.BenchError, match="lacks"):
-        model_bench.gain_grid({18: measured(18, 25.0)}, {}, 25.0, None)
+def grid_inputs(corner_temp, other, interpolated, unreachable=()):
+    sets = {corner_temp: one_set(corner_temp, {16: 1.3e10, 18: 1.3e10, 20: 1.3e10},
+                                 {16: 0.0474, 18: 0.0458, 20: 0.0429}, {16: 17, 18: 12, 20: 7}),
+            other: one_set(other, {18: 1.2e10}, {16: 0.05, 18: 0.048, 20: 0.045}, {16: 17, 18: 12, 20: 7})}
+    nearest = {16: 17, 17: 14, 18: 12, 19: 10, 20: 7}
+    plan = ({n: band for n, band in nearest.items() if n not in unreachable},
+            {n: (4.0e9, 4.6e9) for n in unreachable})
+    temps = [corner_temp, other] + ([interpolated] if interpolated is not None else [])
+    return sets, {temp: plan for temp in temps}
+
+
+def test_gain_grid_covers_every_point_and_says_how():
+    sets, plans = grid_inputs(125.0, -40.0, 25.0)
+    grid, how, dropped = model_bench.gain_grid(sets, 125.0, 25.0, plans)
+    assert sorted(grid) == sorted((n, temp) for n in range(16, 21) for temp in (-40.0, 25.0, 125.0))
+    simulated = sorted(key for key, (kind, _) in how.items() if kind == "simulated")
+    assert simulated == [(16, 125.0), (18, -40.0), (18, 125.0), (20, 125.0)]
+    assert how[(18, 25.0)][0] == "derived" and not dropped
+    assert grid[(20, 125.0)]["kvco_p"] == pytest.approx(0.0429 * 20 * F_REF)
+
+
+def test_gain_grid_drops_unreachable_points():
+    sets, plans = grid_inputs(125.0, -40.0, 25.0, unreachable=(19, 20))
+    for found in sets.values():
+        for table in (found["fraction_p"], found["band_of"], found["kdet"]):
+            table.pop(20, None)
+    grid, how, dropped = model_bench.gain_grid(sets, 125.0, 25.0, plans)
+    assert sorted(dropped) == sorted((n, temp) for n in (19, 20) for temp in (-40.0, 25.0, 125.0))
+    assert all(n <= 18 for n, _ in grid)
+
+
+def test_gain_grid_needs_the_corner():
+    sets, plans = grid_inputs(25.0, -40.0, None)
+    with pytest.raises(model_bench.BenchError, match="corner"):
+        model_bench.gain_grid({-40.0: sets[-40.0]}, 25.0, None, plans)
+
+
+def test_provenance_counts_each_kind():
+    how = {(16, 25.0): ("simulated", ""), (17, 25.0): ("derived", ""), (18, 25.0): ("simulated", "")}
+    lines = model_bench.provenance(how, {(20, 25.0): None}, ((17, 25.0), (16, 25.0), (18, 25.0)))
+    assert lines["bandwidth_min_mhz"].startswith("# bandwidth_min_mhz: 2 grid points simulated, 1 derived, 1 dropped")
+    assert lines["bandwidth_min_mhz"].endswith("N 17, 25 C, derived")
+    assert lines["phase_margin_min_deg"].endswith("N 18, 25 C, simulated")
 
 
 @pytest.mark.parametrize("order", [1, -1])
