@@ -19,18 +19,20 @@ A point is simulated when its kdet and its ring gain were both measured at its o
 
 Each span figure is followed by a line that counts its grid points simulated, derived and dropped, and names the point that set it and how that point was found. At tt five points are simulated: N = 16, 18 and 20 at 25 C, and N = 18 at -40 and 125 C.
 
-## 2. First results at tt
+## 2. Results at tt
 
-The ring gains measured in the bands nearest N = 16, 18 and 20 are listed below (model bench at tt, schematic, first run of this change). At 25 C they repeat the figures of DR-32 (4.74, 4.58 and 4.29 % a volt in bands 17, 12 and 7). The 125 C row came from holds of 1.0 ns in the extra bands and is not valid (section 3); the bench now holds each level 1.6 ns, as in N = 18's band.
+The ring gains measured in the bands nearest N = 16, 18 and 20 are listed below (model bench at tt, schematic). At 25 C they repeat the figures of DR-32 (4.74, 4.58 and 4.29 % a volt in bands 17, 12 and 7).
 
 | Temperature | N = 16 | N = 18 | N = 20 |
 |---|---|---|---|
-| -40 C | band 17, 5.01 % | band 12, 4.89 % | band 7, 4.65 % |
-| 25 C | band 17, 4.72 % | band 12, 4.58 % | band 8, 4.34 % |
-| 125 C | band 17, 2.88 % | band 12, 3.28 % | band 8, 2.56 % |
+| -40 C | band 17, 5.01 % | band 12, 4.89 % | band 7, 4.64 % |
+| 25 C | band 17, 4.76 % | band 12, 4.58 % | band 8, 4.38 % |
+| 125 C | band 17, 3.47 % | band 12, 3.28 % | band 8, 3.08 % |
 
-With these gains the span at tt became 12.4 to 36.7 MHz (was 16.8 to 35.9 MHz) with a least margin of 55.2 deg, the least bandwidth at N = 20, 125 C and the greatest at N = 16, -40 C, both derived.
+The span at tt is 15.60 to 36.68 MHz with a least margin of 55.19 deg (was 16.75 to 35.92 MHz and 55.68 deg from nine points). The least bandwidth falls at N = 20, 125 C and the greatest and the least margin at N = 16, -40 C. All three points are derived, because the detector there takes the 25 C ratio to N = 18.
+
+A first run with holds of 1.0 ns in the extra bands read 2.88, 3.28 and 2.56 % a volt at 125 C, since the vp step had not settled (section 3). The extra bands now hold each level 1.6 ns and read it over the last 1.0 ns, as N = 18's band does.
 
 ## 3. The proportional step has not settled at 125 C
 
-At 125 C the ring's frequency follows a vp step with a time constant of about 0.4 ns, against well under 0.25 ns at 25 and -40 C. N = 18's band reads 3.28 % a volt with the window 0.6 ns after each step, 3.54 % from 1.0 ns and 3.62 % from 1.2 ns, and is still rising (tt, 125 C, same run). At 25 and -40 C the same three readings agree within 0.3 %. The hot proportional gain, and with it the bandwidth at 125 C, is therefore read low by 10 % or more at every N. Longer holds would fix it at about 5 ns more ring run a temperature, which the CPU budget of the bench does not allow yet, so the 0.6 ns reading is kept and this note records it.
+At 125 C the ring's frequency follows a vp step with a time constant of about 0.4 ns, against well under 0.25 ns at 25 and -40 C. N = 18's band reads 3.28 % a volt with the window 0.6 ns after each step, 3.54 % from 1.0 ns and 3.62 % from 1.2 ns, and is still rising (tt, 125 C, the run of section 2). At 25 and -40 C the same three readings agree within 0.3 %. The hot proportional gain, and with it the bandwidth at 125 C, is therefore read low by 10 % or more at every N. Longer holds would fix it at about 5 ns more ring run a temperature, which the CPU budget of the bench does not allow yet, so the 0.6 ns reading is kept and this note records it.
