@@ -33,3 +33,44 @@ The following were tried and not kept. A 32-point PWL replay saved as much as th
 ## 3. Measuring under load
 
 The CPU time of a run depends on the load that other simulations put on the machine (load average 6 to 8 on 8 cores while these runs were made). The bench with the first three changes (build/step1_tt) gave sim_cpu_s = 986, with its block gains at 643 CPU s against 465 s in the run of section 1, although it simulates fewer points. Parts are therefore compared run against run under the same load where possible, and the totals are quoted with the load they ran under.
+
+## 4. Figures before and after at tt
+
+Every figure of the bench at tt is compared below, from the run of section 1 (commit 5f022e9) and from the run of the present bench (schematic, model).
+
+| Figure | Before | After | Cause of the move |
+|---|---|---|---|
+| bandwidth_mhz | 30.009 | 30.080 | kdet +0.28 % from the Fourier replay |
+| phase_margin_deg | 58.881 | 58.852 | the same |
+| crossover_mhz | 15.385 | 15.413 | the same |
+| bandwidth_min_mhz | 16.750 | 15.604 | fifteen grid points with ring gains in the band of each N |
+| bandwidth_max_mhz | 35.924 | 36.679 | the same |
+| phase_margin_min_deg | 55.682 | 55.194 | the same |
+| cold_lock_us | 3.496 | 3.504 | two lock-counter cycles, from the longer behavioural step |
+| ramp_slips | 0 | 0 | |
+| ramp_peak_error_ps | 2.099 | 2.099 | |
+| relock_us | 0.276 | 0.276 | |
+| jitter_ps | 17.719 | 17.818 | df/dI +0.67 %, read from vp windows 2 ns earlier in the ring run |
+| jitter_ring_ps | 0.8867 | 0.8858 | |
+| jitter_supply_ps | 2.5145 | 2.5278 | df/dI as above |
+| jitter_bias_ps | 17.517 | 17.615 | df/dI as above |
+| jitter_sampler_ps | 0.025646 | 0.025619 | kdet as above |
+| jitter_pscp_ps | 0.024340 | 0.024315 | kdet as above |
+
+## 5. Result
+
+The bench now also measures the ring's gain in the bands of N = 16 and 20 at every temperature (model-span-provenance.md), which adds 11.2 ns to each ring run. The parts of the tt run on the schematic are compared below with the run of section 1, both as wall times of the ngspice runs on the loaded machine (load average about 6.5 then, 7.4 now).
+
+| Part | Before, s | After, s |
+|---|---|---|
+| ring gains, 25, -40 and 125 C | 46, 57, 45 | 97, 101, 92 |
+| detector, 25, -40 and 125 C | 64, 49, 40 | 34, 22, 21 |
+| pumps, 25, -40 and 125 C | 34, 40, 89 | 43, 35, 55 |
+| ring table | 82 | 88 |
+| behavioural build, cold start and ramps | 229 | 223 |
+| noise budget | 98 | 116 |
+| sim_cpu_s | 873 | 929 |
+
+The present bench took 929, 505 and 591 CPU s at tt, ss and ff (one run each, schematic, load average about 7 on 8 cores). At ff, -40 C the ring run stalled at 3 ps and ran at 2 ps, and the pumps run stalled at 5 and 4 ps and ran at 2 ps. The bench is not within 6 CPU minutes a corner, and its time-out is set to 31 minutes, about twice the tt job. What the changes saved in the detector, the pumps and the ramps, about 150 s at tt, was spent again on the extra bands. The parts that were not cut set a floor of about 560 s at tt under this load (ring table, pumps, behavioural loop and noise budget), well above 360 s, and cutting them further moves the figures (section 2). At this load the tt job also comes within a few percent of the 15 CPU minutes allowed to a bench job.
+
+The ramp's peak error is sensitive to the loop's gains well below their accuracy. Two runs whose ring gain at N = 18 differed in the eighth digit gave 2.32 and 2.06 ps for the ramp from -40 C, with the fine code ending at 38 and 39. The peak error is therefore quoted to about 0.3 ps.

@@ -31,6 +31,10 @@ The ring gains measured in the bands nearest N = 16, 18 and 20 are listed below 
 
 The span at tt is 15.60 to 36.68 MHz with a least margin of 55.19 deg (was 16.75 to 35.92 MHz and 55.68 deg from nine points). The least bandwidth falls at N = 20, 125 C and the greatest and the least margin at N = 16, -40 C. All three points are derived, because the detector there takes the 25 C ratio to N = 18.
 
+At ss the ring reaches 4.56 GHz at -40 C and 4.61 GHz at 125 C (fastest band at fine 63), so N = 19 and 20 are dropped at every temperature, six of the fifteen points. N = 18 runs in band 0 there, at 4.42 GHz at fine 32 when cold. Of the nine points left, three are simulated (N = 16 and 18 at 125 C, N = 18 at -40 C), and the span is 5.74 to 11.74 MHz with a least margin of 65.94 deg.
+
+At ff the bands of N = 16, 18 and 20 are 31, 26 and 21, and the ring gain is flat over them (4.97 to 5.00 % a volt at -40 C, 3.36 to 3.39 % at 125 C). N = 16 at 125 C runs in the slowest band at 4.14 GHz at fine 32 and is reached only with the fine bank below its middle. The span is 43.93 to 64.41 MHz with a least margin of 28.20 deg, four points simulated and eleven derived.
+
 A first run with holds of 1.0 ns in the extra bands read 2.88, 3.28 and 2.56 % a volt at 125 C, since the vp step had not settled (section 3). The extra bands now hold each level 1.6 ns and read it over the last 1.0 ns, as N = 18's band does.
 
 ## 3. The proportional step has not settled at 125 C
