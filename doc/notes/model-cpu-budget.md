@@ -71,6 +71,6 @@ The bench now also measures the ring's gain in the bands of N = 16 and 20 at eve
 | noise budget | 98 | 116 |
 | sim_cpu_s | 873 | 929 |
 
-The present bench took 929, 505 and 591 CPU s at tt, ss and ff (one run each, schematic, load average about 7 on 8 cores). At ff, -40 C the ring run stalled at 3 ps and ran at 2 ps, and the pumps run stalled at 5 and 4 ps and ran at 2 ps. The bench is not within 6 CPU minutes a corner, and its time-out is set to 31 minutes, about twice the tt job. What the changes saved in the detector, the pumps and the ramps, about 150 s at tt, was spent again on the extra bands. The parts that were not cut set a floor of about 560 s at tt under this load (ring table, pumps, behavioural loop and noise budget), well above 360 s, and cutting them further moves the figures (section 2). At this load the tt job also comes within a few percent of the 15 CPU minutes allowed to a bench job.
+The present bench took 929, 505 and 591 CPU s at tt, ss and ff (one run each, schematic, load average about 7 on 8 cores). At ff, -40 C the ring run stalled at 3 ps and ran at 2 ps, and the pumps run stalled at 5 and 4 ps and ran at 2 ps. The bench is not within 6 CPU minutes a corner, and its time-out is set to 31 minutes, about twice the tt job. What the changes saved in the detector, the pumps and the ramps, about 150 s at tt, was spent again on the extra bands. The parts that were not cut set a floor of about 560 s at tt under this load (ring table, pumps, behavioural loop and noise budget), well above 360 s, and cutting them further moves the figures (section 2). At this load the tt job (929 s) also exceeds the 15 CPU minutes allowed to a bench job by 3 %, where the bench before these changes took 873 s.
 
 The ramp's peak error is sensitive to the loop's gains well below their accuracy. Two runs whose ring gain at N = 18 differed in the eighth digit gave 2.32 and 2.06 ps for the ramp from -40 C, with the fine code ending at 38 and 39. The peak error is therefore quoted to about 0.3 ps.
