@@ -37,4 +37,22 @@ The loops' current overshoots about twice while both paths conduct and settles w
 
 ## 4. Results
 
-The figures below are still to be filled from benches/bias.py at each corner.
+The figures below come from benches/bias.py (schematic) on the working tree just before commit 7af3bb8, which then added Rlv_su, cut Cvbp from 2 to 1 pF and Rmix_c, Rmix_p from 100 to 50 kOhm (none of which moves a DC level by more than a few millivolts). The unit current and the pump currents are read at 0.665 V, the slope from 0.665 to 0.735 V, and the header figure in band 0 at fine 63 and vi 0.55 V with vdd at 0.665 V.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| unit current, -40 / 25 / 125 C | 40.93 / 40.20 / 38.63 uA | no start / 50.25 / 48.44 uA | 32.60 / 31.70 / 30.29 uA |
+| supply slope, -40 / 25 / 125 C | 5.09 / 5.31 / -5.79 %/V | no start / 6.20 / 8.10 %/V | 4.20 / 1.90 / -7.74 %/V |
+| ibias_p, ibias_i at 25 C | 4.14, 2.07 uA | 5.11, 2.55 uA | 3.31, 1.65 uA |
+| header share of its diode current, -40 / 125 C | 0.994 / 1.031 | 0.976 / 0.997 | 1.009 / 1.055 |
+| CPU | 630 s | 622 s | 616 s |
+
+At ss, -40 C the block never started from power-up in that run: the cascode gate lv_g is set by the VGS loop itself, so with both loops off it floated near vdd and held the cascodes off. Rlv_su (2 MOhm to vss) now holds them on; a 200 ns power-up run of the block alone then reaches vbp = 0.357 V at 150 ns at ss, -40 C.
+
+The slope of 3 % per volt is not met: the transient figures lie between -7.7 and +8.1 % per volt, against 74, 88 and 63 % per volt before (DR-59). The three attempts are those of section 2 (longer mirrors: 42 % per volt; NMOS cascode compensation: -66 to -98 % per volt; full cascoding: 3.4 to 7.5 % per volt in the DC copy, 1.9 to 8.1 % per volt in transient). The sign changes between 25 and 125 C at tt and ff, which points at a leakage path at 125 C, for example the injector Nn_su_ctat with its drain on vdd, and was not traced further.
+
+## 5. Temperature mix
+
+The drift bench (benches/drift.py, tt, ss and ff, working tree before 7af3bb8 with 4 of 40 PTAT fingers, spans and bands read from the run files because the flat-bias deck failed its operating point, since fixed) gave a drift of -1.84 to -2.50 % at tt (bands 6 to 16), -2.26 to -2.86 % at ss (bands 4 to 12) and -1.66 to -2.42 % at ff (bands 7 to 18), all slower when hot. One PTAT finger moves the ring by about 1.1 % over -40 to 125 C, so two fingers were moved, to 6 of 40. The drift now varies by under 0.8 % across the bands in use at each corner, against 5.6 % between bands 0 and 15 with the narrow coarse switches (DR-60), so the n VT ln 8 share was not made to follow the coarse code.
+
+The same runs give the ring's frequency at fine 32 in band 10 as 4.590, 4.219 and 4.733 GHz at -40 C (tt, ss, ff) and 4.491, 4.122 and 4.634 GHz at 125 C, a fixed-code spread of 1.12 over the three corners at each temperature.
