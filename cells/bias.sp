@@ -37,7 +37,7 @@ Nn_dly2_b  phase2d  phase2m  vss      vss  nmos_lvt nfin=1  l=21n       $ two mi
 * is the VSG difference of a 32:1 density ratio, about 4.5 VT, so the mirrors
 * stay clear of their weak-inversion knee hot and keep headroom cold.
 Np_lv_d    lv_g     lv_g     vdd      vdd  pmos_lvt nfin=1  l=84n       $ 1 uA/fin, 32 times the cascodes' density
-Nn_lv      lv_g     ctat_gn  vss      vss  nmos_lvt nfin=2  l=42n       $ 1 uA from the VGS loop
+Nn_lv      lv_g     ctat_m   vss      vss  nmos_lvt nfin=2  l=42n       $ 1 uA from the VGS loop, filtered gate
 Rlv_su     lv_g     vss      {200k*rfac}                              $ holds the cascodes on while the loops are off; without it ss, -40 C never started
 
 * ===========================================================================
@@ -85,16 +85,18 @@ Nn_ptat_s2 ptat_cap phase2   vss      vss  nmos_lvt nfin=4  l=21n       $ matche
 * between Nn_cas_b and Nn_mix_cas.
 Nn_mix_p   mix_d    ptat_m   vss      vss  nmos_lvt nfin=2  l=42n m=6   $ PTAT share, 6 of 40 fingers, from the drift bench at tt, ss and ff
 Nn_mix_c   mix_d    ctat_m   vss      vss  nmos_lvt nfin=2  l=42n m=34  $ VGS share, 34 of 40 fingers
-Rmix_c     ctat_gn  ctat_m   {50k*rfac}                               $ 10 ns with Cmix_c, no DC current
+Rmix_c     ctat_gn  ctat_m   {200k*rfac}                              $ 40 ns with Cmix_c, no DC current; 10 ns left 0.3 % of reference ripple on the unit current
 Cmix_c     ctat_m   vss      {200f*cfac}                              $ with Rctat_f and Cvbp, the reference ripple on vbp falls under 0.05 %
-Rmix_p     ptat_gn  ptat_m   {50k*rfac}                               $ matched to Rmix_c
+Rmix_p     ptat_gn  ptat_m   {200k*rfac}                              $ matched to Rmix_c
 Cmix_p     ptat_m   vss      {200f*cfac}                              $ matched to Cmix_c
 Nn_mix_cas vbp      cas_g    mix_d    vss  nmos_lvt nfin=320 l=42n      $ a quarter of the fingers' density
 Np_vbp     vbp      vbp      vdd      vdd  pmos_lvt nfin=40 l=42n       $ 1 uA/fin, the header stays saturated at ss, -40 C
 Cvbp       vbp      vdd      {1p*cfac}                                $ with the diode's 1.2 mS, a 190 MHz pole; 2 pF slewed vbp 40 ns late at start-up
 
 * cascode gate
-Np_cas     cas_pd   ctat_gp  vdd      vdd  pmos_lvt nfin=16 l=280n      $ 2 uA, a copy of the VGS loop; less left the cascode gate 30 ns late
+Rcas_f     ctat_gp  cas_gp   {100k*rfac}                              $ 20 ns with Ccas_f; the follower's refill pulses on ctat_gp rippled the finger drains
+Ccas_f     cas_gp   vdd      {200f*cfac}                              $ no DC current through Rcas_f
+Np_cas     cas_pd   cas_gp   vdd      vdd  pmos_lvt nfin=16 l=280n      $ 2 uA, a copy of the VGS loop; less left the cascode gate 30 ns late
 Np_cas_c   cas_g    lv_g     cas_pd   vdd  pmos_lvt nfin=64 l=84n       $ cascoded like the loop mirrors
 Nn_cas_b   cas_g    cas_g    vss      vss  nmos_lvt nfin=1  l=42n       $ four times the fingers' density, 16 times the cascode's
 
@@ -159,6 +161,7 @@ Cw_mix_d    mix_d    vss {cwire*cfac}  $ wire load
 Cw_ctat_m   ctat_m   vss {cwire*cfac}  $ wire load
 Cw_ptat_m   ptat_m   vss {cwire*cfac}  $ wire load
 Cw_cas_pd   cas_pd   vss {cwire*cfac}  $ wire load
+Cw_cas_gp   cas_gp   vss {cwire*cfac}  $ wire load
 Cw_ptat_bn  ptat_bn  vss {cwire*cfac}  $ wire load
 Cw_lv_g     lv_g     vss {cwire*cfac}  $ wire load
 Cw_ctat_ad  ctat_ad  vss {cwire*cfac}  $ wire load
