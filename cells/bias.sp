@@ -88,6 +88,8 @@ Nn_mix_c   mix_d    ctat_m   vss      vss  nmos_lvt nfin=2  l=42n m=34  $ VGS sh
 Rmix_c     ctat_gn  ctat_m   {200k*rfac}                              $ 40 ns with Cmix_c, no DC current; 10 ns left 0.3 % of reference ripple on the unit current
 Cmix_c     ctat_m   vss      {200f*cfac}                              $ with Rctat_f and Cvbp, the reference ripple on vbp falls under 0.05 %
 Rmix_p     ptat_gn  ptat_m   {200k*rfac}                              $ matched to Rmix_c
+Nn_mixby_c ctat_gn  idle     ctat_m   vss  nmos_lvt nfin=2  l=21n       $ shorts Rmix_c until the reference runs, so vbp falls before kick ends
+Nn_mixby_p ptat_gn  idle     ptat_m   vss  nmos_lvt nfin=2  l=21n       $ shorts Rmix_p likewise
 Cmix_p     ptat_m   vss      {200f*cfac}                              $ matched to Cmix_c
 Nn_mix_cas vbp      cas_g    mix_d    vss  nmos_lvt nfin=320 l=42n      $ a quarter of the fingers' density
 Np_vbp     vbp      vbp      vdd      vdd  pmos_lvt nfin=40 l=42n       $ 1 uA/fin, the header stays saturated at ss, -40 C
@@ -96,6 +98,7 @@ Cvbp       vbp      vdd      {1p*cfac}                                $ with the
 * cascode gate
 Rcas_f     ctat_gp  cas_gp   {100k*rfac}                              $ 20 ns with Ccas_f; the follower's refill pulses on ctat_gp rippled the finger drains
 Ccas_f     cas_gp   vdd      {200f*cfac}                              $ no DC current through Rcas_f
+Np_casby   ctat_gp  run      cas_gp   vdd  pmos_lvt nfin=2  l=21n       $ shorts Rcas_f until run rises
 Np_cas     cas_pd   cas_gp   vdd      vdd  pmos_lvt nfin=16 l=280n      $ 2 uA, a copy of the VGS loop; less left the cascode gate 30 ns late
 Np_cas_c   cas_g    lv_g     cas_pd   vdd  pmos_lvt nfin=64 l=84n       $ cascoded like the loop mirrors
 Nn_cas_b   cas_g    cas_g    vss      vss  nmos_lvt nfin=1  l=42n       $ four times the fingers' density, 16 times the cascode's
