@@ -35,9 +35,13 @@ The switched capacitors carry no DC current, so an operating point alone would f
 
 The loops' current overshoots about twice while both paths conduct and settles within 150 to 200 ns of the supply ramp. Benches that do not test the start-up (ring, drift) begin from the operating point of a copy in which each switched capacitor is its average resistor and run is held at vdd, given as .ic lines (benches/bias.py, settled_state).
 
-## 4. Results
+## 4. Reference ripple
 
-The figures below come from benches/bias.py (schematic) on the working tree just before commit 7af3bb8, which then added Rlv_su, cut Cvbp from 2 to 1 pF and Rmix_c, Rmix_p from 100 to 50 kOhm (none of which moves a DC level by more than a few millivolts). The unit current and the pump currents are read at 0.665 V, the slope from 0.665 to 0.735 V, and the header figure in band 0 at fine 63 and vi 0.55 V with vdd at 0.665 V.
+Each switched capacitor draws its charge once a reference cycle, so the loops' nodes carry a 250 MHz ripple. The first ring bench runs of the branch (commit 7af3bb8, tt, -40 and 125 C) read fine steps from 0.028 to 0.286 % while the measured ranges were an even 9.6 and 8.7 %: the unit current carried 0.67 % peak to peak of ripple, averaged over the bench's 0.45 ns windows, so two windows at different reference phases differed by more than a step. In a run of the block alone with a 1700-fin header as its load (tt, -40 C), the ripple came mainly through the cascode gate (3 mV peak to peak on cas_g and mix_d), whose current was copied from ctat_gp where the follower's refill pulses land. Feeding Np_cas through a 20 ns filter cut it to 0.155 %, and 40 ns mixing-finger filters (Rmix_c, Rmix_p) to 0.073 %. The ring bench at tt on commit 54ba895 gives the steps with these filters (doc/notes/ring-fine-dac-vss.md).
+
+## 5. Results
+
+The figures below come from benches/bias.py (schematic) on the working tree just before commit 7af3bb8. Later commits added Rlv_su, cut Cvbp from 2 to 1 pF, changed the start-up devices and added the ripple filters of section 4; these were not expected to move a DC level by more than a few millivolts, but the bias bench was not run again on them. The unit current and the pump currents are read at 0.665 V, the slope from 0.665 to 0.735 V, and the header figure in band 0 at fine 63 and vi 0.55 V with vdd at 0.665 V.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -51,7 +55,7 @@ At ss, -40 C the block never started from power-up in that run: the cascode gate
 
 The slope of 3 % per volt is not met: the transient figures lie between -7.7 and +8.1 % per volt, against 74, 88 and 63 % per volt before (DR-59). The three attempts are those of section 2 (longer mirrors: 42 % per volt; NMOS cascode compensation: -66 to -98 % per volt; full cascoding: 3.4 to 7.5 % per volt in the DC copy, 1.9 to 8.1 % per volt in transient). The sign changes between 25 and 125 C at tt and ff, which points at a leakage path at 125 C, for example the injector Nn_su_ctat with its drain on vdd, and was not traced further.
 
-## 5. Temperature mix
+## 6. Temperature mix
 
 The drift bench (benches/drift.py, tt, ss and ff, working tree before 7af3bb8 with 4 of 40 PTAT fingers, spans and bands read from the run files because the flat-bias deck failed its operating point, since fixed) gave a drift of -1.84 to -2.50 % at tt (bands 6 to 16), -2.26 to -2.86 % at ss (bands 4 to 12) and -1.66 to -2.42 % at ff (bands 7 to 18), all slower when hot. One PTAT finger moves the ring by about 1.1 % over -40 to 125 C, so two fingers were moved, to 6 of 40. The drift now varies by under 0.8 % across the bands in use at each corner, against 5.6 % between bands 0 and 15 with the narrow coarse switches (DR-60), so the n VT ln 8 share was not made to follow the coarse code.
 

@@ -10,4 +10,6 @@ Each unit of the bank now has 13 nmos_slvt fins of switch (13 to 208 fins), whic
 
 ## 3. Result
 
-With the wide switches and 4 of 40 PTAT fingers, the drift bench's bands in use drift within 0.66 % of each other at tt (-1.84 to -2.50 %), 0.60 % at ss and 0.76 % at ff (doc/notes/bias-switched-capacitor-reference.md, section 5). The steps and the range ratio with the final bank are given by the ring bench runs of the branch.
+With the wide switches and 4 of 40 PTAT fingers, the drift bench's bands in use drift within 0.66 % of each other at tt (-1.84 to -2.50 %), 0.60 % at ss and 0.76 % at ff (doc/notes/bias-switched-capacitor-reference.md, section 6).
+
+The range ratio went the other way from the aim. With the switches now fully on, the binary capacitors act at their whole value, and the ring bench's quick pass at tt (commit 54ba895, fine 32, vi mid) gives a ratio of 2.08 at -40 C (6.102 to 2.932 GHz) and 2.04 at 125 C (6.062 to 2.969 GHz), with a step of 3.27 % at code 0 and up to 3.01 % in the bands that serve 4.0 to 5.0 GHz (bands 6 to 15). The 2.5 % step of the plan is therefore missed. The range rows keep a wide margin (2.74 and 2.81 GHz against 4.0, 6.42 and 6.37 GHz against 5.0), so the bank can shrink. Scaling the ratio from 2.06 to 1.8 needs the switched capacitance cut by about a quarter, a unit near 3.2 fF with Cfix kept (computed from the quick pass, not run).
