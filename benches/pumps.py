@@ -491,6 +491,90 @@ def supply_figures(ctx, band):
     return figures
 
 
+# ===========================================================================
+# Gain spread over corners and temperatures
+# ===========================================================================
+SPREAD_TEMPS   = (-40.0, 125.0)
+SPREAD_VSAM    = 0.35
+GM_VR          = {"tt": 0.335, "ss": 0.320, "ff": 0.346}   # ring vr at the supply run's centre
+GM_STEP        = 0.05       # vp_p - vp_n each way
+GM_SETTLE      = 150e-9     # bias block from power-up
+GM_HOLD        = 10e-9
+GM_WINDOW      = 4e-9       # averaged at the end of each hold, several reference cycles
+
+
+def transconductor_deck(ctx):
+    """bias and ring_supply, vr held at the ring's level, vp stepped about vdd - 0.05 V."""
+    vdd = ctx.vdd
+    common = vdd - 0.05
+    levels = [0.0, GM_STEP, -GM_STEP]
+    points = {"p": [(0.0, common)], "n": [(0.0, common)]}
+    for index, level in enumerate(levels[1:], start=1):
+        edge = GM_SETTLE + (index - 1) * GM_HOLD + GM_HOLD
+        for side, sign in (("p", 1), ("n", -1)):
+            points[side] += [(edge, points[side][-1][1]), (edge + 20e-12, common + sign * level / 2)]
+    stop = GM_SETTLE + len(levels) * GM_HOLD
+    lines = [ctx.include(), "* supplies", f"Vdd vdd 0 {vdd}", "",
+             f"Vref ref_src 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)", "Rref ref_src ref_in 200",
+             f"Csource_ref ref_in 0 {SOURCE_CAP}", "Xrefbuf ref_in ref vdd 0 refbuf",
+             "Vnsel2 nsel2 0 0", f"Vnsel1 nsel1 0 {vdd}", "Vnsel0 nsel0 0 0",
+             "Xbias ref nsel2 nsel1 nsel0 vbp ibias_p ibias_i vdd 0 bias",
+             "Nn_ibias_p ibias_p ibias_p 0 0 nmos_lvt nfin=8 l=42n",
+             "Nn_ibias_i ibias_i ibias_i 0 0 nmos_lvt nfin=4 l=42n",
+             f"Vvr vr 0 {GM_VR[ctx.corner]}", f"Vvi vi 0 {vdd / 2:.4g}",
+             f"Vvp_p vp_p_src 0 {pwl(points['p'])}", f"Vvp_n vp_n_src 0 {pwl(points['n'])}",
+             "Rvp_p vp_p_src vp_p 1k", "Rvp_n vp_n_src vp_n 1k", "Cvp_p vp_p 0 25f", "Cvp_n vp_n 0 25f",
+             "Xsupply vbp vp_p vp_n vi vr vdd ring_supply",
+             *[f"Cw_{net} {net} 0 {{cwire*cfac}}" for net in ("ref_in", "ref", "vbp", "ibias_p", "ibias_i")],
+             ".option method=trap rshunt=1e9", f".tran 0.5p {stop:.6g} 0 5p",
+             ".control", "run", "wrdata transconductor.txt i(Vvr)", ".endc", ".end", ""]
+    return "\n".join(lines), levels
+
+
+def transconductor_gm(ctx):
+    """Current into vr per volt of vp_p - vp_n, from a plus and a minus step."""
+    deck, levels = transconductor_deck(ctx)
+    (Path(ctx.folder) / "transconductor.txt").unlink(missing_ok=True)
+    spice.run(deck, ctx.folder, "transconductor")
+    time, values = load(Path(ctx.folder) / "transconductor.txt", 1)
+    currents = []
+    for index in range(len(levels)):
+        end = GM_SETTLE + (index + 1) * GM_HOLD
+        inside = (time >= end - GM_WINDOW) & (time <= end)
+        if inside.sum() < 3:
+            raise spice.SimulationError("too few points in a transconductor window")
+        currents.append(np.trapezoid(values[inside, 0], time[inside]) / (time[inside][-1] - time[inside][0]))
+    # current pushed into vr enters the held source's + node
+    return (currents[1] - currents[2]) / (levels[1] - levels[2])
+
+
+def spread_point(corner, temp):
+    sys.path.insert(0, str(spice.ROOT / "model"))
+    import gains  # noqa: E402
+    ctx = spice.context(f"spread", corner=corner, temp=temp)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    pump = gains.pump_run(ctx, SPREAD_VSAM, 18)
+    gm = transconductor_gm(ctx)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return {"gp": pump["gcp"], "g_i": pump["vi_per_cycle_per_v"], "gm_us": gm * 1e6, "cpu_s": cpu}
+
+
+def gain_spread(corners):
+    points = [(corner, temp) for corner in corners for temp in SPREAD_TEMPS]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = dict(zip(points, pool.map(lambda point: spread_point(*point), points)))
+    print(f"{'corner':8s}{'temp':>7s}{'gp':>9s}{'g_i':>11s}{'gm_us':>9s}{'cpu_s':>8s}")
+    for (corner, temp), found in results.items():
+        print(f"{corner:8s}{temp:7.0f}{found['gp']:9.4f}{found['g_i']:11.4e}{found['gm_us']:9.3f}{found['cpu_s']:8.0f}")
+    for name in ("gp", "g_i", "gm_us"):
+        values = [found[name] for found in results.values()]
+        if "tt" in corners:
+            centre = np.mean([results[("tt", temp)][name] for temp in SPREAD_TEMPS])
+            print(f"{name}_spread: {min(values) / centre:.3f} to {max(values) / centre:.3f} of the tt mean, "
+                  f"ratio {max(values) / min(values):.3f}")
+    return results
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
@@ -501,7 +585,13 @@ def main():
                         help="only the ring supply's proportional path, on ring_vco with the bias block")
     parser.add_argument("--band", type=int, help="coarse code of the supply run")
     parser.add_argument("--temp", type=float, help="temperature of the supply run, the corner's by default")
+    parser.add_argument("--spread", action="store_true",
+                        help="Gp, G_I and the P transconductor's Gm at tt, ss and ff, -40 and 125 C")
     args = parser.parse_args()
+
+    if args.spread:
+        gain_spread(("tt", "ss", "ff"))
+        return
 
     if args.supply:
         folder = "supply" if args.folder == "pumps" else args.folder
