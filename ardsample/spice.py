@@ -84,7 +84,7 @@ def run(deck_text, folder, name="run", timeout=3600):
 # Leaf blocks, one file each under cells/
 LEAVES = ["refbuf", "timing_gen", "hbinv", "isobuf", "sspd", "pscp", "dtscf", "iscp", "ipath_rc",
           "ring_stage", "coarse_bank", "fine_dac", "ring_supply", "phase_buf", "tspc_div8", "wincomp",
-          "lockcomp", "lockdet", "bias", "spine_rep"]
+          "lockcomp", "lockdet", "bias", "spine_rep", "gm_servo"]
 
 
 class Context:
