@@ -33,7 +33,7 @@ VI_LOAD       = "3f"
 PERIOD        = 4e-9
 REF_DELAY     = 1e-9
 OFFSET_VI     = (0.25, 0.35, 0.45)
-SKIP_CYCLES   = 2
+SKIP_CYCLES   = 50          # the servo settles in about 160 ns from power-up
 OFFSET_CYCLES = 8
 OFFSET_STEP   = 2e-12
 GM_STEP       = 0.01
@@ -139,7 +139,7 @@ def held_pump(tag, pul, difference=0.0):
         lines = [f"Vsam_{tag} vsam_src_{tag} 0 {VSAM}",
                  f"Rsam_{tag} vsam_src_{tag} vsam_{tag} {LOGIC_OHM:g}",
                  f"Csam_{tag} vsam_{tag} 0 {VSAM_HOLD_CAP}",
-                 f"Xiscp_{tag} vsam_{tag} vsam_{tag} {pul} iout_{tag} ibias_{tag} vdd 0 iscp",
+                 f"Xiscp_{tag} vsam_{tag} vsam_{tag} {pul} iout_{tag} ibias_{tag} vdeg vdd 0 iscp",
                  *wires(f"vsam_{tag}")]
     else:
         lines = []
@@ -148,8 +148,18 @@ def held_pump(tag, pul, difference=0.0):
                       f"Rsam_{side}_{tag} vsam_src_{side}_{tag} vsam_{side}_{tag} {LOGIC_OHM:g}",
                       f"Csam_{side}_{tag} vsam_{side}_{tag} 0 {VSAM_HOLD_CAP}",
                       *wires(f"vsam_{side}_{tag}")]
-        lines.append(f"Xiscp_{tag} vsam_p_{tag} vsam_n_{tag} {pul} iout_{tag} ibias_{tag} vdd 0 iscp")
+        lines.append(f"Xiscp_{tag} vsam_p_{tag} vsam_n_{tag} {pul} iout_{tag} ibias_{tag} vdeg vdd 0 iscp")
     return lines + [f"Ibias_{tag} vdd ibias_{tag} dc {IBIAS_I:g}", *wires(f"ibias_{tag}")]
+
+
+def servo(vdd):
+    """gm_servo on vdeg, clocked by ref, with the bias block for its amplifier."""
+    lines = ["Vnsel2 nsel2 0 0", f"Vnsel1 nsel1 0 {vdd}", "Vnsel0 nsel0 0 0",
+              "Xbias ref nsel2 nsel1 nsel0 vbp ibias_p ibias_i vdd 0 bias",
+              "Nn_load_p ibias_p ibias_p 0 0 nmos_lvt nfin=8 l=42n",
+              "Nn_load_i ibias_i ibias_i 0 0 nmos_lvt nfin=4 l=42n",
+              "Xservo ref vbp vdeg vdd 0 gm_servo", *wires("vbp", "ibias_p", "ibias_i", "vdeg")]
+    return lines
 
 
 def cpu_seconds():
@@ -162,7 +172,9 @@ def cpu_seconds():
 # ===========================================================================
 def preset_deck(ctx, vdd, budgets):
     stop = PRESET_RISE + budgets * SETTLE_BUDGET
-    lines = [ctx.include(), "", "* supply", f"Vdd vdd 0 {vdd}", ""]
+    # pul is held low, so vdeg is left at vss as the servo holds it before ref starts.
+    lines = [ctx.include(), "", "* supply", f"Vdd vdd 0 {vdd}", "", "* idle degeneration gate",
+             "Rdeg_idle vdeg 0 1k", *wires("vdeg"), ""]
     conditions = []
     for index, start in enumerate(VI_STARTS):
         tag = f"s{index}"
@@ -237,7 +249,8 @@ def offset_deck(ctx, vdd):
              "Rref ref_src ref_in 200", f"Csource_ref ref_in 0 {SOURCE_CAP}",
              "Xrefbuf ref_in ref vdd 0 refbuf",
              "Xtiming ref vdd rst pul hold vdd 0 timing_gen",
-             *wires("ref_in", "ref", "rst", "pul", "hold"), ""]
+             *wires("ref_in", "ref", "rst", "pul", "hold"), "",
+             "* degeneration servo", *servo(vdd), ""]
     for index, held in enumerate(OFFSET_VI):
         lines += [f"* held at {held:g} V",
                   *held_pump(f"p{index}", "pul"), f"Vheld_p{index} iout_p{index} 0 {held:g}",
@@ -254,7 +267,7 @@ def offset_deck(ctx, vdd):
     # An offset of a few nA out of 1 uA pulses needs the tighter tolerance.
     saved = " ".join(f"i(Vheld_p{index}) i(Vheld_i{index})" for index in range(len(OFFSET_VI)))
     saved += " i(Vheld_gp) i(Vheld_gm) i(Vdd_idle)"
-    lines += [".option method=trap reltol=1e-5", f".tran {OFFSET_STEP / 4:.3g} {stop:.6g} 0 {OFFSET_STEP:.3g}", "",
+    lines += [".option method=trap reltol=1e-5 rshunt=1e9", f".tran {OFFSET_STEP / 4:.3g} {stop:.6g} 0 {OFFSET_STEP:.3g}", "",
               ".control", "run", f"wrdata ipath_offset.txt {saved}", ".endc", ".end", ""]
     return "\n".join(lines)
 

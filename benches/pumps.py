@@ -59,6 +59,7 @@ VP_COMMON = 0.686
 VP_RAMP = (-0.04, 0.04)
 OFFSET_VI = (0.25, 0.35, 0.45)
 OFFSET_CYCLES = 8
+OFFSET_SETTLE = 50          # the servo settles in about 160 ns from power-up
 
 
 def pwl(points):
@@ -128,13 +129,14 @@ def chain_deck(ctx, vdd, with_timing, steps, name):
     lines += [f"Vnsel{bit} nsel{bit}_src 0 {pwl(nsel_bits[bit])}" for bit in range(3)]
     lines += [f"Rnsel{bit} nsel{bit}_src nsel{bit} 200" for bit in range(3)]
     lines += [f"Csource_{net} {net} 0 {SOURCE_CAP}" for net in ("vi_preset", "nsel0", "nsel1", "nsel2")]
-    lines += [f"Cw_{net} {net} 0 {{cwire*cfac}}" for net in ("vi_preset", "nsel0", "nsel1", "nsel2", "vbp",
+    lines += [f"Cw_{net} {net} 0 {{cwire*cfac}}" for net in ("vi_preset", "nsel0", "nsel1", "nsel2", "vbp", "vdeg",
                                                              "ibias_p", "ibias_i", "vcp_p", "vcp_n", "iout")]
     lines += ["", "* blocks",
               "Xbias ref nsel2 nsel1 nsel0 vbp ibias_p ibias_i vdd_bias 0 bias",
-              "Xpscp vsam_p vsam_n pul vcp_p vcp_n ibias_p vdd_pumps 0 pscp",
+              "Xservo ref vbp vdeg vdd_bias 0 gm_servo",
+              "Xpscp vsam_p vsam_n pul vcp_p vcp_n ibias_p vdeg vdd_pumps 0 pscp",
               "Xdtscf vcp_p vcp_n rst hold vp_p vp_n vdd_pumps 0 dtscf",
-              "Xiscp vsam_p vsam_n pul iout ibias_i vdd_pumps 0 iscp",
+              "Xiscp vsam_p vsam_n pul iout ibias_i vdeg vdd_pumps 0 iscp",
               "Xipath iout vi_preset vi vdd_pumps 0 ipath_rc",
               "Xwincomp vi ref vi_hi vi_lo vdd_pumps 0 wincomp",
               "Xlockcomp vp_p vp_n ref ph_err vdd_pumps 0 lockcomp", ""]
@@ -310,19 +312,27 @@ def chain_figures(ctx, vdd, with_timing):
 # Offset deck
 # ===========================================================================
 def offset_deck(ctx, vdd, with_timing):
-    """Copies of iscp with vsam balanced and iout held, one a vi level."""
-    cycles = OFFSET_CYCLES + 2
+    """Copies of iscp with vsam balanced and iout held, one a vi level, on the servo's vdeg."""
+    cycles = OFFSET_SETTLE + OFFSET_CYCLES + 2
     clocks, stop = clock_sources(vdd, cycles, with_timing)
-    lines = [ctx.include(), "", "* supplies", f"Vdd_pumps vdd_pumps 0 {vdd}", "", "* clocks", *clocks, "",
+    lines = [ctx.include(), "", "* supplies", f"Vdd_pumps vdd_pumps 0 {vdd}", f"Vdd_bias vdd_bias 0 {vdd}", "",
+             "* clocks", *clocks, "",
+             "* degeneration servo and its bias",
+             "Vnsel2 nsel2 0 0", f"Vnsel1 nsel1 0 {vdd}", "Vnsel0 nsel0 0 0",
+             "Xbias ref nsel2 nsel1 nsel0 vbp ibias_p ibias_i vdd_bias 0 bias",
+             "Nn_load_p ibias_p ibias_p 0 0 nmos_lvt nfin=8 l=42n",
+             "Nn_load_i ibias_i ibias_i 0 0 nmos_lvt nfin=4 l=42n",
+             "Xservo ref vbp vdeg vdd_bias 0 gm_servo",
+             *[f"Cw_{net} {net} 0 {{cwire*cfac}}" for net in ("vbp", "ibias_p", "ibias_i", "vdeg")], "",
              "* balanced vsam", "Vsam_bal vsam_bal_src 0 0.35", "Rsam_bal vsam_bal_src vsam_bal 1k",
              f"Csam_bal vsam_bal 0 {VSAM_HOLD_CAP}", ""]
     for index, held in enumerate(OFFSET_VI):
         lines += [f"Ibias_i{index} vdd_pumps ibias_i{index} dc 2u",
-                  f"Xiscp{index} vsam_bal vsam_bal pul iout{index} ibias_i{index} vdd_pumps 0 iscp",
+                  f"Xiscp{index} vsam_bal vsam_bal pul iout{index} ibias_i{index} vdeg vdd_pumps 0 iscp",
                   f"Vheld{index} iout{index} 0 {held}"]
-    # The offset is a few hundred pA out of 1 uA pulses, so the run is tightened.
-    window = (REF_DELAY + 2 * PERIOD, REF_DELAY + cycles * PERIOD)
-    lines += ["", ".option method=trap reltol=1e-5", f".tran 0.5p {stop:.6g} 0 2p", ""]
+    # The offset is a few nA out of 1 uA pulses, so the run is tightened.
+    window = (REF_DELAY + (OFFSET_SETTLE + 2) * PERIOD, REF_DELAY + cycles * PERIOD)
+    lines += ["", ".option method=trap reltol=1e-5 rshunt=1e9", f".tran 0.5p {stop:.6g} 0 2p", ""]
     for index in range(len(OFFSET_VI)):
         lines.append(f".meas tran i_held{index} avg i(Vheld{index}) from={window[0]:.6g} to={window[1]:.6g}")
     lines += [".end", ""]
@@ -548,25 +558,52 @@ def transconductor_gm(ctx):
     return (currents[1] - currents[2]) / (levels[1] - levels[2])
 
 
-def spread_point(corner, temp):
+SERVO_SETTLE_CYCLES = 65          # the servo from its operating point, about 250 ns
+
+
+def with_servo(pump_deck):
+    """The model's pump deck with gm_servo on vdeg and settling cycles ahead of its plan."""
+    def deck(ctx, common, nsel, output, plan=None, step=None):
+        sys.path.insert(0, str(spice.ROOT / "model"))
+        import gains  # noqa: E402
+        plan = [("settle", 0.0, SERVO_SETTLE_CYCLES)] + list(plan or gains.PUMP_PLAN)
+        text, starts, cycles = pump_deck(ctx, common, nsel, output, plan=plan, step=step)
+        replaced = 0
+        for block, bias in (("pscp", "ibias_p"), ("iscp", "ibias_i")):
+            pattern = rf"^(X{block} .* {bias}) (vdd_pumps 0 {block})$"
+            text, count = re.subn(pattern, r"\1 vdeg \2", text, flags=re.M)
+            replaced += count
+        if replaced != 2:
+            raise spice.SimulationError(f"pump deck: {replaced} of 2 pump lines given vdeg")
+        text = text.replace("* blocks\n", "* blocks\nXservo ref vbp vdeg vdd_bias 0 gm_servo\nCw_vdeg vdeg 0 {cwire*cfac}\n", 1)
+        return text, starts, cycles
+    return deck
+
+
+def spread_point(corner, temp, transconductor=True):
     sys.path.insert(0, str(spice.ROOT / "model"))
     import gains  # noqa: E402
-    ctx = spice.context(f"spread", corner=corner, temp=temp)
+    ctx = spice.context("spread", corner=corner, temp=temp)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     pump = gains.pump_run(ctx, SPREAD_VSAM, 18)
-    gm = transconductor_gm(ctx)
+    gm = transconductor_gm(ctx) if transconductor else float("nan")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return {"gp": pump["gcp"], "g_i": pump["vi_per_cycle_per_v"], "gm_us": gm * 1e6, "cpu_s": cpu}
 
 
-def gain_spread(corners):
+def gain_spread(corners, transconductor=True):
+    sys.path.insert(0, str(spice.ROOT / "model"))
+    import gains  # noqa: E402
+    ports = re.search(r"^\.subckt\s+pscp\s+(.*)$", (spice.ROOT / "cells" / "pscp.sp").read_text(), flags=re.M)
+    if ports and "vdeg" in ports.group(1).split():
+        gains.pump_deck = with_servo(gains.pump_deck)
     points = [(corner, temp) for corner in corners for temp in SPREAD_TEMPS]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = dict(zip(points, pool.map(lambda point: spread_point(*point), points)))
+        results = dict(zip(points, pool.map(lambda point: spread_point(*point, transconductor), points)))
     print(f"{'corner':8s}{'temp':>7s}{'gp':>9s}{'g_i':>11s}{'gm_us':>9s}{'cpu_s':>8s}")
     for (corner, temp), found in results.items():
         print(f"{corner:8s}{temp:7.0f}{found['gp']:9.4f}{found['g_i']:11.4e}{found['gm_us']:9.3f}{found['cpu_s']:8.0f}")
-    for name in ("gp", "g_i", "gm_us"):
+    for name in ("gp", "g_i", "gm_us") if transconductor else ("gp", "g_i"):
         values = [found[name] for found in results.values()]
         if "tt" in corners:
             centre = np.mean([results[("tt", temp)][name] for temp in SPREAD_TEMPS])
@@ -587,10 +624,15 @@ def main():
     parser.add_argument("--temp", type=float, help="temperature of the supply run, the corner's by default")
     parser.add_argument("--spread", action="store_true",
                         help="Gp, G_I and the P transconductor's Gm at tt, ss and ff, -40 and 125 C")
+    parser.add_argument("--pumps-only", action="store_true", help="with --spread, leave out the transconductor runs")
+    parser.add_argument("--spread-corners", default="tt,ss,ff", help="with --spread, the corners to run")
     args = parser.parse_args()
 
     if args.spread:
-        gain_spread(("tt", "ss", "ff"))
+        corners = tuple(args.spread_corners.split(","))
+        if not corners or any(corner not in spice.CORNERS for corner in corners):
+            raise spice.SimulationError(f"unknown corner in {args.spread_corners}")
+        gain_spread(corners, transconductor=not args.pumps_only)
         return
 
     if args.supply:

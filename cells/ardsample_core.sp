@@ -19,9 +19,9 @@ Xhbinv      ref gate_p gate_n vdd vss hbinv
 * ===========================================================================
 Xisobuf     ph0 ph4 vbuf_p vbuf_n vbp vdd vss isobuf
 Xsspd       vbuf_p vbuf_n gate_p gate_n vsam_p vsam_n vdd vss sspd
-Xpscp       vsam_p vsam_n pul vcp_p vcp_n ibias_p vdd vss pscp
+Xpscp       vsam_p vsam_n pul vcp_p vcp_n ibias_p vdeg vdd vss pscp
 Xdtscf      vcp_p vcp_n rst hold vp_p vp_n vdd vss dtscf
-Xiscp       vsam_p vsam_n pul iout ibias_i vdd vss iscp
+Xiscp       vsam_p vsam_n pul iout ibias_i vdeg vdd vss iscp
 Xipath      iout vi_preset vi vdd vss ipath_rc
 
 * ===========================================================================
@@ -30,6 +30,7 @@ Xipath      iout vi_preset vi vdd vss ipath_rc
 Xvco        ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 coarse4 coarse3 coarse2 coarse1 coarse0 fine5 fine4
 + fine3 fine2 fine1 fine0 track kick vbp vp_p vp_n vi vdd vss ring_vco
 Xbias       ref nsel2 nsel1 nsel0 vbp ibias_p ibias_i vdd vss bias
+Xservo      ref vbp vdeg vdd vss gm_servo
 
 * ===========================================================================
 * Phase buffers, prescaler and spine
@@ -79,6 +80,7 @@ Cw_vi_preset  vi_preset  vss {cwire*cfac}  $ wire estimate
 Cw_vbp        vbp        vss {cwire*cfac}  $ wire estimate
 Cw_ibias_p    ibias_p    vss {cwire*cfac}  $ wire estimate
 Cw_ibias_i    ibias_i    vss {cwire*cfac}  $ wire estimate
+Cw_vdeg       vdeg       vss {cwire*cfac}  $ wire estimate
 Cw_coarse4    coarse4    vss {cwire*cfac}  $ wire estimate
 Cw_coarse3    coarse3    vss {cwire*cfac}  $ wire estimate
 Cw_coarse2    coarse2    vss {cwire*cfac}  $ wire estimate

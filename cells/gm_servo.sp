@@ -48,9 +48,9 @@ Np_copy_c vsum     vcas     copy_m   vdd  pmos_slvt nfin=32 l=42n   $ matched to
 * Switched-capacitor load
 * ===========================================================================
 * Two capacitors in turn halve the ripple on vsum for the same time constant.
-Csc_a     sc_a     vss      {22f*cfac}                               $ with Csc_b, pscp's Gm near 21 uS, as with its 42 kOhm
-Csc_b     sc_b     vss      {22f*cfac}                               $ matched to Csc_a
-Nn_sa_in  vsum     phase1   sc_a     vss  nmos_lvt  nfin=4 l=21n    $ a few kOhm, settles 22 fF well within a phase
+Csc_a     sc_a     vss      {20.3f*cfac}                             $ with Csc_b, pscp's Gp at tt as with its 42 kOhm
+Csc_b     sc_b     vss      {20.3f*cfac}                             $ matched to Csc_a
+Nn_sa_in  vsum     phase1   sc_a     vss  nmos_lvt  nfin=4 l=21n    $ a few kOhm, settles 20 fF well within a phase
 Nn_sa_out sc_a     phase2   vss      vss  nmos_lvt  nfin=4 l=21n    $ matched to Nn_sa_in
 Nn_sb_in  vsum     phase2   sc_b     vss  nmos_lvt  nfin=4 l=21n    $ matched to Nn_sa_in
 Nn_sb_out sc_b     phase1   vss      vss  nmos_lvt  nfin=4 l=21n    $ matched to Nn_sa_in

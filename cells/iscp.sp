@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * iscp.sp : folded-input integral sampling pump
 * ---------------------------------------------------------------------------
-.subckt iscp vsam_p vsam_n pul iout ibias_i vdd vss
+.subckt iscp vsam_p vsam_n pul iout ibias_i vdeg vdd vss
 
 * ===========================================================================
 * Bias load
@@ -14,11 +14,14 @@ Np_pcas   pcas_g   pcas_g   vdd      vdd  pmos_rvt  nfin=1 l=42n  $ 2 uA/fin, vs
 * ===========================================================================
 * Degenerated input pair
 * ===========================================================================
-Nn_in_p   fold_p   vsam_p   src_p    vss  nmos_slvt nfin=8 l=42n  $ 0.4 uA/fin at 3.3 uA, gm/ID 30 (gmid_tt)
-Nn_in_n   fold_n   vsam_n   src_n    vss  nmos_slvt nfin=8 l=42n  $ matched to Nn_in_p
-Rdeg_p    src_p    common   {58k*rfac}                             $ gm_i 14 uS, G_I 2.4e-3 with 12 pF C_I
-Rdeg_n    src_n    common   {58k*rfac}                             $ matched to Rdeg_p
-Nn_switch common   pul      vss      vss  nmos_lvt  nfin=4 l=21n  $ common to both sides, small beside Rdeg
+* Each half is 4 units of gm_servo's replica on the same vdeg, so gm_i is half
+* of pscp's transconductance, a capacitor ratio times f_ref. With 6 units G_I
+* at tt read 1.5 times that of the 58 kOhm resistors.
+Nn_in_p   fold_p   vsam_p   src_p    vss  nmos_slvt nfin=16 l=42n  $ 4 units, pscp's density
+Nn_in_n   fold_n   vsam_n   src_n    vss  nmos_slvt nfin=16 l=42n  $ matched to Nn_in_p
+Nn_deg_p  src_p    vdeg     common   vss  nmos_lvt  nfin=4 l=840n   $ 4 units, gm_i near 10 uS
+Nn_deg_n  src_n    vdeg     common   vss  nmos_lvt  nfin=4 l=840n   $ matched to Nn_deg_p
+Nn_switch common   pul      vss      vss  nmos_lvt  nfin=8 l=21n   $ 4 units
 
 * ===========================================================================
 * Folding loads
@@ -51,6 +54,7 @@ Cw_pcas_g   pcas_g   vss {cwire*cfac}
 Cw_src_p    src_p    vss {cwire*cfac}
 Cw_src_n    src_n    vss {cwire*cfac}
 Cw_common   common   vss {cwire*cfac}
+Cw_vdeg     vdeg     vss {cwire*cfac}
 Cw_fold_p   fold_p   vss {cwire*cfac}
 Cw_fold_n   fold_n   vss {cwire*cfac}
 Cw_src_mid  src_mid  vss {cwire*cfac}

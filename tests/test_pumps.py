@@ -129,3 +129,38 @@ def test_deck_without_vp_sources_fails(monkeypatch):
     monkeypatch.setattr(pumps.ring, "deck", lambda *args, **kwargs: "* no vp sources\n.end\n")
     with pytest.raises(SimulationError):
         pumps.supply_deck(CONTEXT, 12, list(LEVELS), 3e-12)
+
+
+# ---------------------------------------------------------------------------
+# Model pump deck with the degeneration servo
+# ---------------------------------------------------------------------------
+PUMP_TEXT = """* blocks
+Xbias ref nsel2 nsel1 nsel0 vbp ibias_p ibias_i vdd_bias 0 bias
+Xpscp vsam_p vsam_n pul vcp_p vcp_n ibias_p vdd_pumps 0 pscp
+Xiscp vsam_p vsam_n pul iout ibias_i vdd_pumps 0 iscp
+"""
+
+
+def fake_deck(text):
+    calls = []
+
+    def deck(ctx, common, nsel, output, plan=None, step=None):
+        calls.append(plan)
+        return text, {}, {}
+    return deck, calls
+
+
+def test_servo_deck_wires_vdeg_into_both_pumps_and_settles_first():
+    deck, calls = fake_deck(PUMP_TEXT)
+    text, _, _ = pumps.with_servo(deck)(None, 0.35, 2, "out.txt")
+    assert "Xpscp vsam_p vsam_n pul vcp_p vcp_n ibias_p vdeg vdd_pumps 0 pscp" in text
+    assert "Xiscp vsam_p vsam_n pul iout ibias_i vdeg vdd_pumps 0 iscp" in text
+    assert text.count("gm_servo") == 1
+    assert calls[0][0] == ("settle", 0.0, pumps.SERVO_SETTLE_CYCLES)
+    assert [label for label, _, _ in calls[0][1:]] == ["zero", "plus", "minus"]
+
+
+def test_servo_deck_without_a_pump_line_fails():
+    deck, _ = fake_deck(PUMP_TEXT.replace("Xiscp", "* Xiscp"))
+    with pytest.raises(SimulationError, match="1 of 2"):
+        pumps.with_servo(deck)(None, 0.35, 2, "out.txt")
