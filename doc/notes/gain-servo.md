@@ -4,7 +4,7 @@
 
 gm_servo sets the gate (vdeg) of the triode degeneration devices in pscp and iscp so that their transconductance is a fixed multiple of a switched-capacitor conductance, (Csc_a + Csc_b) f_ref. With Cs, Csc and C_I all of one capacitor type, Gp = Tpul Gm / Cs and G_I = Tpul gm_i / C_I become capacitor ratios, because Tpul is half the reference period.
 
-The pumps and the servo's replica are built from one unit half: a 4-fin slvt follower into a 1-fin lvt triode device of 840 nm on vdeg, with 2 fins of the common switch. pscp's half is 8 units, iscp's is 6 and the replica's is 32. A resistor string sets the two replica gates 0.0857 vdd apart about vdd / 2 and the comparison level vcmp at 0.657 vdd. The b side's current is copied by a cascoded PMOS mirror into vsum, the a side's current is taken out of it, and two capacitors of 22 fF, switched to vsum and to vss on opposite phases of ref, load it. vsum therefore settles at (I_b - I_a) / ((Csc_a + Csc_b) f_ref), and an amplifier integrates vsum - vcmp onto vdeg. In balance
+The pumps and the servo's replica are built from one unit half: a 4-fin slvt follower into a 1-fin lvt triode device of 840 nm on vdeg, with 2 fins of the common switch. pscp's half is 8 units, iscp's is 6 and the replica's is 32. A resistor string sets the two replica gates 0.0857 vdd apart about vdd / 2 and the comparison level vcmp at 0.657 vdd. The b side's current is copied by a cascoded PMOS mirror into vsum, the a side's current is taken out of it, and two capacitors of 20.3 fF, switched to vsum and to vss on opposite phases of ref, load it. vsum therefore settles at (I_b - I_a) / ((Csc_a + Csc_b) f_ref), and an amplifier integrates vsum - vcmp onto vdeg. In balance
 
   Gm_rep (vin_b - vin_a) = (Csc_a + Csc_b) f_ref vcmp, so Gm_pscp = (460 / 60) (8 / 32) (Csc_a + Csc_b) f_ref,
 
@@ -45,7 +45,7 @@ Attempt 1 also read -17 % at ff, 125 C, and traced to the drain difference betwe
 
 ## 4. Results
 
-The table below gives the spread run of the committed cell (`python3 benches/servo.py --spread`, schematic, two runs at a time). The target is 1.917 (Csc_a + Csc_b) cfac f_ref, 21.08 uS at tt. The copy error is the mean of copy_m - mir_m over the final 40 ns.
+The table below gives the spread run of the cell with 22 fF capacitors (`python3 benches/servo.py --spread`, schematic, two runs at a time, commit 17852be). The target is 1.917 (Csc_a + Csc_b) cfac f_ref, 21.08 uS at tt. The capacitors were then cut to 20.3 fF to keep Gp at tt where the 42 kOhm resistors had it (doc/notes/pumps-triode-degeneration.md), which scales the target and leaves the ratio error as it is to first order; that cell was not rerun on this bench. The copy error is the mean of copy_m - mir_m over the final 40 ns.
 
 | Corner | Temp | Gm | Ratio error | Settling to 1 % | vdeg | vsum - vcmp | Copy error | CPU |
 |---|---|---|---|---|---|---|---|---|

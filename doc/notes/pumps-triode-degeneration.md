@@ -23,11 +23,18 @@ The ports that changed are given in the table below.
 | ss | -40 C | 0.1237 | 0.1407 | 1.936e-3 | 3.556e-3 |
 | ss | 125 C | 0.1194 | 0.1626 | 1.110e-3 | 4.056e-3 |
 | ff | -40 C | 0.2261 | 0.1996 | 4.428e-3 | 3.837e-3 |
+| ff | 125 C | 0.2191 | 0.1603 | 3.019e-3 | 3.287e-3 |
 
-Against the mean of the two tt points, Gp now runs from 0.873 to 1.238 of tt (from 0.743 to 1.407 with resistors) and G_I from 0.963 to 1.098 (from 0.451 to 1.799). The tt Gp is within 1 % of the resistors'. G_I at 6 units read 1.50 times the resistors' tt mean, so iscp was cut to 4 units, which scales gm_i by 2/3 and puts G_I at tt back near 2.46e-3. The 4-unit iscp has not been run in the pump deck.
+Against the mean of the two tt points, Gp now runs from 0.872 to 1.237 of tt, a ratio of 1.42 (from 0.743 to 1.407, a ratio of 1.89, with resistors), and G_I from 0.890 to 1.099, a ratio of 1.23 (from 0.451 to 1.799, a ratio of 3.99). Neither is within the 4 % asked of Gp. The run took 42 minutes of wall-clock time on two cores. The points at ss, -40 C and ff, 125 C each took over 30 CPU minutes, because their pump runs stalled at the 5 ps step and were repeated at a finer one; the spread mode's CPU column counts all child runs that ended while a point ran, so with two points at a time it does not give a single point's time. The tt Gp is within 1 % of the resistors'. G_I at 6 units read 1.50 times the resistors' tt mean, so iscp was cut to 4 units, which scales gm_i by 2/3 and puts G_I at tt back near 2.46e-3. The 4-unit iscp has not been run in the pump deck.
 
 G_I follows the servo within its ratio error at every point, but Gp does not at -40 C: it reads 13 % low at ss and 24 % high at ff, where the servo bench put pscp's Gm within 0.6 % and 3.3 % of its target at the same points. The resistor-defined pumps followed 1 / (rfac cfac) exactly at those points, so the extra term comes in with the triode devices. It was not found. The pump deck holds vsam at 0.35 V, while the servo's replica sits at vdd / 2 (0.3325 V at ss and 0.3675 V at ff), which is one candidate.
 
 ## 3. Offset
 
-The offset run of benches/ipath.py now carries the bias block and gm_servo and waits 50 reference cycles before its 8-cycle window.
+The offset run of benches/ipath.py now carries the bias block and gm_servo and waits 50 reference cycles before its 8-cycle window. Its preset run holds vdeg at vss, since pul is low there. The table below gives the 4-unit iscp's offset (current pushed into iout, held at each level) and gm (schematic, commit b666d76) against the resistor-defined iscp of doc/notes/ipath-iscp-offset.md.
+
+| Corner | iout 0.25 / 0.35 / 0.45 V, resistors | iout 0.25 / 0.35 / 0.45 V, servo | gm, servo | Offset run CPU |
+|---|---|---|---|---|
+| tt, 25 C | +1.2 / -2.7 / -8.0 nA | +5.9 / -4.1 / -17.2 nA | 10.78 uS | 603 s |
+
+The offset is outside 5 nA at 0.25 and 0.45 V. Its slope over iout (about 115 nS) is 2.5 times that of the resistor-defined iscp (46 nS). The cause was not analysed and no change to the output stage was tried.
