@@ -38,4 +38,4 @@ The offset run of benches/ipath.py now carries the bias block and gm_servo and w
 | tt, 25 C | +1.2 / -2.7 / -8.0 nA | +5.9 / -4.1 / -17.2 nA | 10.78 uS | 603 s |
 | ss, 125 C | +1.5 / -8.9 / -37.0 nA | +11.9 / -12.0 / -73.0 nA | 11.20 uS | 479 s |
 
-The offset is outside 5 nA at 0.25 and 0.45 V at tt and at every level at ss. Its slope over iout (about 115 nS) is 2.5 times that of the resistor-defined iscp (46 nS). The cause was not analysed and no change to the output stage was tried.
+The offset is outside 5 nA at 0.25 and 0.45 V at tt and at every level at ss. Its slope over iout (about 115 nS) is 2.5 times that of the resistor-defined iscp (46 nS). The cause was not analysed and no change to the output stage was tried. The run at ff, -40 C was stopped after 21 minutes of its offset deck without a result.
