@@ -26,6 +26,6 @@ The figures below come from benches/loop.py at tt, 25 C, on the schematic.
 | Run | Codes | f_free_error_pct | Search runs | vbp_tau_ns | hold_ns |
 |---|---|---|---|---|---|
 | `--track-step`, commit 9bdbd5d | 12, 31 | +0.014 | 6 | 6.9 | 36 |
-| `--track-low`, code of commit 932cb30 | 12, 31 | +0.013 | 6 | 6.9 | 36 |
+| code of commit 932cb30 with track kept low (the present default) | 12, 31 | +0.013 | 6 | 6.9 | 36 |
 
 The second run then closed the loop with track kept low and settled within 1 ps after 10 cycles, with lock_error_ps = 1.17 (doc/notes/loop-corners.md). vi ended 1.8 mV above its preset (0.3510 V against 0.3492 V), about 0.016 % of frequency at 8.7 %/V (doc/notes/ring-integral-path.md), against the 0.013 % by which the search read the free-running ring above its target. The open and the closed loop therefore agree to about 0.003 %, where they differed by 0.05 to 0.09 % before. Closed as the logic does it, the loop carries the track step of doc/notes/loop-closure.md instead.

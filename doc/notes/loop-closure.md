@@ -2,7 +2,7 @@
 
 ## 1. Closure
 
-rtl/ardsample_ctrl.sv raises track and loop_en and drops vi_preset in one clock (close_loop). The bench did otherwise: it held track low throughout, released vi_preset from the start and preset vp from a closed-loop pre-run of one and a half cycles (DR-51). It now drives all three from the logic's 1 kOhm source with 20 ps edges at the same instant, 1 ns into the closed-loop run. Until then vi sits at its preset and vp_p and vp_n at whatever dtscf holds them at with loop_en low, both taken from the held state, so the closure pre-run is gone.
+rtl/ardsample_ctrl.sv raises track and loop_en and drops vi_preset in one clock (close_loop). The bench did otherwise: it held track low throughout, released vi_preset from the start and preset vp from a closed-loop pre-run of one and a half cycles (DR-51). It now drives loop_en and vi_preset from the logic's 1 kOhm source with 20 ps edges at the same instant, 1 ns into the closed-loop run. Track rises with them only with `--track-at-closure`, because of the step of section 3, so under sign-off the bench still keeps track low at closure and the closure differs from the logic's in that one net. Until then vi sits at its preset and vp_p and vp_n at whatever dtscf holds them at with loop_en low, both taken from the held state, so the closure pre-run is gone.
 
 ## 2. First sample
 

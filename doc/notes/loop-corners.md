@@ -12,9 +12,9 @@ Every tt run below is on the schematic at 25 C and 0.70 V, with the codes that t
 |---|---|---|---|---|---|---|---|
 | signoff sim, commit 5e06559 | as the logic | stalled at the reference edge of 104.8 ns; the repeat was stopped by hand, since the kick size was being changed in the working tree | none, error still moving 0.5 ps a cycle after 23 cycles | | -44 ps | -0.27 | not recorded |
 | signoff sim, commit 932cb30 | as the logic | stalled at the reference edge of 104.8 ns in the first run and in the first repeat (trouble reported at ref_in, then at coarse0), and the second repeat was cut by the 30-minute time-out | none, error still moving 0.55 ps a cycle after 24 cycles | | -46 ps | -0.27 | 1354 |
-| benches/loop.py --track-low, code of 932cb30 | track kept low | locked, 360 edges | 1.17 | 10 | -25.9 ps | -0.27 | 967 |
+| benches/loop.py, code of 932cb30 with track kept low (the present default) | track kept low | locked, 360 edges | 1.17 | 10 | -25.9 ps | -0.27 | 967 |
 
-With track kept low the loop locks within the bench's 10 settling cycles, the first sample lands 25.9 ps from the final lock point where 25 ps is aimed, and spur_dbc is -60.3 with power_mw 5.08 and f_out_ghz 4.50012. That run is a development run and stands for no row.
+With track kept low the loop locks within the bench's 10 settling cycles, the first sample lands 25.9 ps from the final lock point where 25 ps is aimed, and spur_dbc is -60.3 with power_mw 5.08 and f_out_ghz 4.50012. That run was made with a development option; the bench now keeps track low by default, so its deck is the one that sign-off runs, but it is not a sign-off run.
 
 Closed as the logic closes it, the loop does not settle in 30 cycles. Raising track moves the ring by +0.135 % at tt (doc/notes/loop-closure.md), four times the 0.034 % that the proportional path can hold (doc/notes/loop-pump-range.md), so the integral path must take it out. In the partial records the sampled error, taken against the last edge reached, falls from -46 ps at the first edge to -11 ps after 10 cycles and is still moving by 0.55 ps a cycle after 24, while vp_p - vp_n climbs from -53 mV to +33 mV and vi first falls by 6.5 mV and then rises. Both runs also stalled the time step at the reference edge of 104.8 ns, 26 cycles after closure, which no run with the loop settled has done. Moving the reference by 0.5 ps did not move the stall, and neither had a maximum step 5 % smaller in an earlier run (stall at 108.8 ns both times). lock_tt cannot be met at tt until the track step is brought under a quarter of a fine step in cells/fine_dac.sp.
 

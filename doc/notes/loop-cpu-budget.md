@@ -45,4 +45,4 @@ The bench now holds the running ring for five of vbp's time constants (36 ns at 
 | whole read, one | 5.3 ns | 28 s |
 | closed loop | 124 ns | about 650 s |
 
-The development run with track kept low (benches/loop.py --track-low, tt, same code) took 967 CPU s, 16.1 minutes, on the same loaded machine, where the previous bench took 1133 s in the last sign-off run for 60 cycles after closure. At the closed loop's 5.3 CPU s a simulated nanosecond under that load, the job is over its 15 minutes by about a minute, and 12 minutes is out of reach without fewer closed cycles. A run that stalls at a reference edge costs up to a whole closed-loop run more. The loop bench's time-out is 30 minutes, the most allowed, which a stalled and repeated run at tt can exceed.
+The development run with track kept low (benches/loop.py with track kept low, now the default, tt, same code) took 967 CPU s, 16.1 minutes, on the same loaded machine, where the previous bench took 1133 s in the last sign-off run for 60 cycles after closure. At the closed loop's 5.3 CPU s a simulated nanosecond under that load, the job is over its 15 minutes by about a minute, and 12 minutes is out of reach without fewer closed cycles. A run that stalls at a reference edge costs up to a whole closed-loop run more. The loop bench's time-out is 30 minutes, the most allowed, which a stalled and repeated run at tt can exceed.
