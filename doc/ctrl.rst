@@ -64,7 +64,7 @@ The ports are listed below.
      - holds the ring in its differential mode, high in reset
    * - track
      - output
-     - low during reset and band search (filters bypassed), high from loop closure
+     - low during reset and band search (the fine DAC's gate filter bypassed), high from loop closure
    * - loop_en
      - output
      - closes the proportional and integral paths
@@ -233,7 +233,7 @@ handshake after it.
    * - kick held after enable
      - 24
      - kick high, vi_preset high
-   * - settle with the filters bypassed
+   * - settle with track low
      - 72
      - track low
    * - coarse search with fine at 32: moves after counts at k = 8, 8 and 16
@@ -251,7 +251,7 @@ handshake after it.
      - 72 to 95
      - track, loop_en high, vi_preset low
 
-The settle count stands for the bias start-up with the filters bypassed and
+The settle count stands for the bias start-up with track low and
 must follow the bias bench's measured settling. With the design gains the loop
 closes 3.23 us after reset and lock follows at 3.52 to 3.61 us (logic bench,
 N = 16 to 20).
@@ -313,7 +313,7 @@ edge the reference is taken as lost, and lock, which is gated by this div8 flag,
 drops while clk itself is stopped. The flag is held for 16 reference cycles after
 the reference returns, so that the clk domain sees it. The sequencer then sets
 ref_lost in STATUS and restarts from the settle step with the codes reset,
-because the ring current follows the reference.
+because the pump bias currents follow the reference.
 
 5. Clock domains
 ================

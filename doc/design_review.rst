@@ -332,14 +332,13 @@ The findings are listed below.
        N = 16 to 20 (4.74, 4.58 and 4.29 % per volt in bands 17, 12 and 7).
        At ss the points for N = 19 and 20 lie beyond the ring's range.
      - serious
-     - Open. The ring's gains are to be measured in the band nearest each N,
-       each span figure is to say which points were simulated, and
-       unreachable points are to be dropped and named. Not built. The model
-       measures the ring in one band a corner (12, 1 and 25) and scales it to
-       N f_ref.
-     - The model bench's span rows. Their printout marks only the
-       interpolated temperature as derived, and the provenance of every other
-       point is not built.
+     - Fixed in part. The ring's gains are measured in the band nearest
+       N = 16, 18 and 20 at each temperature, N = 17 and 19 are interpolated,
+       points beyond the ring's reach are dropped and printed, and each span
+       figure prints its points simulated, derived and dropped. The detector
+       at -40 and 125 C is still measured at N = 18 alone
+       (doc/notes/model-span-provenance.md).
+     - The model bench's span rows and their printed provenance.
    * - DR-33
      - tt. About 80 nV per root hertz of thermal noise on vbp reaches the
        header unfiltered and makes 17.5 of the 17.7 ps estimate, with
@@ -516,11 +515,14 @@ The findings are listed below.
        This is the 0.05 to 0.09 % offset that costs about 30 extra settling
        cycles.
      - serious
-     - Open. Whole reference periods from a reference edge, the held state
-       run for at least five of vbp's time constants, about 10 settling
-       cycles and the job under 15 CPU minutes. Not built.
-     - Loop bench figures settle_cycles and sim_cpu_s (18.9 CPU minutes at
-       tt, sign-off run of 0b3b4ea). Listed as loop_cpu_budget.
+     - Fixed in part. The search reads whole reference periods from a
+       reference edge after the held state has run for five of vbp's time
+       constants, which the bench fits and prints (vbp_tau_ns), and the open
+       and closed loops agree to about 0.003 % at tt. The bench runs 10
+       settling cycles ahead of the 20-cycle window. The job is still over
+       15 CPU minutes under load (doc/notes/loop-band-search.md).
+     - Loop bench figures f_free_error_pct, vbp_tau_ns, settle_cycles and
+       sim_cpu_s. Listed as loop_cpu_budget.
    * - DR-50
      - ss, codes 0 and 39. The ring drifts 0.096 % in 12 ns as vbp settles,
        while the integral pump sits at its limit of 0.83 mV a cycle (run).
@@ -535,17 +537,23 @@ The findings are listed below.
        the ring by +0.155 %, about 0.8 of a fine step (run), for a reason not
        found.
      - serious
-     - Open. The bench is to close as the logic does, the track step is to be
-       found and cancelled to under a quarter LSB, and the preset switches'
-       channel charge is to be balanced. Not built.
-     - The loop bench's first cycles after a closure made as the logic makes
-       it, not built.
+     - Fixed in part. loop_en and vi_preset change together, vp starts from
+       dtscf's own precharge and the first sample is aimed from the hold node.
+       The preset release step came from the two arms opening 111 ps apart
+       and is now -0.27 mV (vi_release_mv). The track step is +0.135 % at tt,
+       caused by the fine DAC's filter bypass, so the bench keeps track low at
+       closure. A bypass-sized dummy is not built (doc/notes/loop-closure.md,
+       doc/notes/loop-closed-stall.md).
+     - Loop bench figures vi_release_mv and track_at_closure, and its
+       --track-step run. Listed as loop_track_closure.
    * - DR-52
      - ff, -40 C. The held state stalls 50 to 140 ps after the kick's release
        with or without the sspd dummies (run), while a lone dummy runs clean.
      - minor
-     - Open. The smallest kick devices that break the common-mode latch,
-       doubled by DR-58. Not built. The kick stays at 128 fins.
+     - Open. The smallest kick that breaks the latch is 8 to 12 fins
+       (benches/loop_kick.py), but the ff stall remains with a 24-fin kick, and
+       without a div8 reset on kick startup_quiet at ss needs 128 fins, so the
+       kick stays at 128 fins (doc/notes/loop-kick-size.md).
      - The loop bench at ff, which still stalls in its state run (pending
        list).
    * - DR-53

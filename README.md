@@ -87,22 +87,29 @@ loop at tt alone. The model finds it 1.4 times the plan's at tt, and the
 proportional and integral gains, the detector slope and the ring's gain move
 with the passives and the temperature, so the crossover spans 8.6 times from
 ss to ff (`doc/notes/model-bandwidth.md`). The switched-capacitor references
-that make these gains ratios are drawn and run block by block, but are not yet
-in the core. The jitter estimate uses BSIM-CMG's default noise parameters,
-since the kit's cards leave the noise section empty, and the header's gate
-filter that would remove most of the bias block's share is not yet in the
-core. ngspice devices are silent in transient, so no random jitter is quoted
-from a transistor run.
+that would make these gains ratios are not built: two attempts are kept in the
+history but not in the tree, with the reasons in
+`doc/notes/unmerged-references.md`. The jitter estimate uses BSIM-CMG's
+default noise parameters, since the kit's cards leave the noise section empty,
+and the header's gate filter that would remove most of the bias block's share
+is not built. ngspice devices are silent in transient, so no random jitter is
+quoted from a transistor run. Each span figure of the model prints how many of
+its grid points were simulated, derived or dropped as out of the ring's reach
+(`doc/notes/model-span-provenance.md`).
 
 The whole transistor loop locks at tt (sign-off run, schematic). The bench
-starts from a saved state (the bias block settled alone, then the whole deck
-with the ring running for 20 ns) instead of from power-up, searches the band
-on the whole deck (coarse 12, fine 32, 4.5026 GHz free-running), presets vi
-and the proportional filter's common mode, and closes the loop at 1 ns with
-the first sample 13.9 ps off the lock point. The proportional path takes out
-the phase error in a few cycles, and the integral path takes out the
-frequency offset over some 35 cycles (`doc/notes/loop-cpu-budget.md`). Spur
-and power are measured over the 25 cycles after settling.
+starts from a saved state instead of from power-up: the bias block settled
+alone, then the whole deck with the ring running until vbp has settled for
+five of its own time constants (36 ns at tt). It searches the band on the
+whole deck, reading each fine code over a whole reference period from a
+reference edge, so the open and closed loops agree to about 0.003 %
+(`doc/notes/loop-band-search.md`). It closes the loop by raising loop_en and
+dropping vi_preset together, with vp at dtscf's own precharge and the first
+sample aimed 25 ps from the hold node's crossing, and then runs 30 reference
+cycles, 10 for settling ahead of the 20-cycle window of lock, spur and power.
+Track stays low at closure, unlike the logic, because raising it steps the
+ring by +0.135 % through the fine DAC's filter bypass, four times what the
+proportional path holds (`doc/notes/loop-closure.md`).
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
@@ -178,12 +185,12 @@ its ring bench at ff, -40 C ran through with the deck's shunt conductance.
 ## 5. Open items
 
 Everything that is not met or not built yet stands in `signoff/pending` with
-its reason. The loop locks at tt but not yet at ss and ff, and the loop bench
-takes about 22 CPU minutes at tt against 15 for a bench job. The model's
+its reason. The loop locks at tt but not yet at ss, where it slews, or at ff,
+where its held run stalls the time step at the kick's release. The loop,
+model and ring jobs run over 15 CPU minutes at some corners. The model's
 bandwidth, margin and jitter rows are not met, since the loop's gains still
-follow the passives, the process and the temperature; the switched-capacitor
-ring current, the triode pump degeneration, the fine DAC summed at vss and the
-1.8 coarse bank are drawn and run as blocks but are not yet in the core,
-because together they move rows that are met today. lockdet is not yet in
-the core. The logic's OpenROAD flow and two of the four planted faults are
-not built yet.
+follow the passives, the process and the temperature. The switched-capacitor
+ring current, the fine DAC summed at vss, the 1.8 coarse bank and the triode
+pump degeneration are not built (`doc/notes/unmerged-references.md`).
+lockdet is not yet in the core. The logic's OpenROAD flow and two of the four
+planted faults are not built yet.
