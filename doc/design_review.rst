@@ -361,8 +361,9 @@ The findings are listed below.
      - serious
      - Open. DR-31's gain centring, closure only within 11.5 MHz and DR-37's
        count of closures, none of them built.
-     - The model bench's cold start and ramp at ss, which reach no lock and
-       print 9999 (model, single run).
+     - The model bench's cold start at ss, which reaches no lock and prints
+       9999, while its ramps at ss lock and pass (sign-off run of 726a77d,
+       model), a result that turns on small changes of the measured gains.
    * - DR-35
      - The logic bench's plant with a fine step of 0.19 to 0.20 % locks after
        4.57 to 4.67 us at N = 17, 19 and 20 (run). No single GAIN value serves

@@ -49,37 +49,36 @@ corner to `build/signoff/ardsample/spec/table.md`.
 
 The rows of the specification are listed below with the best figure of the
 present design. "Sign-off run" is the clean-clone `signoff run` of commit
-615ac7f (schematic), whose ring bench at ff, -40 C ran out of its 20-minute
-time-out after its time step stalled at 3 ps; the ring at that point comes from
-a single run of `benches/ring.py` with the deck's shunt conductance added
-(ring run, ff, -40 C). "Model run" is a single run of `benches/model.py` at each
-corner, and "logic run" the logic and reset benches.
+726a77d (schematic, and model for the model bench's rows), in which every row
+was judged and the run ended SIGNOFF FAIL only because the planted vbp
+capacitor fault's startup run at ff passed its 6-minute time-out; the time-out
+is now 12 minutes, and no cell or bench changed after that run.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| range_low | at most 4.0 GHz | 3.84 GHz (ff, 125 C), the highest; 3.82 GHz at ff, -40 C | sign-off run, ring run | met |
-| range_high | at least 5.0 GHz | 4.55 GHz (ss, -40 C), 4.63 GHz (ss, 125 C) | sign-off run | not met at ss |
-| band_overlap | at least 20 % | 100.5 % (ss, -40 C), the least | sign-off run | met |
-| fine_step | at most 0.2 % | 0.2000 % (tt, 125 C, band 13, from the DAC currents), the largest | sign-off run | met, without margin |
-| fine_monotonic | above 0 % | 0.056 % (ss, -40 C), the least | sign-off run | met |
-| fine_covers_drift | above 0 % | 1.99 % (ss), the least | sign-off run | met |
+| range_low | at most 4.0 GHz | 3.84 GHz (ff, 125 C), the highest | sign-off run | met |
+| range_high | at least 5.0 GHz | 4.55 GHz (ss, -40 C), the lowest | sign-off run | not met at ss |
+| band_overlap | at least 20 % | 100.6 % (ss, -40 C), the least | sign-off run | met |
+| fine_step | at most 0.2 % | 0.1935 % (tt, 125 C), the largest | sign-off run | met |
+| fine_monotonic | above 0 % | 0.050 % (ss, -40 C), the least | sign-off run | met |
+| fine_covers_drift | above 0 % | 1.97 % (ss), the least | sign-off run | met |
 | startup | at most 128 ns | 55.4 ns (ss), the longest | sign-off run | met |
 | startup_quiet | 0 edges | 0 at tt, ss and ff | sign-off run | met |
-| lock_tt | at most 2 ps | 0.50 ps, 360 edges in the last 20 cycles, within 1 ps after 35 cycles | sign-off run, tt | met |
-| lock | at most 2 ps | 0.50 ps (tt); 6.80 ps at ss; ff stalls in its state run | sign-off run | not met at ss and ff |
-| ref_spur | at most -35 dBc | -64.4 dBc (tt); at ss -68.6 dBc from an unlocked loop, so no figure | sign-off run | not judged at ss and ff |
+| lock_tt | at most 2 ps | 1.17 ps, 360 edges in the last 20 cycles, settled after 10 cycles | sign-off run, tt | met |
+| lock | at most 2 ps | 1.17 ps (tt); 359 of 360 edges at ss; ff stalls in its held run | sign-off run | not met at ss and ff |
+| ref_spur | at most -35 dBc | -60.3 dBc (tt); no locked loop at ss and ff, so no figure | sign-off run | not judged at ss and ff |
 | power | at most 20 mW | 5.08 mW (tt, locked, spine included) | sign-off run, tt | met |
-| phase_spacing | at most 3 ps | 1.97 ps (tt), 2.86 ps (ss), 1.61 ps (ff), 20 seeds, ring-driven | sign-off run | met |
-| loop_bandwidth | 15 to 25 MHz | 30.0 (tt), 5.9 (ss), 63.7 (ff) MHz | model run | not met |
-| phase_margin | at least 50 deg | 58.9 (tt), 65.7 (ss), 29.3 (ff) deg | model run | not met at ff |
-| loop_bandwidth_low, _high | 15 and 25 MHz | 16.8 to 35.9 (tt), 5.9 to 10.6 (ss), 43.6 to 64.6 (ff) MHz | model run | not met |
-| phase_margin_span | at least 50 deg | 55.7 (tt), 65.6 (ss), 27.9 (ff) deg | model run | not met at ff |
-| ramp_slips | 0 | 0 (tt, ff); no lock at ss | model run | not met at ss |
-| ramp_phase_error | at most 25 ps | 2.11 ps (tt), 0.49 ps (ff); no lock at ss | model run | not met at ss |
-| cold_start | at most 4 us | 3.53 us (tt), 3.52 us (ff); no lock at ss | model run | not met at ss |
-| jitter | at most 4 ps | 17.7 ps (tt), an estimate; 17.5 ps of it from the bias block | model run | not met |
-| logic_bench, logic_cases | 0 failures, 6 cases | 0 failures in 16 cases | logic run | met |
-| logic_reset | 0 unknown outputs | 0 | logic run | met |
+| phase_spacing | at most 3 ps | 2.86 ps (ss), the largest, 20 seeds, ring-driven | sign-off run | met |
+| loop_bandwidth | 15 to 25 MHz | 30.1 (tt), 5.9 (ss), 63.8 (ff) MHz | sign-off run, model | not met |
+| phase_margin | at least 50 deg | 58.7 (tt), 63.5 (ss), 29.1 (ff) deg | sign-off run, model | not met at ff |
+| loop_bandwidth_low, _high | 15 and 25 MHz | 15.7 to 36.7 (tt), 5.9 to 11.9 (ss), 43.9 to 64.4 (ff) MHz | sign-off run, model | not met |
+| phase_margin_span | at least 50 deg | 28.2 deg (ff), the least | sign-off run, model | not met at ff |
+| ramp_slips | 0 | 0 at tt, ss and ff | sign-off run, model | met |
+| ramp_phase_error | at most 25 ps | 7.94 ps (ss), the largest | sign-off run, model | met |
+| cold_start | at most 4 us | 3.50 us (tt, ff); no lock at ss | sign-off run, model | not met at ss |
+| jitter | at most 4 ps | 17.8 ps (tt), an estimate; 17.6 ps of it from the bias block | sign-off run, model | not met |
+| logic_bench, logic_cases | 0 failures, 6 cases | 0 failures in 16 cases | sign-off run | met |
+| logic_reset | 0 unknown outputs | 0 | sign-off run | met |
 | model_agreement, flow rows | | not built | | pending |
 
 The loop's bandwidth follows from gains that were trimmed on the transistor
@@ -144,28 +143,28 @@ with `make logic`, and the fully behavioural stand-in loop with
 
 The CPU time of each bench job (one bench at one corner) is given below, as
 each job printed it (sim_cpu_s, ngspice's CPU time on one core) in the
-clean-clone sign-off run of commit 0b3b4ea on eight cores, with other
-simulations on the machine. That run took 31 minutes of wall time and about
-158 CPU minutes, the planted faults' runs included, and ended SIGNOFF OPEN.
+clean-clone sign-off run of commit 726a77d on eight cores, with no other
+simulation on the machine. That run took 46 minutes of wall time and about 254
+CPU minutes over its bench jobs, the planted faults' runs not counted, against
+the 200 of the budget. The machine ran slow that day: the startup bench, whose
+cells and deck have not changed, took 150 CPU s at tt against 71 s in the run
+of 0b3b4ea, so every figure below is about 1.4 to 2 times that run's.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 18.9 min (1133 s) | 16.5 min (988 s) | under 1 min, stalled in its state run |
-| ring, -40 C | 10.1 min (605 s) | 6.9 min (416 s) | 13.9 min (835 s) |
-| ring, 125 C | 9.3 min (556 s) | 6.8 min (408 s) | 9.3 min (560 s) |
-| drift | 5.6 min (334 s) | 4.5 min (267 s) | 4.7 min (281 s) |
-| startup | 1.2 min (71 s) | 1.5 min (88 s) | 1.4 min (85 s) |
-| spine | 5.9 min (355 s) | 5.2 min (309 s) | 7.3 min (440 s) |
-| model | 9.6 min (577 s) | 7.1 min (425 s) | 8.7 min (522 s) |
-| logic, reset | 0.2 min (10 s), no corner | | |
+| loop | 20.4 min (1225 s) | 21.1 min (1268 s), not locked | under 1 min, stalled in its held run |
+| ring, -40 C | 17.7 min (1063 s) | 13.6 min (813 s) | 25.4 min (1523 s) |
+| ring, 125 C | 16.7 min (1000 s) | 12.7 min (762 s) | 17.0 min (1020 s) |
+| drift | 11.2 min (670 s) | 8.2 min (493 s) | 8.6 min (513 s) |
+| startup | 2.5 min (151 s) | 2.7 min (163 s) | 2.5 min (149 s) |
+| spine | 11.8 min (711 s) | 10.0 min (602 s) | 13.0 min (777 s) |
+| model | 15.7 min (944 s) | 9.1 min (548 s) | 13.6 min (814 s) |
+| logic, reset | 0.2 min (15 s), no corner | | |
 
-The loop bench is over its 15 minutes at tt and ss. Its closed-loop run takes
-about 4.2 CPU seconds a simulated nanosecond at 50 steps a ring cycle over
-some 550 BSIM-CMG devices, and it runs 60 cycles after closure, because the
-closed loop runs 0.05 to 0.09 % faster than the open-loop runs predict, so vi
-starts off its target. The same run repeated the loop, spine, startup and
-model figures of the table above (lock_error_ps 0.50 at tt, 6.80 at ss), and
-its ring bench at ff, -40 C ran through with the deck's shunt conductance.
+The loop, ring and model jobs are over their 15 minutes at some corners, and
+the whole run over its 200 CPU minutes; all are listed in `signoff/pending`.
+The loop's closed-loop run is 124 ns at 50 steps a ring cycle over some 550
+BSIM-CMG devices, and the ring decks at ff stall at 3 ps and rerun at 2 ps.
 
 ## 4. Repository
 
