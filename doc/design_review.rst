@@ -459,16 +459,16 @@ The findings are listed below.
      - startup_quiet at both crossings, not built. The startup bench runs at
        tt, ss and ff only.
    * - DR-44
-     - The pending list, the README and this table said that the
+     - The pending list, the README and this table gave figures for the
        switched-capacitor ring current, the triode pump servo and the gated
-       header filter had been drawn and run, with figures, although no commit
-       holds any of them, and two rows of this table contradicted each other.
+       header filter as if they existed, although no commit held any of them,
+       and two rows of this table contradicted each other.
      - serious
-     - Such lines say not built until the cell and its run are committed. The
-       pending list and rows DR-16, DR-17 and DR-20 now say so, and rows
-       DR-27 and DR-28 now agree with DR-19. README.md (sections 2 and 5) and
-       ``doc/ctrl.rst`` (reference watch) still describe these circuits as
-       present.
+     - Fixed. Such lines say not built until the cell and its run are
+       committed. The pending list, README.md, ``doc/ctrl.rst`` and rows
+       DR-16, DR-17 and DR-20 now say so, rows DR-27 and DR-28 agree with
+       DR-19, and the two later attempts kept out of the tree are described
+       as such (doc/notes/unmerged-references.md).
      - No test or bench. The pending list is to be read against the tree at
        each review.
    * - DR-45
