@@ -52,7 +52,9 @@ present design. "Sign-off run" is the clean-clone `signoff run` of commit
 726a77d (schematic, and model for the model bench's rows), in which every row
 was judged and the run ended SIGNOFF FAIL only because the planted vbp
 capacitor fault's startup run at ff passed its 6-minute time-out; the time-out
-is now 12 minutes, and no cell or bench changed after that run.
+is now 12 minutes, and no cell or bench changed after that run. The clean-clone
+run of 821a974, with that time-out, repeated every figure and ended SIGNOFF
+OPEN with both planted faults caught.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
