@@ -80,7 +80,7 @@ def span_pass(ctx, bands, flat_band):
     plan, stop = span_plan(bands)
     coarse = [(0.0, plan[0][0])] + [(change, band) for band, _, change, _ in plan[1:]]
     fine = [(0.0, plan[0][1])] + [(change, code) for _, code, change, _ in plan[1:]]
-    data = ring.simulate(ctx, "spans", coarse=coarse, fine=fine, track=[(0.0, 0)],
+    data = ring.simulate(ctx, "spans", largest=ring.NEAR_STEP, coarse=coarse, fine=fine, track=[(0.0, 0)],
                          vi=[(0.0, ring.VI_MID)], stop=stop)
     level = ring.level_of(data)
     values = {(band, code): ring.window_frequency(data, start, start + WINDOW, level)
@@ -88,8 +88,8 @@ def span_pass(ctx, bands, flat_band):
     spans = {band: (values[band, 0], values[band, 63]) for band in bands}
 
     stop = ring.START + FLAT_WINDOW
-    flat = ring.simulate(ctx, "flat", coarse=[(0.0, flat_band)], fine=[(0.0, 32)], track=[(0.0, 0)],
-                         vi=[(0.0, ring.VI_MID)], stop=stop, flat_bias=True)
+    flat = ring.simulate(ctx, "flat", largest=ring.NEAR_STEP, coarse=[(0.0, flat_band)], fine=[(0.0, 32)],
+                         track=[(0.0, 0)], vi=[(0.0, ring.VI_MID)], stop=stop, flat_bias=True)
     f_flat = ring.window_frequency(flat, ring.START, stop, ring.level_of(flat))
     return spans, f_flat
 

@@ -9,7 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import bias  # noqa: E402
 from ardsample import measure, spice  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -17,7 +19,8 @@ from ardsample import measure, spice  # noqa: E402
 # ---------------------------------------------------------------------------
 CORNER       = "tt"        # standalone default; signoff passes its own header
 MAX_STEP     = 3e-12       # 50 points a cycle at the fastest band
-RETRY_STEPS  = [3e-12, 2e-12, 1e-12]  # ASAP7 decks can stall at one step and pass at a finer one
+NEAR_STEP    = 3.7e-12     # 50 points a cycle at 5.4 GHz, for runs in the bands near 4.0 to 5.0 GHz
+RETRY_STEPS  = [3.7e-12, 3e-12, 2e-12, 1e-12]  # ASAP7 decks can stall at one step and pass at a finer one
 EDGE         = 20e-12      # code and control edges
 KICK_END     = 0.25e-9     # kick released, ring starting in its differential mode
 START        = 1.2e-9      # first code applied after the start-up
@@ -29,10 +32,11 @@ SPAN_SETTLE  = 1.3e-9      # span pass, a full-scale fine step or a band change
 STEP_SETTLE  = 1.1e-9      # step pass, a one-code step, to about 1 % of the step
 JUMP_SETTLE  = 1.6e-9      # step pass, a band change or a jump of 14 or 15 codes
 FIRST_STEP   = 8e-9        # earliest step window, past the ring's start-up tail
-STEP_CODES   = (0, 15, 31, 47, 62)  # lower code of each step measured in frequency
+STEP_CODES   = (0, 31, 62)  # lower code of each step measured in frequency; the carries come from the DAC currents
 CARRY_BEFORE = 2.0e-9      # carry run, time at the old code
 CARRY_AFTER  = 6e-9        # carry run, time watched after the step
 CARRY_WINDOW = 4           # cycles averaged for each carry frequency point
+CARRY_CODES  = (31,)       # the largest carry; the others are in the DAC currents
 VI_MID       = 0.35
 VI_LOW       = 0.15
 VI_HIGH      = 0.55
@@ -59,7 +63,25 @@ Nn_pump_i ibias_i ibias_i vss vss nmos_lvt nfin=2 l=42n"""
 
 FLAT_BIAS = """* fixed I_unit, no temperature coefficient
 Iunit   vbp 0 10u
-Np_unit vbp vbp vdd vdd pmos_lvt nfin=1 l=42n"""
+Np_unit vbp vbp vdd vdd pmos_lvt nfin=10 l=42n"""
+
+# One fin with its drain on vbp reads the diode's current per fin, one with its drain
+# on the ring's vr the header's. Their ratio is the header's share of its diode current.
+PROBES = """* header probes
+Eunit   unit_drain 0 vbp 0 1
+Np_unit_probe unit_drain vbp vdd vdd pmos_lvt nfin=1 l=42n
+Ehead   head_drain 0 xvco.vr 0 1
+Np_head_probe head_drain vbp vdd vdd pmos_lvt nfin=1 l=42n"""
+
+STATES = {}
+
+
+def bias_start(ctx):
+    """.ic lines of the settled bias block, once for each header."""
+    key = str(ctx.header)
+    if key not in STATES:
+        STATES[key] = bias.settled_state(ctx, "bias_state")
+    return "\n".join(STATES[key])
 
 
 def pwl(changes, initial, vdd, scale=True):
@@ -83,15 +105,16 @@ def bus_sources(prefix, width, schedule, vdd):
     return "\n".join(lines)
 
 
-def deck(ctx, coarse, fine, track, vi, stop, output, flat_bias=False, step=None):
+def deck(ctx, coarse, fine, track, vi, stop, output, flat_bias=False, step=None, start=""):
     """Bias, ring_vco and its real loads; coarse, fine and vi are lists of (time, value).
 
-    flat_bias replaces the bias block by a fixed I_unit into a diode, for the uncompensated drift."""
+    flat_bias replaces the bias block by a fixed I_unit into a diode, for the uncompensated drift.
+    start holds .ic lines for the bias block; without them it runs on its start-up resistors."""
     vdd = ctx.vdd
     step = MAX_STEP if step is None else step
     vi_source = pwl(vi[1:], vi[0][1], vdd, scale=False)
     track_source = pwl(track[1:], track[0][1], vdd)
-    probes = " ".join(f"v({name})" for name in PHASES) + " v(xvco.vr) v(vbp) i(vring)"
+    probes = " ".join(f"v({name})" for name in PHASES) + " v(xvco.vr) v(vbp) i(vring) i(eunit) i(ehead)"
     return ctx.include("ring_vco") + f"""
 * supplies and reference
 Vdd     vdd    0 {vdd}
@@ -103,6 +126,8 @@ Vnsel1  nsel1  0 {vdd}
 Vnsel0  nsel0  0 0
 
 {FLAT_BIAS if flat_bias else BIAS}
+{start}
+{PROBES}
 
 * loop inputs held
 Vvp_p   vp_p 0 {vdd - VP_OFFSET}
@@ -137,13 +162,17 @@ wrdata {output} {probes}
 """
 
 
-def simulate(ctx, name, **kwargs):
-    """Run one deck; a time-step failure is retried with a finer maximum step."""
+def simulate(ctx, name, largest=MAX_STEP, **kwargs):
+    """Run one deck at largest or the next finer step; a time-step failure is retried finer."""
     output = f"{name}.txt"
-    steps = [step for step in RETRY_STEPS if step <= MAX_STEP]
+    steps = [step for step in RETRY_STEPS if step <= largest]
     for step in steps:
         try:
-            spice.run(deck(ctx, output=output, step=step, **kwargs), ctx.folder, name)
+            start = bias_start(ctx)
+            if kwargs.get("flat_bias"):
+                # the flat deck's operating point does not converge without vbp's start value
+                start = "\n".join(line for line in start.splitlines() if line.startswith(".ic v(vbp)="))
+            spice.run(deck(ctx, output=output, step=step, start=start, **kwargs), ctx.folder, name)
             break
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or step == steps[-1]:
@@ -152,7 +181,7 @@ def simulate(ctx, name, **kwargs):
 
             # the same corner stalls again in the next deck, so later decks start finer
             RETRY_STEPS.remove(step)
-    return measure.read_wrdata(Path(ctx.folder) / output, PHASES + ["vr", "vbp", "iring"])
+    return measure.read_wrdata(Path(ctx.folder) / output, PHASES + ["vr", "vbp", "iring", "iunit", "ihead"])
 
 
 # ---------------------------------------------------------------------------
@@ -218,7 +247,16 @@ def band_pass(ctx):
     values = [window_frequency(data, start, stop, level) for start, stop in windows]
     power = [measure.average_power(data["time"], -data["iring"], ctx.vdd, start, stop)
              for start, stop in windows[:32]]
-    return np.array(values[:32]), values[32], values[33], np.array(power)
+    return np.array(values[:32]), values[32], values[33], np.array(power), header_ratio(data, *windows[33])
+
+
+def header_ratio(data, start, stop):
+    """Header current per fin against the vbp diode's, over one window that may end with the run."""
+    stop = min(stop, data["time"][-1])
+    diode = abs(window_mean(data, "iunit", start, stop))
+    if not diode > 0:
+        raise BenchError("the vbp diode probe carries no current")
+    return abs(window_mean(data, "ihead", start, stop)) / diode
 
 
 def carry_run(ctx, band, old, steps):
@@ -226,7 +264,7 @@ def carry_run(ctx, band, old, steps):
     if not np.isfinite(steps[old]):
         raise BenchError(f"fine step at code {old} is not a number: {steps[old]!r}")
     stop = CARRY_BEFORE + CARRY_AFTER
-    data = simulate(ctx, f"carry_band{band}_{old}", coarse=[(0.0, band)],
+    data = simulate(ctx, f"carry_band{band}_{old}", largest=NEAR_STEP, coarse=[(0.0, band)],
                     fine=[(0.0, old), (CARRY_BEFORE, old + 1)], track=[(0.0, 1)],
                     vi=[(0.0, VI_MID)], stop=stop)
     level = level_of(data)
@@ -292,7 +330,8 @@ def step_pass(ctx, bands, in_use):
             coarse.append((change, band))
         if code != fine[-1][1]:
             fine.append((change, code))
-    data = simulate(ctx, "steps", coarse=coarse, fine=fine, track=[(0.0, 0)], vi=[(0.0, VI_MID)], stop=stop)
+    data = simulate(ctx, "steps", largest=NEAR_STEP, coarse=coarse, fine=fine, track=[(0.0, 0)],
+                    vi=[(0.0, VI_MID)], stop=stop)
     level = level_of(data)
     windows = {}
     for band, code, _, start in plan:
@@ -309,13 +348,14 @@ TOLERANCES   = [".option reltol=1e-6 vntol=1e-9 abstol=1e-13 rshunt=1e12", "* de
 
 
 def dac_deck(ctx, points, tolerance):
-    """fine_dac alone, one operating point for each (index, code, vr, vbp), track low."""
+    """fine_dac alone, one operating point for each (index, code, vr, vbp), track low; the
+    current is the one returned into vr."""
     vdd = ctx.vdd
     lines = []
     for index, code, vr, vbp in points:
         lines += [f"alter vvr = {vr:.7g}", f"alter vvbp = {vbp:.7g}"]
         lines += [f"alter vfine{bit} = {vdd * ((code >> bit) & 1):.6g}" for bit in range(6)]
-        lines += ["let current = 0", "op", "let current = -i(vdac)", f"echo dacpoint {index} $&current"]
+        lines += ["let current = 0", "op", "let current = i(vvr)", f"echo dacpoint {index} $&current"]
     sources = "\n".join(f"Vfine{bit} fine{bit} 0 0" for bit in range(6))
     return ctx.include() + f"""
 * ring levels held at their measured values
@@ -325,7 +365,7 @@ Vvbp    vbp 0 {points[0][3]:.7g}
 Vtrack  track 0 0
 {sources}
 
-Xfine fine5 fine4 fine3 fine2 fine1 fine0 track vbp vr vdd_dac fine_dac
+Xfine fine5 fine4 fine3 fine2 fine1 fine0 track vbp vr vdd_dac 0 fine_dac
 
 {tolerance}
 .control
@@ -449,7 +489,7 @@ def main():
     cpu_start = cpu_seconds()
 
     # quick pass
-    centres, f_low, f_high, power = band_pass(ctx)
+    centres, f_low, f_high, power, header = band_pass(ctx)
     if np.any(np.diff(centres) >= 0):
         raise BenchError("coarse bands are not monotonic at fine 32")
 
@@ -485,7 +525,7 @@ def main():
 
     # carries with track set, in the band nearest the design centre
     centre_band = int(np.argmin(np.abs(centres - 4.5e9)))
-    carry = max(carry_run(ctx, centre_band, old, steps[centre_band]) for old in (15, 31, 47))
+    carry = max(carry_run(ctx, centre_band, old, steps[centre_band]) for old in CARRY_CODES)
 
     # report
     for band in measured_bands:
@@ -503,6 +543,7 @@ def main():
               + " %, ring exponent " + " ".join(f"{value:.3f}" for value in exponent[band]))
     print(f"# ring_vco supply power {1e3 * power[centre_band]:.3f} mW in band {centre_band}, fine 32")
     every_exponent = np.concatenate(list(exponent.values()))
+    print(f"header_ratio = {header:.4f}")
     print(f"f_low_ghz = {f_low / 1e9:.4f}")
     print(f"f_high_ghz = {f_high / 1e9:.4f}")
     print(f"overlap_min_pct = {min(overlaps):.2f}")

@@ -10,7 +10,7 @@
 * which also sets the ring header, and move its level with the ring's activity.
 * They hang off a local copy with its own capacitor, so vbias sees one static
 * drain.
-Np_copy   bn       vbias    vdd    vdd  pmos_lvt  nfin=2  l=42n  $ 20 uA at the bias interface's 10 uA/fin
+Np_copy   bn       vbias    vdd    vdd  pmos_lvt  nfin=20 l=42n  $ 20 uA at the bias interface's 1 uA/fin
 Nn_copy   bn       bn       vss    vss  nmos_lvt  nfin=4  l=42n  $ diode, 5 uA/fin near weak inversion (gmid_tt)
 Nn_back   vbl      bn       vss    vss  nmos_lvt  nfin=4  l=42n  $ 1:1 copy back up
 Np_local  vbl      vbl      vdd    vdd  pmos_lvt  nfin=2  l=42n  $ 10 uA/fin like the bias block's diode, so vbl sits at vbias

@@ -4,10 +4,10 @@
 .subckt ring_supply vbp vp_p vp_n vi vr vdd
 
 * header base
-Np_head vr vbp vdd vdd pmos_lvt nfin=170 l=42n  $ about 1.5 mA at vr 0.34 V, twice minimum length for flicker
+Np_head vr vbp vdd vdd pmos_lvt nfin=1700 l=42n  $ 1 uA/fin like the vbp diode, saturated at ss, -40 C; twice minimum length for flicker
 
 * proportional path, tail bias
-Np_tail_ref ntail vbp vdd vdd pmos_lvt nfin=1 l=42n   $ one I_unit
+Np_tail_ref ntail vbp vdd vdd pmos_lvt nfin=10 l=42n  $ one I_unit of 10 uA
 Nn_tail_ref ntail ntail vr vr nmos_slvt nfin=16 l=42n $ 4:1 divider, low vgs keeps Np_tail_ref saturated
 Nn_tail ptail ntail vr vr nmos_slvt nfin=12 l=42n     $ 7.5 uA tail, three times the undegenerated pair's
 Nn_shift pgate ntail vr vr nmos_slvt nfin=2 l=42n     $ 1.25 uA through Rshift
@@ -28,7 +28,7 @@ Rshift pload pgate {80k*rfac}                          $ 0.1 V shift at 1.25 uA,
 Np_prop vr pgate vdd vdd pmos_slvt nfin=192 l=42n     $ 6:1 copy into vr, the output range is 6 x 7.5 uA
 
 * integral path, pair referred to vr
-Np_int_tail itail vbp vdd vdd pmos_lvt nfin=3 l=42n     $ three I_unit, output range a fixed share
+Np_int_tail itail vbp vdd vdd pmos_lvt nfin=30 l=42n    $ three I_unit, output range a fixed share
 Rint_deg itail ideg {20k*rfac}                          $ degenerates the vi side only, the vr side has no headroom
 Np_int_in vr vi ideg vdd pmos_slvt nfin=32 l=42n        $ wider than the vr side, centres the pair below vr
 Np_int_ref iy vr itail vdd pmos_slvt nfin=12 l=42n      $ takes the tail as vi rises

@@ -22,7 +22,7 @@ Xbank7 ph7 coarse4 coarse3 coarse2 coarse1 coarse0 vss coarse_bank
 
 * ring current
 Xsupply vbp vp_p vp_n vi vr vdd ring_supply
-Xfine fine5 fine4 fine3 fine2 fine1 fine0 track vbp vr vdd fine_dac
+Xfine fine5 fine4 fine3 fine2 fine1 fine0 track vbp vr vdd vss fine_dac
 
 * kick, with dummies so that every node sees the same device load
 Nn_kick_low0   ph0 kick vss vss nmos_slvt nfin=128 l=21n  $ holds ph0 low against stage 3 and the keepers

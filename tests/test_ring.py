@@ -25,7 +25,8 @@ def ring_data(profile, stop, vr=0.5, step=1 * PS):
     time = np.arange(0.0, stop + step / 2, step)
     cycles = np.concatenate(([0.0], np.cumsum(profile(time[:-1]) * step)))
     data = {"time": time, "vr": np.full(time.size, vr), "vbp": np.full(time.size, 0.3),
-            "iring": np.full(time.size, 1e-3)}
+            "iring": np.full(time.size, 1e-3), "iunit": np.full(time.size, -1e-6),
+            "ihead": np.full(time.size, -0.98e-6)}
     for k, name in enumerate(ring.PHASES):
         data[name] = 0.5 * vr * (1 + np.sin(2 * np.pi * (cycles - k / 8)))
     return data
@@ -224,7 +225,7 @@ def held(schedule, time):
     return values[np.searchsorted(times, time, side="right") - 1]
 
 
-def fake_simulate(ctx, name, coarse, fine, track, vi, stop, flat_bias=False):
+def fake_simulate(ctx, name, coarse, fine, track, vi, stop, flat_bias=False, largest=None):
     def profile(time):
         value = model(held(coarse, time), held(fine, time), held(vi, time))
         if name.startswith("carry"):
@@ -269,7 +270,7 @@ def test_ring_bench_on_a_model(monkeypatch, capsys):
 # ---------------------------------------------------------------------------
 # ring: step_plan
 # ---------------------------------------------------------------------------
-PAIR_CODES = [0, 1, 15, 16, 31, 32, 47, 48, 62, 63]
+PAIR_CODES = [0, 1, 31, 32, 62, 63]
 
 
 def test_step_plan_codes_and_directions():
@@ -290,8 +291,8 @@ def test_step_plan_settles():
     assert settles[10, 63] == pytest.approx(ring.SPAN_SETTLE)
     assert settles[11, 63] == pytest.approx(ring.JUMP_SETTLE)
     assert settles[11, 62] == pytest.approx(ring.STEP_SETTLE)
-    assert settles[11, 48] == pytest.approx(ring.JUMP_SETTLE)
-    assert settles[11, 47] == pytest.approx(ring.STEP_SETTLE)
+    assert settles[11, 32] == pytest.approx(ring.JUMP_SETTLE)
+    assert settles[11, 31] == pytest.approx(ring.STEP_SETTLE)
     assert settles[12, 0] == pytest.approx(ring.SPAN_SETTLE)
 
 
@@ -495,10 +496,10 @@ def test_fine_steps_reject_garbled_input():
     broken[10] = np.nan
     with pytest.raises(ring.BenchError):
         ring.fine_steps(good, broken)
-    with pytest.raises(ring.BenchError, match="47"):
-        ring.fine_steps({code: 0.1 for code in (0, 15, 31, 62)}, currents)
+    with pytest.raises(ring.BenchError, match="31"):
+        ring.fine_steps({code: 0.1 for code in (0, 62)}, currents)
     with pytest.raises(ring.BenchError):
-        ring.fine_steps({**good, 15: np.nan}, currents)
+        ring.fine_steps({**good, 31: np.nan}, currents)
     flat = currents.copy()
     flat[32:] = flat[31]
     with pytest.raises(ring.BenchError, match="31"):
@@ -608,3 +609,25 @@ def test_span_plan_alternates_and_settles():
     assert stop == pytest.approx(plan[-1][3] + drift.WINDOW)
 
 
+
+
+# ---------------------------------------------------------------------------
+# ring: header_ratio
+# ---------------------------------------------------------------------------
+def test_header_ratio_is_the_head_fin_over_the_diode_fin():
+    data = ring_data(steps_of([(0.0, 4.5 * GHZ)]), 4 * NS)
+    data["ihead"][data["time"] > 2 * NS] = -0.85e-6
+    assert ring.header_ratio(data, 2.5 * NS, 4 * NS) == pytest.approx(0.85, rel=1e-9)
+    assert ring.header_ratio(data, 0.5 * NS, 1.5 * NS) == pytest.approx(0.98, rel=1e-9)
+
+
+def test_header_ratio_window_may_end_with_the_run():
+    data = ring_data(steps_of([(0.0, 4.5 * GHZ)]), 4 * NS)
+    assert ring.header_ratio(data, 3 * NS, 4 * NS + 0.4 * PS) == pytest.approx(0.98, rel=1e-9)
+
+
+def test_header_ratio_rejects_a_dead_diode_probe():
+    data = ring_data(steps_of([(0.0, 4.5 * GHZ)]), 4 * NS)
+    data["iunit"][:] = 0.0
+    with pytest.raises(ring.BenchError):
+        ring.header_ratio(data, 1 * NS, 3 * NS)

@@ -70,3 +70,9 @@ A code rerun at the default tolerance can carry an error of up to a third of an 
 ## 6. The ff, -40 C job with the crossing-point phase buffers
 
 In the sign-off run of commit 615ac7f the ring bench at ff, -40 C stalled at 3 ps in its band pass, reran it at 2 ps, and then ran out of its 20-minute time-out in the step pass at 2 ps, with eight other jobs and three other simulations on the machine. The stall at 3 ps was reported at the bias block's PTAT gate node (xbias.ptat_gn). With a shunt conductance of 1 nS on every node (`.option rshunt=1e9`, as the loop, spine and lockdet decks carry) the band pass ran through at 3 ps; the step pass still stalled at 3 ps at 35 ns and ran at 2 ps. That single run (ring run, ff, -40 C, schematic) took 816 CPU s and gave f_low_ghz = 3.8229, f_high_ghz = 8.4423, overlap_min_pct = 342.64 and fine steps of 0.1116 to 0.1831 %. The bench's time-out is 30 minutes so that the job survives a loaded machine; its CPU time stays under 15 minutes in that run.
+
+## 7. Switched-capacitor bias and a cheaper step pass
+
+The bias block's switched-capacitor loops ring for about 100 ns after a start from an operating point, and the reference ripple reached the unit current at 0.6 % before the mixing fingers got their own 20 ns filter. Every ring and drift deck now starts the bias block from the last point of a 300 ns run of the block alone (benches/bias.py, settled_state), which itself starts from the operating point of a copy with each switched capacitor as its average resistor. That run costs about 85 CPU s a corner and temperature. In a deck started this way the unit current drifts by 1 % over the first 7 ns and then stays within 0.05 % (tt, -40 C), so the first step window at 8 ns is kept.
+
+To pay for it, the step pass measures three steps in frequency (0 to 1, 31 to 32 and 62 to 63) instead of five, and the carries at 7, 15, 23, 39, 47 and 55 come from the DAC currents alone. The step pass and the carry run use a 3.7 ps step (50 points a cycle at 5.4 GHz), since they only visit the bands near 4.0 to 5.0 GHz, and one carry run (31 to 32) is kept. The quick pass keeps 3 ps.

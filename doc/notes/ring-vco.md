@@ -4,7 +4,7 @@
 
 ring_vco is four pseudo-differential ring_stage cells supplied from an internal node vr, with one coarse_bank on each of the eight nodes. Stage k takes ph(k) and ph(k+4) and drives ph(k+1) and ph(k+5). Stage 3 drives ph4 and ph0, which closes the ring with the one inversion it needs, so ph(k+1) lags ph(k) by an eighth of a period. Every node swings between vss and vr.
 
-The ring current is the sum of three sources into vr: the PMOS header in ring_supply (pmos_lvt, 170 fins, l = 42n, gate vbp), the fine DAC, and the proportional and integral transconductors in ring_supply. All of them are mirrored from vbp, so the fine step and the loop gains are fixed shares of the header current in every band. The main inverters are slvt devices large enough that the header limits the speed, and vr settles near 0.34 V at tt. The lower vr leaves 0.35 V of headroom for the fine DAC and ring_supply, which have no vss pin and return all their current into vr.
+The ring current is the sum of three sources into vr: the PMOS header in ring_supply (pmos_lvt, 1700 fins, l = 42n, gate vbp, 1 uA a fin like the vbp diode), the fine DAC, and the proportional and integral transconductors in ring_supply. All of them are mirrored from vbp, so the fine step and the loop gains are fixed shares of the header current in every band. The main inverters are slvt devices large enough that the header limits the speed, and vr settles near 0.34 V at tt. The fine DAC sums its fingers at vss and returns the sum into vr through a PMOS copy (doc/notes/ring-fine-dac-vss.md); ring_supply has no vss pin and returns all its current into vr.
 
 Kick high holds ph0 at vss and pulls ph4 to vr through two nmos_slvt devices. Off dummies of the same size give every node the same device load.
 
@@ -16,12 +16,12 @@ The sizes that set the behaviour are listed below.
 |---|---|---|---|
 | ring_stage | main inverters | pmos_slvt 256, nmos_slvt 176 fins, l = 21n | speed above the header limit at vr 0.34 V |
 | ring_stage | keepers | pmos_slvt 88, nmos_slvt 64 fins | differential coupling, about a third of the main devices |
-| coarse_bank | fixed, binary | 60 fF, 4.5 fF unit to 72 fF (16 units), nmos_lvt switches 1 to 16 fins | 32 bands, higher code slower |
-| ring_supply | header | pmos_lvt 170 fins, l = 42n | base ring current |
+| coarse_bank | fixed, binary | 60 fF, 4.2 fF unit to 67.2 fF (16 units), nmos_slvt switches 13 fins a unit | 32 bands, higher code slower, switch R_on C under 2.5 ps |
+| ring_supply | header | pmos_lvt 1700 fins, l = 42n | base ring current, saturated at ss, -40 C |
 | ring_supply | proportional path | nmos_slvt pair on vp, 2.5 uA tail from vbp, 2.7:1 PMOS mirror into vr | 1.2 %/V at tt |
 | ring_supply | integral path | PMOS pair (vi against vr), tail three I_unit, 20 kOhm degeneration, 12:1 copy into vr | 1 % each way over vi 0.15 to 0.55 V |
-| fine_dac | fingers | pmos_lvt l = 280n from vbp, 1 to 32 fins, steered to a summing or a dump diode | binary, 8 LSB always on, about 1.5 uA a fin |
-| fine_dac | summing mirror | nmos_slvt 256 fins diode, 768 fins output (3:1), 10 MOhm and 20 fF filter, bypass PMOS on track | three quarters of a step slewed while tracking |
+| fine_dac | fingers | pmos_lvt l = 42n from vbp, 1 to 32 fins, steered to a summing or a dump diode at vss | binary, 8 LSB always on, 1 uA a fin |
+| fine_dac | summing mirror | nmos_slvt 16 fins diode, 80 fins output (5:1) into a 360-fin PMOS copy on vr, 5 MOhm and 100 fF filter, bypass NMOS on track | an LSB returns 5 uA into vr |
 | ring_vco | kick | nmos_slvt 128 fins on ph0 (to vss) and ph4 (from vr), dummies on the other nodes | differential start |
 
 ## 3. Measured performance

@@ -1,0 +1,64 @@
+# Bias: switched-capacitor ring current reference
+
+## 1. Design
+
+The ring unit current is now set by two switched capacitors clocked by the reference, so it goes as C f_ref V and no longer follows the resistors' spread. Each capacitor is taken through its two non-overlapping phases (phase1 connects it to the loop's node, phase2 empties it to vss), so its average current is C V f_ref.
+
+| Loop | V across the switched capacitor | Capacitor | Current at tt, 25 C |
+|---|---|---|---|
+| VGS | VGS of Nn_ctat_a (nmos_lvt, 0.5 uA/fin) | Cctat_s, 36 fF | 2 uA |
+| PTAT | n VT ln 8 of the 8:1 pair Nn_ptat_a, Nn_ptat_b | Cptat_s, 121 fF | 2 uA |
+
+In the VGS loop a source follower (Nn_ctat_b) holds ctat_src at the gate voltage of Nn_ctat_a and refills the capacitor within each phase. Its dip when the capacitor connects is held under 10 % by Cctat_h and filtered for the mirror gates by Rctat_f and Cctat_f, which carry no DC current. The PTAT loop is the earlier constant-gm loop with an 8:1 ratio and a switched capacitor in place of its resistor.
+
+Forty unit fingers of 1 uA at 25 C copy the two loops into the vbp diode, four on the PTAT loop and thirty-six on the VGS loop at present (section 5). The diode is forty fins at 1 uA/fin, so the header and every vbp mirror work at that density (doc/notes/ring-header-saturation.md). The pump bias currents are plain copies of vbp (4 and 2 fins), so the pumps follow the same V mix as the ring and the 18/N scaling from nsel is gone. nsel2 to nsel0 stay on the pin list, unused, so no assembly changed.
+
+## 2. Supply slope
+
+Every path from vdd into the unit current was found and cut in turn with a DC copy of the block (each switched capacitor as its average resistor) swept from 0.665 to 0.735 V. The unit current moved 41 % per volt at tt, 25 C with plain PMOS mirrors in both loops, because the mixing fingers copy Nn_ctat_a, and Np_ctat_a's drain-source voltage followed vdd while its diode's did not. Longer mirrors (l = 84n, then 280n) left it at 42 % per volt: the ratio error comes from drain-induced barrier lowering that does not fall with length in these models. A cascode on Nn_ctat_a with its gate on ctat_gp, meant to cancel the PMOS error with the NMOS one, overshot to -66 to -98 % per volt and failed at ss, -40 C.
+
+The block now holds every drain that matters at a fixed voltage:
+
+| Path | Remedy |
+|---|---|
+| both loops' PMOS mirrors | low-voltage cascodes on both sides, gates at lv_g; the mirrors work at the VSG difference of a 32:1 density ratio (Np_lv_d against the cascodes), about 4.5 VT, which clears the weak-inversion knee hot and leaves headroom cold |
+| Nn_ptat_b | NMOS cascode (Nn_ptat_bc), whose drain-induced barrier lowering moved the PTAT drop with vdd |
+| mixing fingers | cascode Nn_mix_cas, gate cas_g one finger VGS plus the 16:1 density difference of Nn_cas_b and the cascode |
+| cascode gate current | taken from the VGS loop's own cascoded PMOS side, not through an NMOS whose drain followed vdd |
+| start-up detectors | nmos types matched to the loop devices, so that the injectors are fully off once running |
+
+The DC copy then gives 3.4 to 4.2 % per volt at tt, ff and ss, 125 C, and 7.5 % per volt at ss, -40 C. benches/bias.py measures the same slope on the switched-capacitor block in transient (section 4).
+
+## 3. Start-up
+
+The switched capacitors carry no DC current, so an operating point alone would find both loops off. Each capacitor therefore has a resistor of its average value (Rst_ctat, Rst_ptat) beside it until the reference has run for about ten cycles: a small capacitor pumps the node run up at the reference rate, and idle, its inverse, switches the resistors out. An operating point of the block stands on the resistors and starts near its running current. At power-up the ring start row is met at tt (start_ns 44.98, see section 4).
+
+The loops' current overshoots about twice while both paths conduct and settles within 150 to 200 ns of the supply ramp. Benches that do not test the start-up (ring, drift) begin from the operating point of a copy in which each switched capacitor is its average resistor and run is held at vdd, given as .ic lines (benches/bias.py, settled_state).
+
+## 4. Reference ripple
+
+Each switched capacitor draws its charge once a reference cycle, so the loops' nodes carry a 250 MHz ripple. The first ring bench runs of the branch (commit 7af3bb8, tt, -40 and 125 C) read fine steps from 0.028 to 0.286 % while the measured ranges were an even 9.6 and 8.7 %: the unit current carried 0.67 % peak to peak of ripple, averaged over the bench's 0.45 ns windows, so two windows at different reference phases differed by more than a step. In a run of the block alone with a 1700-fin header as its load (tt, -40 C), the ripple came mainly through the cascode gate (3 mV peak to peak on cas_g and mix_d), whose current was copied from ctat_gp where the follower's refill pulses land. Feeding Np_cas through a 20 ns filter cut it to 0.155 %, and 40 ns mixing-finger filters (Rmix_c, Rmix_p) to 0.073 %. The ring bench at tt on commit 54ba895 gives the steps with these filters (doc/notes/ring-fine-dac-vss.md).
+
+## 5. Results
+
+The figures below come from benches/bias.py (schematic) on the working tree just before commit 7af3bb8. Later commits added Rlv_su, cut Cvbp from 2 to 1 pF, changed the start-up devices and added the ripple filters of section 4; these were not expected to move a DC level by more than a few millivolts, but the bias bench was not run again on them. The unit current and the pump currents are read at 0.665 V, the slope from 0.665 to 0.735 V, and the header figure in band 0 at fine 63 and vi 0.55 V with vdd at 0.665 V.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| unit current, -40 / 25 / 125 C | 40.93 / 40.20 / 38.63 uA | no start / 50.25 / 48.44 uA | 32.60 / 31.70 / 30.29 uA |
+| supply slope, -40 / 25 / 125 C | 5.09 / 5.31 / -5.79 %/V | no start / 6.20 / 8.10 %/V | 4.20 / 1.90 / -7.74 %/V |
+| ibias_p, ibias_i at 25 C | 4.14, 2.07 uA | 5.11, 2.55 uA | 3.31, 1.65 uA |
+| header share of its diode current, -40 / 125 C | 0.994 / 1.031 | 0.976 / 0.997 | 1.009 / 1.055 |
+| CPU | 630 s | 622 s | 616 s |
+
+At ss, -40 C the block never started from power-up in that run: the cascode gate lv_g is set by the VGS loop itself, so with both loops off it floated near vdd and held the cascodes off. Rlv_su (2 MOhm to vss) now holds them on; a 200 ns power-up run of the block alone then reaches vbp = 0.357 V at 150 ns at ss, -40 C.
+
+The slope of 3 % per volt is not met: the transient figures lie between -7.7 and +8.1 % per volt, against 74, 88 and 63 % per volt before (DR-59). The three attempts are those of section 2 (longer mirrors: 42 % per volt; NMOS cascode compensation: -66 to -98 % per volt; full cascoding: 3.4 to 7.5 % per volt in the DC copy, 1.9 to 8.1 % per volt in transient). The sign changes between 25 and 125 C at tt and ff, which points at a leakage path at 125 C, for example the injector Nn_su_ctat with its drain on vdd, and was not traced further.
+
+## 6. Temperature mix
+
+The drift bench (benches/drift.py, tt, ss and ff, working tree before 7af3bb8 with 4 of 40 PTAT fingers, spans and bands read from the run files because the flat-bias deck failed its operating point, since fixed) gave a drift of -1.84 to -2.50 % at tt (bands 6 to 16), -2.26 to -2.86 % at ss (bands 4 to 12) and -1.66 to -2.42 % at ff (bands 7 to 18), all slower when hot. One PTAT finger moves the ring by about 1.1 % over -40 to 125 C, so two fingers were moved, to 6 of 40. The drift now varies by under 0.8 % across the bands in use at each corner, against 5.6 % between bands 0 and 15 with the narrow coarse switches (DR-60), so the n VT ln 8 share was not made to follow the coarse code.
+
+With 6 of 40 PTAT fingers the drift bench at tt (signoff sim, cells of commit 44a3829, 355.7 CPU s) gives a drift of +0.04 to +0.68 % in bands 6 to 15 (drift_pct = 0.675, fine_margin_pct = 7.81) against +2.36 % with a flat unit current in band 10. At ss (same cells, 480 CPU s) it gives drift_pct = 0.875 and fine_margin_pct = 6.653, against 3.235 % with a flat unit current. The ff corner was not run with six fingers.
+
+The 4-finger runs give the ring's frequency at fine 32 in band 10 as 4.590, 4.219 and 4.733 GHz at -40 C (tt, ss, ff) and 4.491, 4.122 and 4.634 GHz at 125 C, a fixed-code spread of 1.12 over the three corners at each temperature.
