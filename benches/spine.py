@@ -212,6 +212,11 @@ def single_deck(ctx, coarse, fine, stop, output, step, start=0.0, state=None):
     spine_text = (spice.ROOT / "cells/spine.sp").read_text()
     probes = [f"v({net})" for net in ring_nets("s0")] + ["v(xvco_s0.vr)"]
     lines = [ctx.include("ring_vco"), ""] + supplies(vdd)
+
+    # Start the bias block settled, as the ring bench does. From its operating point it runs
+    # on its start-up resistors for the whole bench, which follow rfac where the switched
+    # capacitors follow cfac, so the unit current would be about 24 % low at ss and 38 % high at ff.
+    lines += [ring.bias_start(ctx)]
     lines += [f"Vkick kick 0 pwl(0 {vdd} {ring.KICK_END - ring.EDGE:.6e} {vdd} {ring.KICK_END:.6e} 0)",
               ring.bus_sources("coarse", 5, coarse, vdd), ring.bus_sources("fine", 6, fine, vdd), ""]
     lines += ring_copy("s0") + buffer_lines("s0", [nominal(pb)] * PHASES)
