@@ -41,19 +41,22 @@ Each switched capacitor draws its charge once a reference cycle, so the loops' n
 
 ## 5. Results
 
-The figures below come from benches/bias.py (schematic) on the working tree just before commit 7af3bb8. Later commits added Rlv_su, cut Cvbp from 2 to 1 pF, changed the start-up devices and added the ripple filters of section 4; these were not expected to move a DC level by more than a few millivolts, but the bias bench was not run again on them. The unit current and the pump currents are read at 0.665 V, the slope from 0.665 to 0.735 V, and the header figure in band 0 at fine 63 and vi 0.55 V with vdd at 0.665 V.
+The figures below come from `python3 benches/bias.py --corner X` (schematic) on the cells of commit 845b72b, one run a corner with the process, passives and temperatures listed. The unit current and the pump currents are read at 0.665 V after a power-up, the slope from a step of vdd from 0.665 to 0.735 V, and the header figure in band 0 at fine 63 and vi 0.55 V with vdd at 0.665 V. The CPU time is that of the whole run with eight to ten other simulations on the machine.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| unit current, -40 / 25 / 125 C | 40.93 / 40.20 / 38.63 uA | no start / 50.25 / 48.44 uA | 32.60 / 31.70 / 30.29 uA |
-| supply slope, -40 / 25 / 125 C | 5.09 / 5.31 / -5.79 %/V | no start / 6.20 / 8.10 %/V | 4.20 / 1.90 / -7.74 %/V |
-| ibias_p, ibias_i at 25 C | 4.14, 2.07 uA | 5.11, 2.55 uA | 3.31, 1.65 uA |
-| header share of its diode current, -40 / 125 C | 0.994 / 1.031 | 0.976 / 0.997 | 1.009 / 1.055 |
-| CPU | 630 s | 622 s | 616 s |
+| unit current, -40 / 25 / 125 C | 40.86 / 40.17 / 38.86 uA | 50.26 / 50.06 / 48.94 uA | 32.55 / 31.65 / 30.67 uA |
+| supply slope, -40 / 25 / 125 C | 5.37 / 5.14 / 10.00 %/V | 11.00 / 8.71 / 11.02 %/V | 3.88 / 4.26 / 10.77 %/V |
+| ibias_p, ibias_i at 25 C | 4.134, 2.067 uA | 5.090, 2.545 uA | 3.299, 1.649 uA |
+| header share of its diode current, -40 / 125 C | 0.994 / 1.030 | 0.976 / 0.997 | 1.009 / 1.054 |
+| vr in the header run, -40 / 125 C | 0.363 / 0.336 V | 0.403 / 0.389 V | 0.329 / 0.287 V |
+| CPU | 1098 s | 1080 s | 1127 s |
 
-At ss, -40 C the block never started from power-up in that run: the cascode gate lv_g is set by the VGS loop itself, so with both loops off it floated near vdd and held the cascodes off. Rlv_su (2 MOhm to vss) now holds them on; a 200 ns power-up run of the block alone then reaches vbp = 0.357 V at 150 ns at ss, -40 C.
+The unit current follows cfac (50.06 uA at ss against 40.17 uA at tt, a ratio of 1.246 for a cfac of 1.15 and the ss process) and falls by 4.9 % at tt from -40 to 125 C. The pump currents lie 1.7 to 4.2 % above a tenth and a twentieth of the unit current (4 and 2 fins against 40), as their drains sit lower than vbp. At ss, -40 C the block now starts from power-up, which it did not do before Rlv_su was added.
 
-The slope of 3 % per volt is not met: the transient figures lie between -7.7 and +8.1 % per volt, against 74, 88 and 63 % per volt before (DR-59). The three attempts are those of section 2 (longer mirrors: 42 % per volt; NMOS cascode compensation: -66 to -98 % per volt; full cascoding: 3.4 to 7.5 % per volt in the DC copy, 1.9 to 8.1 % per volt in transient). The sign changes between 25 and 125 C at tt and ff, which points at a leakage path at 125 C, for example the injector Nn_su_ctat with its drain on vdd, and was not traced further.
+The slope of 3 % per volt is not met at any corner. At 125 C it is near 10 to 11 % per volt at all three corners, and at tt and ff the sign no longer changes between 25 and 125 C. Note that the figure at 125 C carries an error of about 2 % per volt, because the loops ring after power-up with a period near 290 ns (tt, 125 C: 27.2, 40.2 and 38.8 uA at the first extremes) and have not settled when the 80 ns window before the step closes at 600 ns. The three attempts are those of section 2 (longer mirrors: 42 % per volt; NMOS cascode compensation: -66 to -98 % per volt; full cascoding: 3.4 to 7.5 % per volt in the DC copy, 3.9 to 11.0 % per volt in transient).
+
+The bench took 1080 to 1127 CPU s a corner, over the 900 s allowed for a bench job. Most of it goes to the three supply runs (900 ns each at a 5 ps step), which took about five minutes each.
 
 ## 6. Temperature mix
 
