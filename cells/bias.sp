@@ -38,7 +38,8 @@ Nn_dly2_b  phase2d  phase2m  vss      vss  nmos_lvt nfin=1  l=21n       $ two mi
 * stay clear of their weak-inversion knee hot and keep headroom cold.
 Np_lv_d    lv_g     lv_g     vdd      vdd  pmos_lvt nfin=1  l=84n       $ 1 uA/fin, 32 times the cascodes' density
 Nn_lv      lv_g     ctat_m   vss      vss  nmos_lvt nfin=2  l=42n       $ 1 uA from the VGS loop, filtered gate
-Rlv_su     lv_g     vss      {200k*rfac}                              $ holds the cascodes on while the loops are off; without it ss, -40 C never started
+Rlv_su     lv_g     st_lv    {200k*rfac}                              $ holds the cascodes on while the loops are off; without it ss, -40 C never started
+Nn_st_lv   st_lv    idle     vss      vss  nmos_lvt nfin=2  l=42n       $ opens once the reference runs; left on, Rlv_su let lv_g lag vdd by 14 mV over the supply range, 8 %/V of slope at 125 C
 
 * ===========================================================================
 * VGS C f_ref loop
@@ -143,7 +144,7 @@ Rsu_ptat   ptat_su  vdd      {1meg*rfac}                              $ 0.7 uA a
 Nn_sd_ptat ptat_su  ptat_gn  vss      vss  nmos_lvt nfin=4  l=42n       $ releases at a third of the running current
 Nn_su_ptat ptat_gp  ptat_su  vss      vss  nmos_lvt nfin=2  l=42n       $ pulls the slow gate node down
 Rsu_ctat   ctat_su  vdd      {1meg*rfac}                              $ 0.7 uA at most
-Nn_sd_ctat ctat_su  ctat_gn  vss      vss  nmos_lvt nfin=2  l=42n       $ releases at half the running current, so the injector carries the loop most of the way
+Nn_sd_ctat ctat_su  ctat_gn  vss      vss  nmos_lvt nfin=4  l=42n       $ releases at a third of the running current; with 2 fins ctat_su sat at 0.09 V at ff, 125 C and the injector leaked into ctat_dn
 Nn_su_ctat vdd      ctat_su  ctat_dn  vss  nmos_lvt nfin=8  l=42n       $ charges Cctat directly, the loop's slow node
 
 * ===========================================================================
@@ -188,6 +189,7 @@ Cw_run      run      vss {cwire*cfac}  $ wire load
 Cw_idle     idle     vss {cwire*cfac}  $ wire load
 Cw_st_c     st_c     vss {cwire*cfac}  $ wire load
 Cw_st_p     st_p     vss {cwire*cfac}  $ wire load
+Cw_st_lv    st_lv    vss {cwire*cfac}  $ wire load
 Cw_ibias_p  ibias_p  vss {cwire*cfac}  $ wire load
 Cw_ibias_i  ibias_i  vss {cwire*cfac}  $ wire load
 
