@@ -57,3 +57,28 @@ The figures below are from `python3 benches/spine.py --corner X` with the presen
 | sim_cpu_s                  | 414                    | 464                    | 563                    |
 
 The ring does not reach 5.0 GHz at ss, 125 C. Its highest band (band 0, fine 63, vi at mid-range) runs at 4.57 GHz, so the ss figures are at that frequency. The spacing row is met at all three corners. The duty at the taps is within 50 plus or minus 2 % at ff only, and outside it at tt and ss by up to 0.75 %. Its spread comes mostly from the mirror's mismatch, which moves the two edges of a buffer in opposite directions, and the buffer's nominal duty rose to about 51 % with the 12-fin tail. The eight buffers draw 1.25 mW at tt (2.02 mW at ff, -40 C), above the 1.0 mW of the power budget. The ff run was the only one made with the shunt of section 2. CPU times were taken with the other workers' runs on the same cores.
+
+## 4. Switched-capacitor bias
+
+With the switched-capacitor bias block the bench first ran the block from its own operating point, which stands on the start-up resistors Rst_ctat and Rst_ptat. The reference switches them out only after about eight cycles (32 ns), so the whole 6 ns settle run and the seed run saw a resistor-defined unit current. The resistors follow rfac and the switched capacitors follow 1/cfac, so at ss and ff that current is off by the factor rfac x cfac, about 24 % low at ss and 38 % high at ff (computed from the values, not run). At tt the two agree. The bench now starts the bias block from the settled state that the ring and drift benches use (benches/bias.py, settled_state), which adds about 85 CPU s a corner.
+
+The figures below come from `signoff sim signoff/ardsample.toml spine --corner X`, 20 seeds, schematic, on the cells of commit 845b72b. The tt run used the bench of 845b72b and the ss and ff runs the settled start of commit fba6971. The CPU times were taken with eight to ten other simulations on the machine.
+
+| Figure                     | tt, 25 C               | ss, 125 C              | ff, -40 C              |
+|----------------------------|------------------------|------------------------|------------------------|
+| freq_ghz (coarse, fine)    | 5.013 (5, 23)          | 5.017 (4, 45)          | 5.013 (7, 32)          |
+| spacing_error_ps           | 1.894                  | 2.622                  | 1.551                  |
+| spacing_rise_ps            | 1.833                  | 2.369                  | 1.551                  |
+| spacing_fall_ps            | 1.894                  | 2.622                  | 1.540                  |
+| spacing_tap1_ps to tap4_ps | 1.81, 1.89, 1.74, 1.81 | 2.62, 2.49, 2.29, 2.51 | 1.53, 1.55, 1.44, 1.48 |
+| buffer_spacing_error_ps    | 2.001                  | 2.573                  | 1.665                  |
+| spacing_nominal_ps         | 0.099                  | 0.125                  | 0.084                  |
+| duty_min_pct, duty_max_pct | 47.75, 52.35           | 47.26, 53.04           | 48.14, 51.90           |
+| buffer_duty_min_pct, max   | 49.88, 52.09           | 49.61, 52.48           | 49.90, 51.75           |
+| tap_swing_min_v            | 0.718                  | 0.676                  | 0.760                  |
+| settle_drift_ps            | 0.015                  | 0.009                  | 0.035                  |
+| phase_buf_power_mw (eight) | 1.231                  | 0.771                  | 2.067                  |
+| spine_power_mw             | 2.378                  | 2.376                  | 2.414                  |
+| sim_cpu_s                  | 850                    | 813                    | 898                    |
+
+The ring now reaches 5.0 GHz at ss (band 4 of 32, at_target = 1), so every corner is measured at the target frequency. The phase_spacing row is met at all three corners, with the largest figure at ss. The tap duty lies outside 50 plus or minus 2 % at every corner by up to 1.04 %, as before. The ff job came within 2 s of the 900 CPU s of a bench job on a loaded machine.
