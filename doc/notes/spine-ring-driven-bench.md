@@ -81,4 +81,4 @@ The figures below come from `signoff sim signoff/ardsample.toml spine --corner X
 | spine_power_mw             | 2.378                  | 2.376                  | 2.414                  |
 | sim_cpu_s                  | 850                    | 813                    | 898                    |
 
-The ring now reaches 5.0 GHz at ss (band 4 of 32, at_target = 1), so every corner is measured at the target frequency. The phase_spacing row is met at all three corners, with the largest figure at ss. The tap duty lies outside 50 plus or minus 2 % at every corner by up to 1.04 %, as before. The ff job came within 2 s of the 900 CPU s of a bench job on a loaded machine.
+The ring now reaches 5.0 GHz at ss (band 4 of 32, at_target = 1), so every corner is measured at the target frequency. The phase_spacing row is met at all three corners, with the largest figure at ss. The tap duty lies within 50 plus or minus 2 % at ff only and outside it at tt and ss by up to 1.04 %, as before. The ff job came within 2 s of the 900 CPU s of a bench job on a loaded machine.
