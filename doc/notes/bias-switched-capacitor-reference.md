@@ -62,6 +62,16 @@ The bench took 1080 to 1127 CPU s a corner, over the 900 s allowed for a bench j
 
 The drift bench (benches/drift.py, tt, ss and ff, working tree before 7af3bb8 with 4 of 40 PTAT fingers, spans and bands read from the run files because the flat-bias deck failed its operating point, since fixed) gave a drift of -1.84 to -2.50 % at tt (bands 6 to 16), -2.26 to -2.86 % at ss (bands 4 to 12) and -1.66 to -2.42 % at ff (bands 7 to 18), all slower when hot. One PTAT finger moves the ring by about 1.1 % over -40 to 125 C, so two fingers were moved, to 6 of 40. The drift now varies by under 0.8 % across the bands in use at each corner, against 5.6 % between bands 0 and 15 with the narrow coarse switches (DR-60), so the n VT ln 8 share was not made to follow the coarse code.
 
-With 6 of 40 PTAT fingers the drift bench at tt (signoff sim, cells of commit 44a3829, 355.7 CPU s) gives a drift of +0.04 to +0.68 % in bands 6 to 15 (drift_pct = 0.675, fine_margin_pct = 7.81) against +2.36 % with a flat unit current in band 10. At ss (same cells, 480 CPU s) it gives drift_pct = 0.875 and fine_margin_pct = 6.653, against 3.235 % with a flat unit current. The ff corner was not run with six fingers.
+With 6 of 40 PTAT fingers the drift bench at tt (signoff sim, cells of commit 44a3829, 355.7 CPU s) gives a drift of +0.04 to +0.68 % in bands 6 to 15 (drift_pct = 0.675, fine_margin_pct = 7.81) against +2.36 % with a flat unit current in band 10. At ss (same cells, 480 CPU s) it gives drift_pct = 0.875 and fine_margin_pct = 6.653, against 3.235 % with a flat unit current.
+
+The same bench was run again at all three corners on the cells of commit 845b72b (`signoff sim signoff/ardsample.toml drift --corner X`, schematic). The results are given in the following table, a positive drift being faster when hot.
+
+| Corner | Bands in use | Drift over the bands | drift_pct | fine_margin_pct | Flat unit current | CPU |
+|---|---|---|---|---|---|---|
+| tt | 6 to 15 | +0.04 to +0.68 % | 0.675 | 7.81 | +2.36 % (band 10) | 623 s |
+| ss | 4 to 11 | -0.32 to -0.88 % | 0.875 | 6.653 | +3.24 % (band 7) | 623 s |
+| ff | 7 to 18 | +1.21 to +2.00 % | 1.997 | 7.352 | +1.42 % (band 12) | 740 s |
+
+The fine_covers_drift row is met at every corner. At ff the ring at fixed codes drifts less than at tt and ss, so the six PTAT fingers overcompensate it, and the drift with the bias block exceeds the drift with a flat unit current. The ff run stalled its band pass at 3 ps and reran it at 2 ps.
 
 The 4-finger runs give the ring's frequency at fine 32 in band 10 as 4.590, 4.219 and 4.733 GHz at -40 C (tt, ss, ff) and 4.491, 4.122 and 4.634 GHz at 125 C, a fixed-code spread of 1.12 over the three corners at each temperature.
