@@ -61,7 +61,7 @@ def divider_copy(name, supply, pb_supply, buffered=True):
     lines = [f"Xpb_{name} node_{name} nodeb_{name} clk_{name} {pb_supply} 0 phase_buf"] if buffered else []
     return lines + [f"Xrep_{name} clk_{name} rep_{name} {pb_supply} 0 spine_rep",
                     f"Crep_{name} rep_{name} 0 10f",
-                    f"Xdiv_{name} clk_{name} div8_{name} {supply} 0 tspc_div8",
+                    f"Xdiv_{name} clk_{name} 0 div8_{name} {supply} 0 tspc_div8",
                     f"Cload_{name} div8_{name} 0 {LOGIC_LOAD}"]
 
 

@@ -89,7 +89,7 @@ def ring_drive(band, vdd):
               "* phase buffers into spine stand-ins, prescaler"]
     lines += [f"Xbuf{k} ph{k} ph{(k + 4) % 8} phb{k} vdd_tb vss phase_buf" for k in range(8)]
     lines += [f"Cspine{k} phb{k} vss {SPINE_LOAD_F}" for k in range(8)]
-    lines += ["Xdiv phb0 div8 vdd_tb vss tspc_div8", f"Cdiv div8 vss {DIVIDER_LOAD_F}"]
+    lines += ["Xdiv phb0 kick div8 vdd_tb vss tspc_div8", f"Cdiv div8 vss {DIVIDER_LOAD_F}"]
     return "\n".join(lines) + "\n"
 
 

@@ -113,7 +113,7 @@ def kick_deck(ctx, ring, vbp, vr_guess, running=False):
         "+ fine5 fine4 fine3 fine2 fine1 fine0 track kick vbp vp_p vp_n vi vdd vss ring_vco",
         *[f"Xbuf{k} ph{k} ph{(k + 4) % 8} phb{k} vdd vss phase_buf" for k in range(8)],
         *[f"Cspine{k} phb{k} 0 12f" for k in range(8)],
-        "Xdiv phb0 div8 vdd vss tspc_div8",
+        "Xdiv phb0 kick div8 vdd vss tspc_div8",
         "Cdiv div8 0 2f",
         *latch,
         ".options method=trap",
@@ -161,7 +161,7 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_case(name, fins_list):
+def run_case(name, fins_list, hold=True):
     corner, temp, vdd = CASES[name]
     ctx = spice.context("kick", corner=corner, temp=temp)
     if vdd is not None:
@@ -177,20 +177,21 @@ def run_case(name, fins_list):
         ring = sized_ring(ctx.folder, fins)
         try:
             waves = []
-            for running in (False, True):
+            for running in (False, True) if hold else (False,):
                 deck = f"kick_k{fins}" + ("_running" if running else "")
                 spice.run(kick_deck(ctx, ring, vbp, 0.3, running), ctx.folder, deck)
                 wave = measure.read_wrdata(Path(ctx.folder) / "kick.txt", ["ph0", "ph4", "vr", "kick"])
                 if wave["time"][-1] < release + WATCH_NS * 1e-9 * 0.99:
                     raise spice.SimulationError(f"{deck} ended at {wave['time'][-1] * 1e9:.3f} ns")
                 waves.append(wave)
-            latched, running = waves
+            latched = waves[0]
             broken, cycles, swing = latch_broken(latched["time"], latched["ph0"], latched["ph4"], latched["vr"],
                                                  release)
-            held = ring_held(running["time"], running["ph0"], running["ph4"], release)
+            held = ring_held(waves[1]["time"], waves[1]["ph0"], waves[1]["ph4"], release) if hold else None
             results[fins] = ("runs" if broken else "latched", held)
-            print(f"{name}: kick {fins} fins: {results[fins][0]} ({cycles} cycles, swing {swing:.2f} of vr), "
-                  f"ring {'held' if held else 'not held'} while kick is high", flush=True)
+            holding = "" if held is None else f", ring {'held' if held else 'not held'} while kick is high"
+            print(f"{name}: kick {fins} fins: {results[fins][0]} ({cycles} cycles, swing {swing:.2f} of vr)"
+                  f"{holding}", flush=True)
         except spice.SimulationError as failure:
             results[fins] = ("failed", False)
             print(f"{name}: kick {fins} fins: run failed ({failure})", flush=True)
@@ -201,6 +202,9 @@ def main():
     parser = argparse.ArgumentParser(description="kick size against the ring's common-mode latch")
     parser.add_argument("cases", nargs="*", help=f"any of {' '.join(CASES)}, all by default")
     parser.add_argument("--fins", default=",".join(str(fins) for fins in FINS))
+    # With tspc_div8 held in reset by kick, a ring that runs against the kick no longer
+    # clocks the prescaler, so the hold decks can be left out.
+    parser.add_argument("--latch-only", action="store_true", help="run the latch decks alone")
     args = parser.parse_args()
     fins_list = [int(fins) for fins in args.fins.split(",")]
     unknown = [name for name in args.cases if name not in CASES]
@@ -209,14 +213,15 @@ def main():
     args.cases = args.cases or list(CASES)
     smallest, holding = {}, {}
     for name in args.cases:
-        results = run_case(name, fins_list)
+        results = run_case(name, fins_list, hold=not args.latch_only)
         running = [fins for fins, result in results.items() if result[0] == "runs"]
         held = [fins for fins, result in results.items() if result[1]]
         smallest[name] = min(running) if running else None
         holding[name] = min(held) if held else None
     for name in args.cases:
         print(f"smallest_kick_{name} = {smallest[name] if smallest[name] is not None else 'none'}")
-        print(f"smallest_hold_{name} = {holding[name] if holding[name] is not None else 'none'}")
+        if not args.latch_only:
+            print(f"smallest_hold_{name} = {holding[name] if holding[name] is not None else 'none'}")
     print(f"sim_cpu_s = {cpu_seconds():.1f}")
     return 0 if all(fins is not None for fins in smallest.values()) else 1
 

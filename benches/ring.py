@@ -149,7 +149,7 @@ Xvco {" ".join(PHASES)} coarse4 coarse3 coarse2 coarse1 coarse0
 Xiso    ph0 ph4 vbuf_p vbuf_n vbp vdd vss isobuf
 Csam_p  vbuf_p 0 5f
 Csam_n  vbuf_n 0 5f
-Xdiv    phb0 div8 vdd vss tspc_div8
+Xdiv    phb0 kick div8 vdd vss tspc_div8
 Cdiv    div8 0 2f
 
 .option method=trap rshunt=1e9

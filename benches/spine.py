@@ -180,7 +180,7 @@ def spine_lines(seed, spine_text, rng, sigmas):
     ports = [f"phb{k}_s{seed}" for k in range(PHASES)] + tap_names(seed)
     return [spine_copy(spine_text, seed, rng, sigmas),
             f"Xspine_s{seed} {' '.join(ports)} vdd_sp 0 spine_s{seed}",
-            f"Xdiv_s{seed} phb0_s{seed} div8_s{seed} vdd_div 0 tspc_div8",
+            f"Xdiv_s{seed} phb0_s{seed} kick div8_s{seed} vdd_div 0 tspc_div8",
             f"Cdiv_s{seed} div8_s{seed} 0 {LOGIC_LOAD}"]
 
 

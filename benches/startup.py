@@ -112,7 +112,7 @@ Xvco {" ".join(PHASES)} coarse4 coarse3 coarse2 coarse1 coarse0
 + fine5 fine4 fine3 fine2 fine1 fine0 track kick vbp vp_p vp_n vi vdd vss ring_vco
 {chr(10).join(f"Xbuf{k} ph{k} ph{(k + 4) % 8} phb{k} vdd vss phase_buf" for k in range(8))}
 {chr(10).join(f"Cspine{k} phb{k} 0 12f" for k in range(8))}
-Xdiv    phb0 div8 vdd vss tspc_div8
+Xdiv    phb0 kick div8 vdd vss tspc_div8
 Cdiv    div8 0 2f
 
 .tran {step:.3e} {LIMIT:.4e} 0 {step:.3e}

@@ -42,7 +42,7 @@ Xphase_buf4 ph4 ph0 phb4 vdd vss phase_buf
 Xphase_buf5 ph5 ph1 phb5 vdd vss phase_buf
 Xphase_buf6 ph6 ph2 phb6 vdd vss phase_buf
 Xphase_buf7 ph7 ph3 phb7 vdd vss phase_buf
-Xdiv8       phb0 div8 vdd vss tspc_div8
+Xdiv8       phb0 kick div8 vdd vss tspc_div8
 Xspine      phb0 phb1 phb2 phb3 phb4 phb5 phb6 phb7 tap1_ph0 tap1_ph1 tap1_ph2 tap1_ph3 tap1_ph4
 + tap1_ph5 tap1_ph6 tap1_ph7 tap2_ph0 tap2_ph1 tap2_ph2 tap2_ph3 tap2_ph4 tap2_ph5 tap2_ph6 tap2_ph7
 + tap3_ph0 tap3_ph1 tap3_ph2 tap3_ph3 tap3_ph4 tap3_ph5 tap3_ph6 tap3_ph7 tap4_ph0 tap4_ph1 tap4_ph2

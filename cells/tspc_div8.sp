@@ -1,12 +1,12 @@
 * ---------------------------------------------------------------------------
 * tspc_div8.sp : TSPC divide-by-8 prescaler with state keepers
 * ---------------------------------------------------------------------------
-.subckt tspc_div8 clk div8 vdd vss
+.subckt tspc_div8 clk rst div8 vdd vss
 
 * Three ripple divide-by-2 stages, each a nine-device TSPC flip-flop whose
 * inverted output feeds its own data input. Every node is driven or
 * precharged once a clock period, so a stage leaves any power-up state
-* within two clock edges and no reset is needed.
+* within two clock edges.
 
 * A stopped clock leaves q floating while the clock is low, and b (and in
 * stage 1 also a) while it is high. Weak keepers hold each of them at the
@@ -14,13 +14,22 @@
 * fights a driver in steady state. Without them, off-state leakage of the
 * slvt devices at ss, 125 C lifts q1 to mid-rail and stage 2 runs as a ring.
 
+* reset
+* rst (the ring's kick) turns the second clock inverter into a NOR, so clki
+* stays low whatever phb0 does, and pulls every q low. With clki low each
+* stage sits in its precharge phase, b is high and both q drivers are off,
+* so the pull-downs meet only the weak keepers. div8 is high in reset and
+* falls at the first rising phb0 edge after it.
+
 * clock input buffer
 * phb0 also feeds the spine, so the divider shows it only one small gate to
 * keep phase 0 loaded like the other seven phases.
 Np_clkb    clkb   clk    vdd    vdd  pmos_lvt   nfin=1 l=21n  $ minimum load on phb0, about 0.1 fF
 Nn_clkb    clkb   clk    vss    vss  nmos_lvt   nfin=1 l=21n  $ minimum load on phb0, about 0.1 fF
-Np_clki    clki   clkb   vdd    vdd  pmos_lvt   nfin=2 l=21n  $ drives the 10 clock fins of stage 1
+Np_rclk    rclk   rst    vdd    vdd  pmos_lvt   nfin=8 l=21n  $ four times Np_clki, the rising clki edge slows by about a quarter
+Np_clki    clki   clkb   rclk   vdd  pmos_lvt   nfin=2 l=21n  $ drives the 10 clock fins of stage 1
 Nn_clki    clki   clkb   vss    vss  nmos_lvt   nfin=2 l=21n  $ equal fins balance the edges (inverter_tt)
+Nn_rclk    clki   rst    vss    vss  nmos_lvt   nfin=1 l=21n  $ holds clki low in reset, nothing fights it
 
 * ===========================================================================
 * Divide-by-2 stage 1
@@ -53,6 +62,9 @@ Rleak_a1   a1     vss    {10meg*rfac}  $ 500 times the on resistance of the driv
 Rleak_b1   b1     vdd    {10meg*rfac}  $ 500 times the on resistance of the drive
 Rleak_q1   q1     vss    {10meg*rfac}  $ 500 times the on resistance of the drive
 
+* reset
+Nn_rst1    q1     rst    vss    vss  nmos_lvt   nfin=1 l=21n  $ lvt at 21n against two rvt keepers of 42n in series
+
 * ===========================================================================
 * Divide-by-2 stage 2
 * ===========================================================================
@@ -78,6 +90,9 @@ Rleak_a2   a2     vss    {10meg*rfac}  $ as in stage 1
 Rleak_b2   b2     vdd    {10meg*rfac}  $ as in stage 1
 Rleak_q2   q2     vss    {10meg*rfac}  $ as in stage 1
 
+* reset
+Nn_rst2    q2     rst    vss    vss  nmos_lvt   nfin=1 l=21n  $ as Nn_rst1
+
 * ===========================================================================
 * Divide-by-2 stage 3
 * ===========================================================================
@@ -101,6 +116,9 @@ Rleak_a3   a3     vss    {10meg*rfac}  $ as in stage 1
 Rleak_b3   b3     vdd    {10meg*rfac}  $ as in stage 1
 Rleak_q3   q3     vss    {10meg*rfac}  $ as in stage 1
 
+* reset
+Nn_rst3    q3     rst    vss    vss  nmos_lvt   nfin=1 l=21n  $ as Nn_rst1
+
 * output buffer
 Np_buf     div8   q3     vdd    vdd  pmos_lvt   nfin=2 l=21n  $ drives the counter input of the logic, about 2 fF
 Nn_buf     div8   q3     vss    vss  nmos_lvt   nfin=2 l=21n  $ equal fins balance the edges (inverter_tt)
@@ -108,6 +126,7 @@ Nn_buf     div8   q3     vss    vss  nmos_lvt   nfin=2 l=21n  $ equal fins balan
 * wire load
 Cclkb   clkb   vss {cwire*cfac}  $ wire estimate
 Cclki   clki   vss {cwire*cfac}  $ wire estimate
+Crclk   rclk   vss {cwire*cfac}  $ wire estimate
 Cmid1   mid1   vss {cwire*cfac}  $ wire estimate
 Ca1     a1     vss {cwire*cfac}  $ wire estimate
 Cb1     b1     vss {cwire*cfac}  $ wire estimate

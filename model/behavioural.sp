@@ -286,14 +286,15 @@ Cout  out    vss {cwire*cfac}
 * tspc_div8_beh
 * ===========================================================================
 * Ripple counter of toggle flops. The bridge levels are fixed at 0.7 V,
-* because model parameters take no node voltage.
-.subckt tspc_div8_beh clk div8 vdd vss
+* because model parameters take no node voltage. rst sets every flop, so div8
+* is high in reset and falls at the first clock edge after it, as in the cell.
+.subckt tspc_div8_beh clk rst div8 vdd vss
 Cclk  clk    vss 1f
-Aadc  [clk]  [clk_d] adc_clk
+Aadc  [clk rst] [clk_d rst_d] adc_clk
 Ahigh one    pull_high
-Atff1 one clk_d  null null q1 q1b tff
-Atff2 one q1b    null null q2 q2b tff
-Atff3 one q2b    null null q3 q3b tff
+Atff1 one clk_d  rst_d null q1 q1b tff
+Atff2 one q1b    rst_d null q2 q2b tff
+Atff3 one q2b    rst_d null q3 q3b tff
 Adac  [q3]   [div8] dac_out
 .model adc_clk   adc_bridge(in_low=0.3 in_high=0.4 rise_delay=1p fall_delay=1p)
 .model pull_high d_pullup(load=0)
