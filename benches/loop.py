@@ -61,6 +61,12 @@ STEP_SCALE     = [1.0]              # ring runs
 BIAS_SCALE     = [1.0]              # bias run, halved for good after a time step stall
 BIAS_RETRIES   = 2
 
+# On the FF cards at -40 C a fast logic edge that falls inside one 4.4 ps step can leave the
+# Newton solve with a NaN solution, from which no smaller step recovers, so every core deck
+# there runs at 2 ps at most, as the ring bench does at ff (doc/notes/loop-ff-timestep.md).
+CORNER_STEP_PS = {"ff": 2.0}
+STEP_CAP_PS    = [math.inf]
+
 FINE_MID       = 32
 FINE_STEP      = 0.00175            # nominal fine LSB, relative, first secant guess only
 
@@ -197,7 +203,7 @@ def control(stop_ns, max_step_ps, names, data, start_ns=0.0, state_file=None, ui
 
 
 def ring_step_ps(f_ring):
-    return 1e12 * STEP_SCALE[0] / (STEPS_A_CYCLE[0] * f_ring)
+    return STEP_SCALE[0] * min(1e12 / (STEPS_A_CYCLE[0] * f_ring), STEP_CAP_PS[0])
 
 
 # ===========================================================================
@@ -751,6 +757,7 @@ def main():
         if "ring_stage" in stand_ins:
             STEPS_A_CYCLE[:] = [STEPS_BEHAV]
         ctx = spice.context(tag, corner=args.corner)
+        STEP_CAP_PS[0] = CORNER_STEP_PS.get(ctx.corner, math.inf)
         start = cpu_seconds()
 
         bias = bias_state(ctx, stand_ins)
@@ -780,7 +787,7 @@ def main():
         values.update(found)
         values.update({"vi_final_v": float(wave["vi"][-1]),
                        "vp_diff_final_mv": float(wave["vp_p"][-1] - wave["vp_n"][-1]) * 1e3,
-                       "steps_a_cycle": STEPS_A_CYCLE[0] / STEP_SCALE[0], "sim_cpu_s": cpu_seconds() - start})
+                       "steps_a_cycle": 1e12 / (ring_step_ps(f_free) * f_free), "sim_cpu_s": cpu_seconds() - start})
         if error is not None:
             write_trace(ctx.folder, wave, CLOSE_NS * 1e-9, error, ctx.vdd)
         if not locked:
