@@ -45,3 +45,33 @@ The kick therefore stays at 128 fins in this branch. In the present core the kic
 ## 5. Loop bench at ff
 
 With the kick and its dummies at 24 fins in a scratch copy of the cells, the loop bench's held run at ff still stalled the time step three times, at 0.35 to 0.72 ns, as it does at 128 fins (doc/notes/loop-corners.md). A smaller kick therefore does not remove the stall of DR-52 by itself.
+
+## 6. Prescaler reset and a 40-fin kick
+
+tspc_div8 now has a reset input, which the core ties to kick. While rst is high the second clock inverter acts as a NOR (Np_rclk in series with Np_clki, Nn_rclk beside Nn_clki), so clki stays low whatever phb0 does, and Nn_rst1 to Nn_rst3 pull q1 to q3 low. With clki low every stage sits in its precharge phase with b high and both q drivers off, so the pull-downs meet only the weak keepers. div8 is high in reset and falls at the first rising clki edge after the release, which is the release itself when phb0 is high at that moment.
+
+The kick no longer has to hold a running ring, so only the latch sets its size. benches/loop_kick.py was run again with `--latch-only` on the switched-capacitor bias block and the reset (commit d9f7be9, whose kick size the bench overrides). vbp comes from its bias run of 38 reference cycles at each case. The results are listed below.
+
+| Case | vbp | Smallest that breaks the latch | Largest that leaves it | CPU s |
+|---|---|---|---|---|
+| tt, 25 C, 0.70 V | 0.4182 V | 6 | 4 | 173 |
+| ss, 125 C, 0.665 V | 0.3738 V | 20 | 16 | 135, 111 and 68 |
+| ff, -40 C, 0.735 V | 0.4285 V | 4 or fewer | not found, 4 was the smallest tried | 179 |
+| ss, -40 C, 0.665 V | 0.3308 V | 8 | 6 | 155 |
+| ff, 125 C, 0.665 V | 0.4477 V | 6 | 4 | 164 |
+
+Sizes of 16, 12, 10, 8, 6 and 4 fins were tried at every case, with 128, 64, 32, 24 and 20 fins added at ss, 125 C. There a kick of 16 fins or less leaves every ring node near 0.04 V with vr at 0.33 V after the release. The kick and its dummies are now 40 fins, twice the 20 fins needed at ss, 125 C.
+
+The startup bench with the reset and the 40-fin kick gives the figures below (signoff sim startup, schematic, commit d9f7be9, each corner at its own temperature and supply).
+
+| Corner | start_ns | div8_free_edges | CPU s |
+|---|---|---|---|
+| tt, 25 C | 46.42 | 0 | 190 |
+| ss, 125 C | 48.79 | 0 | 184 |
+| ff, -40 C | 44.88 | 0 | 250 |
+
+A 40-fin kick does not hold the ring still. At tt and ss phb0 toggles from about 40 ns on, while kick is still high, and div8 stays within 15 mV of vdd until the release, so the reset keeps the prescaler quiet. The crossings (ss at -40 C, ff at 125 C with 0.665 V) were not run through the startup bench, because the bench runs at the three sign-off corners only.
+
+Holding the prescaler in reset hides a prescaler that runs by itself while kick is high (DR-58). The startup case that releases kick with the ring held stopped and counts div8 edges for 64 reference cycles is not built.
+
+The planted fault tests/faults/bias_vbp_cap_unit.patch was applied to a copy of this tree and the startup bench run at tt (signoff sim startup, schematic, 432 CPU s). The row still fails: start_ns = 9999 and div8_free_edges = 1, with vbp at 0.685 V at the end of the 200 ns run. The one free edge is the release of the reset itself. The dead ring leaves phb0 high, so clki rises when rst falls and div8 falls once at 61.13 ns.
