@@ -454,10 +454,12 @@ The findings are listed below.
      - ff, 125 C, 0.665 V. phb0 drifts to 0.49 V during the kick and div8
        falls at 25.7 ns, one free edge (run). ss at -40 C passes.
      - serious
-     - Open. tspc_div8 held in reset while kick is high, with the case of
-       DR-58. Not built, and tspc_div8 has no reset input.
-     - startup_quiet at both crossings, not built. The startup bench runs at
-       tt, ss and ff only.
+     - Fixed in part. tspc_div8 is held in reset while kick is high (rst
+       pin, clki held low and every q pulled low). The case of DR-58 is not
+       built (doc/notes/loop-kick-size.md).
+     - Startup bench div8_free_edges: 0 at tt, ss and ff with the reset. The
+       crossings are not run, since the startup bench runs at tt, ss and ff
+       only.
    * - DR-44
      - The pending list, the README and this table gave figures for the
        switched-capacitor ring current, the triode pump servo and the gated
@@ -551,12 +553,13 @@ The findings are listed below.
      - ff, -40 C. The held state stalls 50 to 140 ps after the kick's release
        with or without the sspd dummies (run), while a lone dummy runs clean.
      - minor
-     - Open. The smallest kick that breaks the latch is 8 to 12 fins
-       (benches/loop_kick.py), but the ff stall remains with a 24-fin kick, and
-       without a div8 reset on kick startup_quiet at ss needs 128 fins, so the
-       kick stays at 128 fins (doc/notes/loop-kick-size.md).
-     - The loop bench at ff, which still stalls in its state run (pending
-       list).
+     - Open. With the prescaler reset the kick is 40 fins, twice the 20 that
+       break the latch at ss, 125 C on the switched-capacitor bias. The stall
+       remains with it. It is a NaN solution on the FF cards at -40 C when a
+       fast edge falls inside a 4.4 ps step, and ref_in is named only as the
+       first free node of the deck. The loop bench caps its steps at 2 ps at
+       ff (doc/notes/loop-ff-timestep.md).
+     - The loop bench at ff.
    * - DR-53
      - Clean-clone ``.ci/run`` of 5d75667 on 8 cores with other simulations
        running. The drift job at tt passed its 12-minute time-out at about 6
@@ -616,10 +619,10 @@ The findings are listed below.
        can leave the ring latched at a crossing, and a free-running div8 then
        satisfies the watchdog, so no second kick comes.
      - serious
-     - Open. A startup case that releases kick with the ring held stopped and
-       counts div8 edges for 64 reference cycles at ss, 125 C and both
-       crossings, and the kick at twice the smallest size that breaks the
-       latch. Not built.
+     - Open. The kick is at twice the smallest size that breaks the latch
+       (40 fins). The startup case that releases kick with the ring held
+       stopped and counts div8 edges for 64 reference cycles at ss, 125 C and
+       both crossings is not built.
      - That startup case, not built.
    * - DR-59
      - tt, N = 18, locked. vdd moving 35 mV takes the ring from 4.500 to

@@ -22,11 +22,11 @@ The sizes that set the behaviour are listed below.
 | ring_supply | integral path | PMOS pair (vi against vr), tail three I_unit, 20 kOhm degeneration, 12:1 copy into vr | 1 % each way over vi 0.15 to 0.55 V |
 | fine_dac | fingers | pmos_lvt l = 42n from vbp, 1 to 32 fins, steered to a summing or a dump diode at vss | binary, 8 LSB always on, 1 uA a fin |
 | fine_dac | summing mirror | nmos_slvt 16 fins diode, 80 fins output (5:1) into a 360-fin PMOS copy on vr, 5 MOhm and 100 fF filter, bypass NMOS on track | an LSB returns 5 uA into vr |
-| ring_vco | kick | nmos_slvt 128 fins on ph0 (to vss) and ph4 (from vr), dummies on the other nodes | differential start |
+| ring_vco | kick | nmos_slvt 40 fins on ph0 (to vss) and ph4 (from vr), dummies on the other nodes | differential start, twice the 20 fins that break the latch at ss, 125 C |
 
 ## 3. Measured performance
 
-Figures are from benches/ring.py (schematic, ring_vco with the bias block, eight phase_buf loads into 12 fF spine stand-ins, isobuf with 5 fF sampler stand-ins, tspc_div8 on phb0), vp_p = vp_n = vdd - 0.05 V.
+The figures below were measured with the kick and its dummies at 128 fins, so every ring node then carried more device load than it does now. They are from benches/ring.py (schematic, ring_vco with the bias block, eight phase_buf loads into 12 fF spine stand-ins, isobuf with 5 fF sampler stand-ins, tspc_div8 on phb0), vp_p = vp_n = vdd - 0.05 V.
 
 The table below gives the figures of the two runs. The 25 C run predates the last fine DAC change: its fingers were l = 252n (the final cells have l = 280n, which scales every fine step by about 0.9) and its filter resistor 5 MOhm (now 10 MOhm), and ring_supply still had its earlier output mirrors (5:1 proportional, 8:1 integral). The 125 C run used the final cells. Both used the bias block with 14 PTAT fingers. After these runs the span pass was given 1.3 ns to settle after each full-scale fine step (0.35 ns before), because the short settle made the spans, and so the printed ranges, about 1.3 % too small. The overlap figures below come from the short settle and are therefore low.
 

@@ -1,0 +1,50 @@
+# Loop bench: time-step stall at ff
+
+## 1. Failure
+
+With the switched-capacitor bias, the prescaler reset and the 40-fin kick (commit d9f7be9), the loop bench at ff gave no figure (signoff sim loop, ff, -40 C, schematic, 169 CPU s). The bias run stalled at 1.0375 ns at its 5 ps step and ran through at 2.5 ps on the bench's own retry. The held run then stalled at 0.840, 0.840 and 1.003 ns with its step at 4.44 ps and 0.95 and 0.90 of it, about 0.34 ns after the kick's release, and the bench failed. Every stall was reported as "trouble with node ref_in".
+
+## 2. The named node
+
+ref_in is the first node of the deck that no source fixes, and it is named because the whole solution is NaN. This was shown on a copy of the stalled held deck and of the bias deck.
+
+| Change | Result |
+|---|---|
+| a node placed ahead of ref_in, tied by 1 MOhm to vbp (or by 10 MOhm to ref or vboost) with 1 fF to ground | that node is named instead, at the same time |
+| 1 pF on ref_in | ref_in is still named, at the same time |
+| `set ngdebug` | "non-convergence, node ref_in is nan" at every retry down to a step of 5e-24 s |
+
+The node printed therefore says nothing about where the stall starts. The nodes named in earlier notes (kick, coarse0, vdd) may come from the same effect, which was not checked.
+
+## 3. What switches
+
+The held deck stalls at 0.839887 ns while stage 2 of tspc_div8, the spine's last two repeater rows and isobuf switch. With tspc_div8 replaced by its input load (0.1 or 0.2 fF, or a 1-fin inverter) the deck runs past 0.9 ns and stalls at 1.006 ns instead, 6 ps into the first reference edge. With any single device of the prescaler removed, with all its keepers, all its leakers or stages 2 and 3 removed, or with every slvt device of it changed to lvt, the stall stays at 0.839887 ns. Each of these runs took about 16 CPU s.
+
+The bias deck holds refbuf, the bias block and a 0.3 fF load in place of hbinv, from power-up to 1.5 ns (2 CPU s a run). It stalls at 1.0375 ns, 17 ps after the reference edge ends, while the phase generator switches (phase2 falling, phase2m rising, phase2d falling). Removing any one of 16 devices of the phase generator and its switches (Nn_ctat_s2, Nn_ptat_s2, Np_idle among them) moves the stall out of the run. The same deck runs through on the TT cards at -40 C and on the FF cards at 25 and 125 C.
+
+The changes below were tried on one or both decks.
+
+| Change | Bias deck | Held deck |
+|---|---|---|
+| maximum step 2 ps | runs | runs the whole 36 ns (488 CPU s) |
+| maximum step 3.5 ps | | stalls at 6.68 ns (76 CPU s) |
+| trtol = 1 | runs | runs the whole 36 ns (640 CPU s) |
+| gear | runs | stalls at 0.66 ns |
+| xmu = 0.45 | | stalls at 0.65 ns |
+| reltol = 1e-4 | runs | |
+| KLU, itl4 = 100, abstol = 1e-10, vntol = 1e-5 | | stalls at 0.84 ns |
+| gmin = 1e-9 | stalls | |
+| rshunt removed | stalls | |
+| rshunt = 1e6 | runs | |
+| GIDL off in a copy of the FF card | stalls | stalls at 0.84 ns |
+| Igc off in a copy of the FF card | stalls | stalls at 0.84 ns over the 36 ns run |
+| supply through 2 Ohm with 100 pF | | stalls at 0.66 ns |
+| 2 fF or more on ref_in | runs | |
+
+Single devices of every flavour on the FF cards at -40 C give no NaN in a DC sweep of gate and drain from -30 to 30 V, nor in a transient with drain and source tied.
+
+The stall therefore comes when one of the fast logic edges of the FF cards at -40 C falls inside a step of 4 to 5 ps, wherever in the deck that is, and a small change to the deck moves it to another edge. The device whose evaluation first gives the NaN was not found. Nothing unrealistic was found in the drive: the reference comes through 200 Ohm with 20 ps edges, the logic nets through 1 kOhm, and every net carries the specified 0.15 fF. rshunt = 1e6 and extra capacitance on ref_in were not kept, since both would change the circuit.
+
+## 4. Bench setting
+
+Every core deck of the loop bench at ff now runs at 2 ps at most, as the ring bench does at ff, -40 C (commit f4afc21). trtol = 1 also ran the held deck through but took a third more CPU. This is a setting of the simulator and not a mend of a cause, and the cause in the device evaluation stays open. The bias run keeps its own 5 ps step and its retry at 2.5 ps.
