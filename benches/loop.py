@@ -67,6 +67,11 @@ BIAS_RETRIES   = 2
 CORNER_STEP_PS = {"ff": 2.0}
 STEP_CAP_PS    = [math.inf]
 
+# At ff the first step after an operating point solved from a saved state gives the same NaN,
+# so there every run continues from its saved state with uic.
+UIC_CORNERS    = {"ff"}
+UIC_ALWAYS     = [False]
+
 FINE_MID       = 32
 FINE_STEP      = 0.00175            # nominal fine LSB, relative, first secant guess only
 
@@ -273,6 +278,7 @@ def core_deck(ctx, stand_ins, coarse, fine, state, stop_ns, names, data, f_ring,
     coarse_nets = " ".join(f"coarse{bit}" for bit in range(4, -1, -1))
     fine_nets = " ".join(f"fine{bit}" for bit in range(5, -1, -1))
     lines = [includes(ctx, stand_ins, ["ring_vco", "spine", "ardsample_core"])]
+    uic = uic or UIC_ALWAYS[0]
 
     lines += ["Vsupply vdd 0 {vdd}"] + reference_source(ref_delay_ns)
     lines += code_sources(coarse, fine)
@@ -758,6 +764,7 @@ def main():
             STEPS_A_CYCLE[:] = [STEPS_BEHAV]
         ctx = spice.context(tag, corner=args.corner)
         STEP_CAP_PS[0] = CORNER_STEP_PS.get(ctx.corner, math.inf)
+        UIC_ALWAYS[0] = ctx.corner in UIC_CORNERS
         start = cpu_seconds()
 
         bias = bias_state(ctx, stand_ins)
