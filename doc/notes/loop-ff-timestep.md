@@ -47,4 +47,8 @@ The stall therefore comes when one of the fast logic edges of the FF cards at -4
 
 ## 4. Bench setting
 
-Every core deck of the loop bench at ff now runs at 2 ps at most, as the ring bench does at ff, -40 C (commit f4afc21). trtol = 1 also ran the held deck through but took a third more CPU. This is a setting of the simulator and not a mend of a cause, and the cause in the device evaluation stays open. The bias run keeps its own 5 ps step and its retry at 2.5 ps.
+Every core deck of the loop bench at ff now runs at 2 ps at most, as the ring bench does at ff, -40 C (commit f4afc21). trtol = 1 also ran the held deck through but took a third more CPU. The bias run keeps its own 5 ps step and its retry at 2.5 ps.
+
+With that cap the first part of the held run went through its 36 ns, and the second part, which continued from the saved state through an operating point (no uic), failed at its initial time point three times (signoff sim loop, ff, commit f4afc21, 655 CPU s). With `set ngdebug` that failure is the same NaN solution. A copy of the deck started from the same state with uic ran. At ff every run of the bench (held parts, band search, track step and closed loop) now continues from its saved state with uic, and the top-level source nodes get their own start values, as the first held part always had (commit 0d30068).
+
+Both settings work around the simulator and do not mend a cause. The device evaluation that first gives the NaN is still open.

@@ -62,6 +62,16 @@ The kick no longer has to hold a running ring, so only the latch sets its size. 
 
 Sizes of 16, 12, 10, 8, 6 and 4 fins were tried at every case, with 128, 64, 32, 24 and 20 fins added at ss, 125 C. There a kick of 16 fins or less leaves every ring node near 0.04 V with vr at 0.33 V after the release. The kick and its dummies are now 40 fins, twice the 20 fins needed at ss, 125 C.
 
+Smaller kick devices and dummies take load off every ring node. The latch decks of the kick bench, run to 8 ns with 128 and with 40 fins and read over the last 3 ns, give the ring frequencies below (coarse 16, fine 32, vbp from the bias runs above, schematic, 23 to 30 CPU s a deck).
+
+| Case | 128 fins | 40 fins | Change |
+|---|---|---|---|
+| tt, 25 C | 3.2316 GHz | 3.2684 GHz | +1.14 % |
+| ss, 125 C | 3.7421 GHz | 3.7808 GHz | +1.03 % |
+| ff, -40 C | 4.0637 GHz | 4.1168 GHz | +1.31 % |
+
+The ring, drift and spine benches were not run again with the 40-fin kick, so their band and step figures predate it.
+
 The startup bench with the reset and the 40-fin kick gives the figures below (signoff sim startup, schematic, commit d9f7be9, each corner at its own temperature and supply).
 
 | Corner | start_ns | div8_free_edges | CPU s |
