@@ -62,7 +62,7 @@ The kick no longer has to hold a running ring, so only the latch sets its size. 
 
 Sizes of 16, 12, 10, 8, 6 and 4 fins were tried at every case, with 128, 64, 32, 24 and 20 fins added at ss, 125 C. There a kick of 16 fins or less leaves every ring node near 0.04 V with vr at 0.33 V after the release. The kick and its dummies are now 40 fins, twice the 20 fins needed at ss, 125 C.
 
-Smaller kick devices and dummies take load off every ring node. The latch decks of the kick bench, run to 8 ns with 128 and with 40 fins and read over the last 3 ns, give the ring frequencies below (coarse 16, fine 32, vbp from the bias runs above, schematic, 23 to 30 CPU s a deck).
+Smaller kick devices and dummies take load off every ring node. The latch decks of the kick bench, run to 8 ns with 128 and with 40 fins and read over the last 3 ns, give the ring frequencies below (coarse 16, fine 32, vbp from the bias runs above, schematic, 23 to 30 CPU s a deck at ss and ff, not timed at tt).
 
 | Case | 128 fins | 40 fins | Change |
 |---|---|---|---|
