@@ -19,7 +19,8 @@
 * stays low whatever phb0 does, and pulls every q low. With clki low each
 * stage sits in its precharge phase, b is high and both q drivers are off,
 * so the pull-downs meet only the weak keepers. div8 is high in reset and
-* falls at the first rising phb0 edge after it.
+* falls at the first rising clki edge, which comes at the release itself
+* when phb0 is high then.
 
 * clock input buffer
 * phb0 also feeds the spine, so the divider shows it only one small gate to
