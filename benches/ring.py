@@ -27,7 +27,11 @@ START        = 1.2e-9      # first code applied after the start-up
 BAND_HOLD    = 1.1e-9      # quick pass, each band, down to 2.7 GHz
 BAND_SETTLE  = 0.35e-9
 END_HOLD     = 2.2e-9      # range ends, down to 1.5 GHz at ss, -40 C
-WINDOW       = 0.45e-9     # span and step pass, each window, two cycles at 4 GHz
+WINDOW       = 0.45e-9     # span pass, each window, two cycles at 4 GHz
+REF_PERIOD   = 4e-9
+STEP_PERIODS = 1           # reference periods in each step window
+REF_SNAP     = 0.1e-9      # a step window opens within this of a measured reference edge
+HOLD_PAST    = 0.3e-9      # a code held past its step window, so a ring edge follows the window
 SPAN_SETTLE  = 1.3e-9      # span pass, a full-scale fine step or a band change
 STEP_SETTLE  = 1.1e-9      # step pass, a one-code step, to about 1 % of the step
 JUMP_SETTLE  = 1.6e-9      # step pass, a band change or a jump of 14 or 15 codes
@@ -45,6 +49,7 @@ BAND_LOW_GHZ = 4.0
 BAND_HIGH_GHZ= 5.0
 FINE_SPAN    = 0.06        # about half the fine range, picks the bands whose span is measured
 PHASES       = [f"ph{k}" for k in range(8)]
+RECORD       = PHASES + ["vr", "vbp", "iring", "iunit", "ihead", "ref"]
 MIN_PERIODS  = 4           # periods summed over the eight phases in one window
 CODES        = 64
 
@@ -114,12 +119,12 @@ def deck(ctx, coarse, fine, track, vi, stop, output, flat_bias=False, step=None,
     step = MAX_STEP if step is None else step
     vi_source = pwl(vi[1:], vi[0][1], vdd, scale=False)
     track_source = pwl(track[1:], track[0][1], vdd)
-    probes = " ".join(f"v({name})" for name in PHASES) + " v(xvco.vr) v(vbp) i(vring) i(eunit) i(ehead)"
+    probes = " ".join(f"v({name})" for name in PHASES) + " v(xvco.vr) v(vbp) i(vring) i(eunit) i(ehead) v(ref)"
     return ctx.include("ring_vco") + f"""
 * supplies and reference
 Vdd     vdd    0 {vdd}
 Vss     vss    0 0
-Vref    refsrc 0 pulse(0 {vdd} 0 {EDGE} {EDGE} 1.98n 4n)
+Vref    refsrc 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {REF_PERIOD / 2 - EDGE:.6e} {REF_PERIOD:.6e})
 Rref    refsrc ref 200
 Vnsel2  nsel2  0 0
 Vnsel1  nsel1  0 {vdd}
@@ -181,7 +186,7 @@ def simulate(ctx, name, largest=MAX_STEP, **kwargs):
 
             # the same corner stalls again in the next deck, so later decks start finer
             RETRY_STEPS.remove(step)
-    return measure.read_wrdata(Path(ctx.folder) / output, PHASES + ["vr", "vbp", "iring", "iunit", "ihead"])
+    return measure.read_wrdata(Path(ctx.folder) / output, RECORD)
 
 
 # ---------------------------------------------------------------------------
@@ -221,6 +226,60 @@ def edge_frequency(data, level):
         raise BenchError("ring did not start: fewer than three rising edges")
     matrix = np.array([e[:count] for e in edges])
     return matrix[:, 1:].mean(axis=0), 1.0 / np.diff(matrix, axis=1).mean(axis=0)
+
+
+# ---------------------------------------------------------------------------
+# Frequency over whole reference periods
+# ---------------------------------------------------------------------------
+def reference_edges(data, vdd):
+    """Rising crossings of the bench's reference at half the supply."""
+    edges = measure.crossings(data["time"], data["ref"], 0.5 * vdd, "rise")
+    if edges.size < 2:
+        raise BenchError(f"{edges.size} rising reference edges in the record, at least 2 needed")
+    return edges
+
+
+def next_edge(time):
+    """First nominal rising reference edge at or after time."""
+    return float(np.ceil((time - EDGE / 2) / REF_PERIOD - 1e-9)) * REF_PERIOD + EDGE / 2
+
+
+def phase_rises(data, level):
+    return {name: measure.crossings(data["time"], data[name], level, "rise") for name in PHASES}
+
+
+def period_frequency(data, references, start, level, periods=STEP_PERIODS, rises=None):
+    """Mean frequency over whole reference periods from the reference edge at start.
+
+    Each phase's cycles are interpolated between its rising crossings at both reference
+    edges, so the window holds exactly the periods asked for and the ripple at f_ref
+    averages out."""
+    if isinstance(periods, bool) or int(periods) != periods or periods < 1:
+        raise BenchError(f"a step window must hold a whole number of reference periods, got {periods!r}")
+    periods = int(periods)
+    references = np.asarray(references, dtype=float)
+    if references.size == 0:
+        raise BenchError("no reference edges")
+    index = int(np.argmin(np.abs(references - start)))
+    if abs(references[index] - start) > REF_SNAP:
+        raise BenchError(f"window at {start:.4e} s does not open on a reference edge "
+                         f"(nearest {references[index]:.4e} s)")
+    if index + periods >= references.size:
+        raise BenchError(f"window of {periods} reference periods from {start:.4e} s runs past the record")
+    first, last = references[index], references[index + periods]
+
+    # a missing or extra reference edge would read a wrong number of periods
+    if abs((last - first) / (periods * REF_PERIOD) - 1) > 0.01:
+        raise BenchError(f"reference edges {first:.4e} and {last:.4e} s are not {periods} periods apart")
+
+    rises = phase_rises(data, level) if rises is None else rises
+    cycles = 0.0
+    for name in PHASES:
+        edges = rises[name]
+        if edges.size < 2 or edges[0] > first or edges[-1] < last:
+            raise BenchError(f"{name} does not rise on both sides of [{first:.4e}, {last:.4e}]")
+        cycles += float(np.diff(np.interp([first, last], edges, np.arange(edges.size)))[0])
+    return cycles / len(PHASES) / (last - first)
 
 
 # ---------------------------------------------------------------------------
@@ -284,28 +343,33 @@ def carry_run(ctx, band, old, steps):
 
 
 def step_plan(bands, in_use, first=START):
-    """Windows of the span and step pass in run order, as (band, code, change, start).
+    """Windows of the span and step pass in run order, as (band, code, change, start, stop).
 
-    A band in use gets both codes of every step in STEP_CODES, any other band fine 0 and 63.
-    Bands alternate direction, so a band change keeps the fine code."""
+    A band in use gets both codes of every step in STEP_CODES, each read over whole reference
+    periods from a reference edge. Any other band gets fine 0 and 63 in short windows. Bands
+    alternate direction, so a band change keeps the fine code."""
     pairs = sorted({code + offset for code in STEP_CODES for offset in (0, 1)})
-    plan, time, last = [], first, None
+    plan, change, last = [], first, None
     for index, band in enumerate(bands):
-        codes = pairs if band in in_use else [0, CODES - 1]
+        whole = band in in_use
+        codes = pairs if whole else [0, CODES - 1]
         for code in (codes if index % 2 == 0 else codes[::-1]):
             if last is not None and last[0] == band and abs(last[1] - code) == 1:
                 settle = STEP_SETTLE
             else:
-                settle = JUMP_SETTLE if band in in_use else SPAN_SETTLE
-            plan.append((band, code, time, time + settle))
-            time += settle + WINDOW
-            last = (band, code)
+                settle = JUMP_SETTLE if whole else SPAN_SETTLE
 
-    # The first code is held longer when a step window would fall in the start-up tail.
-    early = [start for band, _, _, start in plan if band in in_use]
-    if early and early[0] < FIRST_STEP and first == START:
-        return step_plan(bands, in_use, START + FIRST_STEP - early[0])
-    return plan, time
+            # no window falls in the ring's start-up tail
+            start = max(change + settle, FIRST_STEP)
+            if whole:
+                start = next_edge(start)
+                stop = start + STEP_PERIODS * REF_PERIOD
+            else:
+                stop = start + WINDOW
+            plan.append((band, code, change, start, stop))
+            change = stop + HOLD_PAST if whole else stop
+            last = (band, code)
+    return plan, change
 
 
 def window_mean(data, name, start, stop):
@@ -325,7 +389,7 @@ def step_pass(ctx, bands, in_use):
     """Spans of the given bands and the steps of the bands in use, one transient, track low."""
     plan, stop = step_plan(bands, in_use)
     coarse, fine = [(0.0, plan[0][0])], [(0.0, plan[0][1])]
-    for band, code, change, _ in plan[1:]:
+    for band, code, change, _, _ in plan[1:]:
         if band != coarse[-1][1]:
             coarse.append((change, band))
         if code != fine[-1][1]:
@@ -333,11 +397,16 @@ def step_pass(ctx, bands, in_use):
     data = simulate(ctx, "steps", largest=NEAR_STEP, coarse=coarse, fine=fine, track=[(0.0, 0)],
                     vi=[(0.0, VI_MID)], stop=stop)
     level = level_of(data)
+    references = reference_edges(data, ctx.vdd)
+    rises = phase_rises(data, level)
     windows = {}
-    for band, code, _, start in plan:
-        windows[band, code] = {"f": window_frequency(data, start, start + WINDOW, level)}
-        windows[band, code].update({name: window_mean(data, name, start, start + WINDOW)
-                                    for name in ("vr", "vbp", "iring")})
+    for band, code, _, start, stop in plan:
+        if band in in_use:
+            value = period_frequency(data, references, start, level, rises=rises)
+        else:
+            value = window_frequency(data, start, stop, level)
+        windows[band, code] = {"f": value}
+        windows[band, code].update({name: window_mean(data, name, start, stop) for name in ("vr", "vbp", "iring")})
     return windows
 
 

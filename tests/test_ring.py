@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from ardsample.measure import MeasureError
-from benchload import GHZ, NS, PS, VDD, bench
+from benchload import GHZ, NS, PS, VDD, bench, pulses
 
 ring = bench("ring")
 drift = bench("drift")
@@ -19,14 +19,16 @@ drift = bench("drift")
 # Synthetic eight-phase ring
 # ---------------------------------------------------------------------------
 def ring_data(profile, stop, vr=0.5, step=1 * PS):
-    """Sine phases centred on vr / 2, ph(k) lagging ph0 by k / 8 cycle.
+    """Sine phases centred on vr / 2, ph(k) lagging ph0 by k / 8 cycle, and the reference.
 
     profile gives the frequency at each time point."""
     time = np.arange(0.0, stop + step / 2, step)
     cycles = np.concatenate(([0.0], np.cumsum(profile(time[:-1]) * step)))
+    references = np.arange(0.0, stop, ring.REF_PERIOD) + ring.EDGE / 2
     data = {"time": time, "vr": np.full(time.size, vr), "vbp": np.full(time.size, 0.3),
             "iring": np.full(time.size, 1e-3), "iunit": np.full(time.size, -1e-6),
-            "ihead": np.full(time.size, -0.98e-6)}
+            "ihead": np.full(time.size, -0.98e-6),
+            "ref": pulses(time, references, width=ring.REF_PERIOD / 2, edge=ring.EDGE)}
     for k, name in enumerate(ring.PHASES):
         data[name] = 0.5 * vr * (1 + np.sin(2 * np.pi * (cycles - k / 8)))
     return data
@@ -273,46 +275,178 @@ def test_ring_bench_on_a_model(monkeypatch, capsys):
 PAIR_CODES = [0, 1, 31, 32, 62, 63]
 
 
+def on_reference_edge(time):
+    periods = (time - ring.EDGE / 2) / ring.REF_PERIOD
+    return abs(periods - round(periods)) < 1e-6
+
+
 def test_step_plan_codes_and_directions():
     plan, stop = ring.step_plan([10, 11, 12, 13], {11, 12})
     codes = {}
-    for band, code, _, _ in plan:
+    for band, code, _, _, _ in plan:
         codes.setdefault(band, []).append(code)
 
     assert codes == {10: [0, 63], 11: PAIR_CODES[::-1], 12: PAIR_CODES, 13: [63, 0]}
-    assert stop == pytest.approx(plan[-1][3] + ring.WINDOW)
+    assert stop == pytest.approx(plan[-1][4])
+
+
+def test_step_plan_reads_bands_in_use_over_whole_reference_periods():
+    plan, _ = ring.step_plan([10, 11, 12], {11})
+    for band, code, change, start, stop in plan:
+        if band == 11:
+            assert on_reference_edge(start), (band, code, start)
+            assert stop - start == pytest.approx(ring.STEP_PERIODS * ring.REF_PERIOD)
+        else:
+            assert stop - start == pytest.approx(ring.WINDOW)
 
 
 def test_step_plan_settles():
     plan, _ = ring.step_plan([10, 11, 12], {11})
-    settles = {(band, code): start - change for band, code, change, start in plan}
+    settles = {(band, code): start - change for band, code, change, start, _ in plan}
 
-    assert settles[10, 0] == pytest.approx(ring.SPAN_SETTLE)
+    # a span window settles exactly, a step window waits for the next reference edge
     assert settles[10, 63] == pytest.approx(ring.SPAN_SETTLE)
-    assert settles[11, 63] == pytest.approx(ring.JUMP_SETTLE)
-    assert settles[11, 62] == pytest.approx(ring.STEP_SETTLE)
-    assert settles[11, 32] == pytest.approx(ring.JUMP_SETTLE)
-    assert settles[11, 31] == pytest.approx(ring.STEP_SETTLE)
     assert settles[12, 0] == pytest.approx(ring.SPAN_SETTLE)
+    assert settles[12, 63] == pytest.approx(ring.SPAN_SETTLE)
+    for code, settle in ((63, ring.JUMP_SETTLE), (62, ring.STEP_SETTLE), (32, ring.JUMP_SETTLE),
+                         (31, ring.STEP_SETTLE), (1, ring.JUMP_SETTLE), (0, ring.STEP_SETTLE)):
+        assert settle - 1e-15 <= settles[11, code] < settle + ring.REF_PERIOD
 
 
-def test_step_plan_windows_follow_one_another():
+def test_step_plan_holds_each_code_past_its_step_window():
     plan, _ = ring.step_plan([3, 4, 5, 6], {4, 6})
-    for (_, _, _, start), (_, _, change, _) in zip(plan, plan[1:]):
-        assert change == pytest.approx(start + ring.WINDOW)
+    for (band, _, _, _, stop), (_, _, change, _, _) in zip(plan, plan[1:]):
+        held = ring.HOLD_PAST if band in (4, 6) else 0.0
+        assert change == pytest.approx(stop + held)
 
 
 @pytest.mark.parametrize("bands, in_use", [([12], {12}), ([11, 12], {12}), ([10, 11, 12], {10})])
-def test_step_plan_keeps_steps_out_of_the_start_up_tail(bands, in_use):
+def test_step_plan_keeps_windows_out_of_the_start_up_tail(bands, in_use):
     plan, _ = ring.step_plan(bands, in_use)
-    first = min(start for band, _, _, start in plan if band in in_use)
-    assert first >= ring.FIRST_STEP - 1e-15
-    assert plan[0][2] >= ring.START
-
-
-def test_step_plan_starts_at_once_when_the_tail_is_over():
-    plan, _ = ring.step_plan([1, 2, 3, 4], {4})
+    assert min(start for _, _, _, start, _ in plan) >= ring.FIRST_STEP - 1e-15
     assert plan[0][2] == pytest.approx(ring.START)
+
+
+def test_next_edge_known_answers():
+    half = ring.EDGE / 2
+    assert ring.next_edge(0.0) == pytest.approx(half)
+    assert ring.next_edge(half) == pytest.approx(half)
+    assert ring.next_edge(half + 1 * PS) == pytest.approx(ring.REF_PERIOD + half)
+    assert ring.next_edge(9.3 * NS) == pytest.approx(3 * ring.REF_PERIOD + half)
+
+
+# ---------------------------------------------------------------------------
+# ring: frequency over whole reference periods
+# ---------------------------------------------------------------------------
+RIPPLE = 0.003             # 0.6 % peak to peak at f_ref, about what the unit current carried
+
+
+def rippled(mean, phase=0.0):
+    return lambda t: mean * (1 + RIPPLE * np.sin(2 * np.pi * t / ring.REF_PERIOD + phase))
+
+
+def edge(k):
+    return k * ring.REF_PERIOD + ring.EDGE / 2
+
+
+def test_period_frequency_averages_the_reference_ripple():
+    data = ring_data(rippled(4.5 * GHZ, phase=1.0), 14 * NS)
+    level = ring.level_of(data)
+    references = ring.reference_edges(data, VDD)
+
+    for k in (1, 2):
+        value = ring.period_frequency(data, references, edge(k), level)
+        assert value == pytest.approx(4.5 * GHZ, rel=2e-6)
+
+    # a 0.45 ns window from the same edge sees the ripple near its peak
+    short = ring.window_frequency(data, edge(1), edge(1) + ring.WINDOW, level)
+    assert abs(short / (4.5 * GHZ) - 1) > 1e-3
+
+
+@pytest.mark.parametrize("first, second", [(4.5 * GHZ, 4.5 * GHZ * 1.0015), (4.5 * GHZ * 1.0015, 4.5 * GHZ)])
+def test_period_frequency_reads_a_fine_step_through_the_ripple(first, second):
+    # the step lands between two whole periods, each short window sits at another ripple phase
+    change = edge(2) + 0.3 * NS
+    mean = steps_of([(0.0, first), (change, second)])
+    data = ring_data(lambda t: mean(t) * (1 + RIPPLE * np.sin(2 * np.pi * t / ring.REF_PERIOD)), 18 * NS)
+    level = ring.level_of(data)
+    references = ring.reference_edges(data, VDD)
+
+    step = 100 * (ring.period_frequency(data, references, edge(3), level)
+                  / ring.period_frequency(data, references, edge(1), level) - 1)
+    assert step == pytest.approx(100 * (second / first - 1), abs=2e-4)
+
+    short = 100 * (ring.window_frequency(data, edge(3) + 1.2 * NS, edge(3) + 1.65 * NS, level)
+                   / ring.window_frequency(data, edge(1), edge(1) + ring.WINDOW, level) - 1)
+    assert abs(short - step) > 0.05
+
+
+def test_period_frequency_counts_the_periods_asked_for():
+    # 4.0 GHz until 0.3 ns past the edge at 8 ns, 4.4 GHz after it
+    data = ring_data(steps_of([(0.0, 4.0 * GHZ), (edge(2) + 0.3 * NS, 4.4 * GHZ)]), 18 * NS)
+    level = ring.level_of(data)
+    references = ring.reference_edges(data, VDD)
+
+    assert ring.period_frequency(data, references, edge(1), level) == pytest.approx(4.0 * GHZ, rel=1e-5)
+    two = (4.0 * 4.3 + 4.4 * 3.7) / 8 * GHZ
+    assert ring.period_frequency(data, references, edge(1), level, periods=2) == pytest.approx(two, rel=1e-5)
+    assert ring.period_frequency(data, references, edge(3), level) == pytest.approx(4.4 * GHZ, rel=1e-5)
+
+
+def test_period_frequency_rejects_a_missing_reference_edge():
+    # one reference pulse dropped: the next edge lies two periods on, which would halve the reading
+    data = ring_data(steps_of([(0.0, 4.5 * GHZ)]), 14 * NS)
+    data["ref"][(data["time"] > edge(2) - 0.1 * NS) & (data["time"] < edge(2) + 2.1 * NS)] = 0.0
+    references = ring.reference_edges(data, VDD)
+    with pytest.raises(ring.BenchError, match="periods apart"):
+        ring.period_frequency(data, references, edge(1), ring.level_of(data))
+
+
+@pytest.mark.parametrize("offset", [0.5 * NS, -0.3 * NS, 2 * NS])
+def test_period_frequency_rejects_a_window_off_the_reference_edge(offset):
+    data = ring_data(steps_of([(0.0, 4.5 * GHZ)]), 14 * NS)
+    references = ring.reference_edges(data, VDD)
+    with pytest.raises(ring.BenchError, match="reference edge"):
+        ring.period_frequency(data, references, edge(1) + offset, ring.level_of(data))
+
+
+@pytest.mark.parametrize("start, periods", [(2, 1), (1, 2), (0, 3)])
+def test_period_frequency_rejects_a_window_past_the_record(start, periods):
+    # the record ends at 10 ns, between the edges at 8 and 12 ns
+    data = ring_data(steps_of([(0.0, 4.5 * GHZ)]), 10 * NS)
+    references = ring.reference_edges(data, VDD)
+    with pytest.raises(ring.BenchError, match="past the record"):
+        ring.period_frequency(data, references, edge(start), ring.level_of(data), periods=periods)
+
+
+def test_period_frequency_rejects_a_ring_that_stops_before_the_last_edge():
+    data = ring_data(steps_of([(0.0, 4.5 * GHZ)]), 14 * NS)
+    level = ring.level_of(data)
+    data["ph2"][data["time"] > edge(2) - 0.4 * NS] = 0.0
+    with pytest.raises(ring.BenchError, match="ph2"):
+        ring.period_frequency(data, ring.reference_edges(data, VDD), edge(1), level)
+
+
+@pytest.mark.parametrize("periods", [0, 1.5, -1, True])
+def test_period_frequency_rejects_a_broken_period_count(periods):
+    data = ring_data(steps_of([(0.0, 4.5 * GHZ)]), 14 * NS)
+    with pytest.raises(ring.BenchError, match="whole number"):
+        ring.period_frequency(data, ring.reference_edges(data, VDD), edge(1), 0.25, periods=periods)
+
+
+def test_reference_edges_reject_a_dead_or_garbled_reference():
+    data = ring_data(steps_of([(0.0, 4.5 * GHZ)]), 14 * NS)
+    good = data["ref"].copy()
+    data["ref"] = np.zeros(good.size)
+    with pytest.raises(ring.BenchError):
+        ring.reference_edges(data, VDD)
+    data["ref"] = good
+    data["ref"][3000] = np.nan
+    with pytest.raises(MeasureError):
+        ring.reference_edges(data, VDD)
+    del data["ref"]
+    with pytest.raises(KeyError):
+        ring.reference_edges(data, VDD)
 
 
 # ---------------------------------------------------------------------------
