@@ -232,16 +232,18 @@ def edge_frequency(data, level):
 # Frequency over whole reference periods
 # ---------------------------------------------------------------------------
 def reference_edges(data, vdd):
-    """Rising crossings of the bench's reference at half the supply."""
-    edges = measure.crossings(data["time"], data["ref"], 0.5 * vdd, "rise")
-    if edges.size < 2:
-        raise BenchError(f"{edges.size} rising reference edges in the record, at least 2 needed")
+    """Rising and falling crossings of the bench's reference at half the supply, in time order."""
+    edges = np.sort(np.concatenate([measure.crossings(data["time"], data["ref"], 0.5 * vdd, edge)
+                                    for edge in ("rise", "fall")]))
+    if edges.size < 3:
+        raise BenchError(f"{edges.size} reference edges in the record, at least 3 needed")
     return edges
 
 
 def next_edge(time):
-    """First nominal rising reference edge at or after time."""
-    return float(np.ceil((time - EDGE / 2) / REF_PERIOD - 1e-9)) * REF_PERIOD + EDGE / 2
+    """First nominal reference edge, rising or falling, at or after time."""
+    half = REF_PERIOD / 2
+    return float(np.ceil((time - EDGE / 2) / half - 1e-9)) * half + EDGE / 2
 
 
 def phase_rises(data, level):
@@ -251,9 +253,10 @@ def phase_rises(data, level):
 def period_frequency(data, references, start, level, periods=STEP_PERIODS, rises=None):
     """Mean frequency over whole reference periods from the reference edge at start.
 
-    Each phase's cycles are interpolated between its rising crossings at both reference
-    edges, so the window holds exactly the periods asked for and the ripple at f_ref
-    averages out."""
+    references holds both edges of the reference, so a window may open on either, and
+    it closes on the same kind of edge. Each phase's cycles are interpolated between its
+    rising crossings at both ends, so the window holds exactly the periods asked for and
+    the ripple at f_ref averages out."""
     if isinstance(periods, bool) or int(periods) != periods or periods < 1:
         raise BenchError(f"a step window must hold a whole number of reference periods, got {periods!r}")
     periods = int(periods)
@@ -264,9 +267,9 @@ def period_frequency(data, references, start, level, periods=STEP_PERIODS, rises
     if abs(references[index] - start) > REF_SNAP:
         raise BenchError(f"window at {start:.4e} s does not open on a reference edge "
                          f"(nearest {references[index]:.4e} s)")
-    if index + periods >= references.size:
+    if index + 2 * periods >= references.size:
         raise BenchError(f"window of {periods} reference periods from {start:.4e} s runs past the record")
-    first, last = references[index], references[index + periods]
+    first, last = references[index], references[index + 2 * periods]
 
     # a missing or extra reference edge would read a wrong number of periods
     if abs((last - first) / (periods * REF_PERIOD) - 1) > 0.01:
@@ -369,7 +372,7 @@ def step_plan(bands, in_use, first=START):
             plan.append((band, code, change, start, stop))
             change = stop + HOLD_PAST if whole else stop
             last = (band, code)
-    return plan, change
+    return plan, plan[-1][4] + HOLD_PAST
 
 
 def window_mean(data, name, start, stop):

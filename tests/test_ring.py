@@ -276,8 +276,8 @@ PAIR_CODES = [0, 1, 31, 32, 62, 63]
 
 
 def on_reference_edge(time):
-    periods = (time - ring.EDGE / 2) / ring.REF_PERIOD
-    return abs(periods - round(periods)) < 1e-6
+    halves = (time - ring.EDGE / 2) / (ring.REF_PERIOD / 2)
+    return abs(halves - round(halves)) < 1e-6
 
 
 def test_step_plan_codes_and_directions():
@@ -287,7 +287,7 @@ def test_step_plan_codes_and_directions():
         codes.setdefault(band, []).append(code)
 
     assert codes == {10: [0, 63], 11: PAIR_CODES[::-1], 12: PAIR_CODES, 13: [63, 0]}
-    assert stop == pytest.approx(plan[-1][4])
+    assert stop == pytest.approx(plan[-1][4] + ring.HOLD_PAST)
 
 
 def test_step_plan_reads_bands_in_use_over_whole_reference_periods():
@@ -327,12 +327,19 @@ def test_step_plan_keeps_windows_out_of_the_start_up_tail(bands, in_use):
     assert plan[0][2] == pytest.approx(ring.START)
 
 
+def test_step_plan_takes_six_nanoseconds_a_code_in_use():
+    # a 4 ns window, then the hold and the settling fit before the opposite reference edge
+    plan, _ = ring.step_plan([12, 13], {12, 13})
+    starts = np.array([start for _, _, _, start, _ in plan])
+    np.testing.assert_allclose(np.diff(starts), 1.5 * ring.REF_PERIOD, rtol=1e-9)
+
+
 def test_next_edge_known_answers():
-    half = ring.EDGE / 2
-    assert ring.next_edge(0.0) == pytest.approx(half)
-    assert ring.next_edge(half) == pytest.approx(half)
-    assert ring.next_edge(half + 1 * PS) == pytest.approx(ring.REF_PERIOD + half)
-    assert ring.next_edge(9.3 * NS) == pytest.approx(3 * ring.REF_PERIOD + half)
+    offset = ring.EDGE / 2
+    assert ring.next_edge(0.0) == pytest.approx(offset)
+    assert ring.next_edge(offset) == pytest.approx(offset)
+    assert ring.next_edge(offset + 1 * PS) == pytest.approx(ring.REF_PERIOD / 2 + offset)
+    assert ring.next_edge(9.3 * NS) == pytest.approx(2.5 * ring.REF_PERIOD + offset)
 
 
 # ---------------------------------------------------------------------------
@@ -354,8 +361,9 @@ def test_period_frequency_averages_the_reference_ripple():
     level = ring.level_of(data)
     references = ring.reference_edges(data, VDD)
 
-    for k in (1, 2):
-        value = ring.period_frequency(data, references, edge(k), level)
+    # rising and falling edges alike
+    for start in (edge(1), edge(1.5), edge(2)):
+        value = ring.period_frequency(data, references, start, level)
         assert value == pytest.approx(4.5 * GHZ, rel=2e-6)
 
     # a 0.45 ns window from the same edge sees the ripple near its peak
@@ -402,7 +410,7 @@ def test_period_frequency_rejects_a_missing_reference_edge():
         ring.period_frequency(data, references, edge(1), ring.level_of(data))
 
 
-@pytest.mark.parametrize("offset", [0.5 * NS, -0.3 * NS, 2 * NS])
+@pytest.mark.parametrize("offset", [0.5 * NS, -0.3 * NS, 1 * NS])
 def test_period_frequency_rejects_a_window_off_the_reference_edge(offset):
     data = ring_data(steps_of([(0.0, 4.5 * GHZ)]), 14 * NS)
     references = ring.reference_edges(data, VDD)
@@ -410,9 +418,9 @@ def test_period_frequency_rejects_a_window_off_the_reference_edge(offset):
         ring.period_frequency(data, references, edge(1) + offset, ring.level_of(data))
 
 
-@pytest.mark.parametrize("start, periods", [(2, 1), (1, 2), (0, 3)])
+@pytest.mark.parametrize("start, periods", [(2, 1), (1.5, 1), (1, 2), (0, 3)])
 def test_period_frequency_rejects_a_window_past_the_record(start, periods):
-    # the record ends at 10 ns, between the edges at 8 and 12 ns
+    # the record ends at 10 ns, just before the falling edge at 10.01 ns
     data = ring_data(steps_of([(0.0, 4.5 * GHZ)]), 10 * NS)
     references = ring.reference_edges(data, VDD)
     with pytest.raises(ring.BenchError, match="past the record"):
