@@ -327,11 +327,11 @@ def test_step_plan_keeps_windows_out_of_the_start_up_tail(bands, in_use):
     assert plan[0][2] == pytest.approx(ring.START)
 
 
-def test_step_plan_takes_six_nanoseconds_a_code_in_use():
-    # a 4 ns window, then the hold and the settling fit before the opposite reference edge
+def test_step_plan_spacing_of_the_windows_in_use():
+    # after a window, a one-code step settles by the opposite reference edge and a jump by the next alike
     plan, _ = ring.step_plan([12, 13], {12, 13})
-    starts = np.array([start for _, _, _, start, _ in plan])
-    np.testing.assert_allclose(np.diff(starts), 1.5 * ring.REF_PERIOD, rtol=1e-9)
+    spacing = np.diff([start for _, _, _, start, _ in plan]) / ring.REF_PERIOD
+    np.testing.assert_allclose(spacing, [1.5, 2, 1.5, 2, 1.5, 2, 1.5, 2, 1.5, 2, 1.5], rtol=1e-9)
 
 
 def test_next_edge_known_answers():
