@@ -19,7 +19,7 @@ Each band in use also prints its measured range (fine 63 over fine 0) next to th
 
 ## 2. Fine steps at every code
 
-The five steps 0 to 1, 15 to 16, 31 to 32, 47 to 48 and 62 to 63 are measured in frequency. A one-code step is given 1.1 ns to settle and a jump of 14 or 15 codes or a band change 1.6 ns, and each window lasts 0.45 ns. The first step window comes no earlier than 8 ns into the run, because the ring's frequency after the kick still relaxes by about 0.07 % with a time constant near 2.3 ns (tt, 125 C, band 12).
+The five steps 0 to 1, 15 to 16, 31 to 32, 47 to 48 and 62 to 63 are measured in frequency. Each code of a band in use is read over one reference period from a reference edge, at least 1.1 ns after a one-code step and 3.7 ns after a jump or a band change (doc/notes/ring-fine-step-window.md). The span windows of the other bands last 0.45 ns. The first step window comes no earlier than 8 ns into the run, because the ring's frequency after the kick still relaxes by about 0.07 % with a time constant near 2.3 ns (tt, 125 C, band 12).
 
 fine_dac is then run alone for all 64 codes of each band in use, with vr and vbp held at the levels measured in that band's windows and interpolated over the code. Its supply current is the current it delivers into vr. At each measured step the ring's percent of frequency per ampere is the measured step over the DAC current step. This gain is interpolated linearly over the code and multiplied by the current step of every code. The measured steps are therefore reproduced exactly, and the carries at codes 7, 23, 39 and 55 and every other code are scaled by their own current step.
 
@@ -76,3 +76,20 @@ In the sign-off run of commit 615ac7f the ring bench at ff, -40 C stalled at 3 p
 The bias block's switched-capacitor loops ring for about 100 ns after a start from an operating point, and the reference ripple reached the unit current at 0.6 % before the mixing fingers got their own 20 ns filter. Every ring and drift deck now starts the bias block from the last point of a 300 ns run of the block alone (benches/bias.py, settled_state), which itself starts from the operating point of a copy with each switched capacitor as its average resistor. That run costs about 85 CPU s a corner and temperature. In a deck started this way the unit current drifts by 1 % over the first 7 ns and then stays within 0.05 % (tt, -40 C), so the first step window at 8 ns is kept.
 
 To pay for it, the step pass measures three steps in frequency (0 to 1, 31 to 32 and 62 to 63) instead of five, and the carries at 7, 15, 23, 39, 47 and 55 come from the DAC currents alone. The step pass and the carry run use a 3.7 ps step (50 points a cycle at 5.4 GHz), since they only visit the bands near 4.0 to 5.0 GHz, and one carry run (31 to 32) is kept. The quick pass keeps 3 ps.
+
+## 8. Whole-period step windows
+
+Reading each code of a band in use over a whole reference period (doc/notes/ring-fine-step-window.md) made the step pass the largest part of the job. The pass holds 30 such windows (five bands, three pairs) and a span pair in each other band, about 236 ns of transient against about 80 ns with 0.45 ns windows. Nearly every time point of these decks is at the maximum step (96 % of the points of a band pass at tt, -40 C), so the CPU time follows the simulated time at about 16 to 18 ms a point over some 350 devices.
+
+The CPU time of each deck of the runs in doc/notes/ring-fine-step-window.md (section 4) was read from the process table every 15 s, so each figure is good to about 15 s. The table below gives them for two runs on a machine with eight or more other simulations.
+
+| Deck | tt, -40 C (e937d5f) | ss, -40 C (446140d) |
+|---|---|---|
+| bias block settled alone, 300 ns | 79 s | 79 s |
+| quick pass, 40.8 ns at 3 ps | 247 s | 233 s |
+| step pass | 138 s stalled at 3.7 ps, then 1196 s for 210 ns at 3 ps | 1030 s for 236 ns at 3.7 ps |
+| DAC operating points | 39 s | 32 s |
+| carry run, 8 ns | 40 s | 22 s |
+| total printed (sim_cpu_s) | 1781.4 s | 1442.8 s |
+
+The job stays over its 900 s in every run. Only the step pass can give the difference, and its 30 windows of 4 ns alone hold 120 ns. Measuring two steps (0 to 1 and 62 to 63) instead of three would shorten it to about 165 ns, with the gain at the 31 to 32 carry interpolated from the ends, and would still leave the job near 1100 s at this cost a point. That cut was not made.

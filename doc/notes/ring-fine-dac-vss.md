@@ -26,4 +26,4 @@ The output device is now 80 fins (a quarter of the leakage) behind 5 MOhm. At co
 
 The ring bench at tt on commit 54ba895 (its bias block differs from 44a3829 only in start-up switches that are off in the ring bench) gives at 125 C a measured range of 8.65 to 8.69 % in the five bands in use, that is 0.138 % a code on average, and an LSB current step of 0.95 to 1.09 of the mean in the DAC runs. The three steps measured in frequency scatter from 0.079 to 0.245 %, so fine_step_max_pct = 0.2446 misses the 0.2 % limit although the DAC itself is within 10 % of its mean step. The scatter is larger than the DAC's and follows no code pattern: in bands 13 and 15 the 0 to 1 step reads 0.24 % and the 62 to 63 step 0.08 %, in bands 8 and 10 the reverse order appears.
 
-Two causes were found and reduced. The bias block started from an operating point rang for about 100 ns and drifted the ring by 1 to 7 % within the first windows, which the settled start removed (doc/notes/ring-bench-cpu.md, section 7). The reference ripple on the unit current, 0.67 % peak to peak over a 0.45 ns window at 7af3bb8 (steps 0.028 to 0.286 %), was filtered to 0.07 % in a run of the block alone (doc/notes/bias-switched-capacitor-reference.md, section 4). What remains is still about half a step of window-to-window error. A window of one reference period (4 ns) would average the ripple out but costs about eight times the step pass; it was not tried. The row is missed on this branch.
+Two causes were found and reduced. The bias block started from an operating point rang for about 100 ns and drifted the ring by 1 to 7 % within the first windows, which the settled start removed (doc/notes/ring-bench-cpu.md, section 7). The reference ripple on the unit current, 0.67 % peak to peak over a 0.45 ns window at 7af3bb8 (steps 0.028 to 0.286 %), was filtered to 0.07 % in a run of the block alone (doc/notes/bias-switched-capacitor-reference.md, section 4). What remained was still about half a step of window-to-window error, most of it from the ring's slow settling after a band change or a code jump. The step pass now reads both codes of each pair over a whole reference period and settles 3.7 ns after a jump (doc/notes/ring-fine-step-window.md).
