@@ -468,7 +468,7 @@ def supply_figures(ctx, band):
             print(f"# supply: time step too small at {step:.1e} s, retried finer", file=sys.stderr)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-    data = waveform.read_wrdata(Path(ctx.folder) / "supply.txt", ring.PHASES + ["vr", "vbp", "iring"])
+    data = waveform.read_wrdata(Path(ctx.folder) / "supply.txt", ring.RECORD)
     level = ring.level_of(data)
     frequencies = []
     for index in range(len(differences)):

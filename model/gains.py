@@ -217,7 +217,7 @@ def run_ring(ctx, band, vi_mid, extra_bands=()):
                 raise
     else:
         raise last
-    data = waveform.read_wrdata(Path(ctx.folder) / output, ring.PHASES + ["vr", "vbp", "iring"])
+    data = waveform.read_wrdata(Path(ctx.folder) / output, ring.RECORD)
     level = ring.level_of(data)
     times, frequencies = [], []
     for index in range(len(RING_LEVELS)):

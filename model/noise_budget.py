@@ -99,7 +99,7 @@ def kick_run(ctx, gains):
     band = gains["band"]
     deck, kicks, _ = kick_deck(ctx, band, ctx.vdd / 2, period, "kicks.txt")
     spice.run(deck, ctx.folder, "kicks")
-    data = waveform.read_wrdata(Path(ctx.folder) / "kicks.txt", ring.PHASES + ["vr", "vbp", "iring"])
+    data = waveform.read_wrdata(Path(ctx.folder) / "kicks.txt", ring.RECORD)
     level = ring.level_of(data)
     edges = waveform.crossings(data["time"], data["ph0"], level, "rise")
     phases, shifts = kick_shifts(edges, kicks, period)
