@@ -184,8 +184,8 @@ def simulate(ctx, name, largest=MAX_STEP, **kwargs):
                 raise
             print(f"# {name}: time step too small at {step:.1e} s, retried finer", file=sys.stderr)
 
-            # the same corner stalls again in the next deck, so later decks start finer
-            RETRY_STEPS.remove(step)
+            # the same corner stalls again in the next deck at this step or a coarser one
+            RETRY_STEPS[:] = [finer for finer in RETRY_STEPS if finer < step]
     return measure.read_wrdata(Path(ctx.folder) / output, RECORD)
 
 

@@ -270,6 +270,46 @@ def test_ring_bench_on_a_model(monkeypatch, capsys):
 
 
 # ---------------------------------------------------------------------------
+# ring: time-step retries
+# ---------------------------------------------------------------------------
+def stalling_run(limit, tried):
+    # a deck stalls at any step of limit or more
+    def run(text, folder, name):
+        step = float(re.search(r"^\.tran (\S+)", text, re.M).group(1))
+        tried.append((name, step))
+        if step >= limit:
+            raise ring.spice.SimulationError("ngspice failed: Timestep too small; trouble with node ref")
+        return ""
+    return run
+
+
+def test_simulate_retries_finer_and_later_decks_start_below_the_stall(monkeypatch, tmp_path):
+    tried = []
+    monkeypatch.setattr(ring, "RETRY_STEPS", [3.7e-12, 3e-12, 2e-12, 1e-12])
+    monkeypatch.setattr(ring, "bias_start", lambda ctx: "")
+    monkeypatch.setattr(ring.spice, "run", stalling_run(2.5e-12, tried))
+    monkeypatch.setattr(ring.measure, "read_wrdata", lambda path, names: names)
+    ctx = SimpleNamespace(vdd=VDD, folder=tmp_path, include=lambda *names: "")
+    arguments = dict(coarse=[(0.0, 3)], fine=[(0.0, 32)], track=[(0.0, 0)], vi=[(0.0, ring.VI_MID)], stop=2 * NS)
+
+    assert ring.simulate(ctx, "bands", **arguments) == ring.RECORD
+    assert ring.simulate(ctx, "steps", largest=ring.NEAR_STEP, **arguments) == ring.RECORD
+    assert tried == [("bands", 3e-12), ("bands", 2e-12), ("steps", 2e-12)]
+
+
+def test_simulate_fails_when_the_finest_step_stalls(monkeypatch, tmp_path):
+    tried = []
+    monkeypatch.setattr(ring, "RETRY_STEPS", [3e-12, 2e-12])
+    monkeypatch.setattr(ring, "bias_start", lambda ctx: "")
+    monkeypatch.setattr(ring.spice, "run", stalling_run(1.5e-12, tried))
+    ctx = SimpleNamespace(vdd=VDD, folder=tmp_path, include=lambda *names: "")
+    with pytest.raises(ring.spice.SimulationError, match="Timestep too small"):
+        ring.simulate(ctx, "bands", coarse=[(0.0, 3)], fine=[(0.0, 32)], track=[(0.0, 0)],
+                      vi=[(0.0, ring.VI_MID)], stop=2 * NS)
+    assert [step for _, step in tried] == [3e-12, 2e-12]
+
+
+# ---------------------------------------------------------------------------
 # ring: step_plan
 # ---------------------------------------------------------------------------
 PAIR_CODES = [0, 1, 31, 32, 62, 63]
