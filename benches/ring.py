@@ -76,9 +76,17 @@ Np_head_probe head_drain vbp vdd vdd pmos_lvt nfin=1 l=42n"""
 STATES = {}
 
 
+def state_key(ctx):
+    """Header text with its temperature written one way, netlist and supply. Copies of a
+    header made for another temperature then share one settled state."""
+    text = Path(ctx.header).read_text()
+    text = re.sub(r"^\.temp\s+(\S+)", lambda match: f".temp {float(match.group(1)):g}", text, flags=re.M | re.I)
+    return text, str(ctx.netlist), float(ctx.vdd)
+
+
 def bias_start(ctx):
-    """.ic lines of the settled bias block, once for each header."""
-    key = str(ctx.header)
+    """.ic lines of the settled bias block, once for each header and supply."""
+    key = state_key(ctx)
     if key not in STATES:
         STATES[key] = bias.settled_state(ctx, "bias_state")
     return "\n".join(STATES[key])

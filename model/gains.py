@@ -111,6 +111,17 @@ def ipath_values(netlist_text, rfac, cfac):
     return values["Rripple"], values["Ci"], values["Cripple"]
 
 
+def bias_state(ctx, vbp="vbp"):
+    """.ic lines of the settled bias block, its vbp net named as the deck names it.
+
+    The switched-capacitor loops ring for 100 to 200 ns after a start from their
+    operating point, longer than any gain run, so every deck starts them settled."""
+    lines = ring.bias_start(ctx).splitlines()
+    if not any(line.startswith(".ic v(vbp)=") for line in lines):
+        raise GainError("the settled bias state has no vbp")
+    return "* bias block settled\n" + "\n".join(line.replace(".ic v(vbp)=", f".ic v({vbp})=") for line in lines) + "\n"
+
+
 # ===========================================================================
 # Ring run
 # ===========================================================================
@@ -141,7 +152,7 @@ def ring_deck(ctx, band, vi_mid, output, step=None, extra_bands=()):
     coarse, vp, vi, _, stop = ring_schedule(extra_bands)
     vi_points = [(when, vi_mid + level) for when, level in vi]
     text = ring.deck(ctx, coarse=[(0.0, band)] + coarse, fine=[(0.0, RING_FINE)], track=[(0.0, 0)],
-                     vi=vi_points, stop=stop, output=output, step=step)
+                     vi=vi_points, stop=stop, output=output, step=step, start=ring.bias_start(ctx))
     common = ctx.vdd - VP_OFFSET
     for side, sign in (("p", 1), ("n", -1)):
         points = [(0.0, common + sign * vp[0][1] / 2)]
@@ -217,7 +228,7 @@ def run_ring(ctx, band, vi_mid, extra_bands=()):
                 raise
     else:
         raise last
-    data = waveform.read_wrdata(Path(ctx.folder) / output, ring.PHASES + ["vr", "vbp", "iring"])
+    data = waveform.read_wrdata(Path(ctx.folder) / output, ring.PHASES + ["vr", "vbp", "iring", "iunit", "ihead"])
     level = ring.level_of(data)
     times, frequencies = [], []
     for index in range(len(RING_LEVELS)):
@@ -340,7 +351,7 @@ def detector(ctx, profile, ns):
     # each frequency from the end of the previous sample, a nanosecond before tracking starts
     starts = [0.0] + [cycle * PERIOD for cycle in range(1, cycles)]
     stop = cycles * PERIOD + 1e-9
-    drive = replay_schedule(profile, frequencies, starts, stop + 0.1e-9)
+    drive = replay_schedule(profile, frequencies, starts, stop + 0.1e-9) + bias_state(ctx, "vbias")
     saved = frontend.MAX_STEP
     frontend.MAX_STEP = FRONT_STEP
     try:
@@ -403,6 +414,7 @@ def pump_deck(ctx, common, nsel, output, plan=PUMP_PLAN, step=None):
               "* next stages: ring_supply and lockcomp gates on vp, ring_supply and wincomp on vi",
               f"Cload_vp_p vp_p 0 {PUMP_VP_LOAD}", f"Cload_vp_n vp_n 0 {PUMP_VP_LOAD}", f"Cload_vi vi 0 {PUMP_VP_LOAD}",
               "Np_vbp_load vbp_drain vbp vdd_bias vdd_bias pmos_lvt nfin=4 l=42n", "Vvbp_drain vbp_drain 0 0.35",
+              bias_state(ctx),
               # a 1 GOhm shunt on every node lets the operating point of the bias block converge
               ".option method=trap rshunt=1e9", f".tran 0.5p {stop:.6g} 0 {step or PUMP_STEPS[0]}",
               ".control", "run", f"wrdata {output} v(vp_p) v(vp_n) v(vi)", ".endc", ".end", ""]

@@ -50,7 +50,7 @@ def kick_deck(ctx, band, vi_mid, period, output):
     stop = kicks[-1] + (KICK_CYCLES + 1) * period
     step = period / STEPS_CYCLE
     text = ring.deck(ctx, coarse=[(0.0, band)], fine=[(0.0, block_gains.RING_FINE)], track=[(0.0, 0)],
-                     vi=[(0.0, vi_mid)], stop=stop, output=output, step=step)
+                     vi=[(0.0, vi_mid)], stop=stop, output=output, step=step, start=ring.bias_start(ctx))
     points = [(0.0, 0.0)]
     height = 2 * KICK_CHARGE / KICK_WIDTH
     for start in kicks:
@@ -99,7 +99,7 @@ def kick_run(ctx, gains):
     band = gains["band"]
     deck, kicks, _ = kick_deck(ctx, band, ctx.vdd / 2, period, "kicks.txt")
     spice.run(deck, ctx.folder, "kicks")
-    data = waveform.read_wrdata(Path(ctx.folder) / "kicks.txt", ring.PHASES + ["vr", "vbp", "iring"])
+    data = waveform.read_wrdata(Path(ctx.folder) / "kicks.txt", ring.PHASES + ["vr", "vbp", "iring", "iunit", "ihead"])
     level = ring.level_of(data)
     edges = waveform.crossings(data["time"], data["ph0"], level, "rise")
     phases, shifts = kick_shifts(edges, kicks, period)
