@@ -3,6 +3,7 @@
 # benches/model.py : loop model from the corner's block gains
 # ---------------------------------------------------------------------------
 import argparse
+import json
 import math
 import os
 import resource
@@ -210,6 +211,10 @@ def loop_part(ctx, table):
         detector_ns = sorted(bands) if temp == corner_temp else [N_CENTRE]
         sets[temp] = block_gains.measure_set(ctx, temp, bands, detector_ns)
     grid, how, dropped = gain_grid(sets, corner_temp, interpolated, plans)
+
+    record = {f"{n} {temp:g}": {name: value for name, value in found.items() if isinstance(value, (int, float))}
+              for (n, temp), found in sorted(grid.items())}
+    (Path(ctx.folder) / "gains.json").write_text(json.dumps(record, indent=1) + "\n")
 
     results = {key: loop_model.figures(value) for key, value in grid.items()}
     centre = results[(N_CENTRE, corner_temp)]

@@ -176,7 +176,7 @@ def supply_deck(ctx, vbp, vr, vp_common, vi):
              f"Vvr vr_held 0 {vr:.5f}", "Vsense vr vr_held 0"]
     lines += [f"Vfine{bit} fine{bit} 0 {{{'vdd' if (fine >> bit) & 1 else 0}}}" for bit in range(6)]
     lines += ["Xsupply vbp vp_p vp_n vi vr vdd ring_supply",
-              "Xfine fine5 fine4 fine3 fine2 fine1 fine0 track vbp vr vdd fine_dac",
+              "Xfine fine5 fine4 fine3 fine2 fine1 fine0 track vbp vr vdd vss fine_dac",
               "Hsense sense 0 Vsense 1"]
     return lines + noise_control("sense", "Vvbp")
 

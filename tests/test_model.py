@@ -628,3 +628,39 @@ def test_run_noise_fails_without_total(tmp_path, monkeypatch):
     ctx = noise_budget.spice.Context(tmp_path / "h", tmp_path / "n", tmp_path, "tt", 25.0, 0.7)
     with pytest.raises(noise_budget.NoiseError, match="onoise_total"):
         noise_budget.run_noise(ctx, "case", [])
+
+
+# ===========================================================================
+# Settled bias state shared between decks
+# ===========================================================================
+def header_at(folder, name, temp_text):
+    path = folder / name
+    path.write_text(f".include models.pm\n.temp {temp_text}\n.param vdd=0.7\n")
+    return path
+
+
+def test_headers_of_one_temperature_share_a_settled_state(tmp_path):
+    ring = block_gains.ring
+    first = block_gains.spice.Context(header_at(tmp_path, "a.spice", "-40"), "cells.spice", tmp_path, "tt", -40, 0.7)
+    second = block_gains.spice.Context(header_at(tmp_path, "b.spice", "-40.0"), "cells.spice", tmp_path, "tt", -40, 0.7)
+    hot = block_gains.spice.Context(header_at(tmp_path, "c.spice", "125"), "cells.spice", tmp_path, "tt", 125, 0.7)
+    low = block_gains.spice.Context(header_at(tmp_path, "d.spice", "-40"), "cells.spice", tmp_path, "tt", -40, 0.665)
+    assert ring.state_key(first) == ring.state_key(second)
+    assert ring.state_key(first) != ring.state_key(hot)
+    assert ring.state_key(first) != ring.state_key(low)
+
+
+def test_bias_state_renames_vbp_alone(monkeypatch):
+    lines = ".ic v(xbias.ctat_gn)=0.27\n.ic v(xbias.vbp_mid)=0.1\n.ic v(vbp)=0.402"
+    monkeypatch.setattr(block_gains.ring, "bias_start", lambda ctx: lines)
+    text = block_gains.bias_state(None, "vbias")
+    assert ".ic v(vbias)=0.402" in text
+    assert ".ic v(xbias.vbp_mid)=0.1" in text and ".ic v(xbias.ctat_gn)=0.27" in text
+    assert ".ic v(vbp)=" not in text
+    assert ".ic v(vbp)=0.402" in block_gains.bias_state(None)
+
+
+def test_bias_state_without_vbp_fails(monkeypatch):
+    monkeypatch.setattr(block_gains.ring, "bias_start", lambda ctx: ".ic v(xbias.ctat_gn)=0.27")
+    with pytest.raises(block_gains.GainError):
+        block_gains.bias_state(None, "vbias")
