@@ -148,6 +148,9 @@ wrdata {output} i(eunit) i(ehead) v(xvco.vr) v(vbp) v(ph0)
 # resistance 1 / (C f_ref) and run is held at vdd, all held as .ic.
 F_REF = 250e6
 STATE_RUN = 300e-9         # 75 reference periods
+# At 7 ps the settled state matched the 5 ps run within 0.01 % of ibias_p at tt, 25 C
+# for 0.7 of the CPU time; a stall there falls back to 5 ps.
+STATE_STEPS = (7e-12, 5e-12)
 SWITCH = re.compile(r"^(Nn_(\w+)_s1)\s+(\S+)\s+\S+\s+(\S+)\s.*$", re.M)
 START_GUESS = {"ctat_gn": 0.27, "ctat_src": 0.27, "ctat_dn": 0.4, "ptat_gn": 0.26, "ptat_src": 0.06,
                "ctat_su": 0.01, "ptat_su": 0.01, "cas_g": 0.28, "mix_d": 0.08}
@@ -207,7 +210,7 @@ def averaged_start(ctx, name):
     return [f".ic v({node})={value:.6g}" for node, value in sorted(values.items())]
 
 
-def settle_deck(ctx, start, raw):
+def settle_deck(ctx, start, raw, step=MAX_STEP):
     """The real block from the averaged start, run until its loops have settled; the last
     point falls just before a reference rising edge, as a bench's time zero does."""
     vdd = ctx.vdd
@@ -224,7 +227,7 @@ Nn_pump_i ibias_i ibias_i 0 0 nmos_lvt nfin=4 l=42n
 {chr(10).join(start)}
 
 .option method=gear rshunt=1e9
-.tran {MAX_STEP:.3e} {STATE_RUN - 0.05e-9:.4e} {STATE_RUN - 0.5e-9:.4e} {MAX_STEP:.3e}
+.tran {step:.3e} {STATE_RUN - 0.05e-9:.4e} {STATE_RUN - 0.5e-9:.4e} {step:.3e}
 .control
 run
 set filetype=ascii
@@ -240,7 +243,13 @@ def settled_state(ctx, name="bias_state"):
     for about 100 ns after such a start, so a bench cannot begin at the operating point."""
     start = averaged_start(ctx, f"{name}_op")
     raw = f"{name}.raw"
-    spice.run(settle_deck(ctx, start, raw), ctx.folder, name)
+    for step in STATE_STEPS:
+        try:
+            spice.run(settle_deck(ctx, start, raw, step), ctx.folder, name)
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step == STATE_STEPS[-1]:
+                raise
     state = spice.read_last_point(Path(ctx.folder) / raw)
     lines = spice.initial_conditions(state, "xbias.")
     if "vbp" not in state:

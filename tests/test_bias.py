@@ -103,3 +103,43 @@ def test_supply_figures_from_a_stepped_record():
     assert figures["iunit_ua"] == pytest.approx(bias.DIODE_FINS * 1.0, rel=1e-9)
     assert figures["slope"] == pytest.approx(1.0 / (bias.SUPPLY_HIGH - bias.SUPPLY_LOW), rel=1e-6)
     assert figures["ibias_p_ua"] == pytest.approx(4.0) and figures["ibias_i_ua"] == pytest.approx(2.0)
+
+
+# ---------------------------------------------------------------------------
+# settled_state time step
+# ---------------------------------------------------------------------------
+def settle_with(monkeypatch, tmp_path, failures):
+    """settled_state with ngspice replaced; failures maps a step to its error text."""
+    steps = []
+
+    def run(deck, folder, name):
+        step = float(deck.split(".tran ")[1].split()[0])
+        steps.append(step)
+        if step in failures:
+            raise bias.spice.SimulationError(failures[step])
+        (tmp_path / f"{name}.raw").write_text("raw")
+        return ""
+
+    monkeypatch.setattr(bias, "averaged_start", lambda ctx, name: [".ic v(xbias.ctat_gn)=0.27"])
+    monkeypatch.setattr(bias.spice, "run", run)
+    monkeypatch.setattr(bias.spice, "read_last_point", lambda path: {"time": 3e-7, "xbias.ctat_gn": 0.27, "vbp": 0.4})
+    ctx = bias.spice.Context(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, "tt", 25, 0.7)
+    return bias.settled_state(ctx), steps
+
+
+def test_settled_state_runs_at_the_coarse_step_first(monkeypatch, tmp_path):
+    lines, steps = settle_with(monkeypatch, tmp_path, {})
+    assert steps == [7e-12]
+    assert lines == [".ic v(xbias.ctat_gn)=0.27", ".ic v(vbp)=0.4"]
+
+
+def test_settled_state_falls_back_to_the_fine_step_on_a_stall(monkeypatch, tmp_path):
+    _, steps = settle_with(monkeypatch, tmp_path, {7e-12: "Timestep too small; trouble with node ref"})
+    assert steps == [7e-12, 5e-12]
+
+
+def test_settled_state_fails_on_another_error_or_a_stall_at_both_steps(monkeypatch, tmp_path):
+    with pytest.raises(bias.spice.SimulationError):
+        settle_with(monkeypatch, tmp_path, {7e-12: "unable to open model file"})
+    with pytest.raises(bias.spice.SimulationError):
+        settle_with(monkeypatch, tmp_path, {7e-12: "timestep too small", 5e-12: "timestep too small"})
