@@ -50,7 +50,7 @@ def kick_deck(ctx, band, vi_mid, period, output):
     stop = kicks[-1] + (KICK_CYCLES + 1) * period
     step = period / STEPS_CYCLE
     text = ring.deck(ctx, coarse=[(0.0, band)], fine=[(0.0, block_gains.RING_FINE)], track=[(0.0, 0)],
-                     vi=[(0.0, vi_mid)], stop=stop, output=output, step=step)
+                     vi=[(0.0, vi_mid)], stop=stop, output=output, step=step, start=ring.bias_start(ctx))
     points = [(0.0, 0.0)]
     height = 2 * KICK_CHARGE / KICK_WIDTH
     for start in kicks:
@@ -176,7 +176,7 @@ def supply_deck(ctx, vbp, vr, vp_common, vi):
              f"Vvr vr_held 0 {vr:.5f}", "Vsense vr vr_held 0"]
     lines += [f"Vfine{bit} fine{bit} 0 {{{'vdd' if (fine >> bit) & 1 else 0}}}" for bit in range(6)]
     lines += ["Xsupply vbp vp_p vp_n vi vr vdd ring_supply",
-              "Xfine fine5 fine4 fine3 fine2 fine1 fine0 track vbp vr vdd fine_dac",
+              "Xfine fine5 fine4 fine3 fine2 fine1 fine0 track vbp vr vdd vss fine_dac",
               "Hsense sense 0 Vsense 1"]
     return lines + noise_control("sense", "Vvbp")
 
