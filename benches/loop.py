@@ -12,7 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import bias as bias_bench  # noqa: E402
 from ardsample import measure, spice  # noqa: E402
 
 # ===========================================================================
@@ -26,14 +28,15 @@ R_SOURCE       = 200
 R_LOGIC        = "1k"
 KICK_EDGE_PS   = 200                # the time step stalls on a 20 ps kick edge (doc/notes/loop-initial-state.md)
 
-# state chain: bias alone from power-up, then the whole deck with the ring running
-BIAS_CYCLES    = 38                 # vbp is flat from about 100 ns at tt (doc/notes/loop-initial-state.md)
+# state chain: bias alone from its averaged operating point, then the whole deck with the ring running
+BIAS_CYCLES    = 38                 # stand-in bias from power-up, flat from about 100 ns at tt
+BIAS_SETTLE    = 75                 # the switched-capacitor loops ring for 150 to 300 ns from their averaged start
 BIAS_STEP_PS   = 5
-HOLD_PERIODS   = 9                  # first part of the held run, then extended to VBP_TAUS
-HOLD_EXTEND    = 2                  # extensions at most
-HOLD_MOST      = 20                 # held periods at most, vbp's time constant up to 16 ns
-VBP_TAUS       = 5.0                # held run against vbp's time constant (doc/notes/loop-band-search.md)
-VBP_FLOOR_V    = 5e-6               # period-to-period move of vbp below which it counts as settled
+PRE_PERIODS    = 1                  # ring kicked, every node but the bias block's settles
+HOLD_PERIODS   = 7                  # first part of the held run, then a period at a time
+HOLD_EXTEND    = 4
+SETTLED_PERIODS = 4                 # vbp's period means over the last of these stay within the floor
+VBP_FLOOR_V    = 10e-6              # about 0.02 % of the ring's current
 REF_DELAY_NS   = 1.0                # first rising edge of the state runs
 CODES_HELD     = (16, 32)
 KICK_NS        = 0.3
@@ -207,11 +210,14 @@ BIAS_NETS = {"ref": "xcore.ref", "vbp": "xcore.vbp", "ibias_p": "xcore.ibias_p",
              "gate_p": "xcore.gate_p", "gate_n": "xcore.gate_n"}
 
 
-def bias_deck(ctx, stand_ins, stop_ns, state_file):
+def bias_deck(ctx, stand_ins, stop_ns, state_file, start=None, names=(), data=None):
+    """The bias block with refbuf, the pumps' bias diodes and the sampling gate drive, from
+    power-up, or with start from those .ic lines at a steady supply."""
     bias = "bias_beh" if "bias" in stand_ins else "bias"
     refbuf = "refbuf_beh" if "refbuf" in stand_ins else "refbuf"
     lines = [includes(ctx, stand_ins, [])]
-    lines += ["Vsupply vdd 0 pwl(0 0 1n {vdd})"] + reference_source(REF_DELAY_NS)
+    lines += ["Vsupply vdd 0 {vdd}" if start else "Vsupply vdd 0 pwl(0 0 1n {vdd})"]
+    lines += reference_source(REF_DELAY_NS)
     lines += [f"V{net} {net} 0 {level(high)}" for net, high in zip(("nsel2", "nsel1", "nsel0"), NSEL)]
 
     # The pumps' bias diodes are the block's only DC load. The sampling gate drive runs
@@ -225,16 +231,48 @@ def bias_deck(ctx, stand_ins, stop_ns, state_file):
               f"Xhbinv ref gate_p gate_n vdd 0 {hbinv}",
               f"Xsspd vbuf vbuf gate_p gate_n vsam_p vsam_n vdd 0 {sspd}",
               "Vbuf vbuf 0 {vdd/2}"]
-    lines += control(stop_ns, BIAS_STEP_PS * BIAS_SCALE[0], [], None, start_ns=stop_ns - 0.02,
-                     state_file=state_file)
+    if start:
+        lines += start + [f".ic v(xhbinv.vboost)={ctx.vdd + 0.28:.4g}"]
+    lines += control(stop_ns, BIAS_STEP_PS * BIAS_SCALE[0], list(names), data,
+                     start_ns=0.0 if names else stop_ns - 0.02, state_file=state_file, uic=not start,
+                     print_ps=BIAS_PRINT_PS if names else None)
     return "\n".join(lines) + "\n"
 
 
+BIAS_SAVED = ["v(ref_in)", "v(vbp)"]
+BIAS_PRINT_PS = 100
+
+
+def settling_move(wave, vdd, periods=SETTLED_PERIODS):
+    """Largest move of vbp's mean from one whole reference period to the next over the
+    last periods of a record."""
+    t = wave["time"]
+    edges = measure.crossings(t, wave["ref_in"], 0.5 * vdd, "rise")
+    if edges.size < periods + 1:
+        raise measure.MeasureError(f"{edges.size} rising reference edges, {periods + 1} needed")
+    means = period_means(t, wave["vbp"], edges[-(periods + 1):])
+    return float(np.max(np.abs(np.diff(means))))
+
+
 def bias_state(ctx, stand_ins):
-    """The bias block from power-up alone, settled, mapped onto the core's node names."""
-    stop_ns = BIAS_CYCLES * PERIOD * 1e9
-    simulate(lambda: bias_deck(ctx, stand_ins, stop_ns, "bias_state.raw"), ctx.folder, "bias_state",
-             BIAS_SCALE, BIAS_RETRIES, 0.5)
+    """The bias block alone, settled, mapped onto the core's node names. The switched-capacitor
+    block starts from the operating point of its averaged copy (benches/bias.py), since from
+    power-up it needs 150 to 200 ns; a stand-in bias still starts from power-up."""
+    figures = {}
+    if "bias" in stand_ins:
+        stop_ns = BIAS_CYCLES * PERIOD * 1e9
+        simulate(lambda: bias_deck(ctx, stand_ins, stop_ns, "bias_state.raw"), ctx.folder, "bias_state",
+                 BIAS_SCALE, BIAS_RETRIES, 0.5)
+    else:
+        start = bias_bench.averaged_start(ctx, "bias_op")
+        stop_ns = BIAS_SETTLE * PERIOD * 1e9
+        simulate(lambda: bias_deck(ctx, stand_ins, stop_ns, "bias_state.raw", start, BIAS_SAVED, "bias_state.txt"),
+                 ctx.folder, "bias_state", BIAS_SCALE, BIAS_RETRIES, 0.5)
+        wave = measure.read_wrdata(Path(ctx.folder) / "bias_state.txt", ["ref_in", "vbp"])
+        move = settling_move(wave, ctx.vdd)
+        figures["bias_move_uv"] = move * 1e6
+        if move > VBP_FLOOR_V:
+            raise BenchError(f"bias run: vbp still moves {move * 1e6:.1f} uV a period at its end")
     state = spice.read_last_point(Path(ctx.folder) / "bias_state.raw")
     mapped = {}
     for name, value in state.items():
@@ -245,7 +283,7 @@ def bias_state(ctx, stand_ins):
             mapped[BIAS_NETS[name]] = value
     if "xcore.vbp" not in mapped:
         raise BenchError("bias run: vbp missing from the saved state")
-    return mapped
+    return mapped, figures
 
 
 def defaults(vdd):
@@ -301,12 +339,12 @@ HELD_NAMES = ["ref_in", "vbp"]
 HELD_PRINT_PS = 100
 
 
-def held_run(ctx, stand_ins, state, periods, name, kick):
+def held_run(ctx, stand_ins, state, periods, name, kick_ns=None, uic=False):
     stop_ns = periods * PERIOD * 1e9
     coarse, fine = CODES_HELD
     simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, state, stop_ns, HELD_SAVED, f"{name}.txt",
-                               N * F_REF, kick_ns=KICK_NS if kick else None, state_file=f"{name}.raw",
-                               uic=kick, print_ps=HELD_PRINT_PS, save_all=True),
+                               N * F_REF, kick_ns=kick_ns, state_file=f"{name}.raw",
+                               uic=uic, print_ps=HELD_PRINT_PS, save_all=True),
              ctx.folder, name)
     held = spice.read_last_point(Path(ctx.folder) / f"{name}.raw")
     wave = measure.read_wrdata(Path(ctx.folder) / f"{name}.txt", HELD_NAMES)
@@ -325,51 +363,37 @@ def period_means(t, v, edges):
     return np.array(means)
 
 
-def settling_time_constant(t, v, edges, floor=VBP_FLOOR_V):
-    """Time constant of a node settling under a ripple at the reference rate: the moves of its
-    period means from the second period on, where they exceed floor, fitted to an exponential."""
-    edges = np.asarray(edges, dtype=float)
-    if edges.size < 5:
-        raise measure.MeasureError(f"{edges.size} reference edges, at least 5 needed for a settling fit")
-    moves = np.diff(period_means(t, v, edges))[1:]
-    when = edges[2:-1]
-    kept = np.abs(moves) > floor
-    if np.count_nonzero(kept) < 3:
-        raise measure.MeasureError(f"{np.count_nonzero(kept)} period moves above {floor:g} V, "
-                                   "at least 3 needed for a settling fit")
-    slope = np.polyfit(when[kept], np.log(np.abs(moves[kept])), 1)[0]
-    if not slope < 0:
-        raise measure.MeasureError("the period means do not settle")
-    return -1.0 / slope
-
-
 def held_state(ctx, stand_ins, bias):
-    """The whole deck from the settled bias, the ring kicked and left running until vbp has
-    settled for VBP_TAUS of its own time constants, because the running ring's vr loads it
-    differently from the held one and the band search reads frequencies against it."""
+    """The whole deck from the settled bias, the ring kicked and left running until vbp's
+    period means have stopped moving, because the running ring loads vbp differently from
+    the held one and the band search reads frequencies against it."""
     state = dict(defaults(ctx.vdd))
     state.update(bias)
-    state, wave = held_run(ctx, stand_ins, state, HOLD_PERIODS, "held_state", True)
-    times, vbp, refs = [wave["time"]], [wave["vbp"]], [wave["ref_in"]]
+
+    # The ring stays kicked while the rest of the deck finds its level under uic. That start
+    # knocks the bias block's filtered gates through the devices' internal nodes, and its
+    # loops take over 100 ns to recover, so its own settled state is put back afterwards.
+    state, _ = held_run(ctx, stand_ins, state, PRE_PERIODS, "held_pre", kick_ns=PRE_PERIODS * PERIOD * 1e9 + 1,
+                        uic=True)
+    state.update(bias)
+
+    state, wave = held_run(ctx, stand_ins, state, HOLD_PERIODS, "held_state", kick_ns=KICK_NS)
+    joined = {key: [wave[key]] for key in ("time", "ref_in", "vbp")}
     elapsed = HOLD_PERIODS
     for extension in range(1, HOLD_EXTEND + 2):
-        t = np.concatenate(times)
-        edges = measure.crossings(t, np.concatenate(refs), 0.5 * ctx.vdd, "rise")
-        tau = settling_time_constant(t, np.concatenate(vbp), edges)
-        short = VBP_TAUS * tau - elapsed * PERIOD
-        if short <= 0:
-            return state, {"vbp_tau_ns": tau * 1e9, "hold_ns": elapsed * PERIOD * 1e9}
-        periods = int(math.ceil(short / PERIOD))
-        if extension > HOLD_EXTEND or elapsed + periods > HOLD_MOST:
+        move = settling_move({key: np.concatenate(parts) for key, parts in joined.items()}, ctx.vdd)
+        if move <= VBP_FLOOR_V:
+            return state, {"vbp_move_uv": move * 1e6, "hold_ns": elapsed * PERIOD * 1e9}
+        if extension > HOLD_EXTEND:
             break
-        state, wave = held_run(ctx, stand_ins, state, periods, f"held_state{extension}", False)
+        state, wave = held_run(ctx, stand_ins, state, 1, f"held_state{extension}")
+
         # the first point repeats the last one of the part before
-        times.append(wave["time"][1:] + elapsed * PERIOD)
-        vbp.append(wave["vbp"][1:])
-        refs.append(wave["ref_in"][1:])
-        elapsed += periods
-    raise BenchError(f"vbp's time constant of {tau * 1e9:.3g} ns is not settled {VBP_TAUS:g} times over "
-                     f"in {elapsed} held periods, and {HOLD_MOST} are allowed")
+        joined["time"].append(wave["time"][1:] + elapsed * PERIOD)
+        joined["ref_in"].append(wave["ref_in"][1:])
+        joined["vbp"].append(wave["vbp"][1:])
+        elapsed += 1
+    raise BenchError(f"vbp still moves {move * 1e6:.1f} uV a period after {elapsed} held periods")
 
 
 def simulate(build, folder, name, scale=STEP_SCALE, retries=2, factor=0.95):
@@ -753,10 +777,14 @@ def main():
         ctx = spice.context(tag, corner=args.corner)
         start = cpu_seconds()
 
-        bias = bias_state(ctx, stand_ins)
+        bias, found = bias_state(ctx, stand_ins)
+        values.update(found)
+        values["bias_cpu_s"] = cpu_seconds() - start
         state, held = held_state(ctx, stand_ins, bias)
         values.update(held)
+        values["held_cpu_s"] = cpu_seconds() - start - values["bias_cpu_s"]
         coarse, fine, f_free, wave, cache = preset_codes(ctx, stand_ins, state)
+        values["search_cpu_s"] = cpu_seconds() - start - values["bias_cpu_s"] - values["held_cpu_s"]
         gate = gate_delay(ctx, wave)
         anchor, period, _, _ = hold_timing(wave, ctx.vdd)
         opening = sampler_opening([entry[1] for key, entry in cache.items() if key[2]], ctx.vdd)
@@ -772,7 +800,9 @@ def main():
             return 0
 
         # vi at its preset and vp at the filter's own precharge, both from the held state
+        before = cpu_seconds()
         wave, nudges = closed_loop(ctx, stand_ins, state, coarse, fine, delay, f_free, track=args.track_at_closure)
+        values["loop_cpu_s"] = cpu_seconds() - before
         values.update({"vi_preset_v": state["xcore.vi"], "reference_nudges": nudges,
                        "track_at_closure": int(args.track_at_closure),
                        "vi_release_mv": release_step(wave, ctx.vdd, CLOSE_NS * 1e-9) * 1e3})

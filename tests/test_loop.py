@@ -278,23 +278,39 @@ def test_period_frequency_needs_its_periods():
                               periods=1)
 
 
-@pytest.mark.parametrize("tau, amplitude", [(8 * NS, -4e-3), (16 * NS, 3e-3)])
-def test_settling_time_constant_through_reference_ripple(tau, amplitude):
-    t = np.arange(0.0, 48 * NS, 10 * PS)
-    edges = 1 * NS + np.arange(12) * PERIOD
-    vbp = 0.2 + amplitude * np.exp(-t / tau) + 2e-3 * np.sin(2 * np.pi * t / PERIOD)
-    assert loop.settling_time_constant(t, vbp, edges) == pytest.approx(tau, rel=0.02)
+# ---------------------------------------------------------------------------
+# vbp settling
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("rate", [2e-6, -5e-6])
+def test_settling_move_reads_the_move_a_period(rate):
+    # a steady ramp under the reference ripple moves every period mean by rate
+    t = np.arange(0.0, 40 * NS, 10 * PS)
+    vbp = 0.4 + rate * t / PERIOD + 2e-3 * np.sin(2 * np.pi * t / PERIOD)
+    wave = {"time": t, "ref_in": reference_wave(t), "vbp": vbp}
+    assert loop.settling_move(wave, VDD) == pytest.approx(abs(rate), rel=0.02)
 
 
-def test_settling_time_constant_fails_without_settling():
-    t = np.arange(0.0, 48 * NS, 10 * PS)
-    edges = 1 * NS + np.arange(12) * PERIOD
-    with pytest.raises(MeasureError, match="at least 3"):
-        loop.settling_time_constant(t, np.full(t.size, 0.2), edges)
-    with pytest.raises(MeasureError, match="do not settle"):
-        loop.settling_time_constant(t, 0.2 + 1e-3 * np.exp(t / (8 * NS)), edges)
-    with pytest.raises(MeasureError, match="at least 5"):
-        loop.settling_time_constant(t, np.full(t.size, 0.2), edges[:3])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settling_move_takes_the_largest_of_the_last_periods(sign):
+    # the moves shrink by half a period, so the first of the last four is the largest
+    t = np.arange(0.0, 40 * NS, 10 * PS)
+    vbp = 0.4 + sign * 1e-3 * np.exp(-t / (PERIOD / math.log(2)))
+    wave = {"time": t, "ref_in": reference_wave(t), "vbp": vbp}
+    edges = reference_edges(t)[-5:]
+    means = [1e-3 * (np.exp(-a / (PERIOD / math.log(2))) - np.exp(-b / (PERIOD / math.log(2))))
+             * (PERIOD / math.log(2)) / PERIOD for a, b in zip(edges[:-1], edges[1:])]
+    expected = abs(means[0] - means[1])
+    assert loop.settling_move(wave, VDD) == pytest.approx(expected, rel=0.02)
+
+
+def test_settling_move_needs_its_periods():
+    t = np.arange(0.0, 12 * NS, 10 * PS)
+    wave = {"time": t, "ref_in": reference_wave(t), "vbp": np.full(t.size, 0.4)}
+    with pytest.raises(MeasureError, match="5 needed"):
+        loop.settling_move(wave, VDD)
+    t = np.arange(0.0, 40 * NS, 10 * PS)
+    with pytest.raises(KeyError):
+        loop.settling_move({"time": t, "ref_in": reference_wave(t)}, VDD)
 
 
 def sampler_record(lag, opening, swing=0.3):
@@ -421,15 +437,29 @@ class HeldContext:
     vdd = VDD
 
 
+class HeldCalls(list):
+    """Periods of each held run, and the state each one started from."""
+
+    def __init__(self):
+        super().__init__()
+        self.inputs = []
+
+
 def fake_held_runs(monkeypatch, tau):
     """held_run replaced by records of vbp settling with tau from the kick on."""
-    calls = []
+    calls = HeldCalls()
 
-    def held_run(ctx, stand_ins, state, periods, name, kick):
-        offset = sum(calls) * PERIOD
-        calls.append(periods)
+    def held_run(ctx, stand_ins, state, periods, name, kick_ns=None, uic=False):
         t = np.arange(0.0, periods * PERIOD + 0.5 * PS, 20 * PS)
         reference = reference_wave(t)
+        if name == "held_pre":
+            # the uic start knocks every node it was given
+            kicked = {key: value + 0.3 for key, value in state.items()}
+            kicked["xcore.ph0"] = 0.1
+            return kicked, {"time": t, "ref_in": reference, "vbp": np.full(t.size, 0.5)}
+        calls.inputs.append(dict(state))
+        offset = sum(calls) * PERIOD
+        calls.append(periods)
         vbp = 0.2 + 3e-3 * np.exp(-(t + offset) / tau) + 1e-3 * np.sin(2 * np.pi * t / PERIOD)
         return {"xcore.vbp": float(vbp[-1])}, {"time": t, "ref_in": reference, "vbp": vbp}
 
@@ -438,24 +468,33 @@ def fake_held_runs(monkeypatch, tau):
     return calls
 
 
-def test_held_state_stops_after_five_time_constants(monkeypatch):
-    calls = fake_held_runs(monkeypatch, 5 * NS)
+def test_held_state_puts_back_the_settled_bias(monkeypatch):
+    calls = fake_held_runs(monkeypatch, 1 * NS)
+    bias = {"xcore.vbp": 0.402, "xcore.xbias.ctat_m": 0.261}
+    loop.held_state(HeldContext(), set(), bias)
+    assert calls.inputs[0] == {"xcore.vbp": 0.402, "xcore.xbias.ctat_m": 0.261, "xcore.ph0": 0.1}
+
+
+def test_held_state_stops_once_vbp_is_settled(monkeypatch):
+    # from the second period on, the means move by 5 uV and less
+    calls = fake_held_runs(monkeypatch, 1 * NS)
     _, values = loop.held_state(HeldContext(), set(), {})
     assert calls == [loop.HOLD_PERIODS]
-    assert values["vbp_tau_ns"] == pytest.approx(5.0, rel=0.03)
+    assert values["vbp_move_uv"] < loop.VBP_FLOOR_V * 1e6
+    assert values["hold_ns"] == pytest.approx(loop.HOLD_PERIODS * 4.0)
 
 
 def test_held_state_extends_a_slow_settling(monkeypatch):
-    calls = fake_held_runs(monkeypatch, 10 * NS)
+    calls = fake_held_runs(monkeypatch, 2 * NS)
     _, values = loop.held_state(HeldContext(), set(), {})
-    assert values["vbp_tau_ns"] == pytest.approx(10.0, rel=0.03)
-    assert values["hold_ns"] >= loop.VBP_TAUS * 10.0 and values["hold_ns"] < loop.VBP_TAUS * 10.0 + 4.0
-    assert len(calls) == 2
+    assert calls[0] == loop.HOLD_PERIODS and len(calls) >= 2 and all(part == 1 for part in calls[1:])
+    assert values["vbp_move_uv"] < loop.VBP_FLOOR_V * 1e6
+    assert values["hold_ns"] == pytest.approx(4.0 * sum(calls))
 
 
 def test_held_state_fails_when_it_cannot_settle(monkeypatch):
     fake_held_runs(monkeypatch, 40 * NS)
-    with pytest.raises(loop.BenchError, match="not settled"):
+    with pytest.raises(loop.BenchError, match="still moves"):
         loop.held_state(HeldContext(), set(), {})
 
 
