@@ -565,18 +565,26 @@ def sampler_opening(waves, vdd):
 def reference_delay(anchor, period, gate_delay):
     """The reference delay that puts the first closed-loop sample INIT_ERROR_PS after a
     rising zero crossing at the hold node, anchor being one such crossing moved on by the
-    time from the switch's opening to the gate's mid-level fall."""
+    time from the switch's opening to the gate's mid-level fall.
+
+    The sample is taken on the ring cycle that needs the least move of the reference from the
+    state runs' own phase, at most half a ring period. The bias block's switched capacitors
+    take a larger jump of the reference phase as a kick, and their loops ring for about 100 ns."""
     first, last = (bound * 1e-9 for bound in FIRST_FALL_NS)
-    sample = anchor + INIT_ERROR_PS * 1e-12
-    while sample - gate_delay < first:
-        sample += period
-    fall = sample - gate_delay
-    if fall >= last:
-        raise BenchError("no sampling edge fits the closing window")
 
     # pulse() falls EDGE_PS + width after its delay, mid-edge is half an edge later
     fall_offset = PERIOD / 2 + 0.5 * EDGE_PS * 1e-12
-    return ((fall - fall_offset) % PERIOD) * 1e9
+    nominal = REF_DELAY_NS * 1e-9 + fall_offset
+    nominal += math.ceil((first - nominal) / PERIOD) * PERIOD
+    if nominal >= last:
+        raise BenchError("no reference fall of the state runs lies in the closing window")
+
+    sample = anchor + INIT_ERROR_PS * 1e-12
+    sample += round((nominal + gate_delay - sample) / period) * period
+    fall = sample - gate_delay
+    if not first <= fall < last:
+        raise BenchError("no sampling edge fits the closing window")
+    return REF_DELAY_NS + (fall - nominal) * 1e9
 
 
 # ===========================================================================

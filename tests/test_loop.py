@@ -172,15 +172,25 @@ def test_settled_index_rejects_empty():
 # ---------------------------------------------------------------------------
 # Closure timing
 # ---------------------------------------------------------------------------
-def test_reference_delay_puts_the_sample_after_the_crossing():
+@pytest.mark.parametrize("anchor_ns", [1.0, 1.17, 2.93])
+def test_reference_delay_puts_the_sample_after_the_crossing(anchor_ns):
     period, gate = 1 / F_OUT, 30 * PS
-    delay = loop.reference_delay(1.0 * NS, period, gate)
+    delay = loop.reference_delay(anchor_ns * NS, period, gate)
     width = PERIOD / 2 - loop.EDGE_PS * PS
     fall = delay * NS + loop.EDGE_PS * PS + width + 0.5 * loop.EDGE_PS * PS
     while fall < loop.FIRST_FALL_NS[0] * NS:
         fall += PERIOD
-    phase = ((fall + gate - 1.0 * NS) % period) / PS
+    phase = ((fall + gate - anchor_ns * NS) % period) / PS
     assert phase == pytest.approx(loop.INIT_ERROR_PS, abs=0.01)
+
+    # the reference moves by at most half a ring period from the state runs' phase
+    assert abs(delay - loop.REF_DELAY_NS) * NS <= period / 2 + 0.01 * PS
+
+
+def test_reference_delay_needs_a_fall_in_the_window(monkeypatch):
+    monkeypatch.setattr(loop, "FIRST_FALL_NS", (loop.CLOSE_NS + 2.2, loop.CLOSE_NS + 2.3))
+    with pytest.raises(loop.BenchError):
+        loop.reference_delay(1.0 * NS, 1 / F_OUT, 30 * PS)
 
 
 def test_source_conditions_start_vdd_and_codes_at_their_levels():
