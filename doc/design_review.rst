@@ -558,8 +558,10 @@ The findings are listed below.
        remains with it. It is a NaN solution on the FF cards at -40 C when a
        fast edge falls inside a 4.4 ps step, and ref_in is named only as the
        first free node of the deck. The loop bench caps its steps at 2 ps at
-       ff (doc/notes/loop-ff-timestep.md).
-     - The loop bench at ff.
+       ff and continues its runs there with uic, and then stops on its hold
+       rule, since vbp is not settled after the 38-cycle bias start
+       (doc/notes/loop-ff-timestep.md).
+     - The loop bench at ff, which gives no lock figure yet.
    * - DR-53
      - Clean-clone ``.ci/run`` of 5d75667 on 8 cores with other simulations
        running. The drift job at tt passed its 12-minute time-out at about 6

@@ -52,3 +52,18 @@ Every core deck of the loop bench at ff now runs at 2 ps at most, as the ring be
 With that cap the first part of the held run went through its 36 ns, and the second part, which continued from the saved state through an operating point (no uic), failed at its initial time point three times (signoff sim loop, ff, commit f4afc21, 655 CPU s). With `set ngdebug` that failure is the same NaN solution. A copy of the deck started from the same state with uic ran. At ff every run of the bench (held parts, band search, track step and closed loop) now continues from its saved state with uic, and the top-level source nodes get their own start values, as the first held part always had (commit 0d30068).
 
 Both settings work around the simulator and do not mend a cause. The device evaluation that first gives the NaN is still open.
+
+## 5. Hold at ff
+
+With both settings the bench ran benches/loop.py at ff (commit 0d30068, schematic, 944 CPU s) through the bias run, the first held part (36 ns) and a second held part (40 ns) without a stall, and then stopped on its own hold rule: "vbp's time constant of 29.8 ns is not settled 5 times over in 19 held periods, and 20 are allowed". No band search and no closed loop were run, so there is no lock, spur or power figure at ff.
+
+The period means of vbp over the two held parts are listed below, in mV against the first period.
+
+| Held part | Periods | vbp |
+|---|---|---|
+| first, kick released at 0.5 ns | 1 to 8 | 0, -4.5, -5.9, -7.3, -8.7, -9.7, -10.5, -10.8 |
+| second, continued with uic | 9 to 18 | -6.9, -7.6, -10.7, -11.1, -11.6, -12.1, -12.4, -12.5, -12.3, -11.9 |
+
+vbp falls by about 12 mV over 60 ns and turns up again at the end, so it is not yet the single exponential that the hold rule fits. The bias run before it lasts 38 reference cycles from power-up, a length chosen for the resistor-referenced bias. The switched-capacitor bias rings for about 100 ns after a start and its mixing filters have 40 ns at tt (about 29 ns at ff), so it needs a longer start. The ring and drift benches start the block from benches/bias.py settled_state (300 ns from the averaged copy's operating point), and the loop bench does not yet.
+
+The continuation with uic stepped vbp up by 3.8 mV in its first period (period 9 above), against moves of 0.3 to 1.4 mV a period in the periods before it. A band-search read from such a state would take that step as a frequency error, so the uic continuation is not good enough yet. The cause of the step was not traced. The saved state holds only the xcore nodes, not the devices' internal nodes, which start at 0 V under uic.
