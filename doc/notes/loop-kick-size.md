@@ -80,7 +80,14 @@ The startup bench with the reset and the 40-fin kick gives the figures below (si
 | ss, 125 C | 48.79 | 0 | 184 |
 | ff, -40 C | 44.88 | 0 | 250 |
 
-A 40-fin kick does not hold the ring still. At tt and ss phb0 toggles from about 40 ns on, while kick is still high, and div8 stays within 15 mV of vdd until the release, so the reset keeps the prescaler quiet. The crossings (ss at -40 C, ff at 125 C with 0.665 V) were not run through the startup bench, because the bench runs at the three sign-off corners only.
+A 40-fin kick does not hold the ring still. At tt and ss phb0 toggles from about 40 ns on, while kick is still high, and div8 stays within 15 mV of vdd until the release, so the reset keeps the prescaler quiet. The startup bench runs at the three sign-off corners only, so the crossings were run with its deck and measurement from a scratch driver that writes the crossing's header (schematic, cells of commit d9f7be9).
+
+| Crossing | start_ns | div8_free_edges | CPU s |
+|---|---|---|---|
+| ss, -40 C, 0.665 V | 72.03 | 1 | 181 |
+| ff, 125 C, 0.665 V | 45.14 | 0 | 202 |
+
+At ff, 125 C, the case of DR-43, the prescaler stays quiet. At ss, -40 C vbp is still at 0.573 V when kick falls at 61.0 ns, so the ring has too little current to run. phb0 makes a lone rise at 70.77 ns, which div8 follows at 70.93 ns, and the ring runs from 74.78 ns. The bench counts that div8 edge as free, so startup_quiet would fail at this crossing. The cause is the slow start of the bias block at ss, -40 C and not the prescaler, and it was not worked on here.
 
 Holding the prescaler in reset hides a prescaler that runs by itself while kick is high (DR-58). The startup case that releases kick with the ring held stopped and counts div8 edges for 64 reference cycles is not built.
 
