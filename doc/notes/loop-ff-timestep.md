@@ -66,6 +66,6 @@ The period means of vbp over the two held parts are listed below, in mV against 
 
 vbp falls by about 12 mV over 60 ns and turns up again at the end, so it is not yet the single exponential that the hold rule fits. The bias run before it lasts 38 reference cycles from power-up, a length chosen for the resistor-referenced bias. The switched-capacitor bias rings for about 100 ns after a start and its mixing filters have 40 ns at tt (about 29 ns at ff), so it needs a longer start. The ring and drift benches start the block from benches/bias.py settled_state (300 ns from the averaged copy's operating point), and the loop bench does not yet.
 
-A second run at ff started the bias block from 75 reference cycles (300 ns) instead of 38, through a scratch driver that set BIAS_CYCLES on the committed bench (schematic, 652 CPU s). It stopped after the first held part: "vbp's time constant of 19.8 ns is not settled 5 times over in 9 held periods", since 5 time constants would need 25 periods. vbp moved by -4.3, -1.2, -1.3, -1.3, -1.1, -0.8 and -0.4 mV a period, nearly the course of the first run, so the length of the bias start does not set it. The held run starts vbp at the bias run's 0.4282 V, and 0.2 ns later it reads 0.4495 V. The held run starts with vr and every ring node at 0 V, since its state holds only the bias block, hbinv and the slow loop nodes. vr rising under the 1700-fin header may kick vbp through the header's gate capacitance, and the bias block's 20 to 40 ns filters then set the recovery, but that path was not checked. At tt and ss, where those filters are slower, the same start would need a still longer hold.
+A second run at ff started the bias block from 75 reference cycles (300 ns) instead of 38, through a scratch driver that set BIAS_CYCLES on the committed bench (schematic, 652 CPU s). It stopped after the first held part: "vbp's time constant of 19.8 ns is not settled 5 times over in 9 held periods", since 5 time constants would need 25 periods. vbp moved by -4.3, -1.2, -1.3, -1.3, -1.1, -0.8 and -0.4 mV a period, nearly the course of the first run, so the length of the bias start does not set it. The held run gives vbp the bias run's 0.4282 V as its start, but vbp already reads 0.4504 V at the first time point and then falls back over some 30 ns. The held run starts under uic with vr and every ring, buffer and spine node at 0 V, since its state holds only the bias block, hbinv and the slow loop nodes, so the first solution shares charge onto vbp from nodes that start far from their running levels. A copy of the held deck with vr started at 0.325 V gave the same vbp within 0.1 mV over its first 3 ns (two 3 ns runs, ngspice alone), so vr alone is not the path, and the node that carries the charge was not found. The bias block's 20 to 40 ns filters then set the recovery, so at tt and ss, where they are slower, the same start would need a still longer hold.
 
 The continuation with uic stepped vbp up by 3.8 mV in its first period (period 9 above), against moves of 0.3 to 1.4 mV a period in the periods before it. A band-search read from such a state would take that step as a frequency error, so the uic continuation is not good enough yet. The cause of the step was not traced. The saved state holds only the xcore nodes, not the devices' internal nodes, which start at 0 V under uic.
