@@ -69,3 +69,16 @@ vbp falls by about 12 mV over 60 ns and turns up again at the end, so it is not 
 A second run at ff started the bias block from 75 reference cycles (300 ns) instead of 38, through a scratch driver that set BIAS_CYCLES on the committed bench (schematic, 652 CPU s). It stopped after the first held part: "vbp's time constant of 19.8 ns is not settled 5 times over in 9 held periods", since 5 time constants would need 25 periods. vbp moved by -4.3, -1.2, -1.3, -1.3, -1.1, -0.8 and -0.4 mV a period, nearly the course of the first run, so the length of the bias start does not set it. The held run gives vbp the bias run's 0.4282 V as its start, but vbp already reads 0.4504 V at the first time point and then falls back over some 30 ns. The held run starts under uic with vr and every ring, buffer and spine node at 0 V, since its state holds only the bias block, hbinv and the slow loop nodes, so the first solution shares charge onto vbp from nodes that start far from their running levels. A copy of the held deck with vr started at 0.325 V gave the same vbp within 0.1 mV over its first 3 ns (two 3 ns runs, ngspice alone), so vr alone is not the path, and the node that carries the charge was not found. The bias block's 20 to 40 ns filters then set the recovery, so at tt and ss, where they are slower, the same start would need a still longer hold.
 
 The continuation with uic stepped vbp up by 3.8 mV in its first period (period 9 above), against moves of 0.3 to 1.4 mV a period in the periods before it. A band-search read from such a state would take that step as a frequency error, so the uic continuation is not good enough yet. The cause of the step was not traced. The saved state holds only the xcore nodes, not the devices' internal nodes, which start at 0 V under uic.
+
+## 6. Attempts on the lock row at ff
+
+The lock row at ff is still not met, and the bench gives no figure for it. The attempts on this branch are listed below (schematic, ff, -40 C).
+
+| Attempt | Run | Where it stopped | CPU s |
+|---|---|---|---|
+| 1. reset and 40-fin kick | signoff sim, commit d9f7be9 | held run, NaN stall 0.34 ns after the kick's release | 169 |
+| 2. core decks at 2 ps at most | signoff sim, commit f4afc21 | second held part, NaN at its first time point | 655 |
+| 3. runs continued with uic | benches/loop.py, commit 0d30068 | hold rule after 76 ns held, vbp time constant 29.8 ns | 944 |
+| 4. as 3 with a 300 ns bias start | scratch driver on commit 0d30068 | hold rule after 36 ns held, vbp time constant 19.8 ns | 652 |
+
+The next step is a held-run start that does not disturb vbp, for example a whole-core state saved once at each corner, before the hold rule is met at any corner with this bias block.
