@@ -38,8 +38,7 @@ Nn_dly2_b  phase2d  phase2m  vss      vss  nmos_lvt nfin=1  l=21n       $ two mi
 * stay clear of their weak-inversion knee hot and keep headroom cold.
 Np_lv_d    lv_g     lv_g     vdd      vdd  pmos_lvt nfin=1  l=84n       $ 1 uA/fin, 32 times the cascodes' density
 Nn_lv      lv_g     ctat_m   vss      vss  nmos_lvt nfin=2  l=42n       $ 1 uA from the VGS loop, filtered gate
-Rlv_su     lv_g     st_lv    {200k*rfac}                              $ holds the cascodes on while the loops are off; without it ss, -40 C never started
-Nn_st_lv   st_lv    idle     vss      vss  nmos_lvt nfin=2  l=42n       $ opens once the reference runs; left on, Rlv_su let lv_g lag vdd by 14 mV over the supply range, 8 %/V of slope at 125 C
+Rlv_su     lv_g     vss      {2meg*rfac}                              $ holds the cascodes on while the loops are off, without it ss, -40 C never started; 200 kOhm made lv_g lag vdd, 8 %/V of slope at 125 C
 
 * ===========================================================================
 * VGS C f_ref loop
@@ -189,7 +188,6 @@ Cw_run      run      vss {cwire*cfac}  $ wire load
 Cw_idle     idle     vss {cwire*cfac}  $ wire load
 Cw_st_c     st_c     vss {cwire*cfac}  $ wire load
 Cw_st_p     st_p     vss {cwire*cfac}  $ wire load
-Cw_st_lv    st_lv    vss {cwire*cfac}  $ wire load
 Cw_ibias_p  ibias_p  vss {cwire*cfac}  $ wire load
 Cw_ibias_i  ibias_i  vss {cwire*cfac}  $ wire load
 
