@@ -58,6 +58,8 @@ The slope of 3 % per volt is not met at any corner. At 125 C it is near 10 to 11
 
 The bench took 1080 to 1127 CPU s a corner, over the 900 s allowed for a bench job. Most of it goes to the three supply runs (900 ns each at a 5 ps step), which took about five minutes each.
 
+The slope was traced afterwards and brought to 4.11 to 9.13 % per volt in transient by a 2 MOhm Rlv_su and a stronger VGS-loop start-up detector (doc/notes/bias-supply-slope.md).
+
 ## 6. Temperature mix
 
 The drift bench (benches/drift.py, tt, ss and ff, working tree before 7af3bb8 with 4 of 40 PTAT fingers, spans and bands read from the run files because the flat-bias deck failed its operating point, since fixed) gave a drift of -1.84 to -2.50 % at tt (bands 6 to 16), -2.26 to -2.86 % at ss (bands 4 to 12) and -1.66 to -2.42 % at ff (bands 7 to 18), all slower when hot. One PTAT finger moves the ring by about 1.1 % over -40 to 125 C, so two fingers were moved, to 6 of 40. The drift now varies by under 0.8 % across the bands in use at each corner, against 5.6 % between bands 0 and 15 with the narrow coarse switches (DR-60), so the n VT ln 8 share was not made to follow the coarse code.
