@@ -21,11 +21,11 @@ benches/bias_slope.py takes the operating point of the averaged copy of the bloc
 Two paths carry most of the slope at 125 C.
 
 1. Rlv_su (200 kOhm from lv_g to vss) draws about 1.7 uA through Np_lv_d beside the 1 uA of Nn_lv. That current grows with vdd, so lv_g follows only 56 of the 70 mV supply step at tt, 125 C, and the drop across the PMOS mirror devices under their cascodes changes with vdd. Without the resistor lv_g follows 68.6 mV of it.
-2. At ff, 125 C the VGS loop's start-up detector Nn_sd_ctat (2 fins, gate on ctat_gn at 0.19 V) can barely sink the 1 MOhm pull-up, so ctat_su sits at 0.086 V and rises 27 mV over the supply range. The injector Nn_su_ctat, whose drain is on vdd, then leaks into ctat_dn. At the other corners ctat_su stays under 0.05 V and the injector's share is under 0.1 % per volt.
+2. At ff, 125 C the VGS loop's start-up detector Nn_sd_ctat (2 fins, gate on ctat_gn at 0.19 V) can barely sink the 1 MOhm pull-up, so ctat_su sits at 0.086 V and rises 27 mV over the supply range. The injector Nn_su_ctat, whose drain is on vdd, then leaks into ctat_dn. Elsewhere ctat_su stays under 0.06 V and the injector's share is under 0.1 % per volt.
 
 ## 2. Fix
 
-The first attempt (commit e8ae5e0) switched Rlv_su out once the reference runs, with an NMOS on idle like Nn_st_ctat, and gave 2.99 to 4.11 % per volt in the DC copy except at ss, -40 C (7.03). It slowed the start at ss, -40 C, however. In the power-up run of the bias bench at that corner the unit current averaged 29.1 uA from 200 to 240 ns and peaked at 64.2 uA near 380 ns, against 51.2 uA and a peak of 53.9 uA near 260 ns on the cells of 845b72b. Rlv_su was switched out after about eight reference cycles, while the loops were still far below their running current, so lv_g rose and the cascodes starved them. That run was stopped and the switch removed.
+The first attempt (commit e8ae5e0) switched Rlv_su out once the reference runs, with an NMOS on idle like Nn_st_ctat, and gave 2.92 to 4.11 % per volt in the DC copy except at ss, -40 C (7.03). It slowed the start at ss, -40 C, however. In the power-up run of the bias bench at that corner the unit current averaged 29.1 uA from 200 to 240 ns and peaked at 64.2 uA near 380 ns, against 51.2 uA and a peak of 53.9 uA near 260 ns on the cells of 845b72b. Rlv_su was switched out after about eight reference cycles, while the loops were still far below their running current, so lv_g rose and the cascodes starved them. That run was stopped and the switch removed.
 
 The present cells (commit 0186129) keep Rlv_su always on at 2 MOhm, which draws about 0.17 uA, and give Nn_sd_ctat 4 fins instead of 2. The stronger detector releases the injector at about a third of the running current instead of about two thirds and holds ctat_su near 0.03 V at ff, 125 C. The DC figures of these cells are listed below in % per volt.
 
