@@ -35,7 +35,7 @@ The present cells (commit 0186129) keep Rlv_su always on at 2 MOhm, which draws 
 | ss | 6.98 | 3.99 | 4.09 |
 | ff | 2.86 | 2.75 | 4.59 |
 
-The unit current at 125 C falls by 1.3 % at tt, 0.9 % at ss and 1.9 % at ff (DC copy), and moves by under 0.1 % at -40 and 25 C. The ring at 125 C therefore runs slower by roughly half those figures at fixed codes, which moves the drift of every corner toward slower when hot (doc/notes/bias-switched-capacitor-reference.md, section 6). The drift bench was not run on these cells.
+The unit current at 125 C falls by 1.3 % at tt, 0.9 % at ss and 1.9 % at ff (DC copy), and moves by under 0.1 % at -40 and 25 C. The ring at 125 C therefore runs slower by roughly half those figures at fixed codes, which moves the drift of every corner toward slower when hot (doc/notes/bias-switched-capacitor-reference.md, section 6). The drift bench at tt on these cells (signoff sim, schematic, 597 CPU s) gives -0.15 to -0.77 % in bands 6 to 15 (drift_pct = 0.77, fine_margin_pct = 7.768) against +0.04 to +0.68 % before. It was not run at ss and ff. The startup bench on these cells gives start_ns = 46.46, 49.23 and 44.81 at tt, ss and ff with no free div8 edge (signoff sim, schematic, 124, 110 and 129 CPU s).
 
 ## 3. Transient figures
 
