@@ -149,7 +149,7 @@ wrdata {output} i(eunit) i(ehead) v(xvco.vr) v(vbp) v(ph0)
 F_REF = 250e6
 STATE_RUN = 300e-9         # 75 reference periods
 # At 7 ps the settled state matched the 5 ps run within 0.01 % of ibias_p at tt, 25 C
-# for 0.7 of the CPU time; a stall there falls back to 5 ps.
+# and ss, -40 C, for 0.7 of the CPU time. ff, -40 C stalls at 7 ps and runs at 5 ps.
 STATE_STEPS = (7e-12, 5e-12)
 SWITCH = re.compile(r"^(Nn_(\w+)_s1)\s+(\S+)\s+\S+\s+(\S+)\s.*$", re.M)
 START_GUESS = {"ctat_gn": 0.27, "ctat_src": 0.27, "ctat_dn": 0.4, "ptat_gn": 0.26, "ptat_src": 0.06,

@@ -74,3 +74,28 @@ The bench now also measures the ring's gain in the bands of N = 16 and 20 at eve
 The present bench took 929, 505 and 591 CPU s at tt, ss and ff (one run each, schematic, load average about 7 on 8 cores). At ff, -40 C the ring run stalled at 3 ps and ran at 2 ps, and the pumps run stalled at 5 and 4 ps and ran at 2 ps. The bench is not within 6 CPU minutes a corner, and its time-out is set to 31 minutes, about twice the tt job. What the changes saved in the detector, the pumps and the ramps, about 150 s at tt, was spent again on the extra bands. The parts that were not cut set a floor of about 560 s at tt under this load (ring table, pumps, behavioural loop and noise budget), well above 360 s, and cutting them further moves the figures (section 2). At this load the tt job (929 s) also exceeds the 15 CPU minutes allowed to a bench job by 3 %, where the bench before these changes took 873 s.
 
 The ramp's peak error is sensitive to the loop's gains well below their accuracy. Two runs whose ring gain at N = 18 differed in the eighth digit gave 2.32 and 2.06 ps for the ramp from -40 C, with the fine code ending at 38 and 39. The peak error is therefore quoted to about 0.3 ps.
+
+## 6. On the switched-capacitor core
+
+Every deck of the bench now starts the bias block from its settled state (model-settled-bias.md), which costs one run of the block alone for each temperature, three at tt and two at ss and ff. The runs of the bench on that core are listed below (signoff sim, schematic, load average 7 to 10 on 8 cores throughout).
+
+| Cells | Commit | tt, CPU s | ss, CPU s | ff, CPU s |
+|---|---|---|---|---|
+| untrimmed | d370463 | 1407 (noise budget stopped at its supply deck) | 924 | 1167 |
+| pscp Rdeg 54k | 32674ab | 1304 | | |
+| pscp Rdeg 54k, settled state at 7 ps | 0ae5bfc with iscp at 58k | | 641 | |
+| pscp 54k, iscp 72k | 76081f6 | 1166 | 866 | |
+| pscp 54k, iscp 72k, settled state at 7 ps | 0ae5bfc | 1036 | SS_A3 | 774 |
+
+The parts of the tt run on 76081f6 are given below, with the share of the settled states and of the ring runs taken from the wall times of their ngspice runs in the run of 32674ab.
+
+| Part | CPU s | Largest item |
+|---|---|---|
+| ring table | 344 | three settled states, about 70 % |
+| block gains | 549 | three ring runs of 23 ns, about 55 % |
+| behavioural loop | 185 | two ramps |
+| noise budget | 88 | charge kicks |
+
+The settled state is the new item, about 85 CPU s a temperature at 5 ps. At 7 ps its end state matched the 5 ps run to 0.01 % of ibias_p at tt, 25 C and ss, -40 C, for about 0.7 of the CPU time, so it now runs at 7 ps and falls back to 5 ps on a stall (ff, -40 C stalls 2 ns into the run). A 200 ns run was also tried and left ibias_p 0.18 % away from its 300 ns value at ss, -40 C, so the run keeps its length.
+
+The same decks moved by up to a quarter in CPU time from run to run under this load (block gains at ss, 401 and 304 CPU s), so the columns compare loosely. On 0ae5bfc the ring table at tt took 243 CPU s against 344 on 76081f6. The job stays over 15 CPU minutes at tt under this load. The ring runs are the largest part, and the shorter forms of them tried so far moved the figures (section 2 and model-span-provenance.md).
