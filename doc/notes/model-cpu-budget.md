@@ -85,7 +85,7 @@ Every deck of the bench now starts the bias block from its settled state (model-
 | pscp Rdeg 54k | 32674ab | 1304 | | |
 | pscp Rdeg 54k, settled state at 7 ps | 0ae5bfc with iscp at 58k | | 641 | |
 | pscp 54k, iscp 72k | 76081f6 | 1166 | 866 | |
-| pscp 54k, iscp 72k, settled state at 7 ps | 0ae5bfc | 1036 | SS_A3 | 774 |
+| pscp 54k, iscp 72k, settled state at 7 ps | 0ae5bfc | 1036 | 691 | 774 |
 
 The parts of the tt run on 76081f6 are given below, with the share of the settled states and of the ring runs taken from the wall times of their ngspice runs in the run of 32674ab.
 
