@@ -77,7 +77,7 @@ The loop model on the gains of section 3.1 gave a least margin of 54.0 degrees a
 
 On commit 0ae5bfc, whose settled bias state runs at 7 ps, tt gave the same loop figures within 0.03 MHz and 0.03 degrees (bandwidth_min_mhz 11.27, phase_margin_min_deg 52.74) with ramp_peak_error_ps 1.863 and cold_lock_us 3.520, and ss gave the same loop figures with cold_lock_us 4.116. ramp_slips is 0 at every corner. At tt the centre now sits at the plan's 11.2 MHz crossover and 19.3 MHz bandwidth, and every loop row but loop_bandwidth_low is met. At ss the cold start is missed by 0.11 us, a little more than with pscp alone. These are the cells kept on this branch.
 
-The loop model was also run on the gains of section 1 with the integral charge raised 1.5 to 4 times, since the integral gain does not fall with temperature and lifts the hot bandwidth most. At tt no combination held the least bandwidth at 15 MHz with the least margin at 50 degrees (1.5 times with 0.6 of the proportional gain gave 11.8 to 19.1 MHz with a least margin of 32 degrees).
+The loop model was also run on the gains of section 1 with the integral charge raised 1.5 to 4 times, since the integral gain does not fall with temperature and lifts the hot bandwidth most. At tt, over -40, 25 and 125 C at N = 18, no combination held the least bandwidth at 15 MHz with the least margin at 50 degrees (1.5 times with 0.6 of the proportional gain gave 11.8 to 19.1 MHz with a least margin of 32 degrees).
 
 ## 4. Result
 
