@@ -57,7 +57,7 @@ Rfilt     sum  gate {5meg*rfac}                      $ 0.5 us with Cfilt and the
 Cfilt     gate vss  {100f*cfac}                      $ small, so the bypassed gate still follows a code within 0.5 ns
 Nn_bypass sum  trackb gate vss nmos_lvt nfin=16 l=21n $ shorts Rfilt while track is low; a narrower one left Cfilt a 1 ns lag
 Nn_bydum  gate track gate vss nmos_lvt nfin=8 l=21n  $ half-size dummy takes back the bypass channel charge when track rises
-Nn_out    ret  gate vss vss nmos_slvt nfin=80 l=42n  $ 5:1, an LSB returns 5 uA into vr; its gate leakage through Rfilt sets the step when track rises
+Nn_out    ret  gate vss vss nmos_slvt nfin=76 l=42n  $ 4.75:1, an LSB returns 4.75 uA into vr, 5 % under 5:1 so the fastest band at ff, -40 C keeps its step under 0.2 %; its gate leakage through Rfilt sets the step when track rises
 
 * ===========================================================================
 * Return to vr

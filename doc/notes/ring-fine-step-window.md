@@ -54,4 +54,6 @@ The figures below come from benches/ring.py run directly at each corner and temp
 
 With the 3.7 ns settle the range rebuilt from the steps agrees with the measured range within 0.22 % of frequency at ss, -40 C and within 0.32 % at ss, 125 C (band 5, 8.14 against 7.82 %), where the 1.6 ns settle at tt gave up to 1.6 %. Within every step window of the ss runs, the last 1.5 ns reads within 0.0044 % of the whole window.
 
+At ff, 125 C the tail after a jump down (31 to 1, 62 to 32) lasts longer. It starts near 1.2 % and is still 0.01 to 0.03 % at 4 ns, so the step read after it is up to about 6 % high, and the rebuilt range exceeds the measured one by up to 0.68 % (band 12, 10.39 against 9.71 %). The error raises fine_step_max_pct, and the step after a band change reads low, which lowers fine_step_min_pct, so both figures err toward their limits. The control logic's search reads codes with track low in the same way, so the tail also bears on its fine search (about 0.02 % at 4 ns after a 30-code jump at ff, 125 C).
+
 The tt figures still carry the jump tail of section 2, so their largest steps are high by up to about 15 %. No row is missed at tt or ss. Every job is over its 900 CPU s (doc/notes/ring-bench-cpu.md, section 8).
