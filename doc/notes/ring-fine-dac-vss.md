@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-fine_dac now has a vss pin. Its binary fingers (pmos_lvt, l = 42n, 1 to 32 fins, gate vbp) are the vbp diode's own device at its own density, so an LSB is one unit fin (1 uA at tt, 25 C) at every corner. Each finger is steered into a summing diode (Nn_sum, nmos_slvt, 16 fins, at vss) or into a matched dump diode. The summed current is copied 5:1 by Nn_out into a PMOS diode (Np_ret_d), and Np_ret returns it into vr beside the header at the header's density and drain voltage. An LSB then returns about 5 uA into vr, near 0.25 % of the ring current.
+fine_dac now has a vss pin. Its binary fingers (pmos_lvt, l = 42n, 1 to 32 fins, gate vbp) are the vbp diode's own device at its own density, so an LSB is one unit fin (1 uA at tt, 25 C) at every corner. Each finger is steered into a summing diode (Nn_sum, nmos_slvt, 16 fins, at vss) or into a matched dump diode. The summed current is copied 4.75:1 by Nn_out into a PMOS diode (Np_ret_d), and Np_ret returns it into vr beside the header at the header's density and drain voltage. An LSB then returns about 4.75 uA into vr, near 0.25 % of the ring current. The copy was 5:1 (80 fins) in the runs of sections 2 and 3 (doc/notes/ring-fine-step-ff-cold.md).
 
 The fingers' drains sit one NMOS VGS above vss (0.15 to 0.3 V), so they stay far from their knee at ss, -40 C with vdd at 0.665 V, where the DAC summed at vr had 63 mV across its fingers (DR-18, DR-61). With vr held at 0.30 to 0.32 V and vbp at its bias-block level, a DC testbench of fine_dac alone gives steps of 0.958 to 1.069 LSB over all 64 codes at tt, -40 C (LSB 5.12 uA) and 0.954 to 1.088 LSB at ff, 125 C (LSB 4.31 uA).
 

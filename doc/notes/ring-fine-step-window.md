@@ -38,22 +38,24 @@ The measurement fails the bench if a step window does not open within 0.1 ns of 
 
 ## 4. Results
 
-The figures below come from benches/ring.py run directly at each corner and temperature (schematic, one job each, two at a time on a machine shared with other simulations). The tt runs were made on commit e937d5f, which still settled 1.6 ns after a jump, and the ss and ff runs on commit 446140d with 3.7 ns. The limits are those of signoff/ardsample.limits.toml, and the header share is held to within 3 % of its diode current at ss, -40 C.
+The figures below come from benches/ring.py run directly at each corner and temperature (schematic, one job each, two at a time on a machine shared with other simulations). Every run settles 3.7 ns after a jump. The tt, 125 C run was made on commit 2b640b8 and the ss and ff, 125 C runs on 446140d, which differ only in the time-step retry, all with fine_dac's 80-fin output mirror. The -40 C runs at tt and ff were made on 4030cc1 with the 76-fin mirror of doc/notes/ring-fine-step-ff-cold.md. The limits are those of signoff/ardsample.limits.toml, and the header share is held to within 3 % of its diode current at ss, -40 C.
 
-| Figure | Limit | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C |
-|---|---|---|---|---|---|
-| f_low_ghz | at most 4.0 | 2.7402 | 2.8066 | 2.4879 | 2.5209 |
-| f_high_ghz | at least 5.0 | 6.4204 | 6.3724 | 6.0073 | 5.8934 |
-| overlap_min_pct | at least 20 | 201.27 | 178.47 | 155.74 | 118.97 |
-| fine_step_max_pct | at most 0.2 | 0.1856 | 0.1956 | 0.1736 | 0.1476 |
-| fine_step_min_pct | at least 0 | 0.1248 | 0.1005 | 0.1188 | 0.0888 |
-| carry_excursion_pct | | 0.1696 | 0.1941 | 0.1066 | 0.0533 |
-| header_ratio | 0.97 to 1.03 at ss, -40 C | 1.0022 | 1.0398 | 0.9760 | 0.9971 |
-| exponent_min, exponent_max | | 0.622, 0.840 | 0.523, 0.829 | 0.617, 0.723 | 0.509, 0.637 |
-| sim_cpu_s | 900 | 1781.4 | 1408.3 | 1442.8 | 1369.7 |
+| Figure | Limit | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C |
+|---|---|---|---|---|---|---|---|
+| f_low_ghz | at most 4.0 | TT40_FLOW | 2.8066 | 2.4879 | 2.5209 | FF40_FLOW | 2.9746 |
+| f_high_ghz | at least 5.0 | TT40_FHIGH | 6.3724 | 6.0073 | 5.8934 | FF40_FHIGH | 6.4868 |
+| overlap_min_pct | at least 20 | TT40_OVL | 178.30 | 155.74 | 118.97 | FF40_OVL | 253.06 |
+| fine_step_max_pct | at most 0.2 | TT40_MAX | 0.1671 | 0.1736 | 0.1476 | FF40_MAX | 0.1865 |
+| fine_step_min_pct | at least 0 | TT40_MIN | 0.1103 | 0.1188 | 0.0888 | FF40_MIN | 0.1081 |
+| carry_excursion_pct | | TT40_CARRY | 0.2113 | 0.1066 | 0.0533 | FF40_CARRY | 0.2723 |
+| header_ratio | 0.97 to 1.03 at ss, -40 C | TT40_HEAD | 1.0398 | 0.9760 | 0.9971 | FF40_HEAD | 1.0706 |
+| exponent_min, exponent_max | | TT40_EXP | 0.562, 0.740 | 0.617, 0.723 | 0.509, 0.637 | FF40_EXP | 0.614, 0.760 |
+| sim_cpu_s | 900 | TT40_CPU | 1178.7 | 1442.8 | 1369.7 | FF40_CPU | 1088.6 |
 
-With the 3.7 ns settle the range rebuilt from the steps agrees with the measured range within 0.22 % of frequency at ss, -40 C and within 0.32 % at ss, 125 C (band 5, 8.14 against 7.82 %), where the 1.6 ns settle at tt gave up to 1.6 %. Within every step window of the ss runs, the last 1.5 ns reads within 0.0044 % of the whole window.
+With the 1.6 ns settle (commit e937d5f) the tt runs gave fine_step_max_pct = 0.1856 % at -40 C and 0.1956 % at 125 C, and the 3.7 ns settle takes the 125 C figure to 0.1671 %.
+
+With the 3.7 ns settle the range rebuilt from the steps agrees with the measured range within 0.22 % of frequency at ss, -40 C and within 0.32 % at ss, 125 C (band 5, 8.14 against 7.82 %), where the 1.6 ns settle at tt gave up to 1.6 %. At tt, 125 C it exceeds the measured range by 0.03 to 0.47 % in four bands and by 0.81 % in band 6, the first band of the run. Within every step window of the ss runs, the last 1.5 ns reads within 0.0044 % of the whole window.
 
 At ff, 125 C the tail after a jump down (31 to 1, 62 to 32) lasts longer. It starts near 1.2 % and is still 0.01 to 0.03 % at 4 ns, so the step read after it is up to about 6 % high, and the rebuilt range exceeds the measured one by up to 0.68 % (band 12, 10.39 against 9.71 %). The error raises fine_step_max_pct, and the step after a band change reads low, which lowers fine_step_min_pct, so both figures err toward their limits. The control logic's search reads codes with track low in the same way, so the tail also bears on its fine search (about 0.02 % at 4 ns after a 30-code jump at ff, 125 C).
 
-The tt figures still carry the jump tail of section 2, so their largest steps are high by up to about 15 %. No row is missed at tt or ss. Every job is over its 900 CPU s (doc/notes/ring-bench-cpu.md, section 8).
+Every job is over its 900 CPU s (doc/notes/ring-bench-cpu.md, section 8).
