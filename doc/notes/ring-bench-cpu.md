@@ -92,4 +92,4 @@ The CPU time of each deck of the runs in doc/notes/ring-fine-step-window.md (sec
 | carry run, 8 ns | 40 s | 22 s |
 | total printed (sim_cpu_s) | 1781.4 s | 1442.8 s |
 
-The six jobs with the 3.7 ns jump settle took 1088.6 to 1976.7 CPU s, the most at ff, -40 C, where every deck after the quick pass runs at 2 ps. The job stays over its 900 s in every run. Only the step pass can give the difference, and its 30 windows of 4 ns alone hold 120 ns. Measuring two steps (0 to 1 and 62 to 63) instead of three would shorten it to about 165 ns, with the gain at the 31 to 32 carry interpolated from the ends, and would still leave the job near 1100 s at this cost a point. That cut was not made.
+The six jobs with the 3.7 ns jump settle took 1088.6 to 1981.7 CPU s, the most at ff, -40 C, where every deck after the quick pass runs at 2 ps. The job stays over its 900 s in every run. Only the step pass can give the difference, and its 30 windows of 4 ns alone hold 120 ns. Measuring two steps (0 to 1 and 62 to 63) instead of three would shorten it to about 165 ns, with the gain at the 31 to 32 carry interpolated from the ends, and would still leave the job near 1100 s at this cost a point. That cut was not made.

@@ -18,3 +18,12 @@ The table below gives the ring bench at ff, -40 C with the 76-fin mirror (schema
 
 | Figure | Limit | 80 fins (446140d) | 76 fins (4030cc1) |
 |---|---|---|---|
+| fine_step_max_pct | at most 0.2 | 0.2060 | 0.1968 |
+| fine_step_min_pct | at least 0 | 0.1373 | 0.1313 |
+| f_low_ghz | at most 4.0 | 2.8400 | 2.8374 |
+| f_high_ghz | at least 5.0 | 6.4904 | 6.4580 |
+| overlap_min_pct | at least 20 | 272.89 | 256.72 |
+| header_ratio | | 1.0266 | 1.0268 |
+| sim_cpu_s | 900 | 1976.7 | 1981.7 |
+
+The step of band 7 at 0 to 1 now reads 0.1968 %, 0.955 of its former value. The other corners were not run again with the 76-fin mirror except tt, -40 C (doc/notes/ring-fine-step-window.md, section 4).

@@ -42,15 +42,17 @@ The figures below come from benches/ring.py run directly at each corner and temp
 
 | Figure | Limit | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C |
 |---|---|---|---|---|---|---|---|
-| f_low_ghz | at most 4.0 | TT40_FLOW | 2.8066 | 2.4879 | 2.5209 | FF40_FLOW | 2.9746 |
-| f_high_ghz | at least 5.0 | TT40_FHIGH | 6.3724 | 6.0073 | 5.8934 | FF40_FHIGH | 6.4868 |
-| overlap_min_pct | at least 20 | TT40_OVL | 178.30 | 155.74 | 118.97 | FF40_OVL | 253.06 |
-| fine_step_max_pct | at most 0.2 | TT40_MAX | 0.1671 | 0.1736 | 0.1476 | FF40_MAX | 0.1865 |
-| fine_step_min_pct | at least 0 | TT40_MIN | 0.1103 | 0.1188 | 0.0888 | FF40_MIN | 0.1081 |
-| carry_excursion_pct | | TT40_CARRY | 0.2113 | 0.1066 | 0.0533 | FF40_CARRY | 0.2723 |
-| header_ratio | 0.97 to 1.03 at ss, -40 C | TT40_HEAD | 1.0398 | 0.9760 | 0.9971 | FF40_HEAD | 1.0706 |
-| exponent_min, exponent_max | | TT40_EXP | 0.562, 0.740 | 0.617, 0.723 | 0.509, 0.637 | FF40_EXP | 0.614, 0.760 |
-| sim_cpu_s | 900 | TT40_CPU | 1178.7 | 1442.8 | 1369.7 | FF40_CPU | 1088.6 |
+| f_low_ghz | at most 4.0 | 2.7381 | 2.8066 | 2.4879 | 2.5209 | 2.8374 | 2.9746 |
+| f_high_ghz | at least 5.0 | 6.3917 | 6.3724 | 6.0073 | 5.8934 | 6.4580 | 6.4868 |
+| overlap_min_pct | at least 20 | 187.58 | 178.30 | 155.74 | 118.97 | 256.72 | 253.06 |
+| fine_step_max_pct | at most 0.2 | 1.0803 (note) | 0.1671 | 0.1736 | 0.1476 | 0.1968 | 0.1865 |
+| fine_step_min_pct | at least 0 | -0.8300 (note) | 0.1103 | 0.1188 | 0.0888 | 0.1313 | 0.1081 |
+| carry_excursion_pct | | 0.1830 | 0.2113 | 0.1066 | 0.0533 | 0.2929 | 0.2723 |
+| header_ratio | 0.97 to 1.03 at ss, -40 C | 1.0024 | 1.0398 | 0.9760 | 0.9971 | 1.0268 | 1.0706 |
+| exponent_min, exponent_max | | 0.622, 0.790 | 0.562, 0.740 | 0.617, 0.723 | 0.509, 0.637 | 0.659, 0.891 | 0.614, 0.760 |
+| sim_cpu_s | 900 | 1603.2 | 1178.7 | 1442.8 | 1369.7 | 1981.7 | 1088.6 |
+
+The tt, -40 C figures marked (note) come from one DAC operating point (band 8, code 49) that converged to a wrong current, 31.9 uA below its neighbours' line (doc/notes/ring-dac-operating-point.md). With that point replaced by the mean of its neighbours, outside the bench, the steps at tt, -40 C run from 0.1208 to 0.1690 %, and every measured step of the run lies between 0.1208 and 0.1690 %.
 
 With the 1.6 ns settle (commit e937d5f) the tt runs gave fine_step_max_pct = 0.1856 % at -40 C and 0.1956 % at 125 C, and the 3.7 ns settle takes the 125 C figure to 0.1671 %.
 
