@@ -501,7 +501,56 @@ def dac_currents(ctx, levels):
     if loose:
         print(f"# {loose} DAC operating points at the default tolerance")
     currents = np.array([values[index] for index, *_ in points])
+
+    # A tight-tolerance point can land on a false solution that the default tolerance
+    # does not reach (tt, -40 C: 255 uA between 287 and 297 uA). Such a point is read
+    # again at the default tolerance and judged against its neighbours.
+    suspects = [band_index * CODES + code for band_index in range(len(levels))
+                for code in outliers(currents[band_index * CODES:(band_index + 1) * CODES])]
+    if suspects:
+        recheck = [point for point in points if point[0] in suspects]
+        found = parse_currents(spice.run(dac_deck(ctx, recheck, TOLERANCES[1]), ctx.folder, "dac_check"))
+        for index in suspects:
+            if index not in found:
+                raise BenchError(f"DAC point {index} gave no current at the default tolerance on its recheck")
+            currents[index] = settle_outlier(currents, index, found[index])
+        print(f"# {len(suspects)} DAC operating points rechecked at the default tolerance")
     return {band: currents[index * CODES:(index + 1) * CODES] for index, band in enumerate(levels)}
+
+
+def outliers(band_currents):
+    """Inner codes whose current departs from the mean of both neighbours by more than half
+    the band's median step, and by no less than either neighbour does."""
+    band_currents = np.asarray(band_currents, dtype=float)
+    if band_currents.shape != (CODES,) or not np.all(np.isfinite(band_currents)):
+        raise BenchError(f"DAC currents must be {CODES} finite values, got shape {band_currents.shape}")
+    lsb = float(np.median(np.diff(band_currents)))
+    if not lsb > 0:
+        raise BenchError(f"DAC currents do not rise over the band (median step {lsb:.3g} A)")
+    error = np.zeros(CODES)
+    error[1:-1] = np.abs(band_currents[1:-1] - 0.5 * (band_currents[:-2] + band_currents[2:]))
+
+    # an outlier also pulls its neighbours' errors up to half its own
+    return [code for code in range(1, CODES - 1)
+            if error[code] > 0.5 * lsb and error[code] >= max(error[code - 1], error[code + 1])]
+
+
+def settle_outlier(currents, index, recheck):
+    """Current kept for an outlying point: its own reading when the recheck agrees within a
+    tenth of an LSB (a real DAC error, left for the rows to judge), the recheck when that one
+    lies within half an LSB of its neighbours, and otherwise a failed bench."""
+    first, neighbours = currents[index], 0.5 * (currents[index - 1] + currents[index + 1])
+    lsb = 0.5 * (currents[index + 1] - currents[index - 1])
+    if not lsb > 0:
+        raise BenchError(f"DAC point {index}: its neighbours do not rise")
+    if abs(recheck - first) <= 0.1 * lsb:
+        return first
+    if abs(recheck - neighbours) <= 0.5 * lsb:
+        print(f"# DAC point {index}: {1e6 * first:.3f} uA at the tight tolerance, {1e6 * recheck:.3f} uA "
+              f"at the default one, which is kept")
+        return recheck
+    raise BenchError(f"DAC point {index}: {1e6 * first:.3f} and {1e6 * recheck:.3f} uA at the two tolerances, "
+                     f"neither in line with its neighbours' {1e6 * neighbours:.3f} uA")
 
 
 def levels_of(windows, band):

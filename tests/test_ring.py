@@ -813,3 +813,70 @@ def test_header_ratio_rejects_a_dead_diode_probe():
     data["iunit"][:] = 0.0
     with pytest.raises(ring.BenchError):
         ring.header_ratio(data, 1 * NS, 3 * NS)
+
+# ---------------------------------------------------------------------------
+# ring: DAC points off their neighbours
+# ---------------------------------------------------------------------------
+def ramp(lsb=5e-6):
+    return 100e-6 + lsb * np.arange(64)
+
+
+def test_outliers_none_on_a_clean_ramp():
+    assert ring.outliers(ramp()) == []
+
+
+@pytest.mark.parametrize("offset", [-37e-6, +37e-6])
+def test_outliers_find_one_point_either_way(offset):
+    currents = ramp()
+    currents[49] += offset
+    assert ring.outliers(currents) == [49]
+
+
+def test_outliers_leave_a_point_within_half_a_step():
+    currents = ramp()
+    currents[49] += 2e-6
+    assert ring.outliers(currents) == []
+
+
+@pytest.mark.parametrize("currents", [ramp()[:63], np.where(np.arange(64) == 7, np.nan, ramp()), ramp()[::-1]])
+def test_outliers_reject_garbled_or_falling_currents(currents):
+    with pytest.raises(ring.BenchError):
+        ring.outliers(currents)
+
+
+def test_settle_outlier_takes_a_recheck_in_line():
+    currents = ramp()
+    currents[49] -= 37e-6
+    assert ring.settle_outlier(currents, 49, ramp()[49] + 0.3e-6) == pytest.approx(ramp()[49] + 0.3e-6)
+
+
+def test_settle_outlier_keeps_a_reading_that_repeats():
+    currents = ramp()
+    currents[49] -= 37e-6
+    assert ring.settle_outlier(currents, 49, currents[49] + 0.2e-6) == pytest.approx(currents[49])
+
+
+def test_settle_outlier_fails_when_neither_reading_fits():
+    currents = ramp()
+    currents[49] -= 37e-6
+    with pytest.raises(ring.BenchError, match="49"):
+        ring.settle_outlier(currents, 49, ramp()[49] + 20e-6)
+
+
+def test_dac_currents_recheck_a_false_point(monkeypatch, tmp_path, capsys):
+    ctx = SimpleNamespace(vdd=VDD, include=lambda *names: "", folder=tmp_path)
+    levels = {8: (np.full(64, 0.3), np.full(64, 0.21))}
+
+    def run(text, folder, name):
+        lines = []
+        for index in (int(found) for found in re.findall(r"echo dacpoint (\d+)", text)):
+            value = 1e-4 + 5e-6 * index
+            if name == "dac0" and index == 49:
+                value -= 37e-6
+            lines.append(f"dacpoint {index} {value:.9g}")
+        return "\n".join(lines)
+
+    monkeypatch.setattr(ring.spice, "run", run)
+    currents = ring.dac_currents(ctx, levels)
+    np.testing.assert_allclose(currents[8], 1e-4 + 5e-6 * np.arange(64))
+    assert "1 DAC operating points rechecked" in capsys.readouterr().out

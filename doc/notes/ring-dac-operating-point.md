@@ -10,4 +10,6 @@ The point converged at the tight tolerance (reltol 1e-6) to a wrong solution, an
 
 ## 3. Fix
 
-Not made. A DAC point whose current step departs from its neighbours' by more than half an LSB could be run again at the default tolerance, and the bench could fail when the two readings disagree, so that a real DAC fault, which repeats at both tolerances, is still caught. With the point of section 1 replaced by the mean of its neighbours outside the bench, the steps at tt, -40 C run from 0.1208 to 0.1690 %.
+A fresh deck holding only that point, at the same levels, gave 254.99 uA again at the tight tolerance and 291.71 uA at the default one, in line with its neighbours. The false solution therefore belongs to the tight tolerance and not to the order of the points.
+
+The bench now looks for such points in each band after the first pass: an inner code whose current departs from the mean of its two neighbours by more than half the band's median step, and by no less than either neighbour does. Each one is run again at the default tolerance. The first reading is kept when the recheck repeats it within a tenth of an LSB, so a real DAC error is still judged by the rows, and the recheck is kept when it lies within half an LSB of the neighbours' mean. Any other outcome fails the bench. The rule flags only this point among the six runs of doc/notes/ring-fine-step-window.md (their dac0 and dac1 logs, read again with the new function). The ring bench has not been run with it.
