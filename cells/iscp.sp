@@ -14,10 +14,10 @@ Np_pcas   pcas_g   pcas_g   vdd      vdd  pmos_rvt  nfin=1 l=42n  $ 2 uA/fin, vs
 * ===========================================================================
 * Degenerated input pair
 * ===========================================================================
-Nn_in_p   fold_p   vsam_p   src_p    vss  nmos_slvt nfin=8 l=42n  $ 0.33 uA/fin at 2.7 uA, gm/ID 30 (gmid_tt)
+Nn_in_p   fold_p   vsam_p   src_p    vss  nmos_slvt nfin=8 l=42n  $ 0.4 uA/fin at 3.3 uA, gm/ID 30 (gmid_tt)
 Nn_in_n   fold_n   vsam_n   src_n    vss  nmos_slvt nfin=8 l=42n  $ matched to Nn_in_p
-Rdeg_p    src_p    common   {72k*rfac}                             $ 0.84 of the integral gain at 58k, so the zero follows pscp's lower crossover
-Rdeg_n    src_n    common   {72k*rfac}                             $ matched to Rdeg_p
+Rdeg_p    src_p    common   {58k*rfac}                             $ gm_i 14 uS, G_I 2.4e-3 with 12 pF C_I
+Rdeg_n    src_n    common   {58k*rfac}                             $ matched to Rdeg_p
 Nn_switch common   pul      vss      vss  nmos_lvt  nfin=4 l=21n  $ common to both sides, small beside Rdeg
 
 * ===========================================================================

@@ -17,13 +17,11 @@ Cbias     ibias_p  vss      {20f*cfac}                             $ filters the
 * Each side is a source follower into its own resistor, so the pair needs no
 * tail headroom and stays linear down to a vsam of 0.1 V. Gp is set by
 * Tpul / (Rdeg Cs) and follows rfac x cfac. With 17k the whole loop at tt took
-* about 0.8 of its error out in one reference cycle and rang, so Rdeg went to 42k.
-* On the switched-capacitor core 42k gave a 13.8 MHz crossover at tt, N = 18,
-* so Rdeg is 54k for the 11.2 MHz of the design centre.
-Nn_in_p   vcp_p    vsam_p   src_p    vss  nmos_slvt nfin=32 l=42n $ about 0.09 uA/fin at 3 uA, gm/ID near 31, 1/gm near 10 kOhm (gmid_tt)
+* about 0.8 of its error out in one reference cycle and rang, so Rdeg is 42k.
+Nn_in_p   vcp_p    vsam_p   src_p    vss  nmos_slvt nfin=32 l=42n $ about 0.12 uA/fin at 4 uA, gm/ID near 30, 1/gm near 8 kOhm (gmid_tt)
 Nn_in_n   vcp_n    vsam_n   src_n    vss  nmos_slvt nfin=32 l=42n $ matched to Nn_in_p
-Rdeg_p    src_p    common   {54k*rfac}                             $ 3.0 uA a side, 1/gm near 10k at gm/ID 31 (gmid_tt), Gp near 0.126
-Rdeg_n    src_n    common   {54k*rfac}                             $ matched to Rdeg_p
+Rdeg_p    src_p    common   {42k*rfac}                             $ Gp near 0.15 with 270 fF Cs and 2 ns pul, crossover near 11 MHz
+Rdeg_n    src_n    common   {42k*rfac}                             $ matched to Rdeg_p
 Nn_switch common   pul      vss      vss  nmos_lvt  nfin=16 l=21n $ common to both sides, so its resistance adds no differential error
 
 * ===========================================================================

@@ -92,3 +92,7 @@ The rows missed on the kept cells (section 3.3) are listed below with the best f
 | phase_margin, phase_margin_span | ff | 37.25 deg | 37.25 deg, kept cells |
 
 The untrimmed gains give the best least bandwidth at tt and ss and the only met cold start at ss, while the trimmed ones meet four of the five loop rows at tt and come closest at ff. The pump trims can place the centre at tt, but the spread of section 2 is set by the ring gain over temperature and by the passives and devices in every term. Closing the rows at every corner needs the ring's proportional gain made a ratio (ring_supply), pscp's Rdeg servoed, and kdet held against the device corner (isobuf).
+
+## 4. Pumps kept in the core
+
+The trims of sections 3.1 and 3.3 are not in the core. They centre the loop at tt, but at ss they turn the cold start from met (3.892 us) to missed (4.112 us), and the whole transistor loop at tt and ss was run on the untrimmed pumps (doc/notes/loop-switched-capacitor-start.md). pscp's Rdeg stays at 42k and iscp's at 58k, so the model figures of the core are those of section 1. The trims wait for the Rdeg servo, which narrows the spread they would have to serve.
