@@ -33,6 +33,7 @@ BIAS_CYCLES    = 38                 # stand-in bias from power-up, flat from abo
 BIAS_SETTLE    = 75                 # the switched-capacitor loops ring for 150 to 300 ns from their averaged start
 BIAS_STEP_PS   = 5
 PRE_PERIODS    = 1                  # ring kicked, every node but the bias block's settles
+START_PERIODS  = 2                  # ring released at mid codes for the band reads
 HOLD_PERIODS   = 7                  # first part of the held run, then a period at a time
 HOLD_EXTEND    = 4
 SETTLED_PERIODS = 4                 # vbp's period means over the last of these stay within the floor
@@ -339,9 +340,9 @@ HELD_NAMES = ["ref_in", "vbp"]
 HELD_PRINT_PS = 100
 
 
-def held_run(ctx, stand_ins, state, periods, name, kick_ns=None, uic=False):
+def held_run(ctx, stand_ins, state, periods, name, kick_ns=None, uic=False, codes=CODES_HELD):
     stop_ns = periods * PERIOD * 1e9
-    coarse, fine = CODES_HELD
+    coarse, fine = codes
     simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, state, stop_ns, HELD_SAVED, f"{name}.txt",
                                N * F_REF, kick_ns=kick_ns, state_file=f"{name}.raw",
                                uic=uic, print_ps=HELD_PRINT_PS, save_all=True),
@@ -363,10 +364,9 @@ def period_means(t, v, edges):
     return np.array(means)
 
 
-def held_state(ctx, stand_ins, bias):
-    """The whole deck from the settled bias, the ring kicked and left running until vbp's
-    period means have stopped moving, because the running ring loads vbp differently from
-    the held one and the band search reads frequencies against it."""
+def ring_start(ctx, stand_ins, bias):
+    """The whole deck from the settled bias, the ring kicked at mid codes and left running
+    for START_PERIODS, long enough for the band reads."""
     state = dict(defaults(ctx.vdd))
     state.update(bias)
 
@@ -377,7 +377,15 @@ def held_state(ctx, stand_ins, bias):
                         uic=True)
     state.update(bias)
 
-    state, wave = held_run(ctx, stand_ins, state, HOLD_PERIODS, "held_state", kick_ns=KICK_NS)
+    state, _ = held_run(ctx, stand_ins, state, START_PERIODS, "ring_start", kick_ns=KICK_NS)
+    return state
+
+
+def held_state(ctx, stand_ins, state, codes):
+    """The running ring held at the band's codes until vbp's period means have stopped
+    moving. After a band change the ring's frequency relaxes by about 0.02 % over some
+    20 ns, which the fine reads and the closed loop must not see."""
+    state, wave = held_run(ctx, stand_ins, state, HOLD_PERIODS, "held_state", codes=codes)
     joined = {key: [wave[key]] for key in ("time", "ref_in", "vbp")}
     elapsed = HOLD_PERIODS
     for extension in range(1, HOLD_EXTEND + 2):
@@ -386,7 +394,7 @@ def held_state(ctx, stand_ins, bias):
             return state, {"vbp_move_uv": move * 1e6, "hold_ns": elapsed * PERIOD * 1e9}
         if extension > HOLD_EXTEND:
             break
-        state, wave = held_run(ctx, stand_ins, state, 1, f"held_state{extension}")
+        state, wave = held_run(ctx, stand_ins, state, 1, f"held_state{extension}", codes=codes)
 
         # the first point repeats the last one of the part before
         joined["time"].append(wave["time"][1:] + elapsed * PERIOD)
@@ -459,42 +467,49 @@ def search_run(ctx, stand_ins, state, coarse, fine, cache, whole=True):
     return value, wave
 
 
-def preset_codes(ctx, stand_ins, state):
-    """Coarse by binary search at mid fine, then fine by two secant steps."""
+def band_code(ctx, stand_ins, state, cache):
+    """Coarse by binary search at mid fine on band reads, and a first fine code from the
+    nominal step."""
     target = N * F_REF
-    cache = {}
 
-    def frequency(coarse, fine, whole=True):
-        return search_run(ctx, stand_ins, state, coarse, fine, cache, whole)[0]
+    def frequency(coarse):
+        return search_run(ctx, stand_ins, state, coarse, FINE_MID, cache, False)[0]
 
     coarse = 0
     for bit in range(4, -1, -1):
         trial = coarse | (1 << bit)
-        if frequency(trial, FINE_MID, False) >= target:
+        if frequency(trial) >= target:
             coarse = trial
-    # below the target even at coarse 0, the fine bank is left to make up what it can
-    if frequency(coarse, FINE_MID, False) >= target and coarse < 31 and \
-            abs(frequency(coarse + 1, FINE_MID, False) - target) < abs(frequency(coarse, FINE_MID, False) - target):
-        coarse += 1
 
-    # fine, a higher code raises the frequency; secant steps from the band read, whole reads
-    # from then on, until one lands within half a step
-    fine, measured = FINE_MID, frequency(coarse, FINE_MID, False)
+    # below the target even at coarse 0, the fine bank is left to make up what it can
+    if frequency(coarse) >= target and coarse < 31 and \
+            abs(frequency(coarse + 1) - target) < abs(frequency(coarse) - target):
+        coarse += 1
+    measured = frequency(coarse)
+    return coarse, min(63, max(0, round(FINE_MID + (target - measured) / (FINE_STEP * measured))))
+
+
+def fine_code(ctx, stand_ins, state, coarse, first, cache):
+    """Fine by secant steps on whole reads from the held state at first, until one lands
+    within half a step; a higher code raises the frequency."""
+    target = N * F_REF
+    fine = first
+    measured = search_run(ctx, stand_ins, state, coarse, fine, cache)[0]
     slope = FINE_STEP * measured
-    for _ in range(3):
+    for _ in range(2):
+        if abs(measured - target) < 0.5 * slope:
+            break
         guess = min(63, max(0, round(fine + (target - measured) / slope)))
-        value = frequency(coarse, guess)
-        if guess != fine:
-            slope = (value - measured) / (guess - fine)
+        if guess == fine:
+            break
+        value = search_run(ctx, stand_ins, state, coarse, guess, cache)[0]
+        slope = (value - measured) / (guess - fine)
         if slope <= 0:
             raise BenchError(f"fine bank does not raise the frequency at coarse {coarse}")
         fine, measured = guess, value
-        if abs(value - target) < 0.5 * slope or guess in (0, 63):
-            break
     tried = {code: entry[0] for (band, code, whole), entry in cache.items() if band == coarse and whole}
     fine = min(tried, key=lambda code: abs(tried[code] - target))
-    return coarse, fine, tried[fine], cache[(coarse, fine, True)][1], cache
-
+    return fine, tried[fine], cache[(coarse, fine, True)][1]
 
 
 # ===========================================================================
@@ -788,11 +803,16 @@ def main():
         bias, found = bias_state(ctx, stand_ins)
         values.update(found)
         values["bias_cpu_s"] = cpu_seconds() - start
-        state, held = held_state(ctx, stand_ins, bias)
+        cache = {}
+        state = ring_start(ctx, stand_ins, bias)
+        coarse, first = band_code(ctx, stand_ins, state, cache)
+        values["band_cpu_s"] = cpu_seconds() - start - values["bias_cpu_s"]
+        state, held = held_state(ctx, stand_ins, state, (coarse, first))
         values.update(held)
-        values["held_cpu_s"] = cpu_seconds() - start - values["bias_cpu_s"]
-        coarse, fine, f_free, wave, cache = preset_codes(ctx, stand_ins, state)
-        values["search_cpu_s"] = cpu_seconds() - start - values["bias_cpu_s"] - values["held_cpu_s"]
+        values["held_cpu_s"] = cpu_seconds() - start - values["bias_cpu_s"] - values["band_cpu_s"]
+        fine, f_free, wave = fine_code(ctx, stand_ins, state, coarse, first, cache)
+        values["fine_cpu_s"] = cpu_seconds() - start - sum(values[key] for key in
+                                                           ("bias_cpu_s", "band_cpu_s", "held_cpu_s"))
         gate = gate_delay(ctx, wave)
         anchor, period, _, _ = hold_timing(wave, ctx.vdd)
         opening = sampler_opening([entry[1] for key, entry in cache.items() if key[2]], ctx.vdd)

@@ -453,13 +453,14 @@ class HeldCalls(list):
     def __init__(self):
         super().__init__()
         self.inputs = []
+        self.codes = []
 
 
 def fake_held_runs(monkeypatch, tau):
     """held_run replaced by records of vbp settling with tau from the kick on."""
     calls = HeldCalls()
 
-    def held_run(ctx, stand_ins, state, periods, name, kick_ns=None, uic=False):
+    def held_run(ctx, stand_ins, state, periods, name, kick_ns=None, uic=False, codes=loop.CODES_HELD):
         t = np.arange(0.0, periods * PERIOD + 0.5 * PS, 20 * PS)
         reference = reference_wave(t)
         if name == "held_pre":
@@ -468,6 +469,7 @@ def fake_held_runs(monkeypatch, tau):
             kicked["xcore.ph0"] = 0.1
             return kicked, {"time": t, "ref_in": reference, "vbp": np.full(t.size, 0.5)}
         calls.inputs.append(dict(state))
+        calls.codes.append(codes)
         offset = sum(calls) * PERIOD
         calls.append(periods)
         vbp = 0.2 + 3e-3 * np.exp(-(t + offset) / tau) + 1e-3 * np.sin(2 * np.pi * t / PERIOD)
@@ -481,22 +483,23 @@ def fake_held_runs(monkeypatch, tau):
 def test_held_state_puts_back_the_settled_bias(monkeypatch):
     calls = fake_held_runs(monkeypatch, 1 * NS)
     bias = {"xcore.vbp": 0.402, "xcore.xbias.ctat_m": 0.261}
-    loop.held_state(HeldContext(), set(), bias)
+    loop.ring_start(HeldContext(), set(), bias)
     assert calls.inputs[0] == {"xcore.vbp": 0.402, "xcore.xbias.ctat_m": 0.261, "xcore.ph0": 0.1}
+    assert calls == [loop.START_PERIODS] and calls.codes == [loop.CODES_HELD]
 
 
 def test_held_state_stops_once_vbp_is_settled(monkeypatch):
     # from the second period on, the means move by 5 uV and less
     calls = fake_held_runs(monkeypatch, 1 * NS)
-    _, values = loop.held_state(HeldContext(), set(), {})
-    assert calls == [loop.HOLD_PERIODS]
+    _, values = loop.held_state(HeldContext(), set(), {}, (12, 30))
+    assert calls == [loop.HOLD_PERIODS] and calls.codes == [(12, 30)]
     assert values["vbp_move_uv"] < loop.VBP_FLOOR_V * 1e6
     assert values["hold_ns"] == pytest.approx(loop.HOLD_PERIODS * 4.0)
 
 
 def test_held_state_extends_a_slow_settling(monkeypatch):
     calls = fake_held_runs(monkeypatch, 2 * NS)
-    _, values = loop.held_state(HeldContext(), set(), {})
+    _, values = loop.held_state(HeldContext(), set(), {}, (12, 30))
     assert calls[0] == loop.HOLD_PERIODS and len(calls) >= 2 and all(part == 1 for part in calls[1:])
     assert values["vbp_move_uv"] < loop.VBP_FLOOR_V * 1e6
     assert values["hold_ns"] == pytest.approx(4.0 * sum(calls))
@@ -505,7 +508,7 @@ def test_held_state_extends_a_slow_settling(monkeypatch):
 def test_held_state_fails_when_it_cannot_settle(monkeypatch):
     fake_held_runs(monkeypatch, 40 * NS)
     with pytest.raises(loop.BenchError, match="still moves"):
-        loop.held_state(HeldContext(), set(), {})
+        loop.held_state(HeldContext(), set(), {}, (12, 30))
 
 
 def test_ring_held_sees_a_ring_running_against_the_kick():
@@ -514,3 +517,49 @@ def test_ring_held_sees_a_ring_running_against_the_kick():
     assert kick.ring_held(t, np.zeros(t.size), np.full(t.size, 0.3), 3 * NS) is True
     with pytest.raises(MeasureError):
         kick.ring_held(t, ph0, ph4, 0.0)
+
+
+# ---------------------------------------------------------------------------
+# Band and fine codes
+# ---------------------------------------------------------------------------
+def fake_ring(monkeypatch, step=0.0015, band_step=0.025, offset=0.0):
+    """search_run replaced by a ring whose frequency rises by step a fine code and falls by
+    band_step a coarse code, at target at coarse 12 and fine 32 less offset codes."""
+    target = loop.N * loop.F_REF
+    reads = []
+
+    def search_run(ctx, stand_ins, state, coarse, fine, cache, whole=True):
+        reads.append((coarse, fine, whole))
+        value = target * (1 - band_step * (coarse - 12)) * (1 + step * (fine - 32 + offset))
+        cache[(coarse, fine, whole)] = (value, {"fine": fine})
+        return cache[(coarse, fine, whole)]
+
+    monkeypatch.setattr(loop, "search_run", search_run)
+    return reads
+
+
+@pytest.mark.parametrize("offset", [0.0, 5.4, -4.2])
+def test_band_code_finds_the_band_and_a_first_fine_code(monkeypatch, offset):
+    reads = fake_ring(monkeypatch, step=loop.FINE_STEP, offset=offset)
+    coarse, first = loop.band_code(None, set(), {}, {})
+    assert coarse == 12
+    assert first == round(32 - offset)
+    assert all(not whole for _, _, whole in reads)
+
+
+@pytest.mark.parametrize("offset", [3.0, -4.0])
+def test_fine_code_lands_on_the_nearest_code(monkeypatch, offset):
+    # the real step is 1.3 times the nominal one, so the secant must correct the first guess
+    reads = fake_ring(monkeypatch, step=1.3 * loop.FINE_STEP, offset=offset)
+    cache = {}
+    fine, value, wave = loop.fine_code(None, set(), {}, 12, 32, cache)
+    assert fine == 32 - offset
+    assert value == pytest.approx(loop.N * loop.F_REF)
+    assert wave == {"fine": fine}
+    assert reads[0] == (12, 32, True) and all(whole for _, _, whole in reads)
+
+
+def test_fine_code_refuses_a_falling_bank(monkeypatch):
+    fake_ring(monkeypatch, step=-loop.FINE_STEP, offset=-3.0)
+    with pytest.raises(loop.BenchError, match="does not raise"):
+        loop.fine_code(None, set(), {}, 12, 32, {})
