@@ -55,6 +55,7 @@ FIRST_FALL_NS  = (CLOSE_NS + 0.3, CLOSE_NS + 4.3)   # first closed-loop sampling
 SETTLE_CYCLES  = 10
 NUDGE_PS       = 0.5                # reference moved after a closed-loop stall
 NUDGES         = 2
+CLOSE_NUDGE_NS = 0.1                # closure moved earlier after a stall
 LOCK_CYCLES    = 20
 SPUR_CYCLES    = 20
 SETTLE_PS      = 1.0                # least settling band about the final mean
@@ -616,30 +617,35 @@ def run_cycles():
 
 
 def closed_loop(ctx, stand_ins, state, coarse, fine, ref_delay_ns, f_ring, name="loop", stop_ns=None, track=True):
-    """The loop closed at CLOSE_NS. A closed-loop stall at a reference edge recurs at the same
-    edge with a smaller step, so a stalled run is repeated with the whole reference moved by
-    NUDGE_PS, which moves the aimed first sample by as much."""
-    if stop_ns is None:
-        # the record ends a few ring cycles after the last counted reference edge
-        period_ns = PERIOD * 1e9
-        first = ref_delay_ns + 0.5 * EDGE_PS / 1000
-        first += math.ceil((CLOSE_NS - first) / period_ns) * period_ns
-        stop_ns = first + run_cycles() * period_ns + 0.3
+    """The loop closed at CLOSE_NS, returning the record, the repeats and the closure instant.
+
+    A closed-loop stall at a reference edge recurs at the same edge with a smaller step, and one
+    just after the closure edges recurs whatever the reference does. A stalled run is therefore
+    repeated with the whole reference moved by NUDGE_PS, which moves the aimed first sample by
+    as much, and the closure CLOSE_NUDGE_NS earlier."""
     for attempt in range(NUDGES + 1):
         delay = ref_delay_ns + attempt * NUDGE_PS / 1000
+        close_ns = CLOSE_NS - attempt * CLOSE_NUDGE_NS
+        stop = stop_ns
+        if stop is None:
+            # the record ends a few ring cycles after the last counted reference edge
+            period_ns = PERIOD * 1e9
+            first = delay + 0.5 * EDGE_PS / 1000
+            first += math.ceil((close_ns - first) / period_ns) * period_ns
+            stop = first + run_cycles() * period_ns + 0.3
         try:
-            simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, state, stop_ns + delay - ref_delay_ns, SAVED,
-                                       f"{name}.txt", f_ring, ref_delay_ns=delay, close_ns=CLOSE_NS, uic=False,
-                                       close_track=track),
+            simulate(lambda: core_deck(ctx, stand_ins, coarse, fine, state, stop, SAVED, f"{name}.txt", f_ring,
+                                       ref_delay_ns=delay, close_ns=close_ns, uic=False, close_track=track),
                      ctx.folder, name, retries=0)
-            return measure.read_wrdata(Path(ctx.folder) / f"{name}.txt", NAMES), attempt
+            return measure.read_wrdata(Path(ctx.folder) / f"{name}.txt", NAMES), attempt, close_ns * 1e-9
         except spice.SimulationError as failure:
             if "timestep too small" not in str(failure).lower() or attempt == NUDGES:
                 raise
             log = Path(ctx.folder) / f"{name}.log"
             if log.is_file():
                 log.replace(log.with_name(f"{name}.stalled{attempt}.log"))
-            print(f"note: {name} stalled ({failure}), reference moved by {NUDGE_PS:g} ps", file=sys.stderr)
+            print(f"note: {name} stalled ({failure}), reference moved by {NUDGE_PS:g} ps and closure by "
+                  f"-{CLOSE_NUDGE_NS * 1e3:g} ps", file=sys.stderr)
 
 
 def release_step(wave, vdd, close_s):
@@ -829,18 +835,19 @@ def main():
 
         # vi at its preset and vp at the filter's own precharge, both from the held state
         before = cpu_seconds()
-        wave, nudges = closed_loop(ctx, stand_ins, state, coarse, fine, delay, f_free, track=args.track_at_closure)
+        wave, nudges, close_s = closed_loop(ctx, stand_ins, state, coarse, fine, delay, f_free,
+                                            track=args.track_at_closure)
         values["loop_cpu_s"] = cpu_seconds() - before
         values.update({"vi_preset_v": state["xcore.vi"], "reference_nudges": nudges,
                        "track_at_closure": int(args.track_at_closure),
-                       "vi_release_mv": release_step(wave, ctx.vdd, CLOSE_NS * 1e-9) * 1e3})
-        found, locked, error = figures(wave, ctx.vdd, CLOSE_NS * 1e-9)
+                       "vi_release_mv": release_step(wave, ctx.vdd, close_s) * 1e3})
+        found, locked, error = figures(wave, ctx.vdd, close_s)
         values.update(found)
         values.update({"vi_final_v": float(wave["vi"][-1]),
                        "vp_diff_final_mv": float(wave["vp_p"][-1] - wave["vp_n"][-1]) * 1e3,
                        "steps_a_cycle": STEPS_A_CYCLE[0] / STEP_SCALE[0], "sim_cpu_s": cpu_seconds() - start})
         if error is not None:
-            write_trace(ctx.folder, wave, CLOSE_NS * 1e-9, error, ctx.vdd)
+            write_trace(ctx.folder, wave, close_s, error, ctx.vdd)
         if not locked:
             report(values)
             reason = ("wrong cycle count over the last reference cycles" if values["lock_error_ps"] == 999.0
