@@ -49,7 +49,7 @@ The runs below are `signoff sim signoff/ardsample.toml loop` on the schematic, t
 | vp_p - vp_n at the end | +1.7 mV | +21.6 mV | -21.1 mV |
 | sim_cpu_s | 1354 | 1167 | 1120 |
 
-No run meets the 2 ps limit. In every run the error is pulled in within the settling cycles, but the proportional path then holds the frequency left by the search (up to half a fine step) and the integral path takes it over too slowly for the 20-cycle window. At tt, f41de4f, vp_p - vp_n stood at +12 mV from cycle 8 to 14 and fell to +2.3 mV by cycle 28 while vi rose by 5.6 mV, and the error moved from +2.47 to -2.55 ps through the window. At ss, 504dd2c, vp_p - vp_n stayed between -27 and -22 mV for all 30 cycles, near the pump's 28.6 mV limit (doc/notes/loop-pump-range.md), while vi fell by 0.5 mV a cycle, and the error began to move only in the last five cycles. The old core's slew at the top of its range does not recur at ss: the search chose coarse 7 with the ring's range to spare.
+No run meets the 2 ps limit. In every run the error is pulled in within the settling cycles, but the proportional path then holds the frequency left by the search (up to half a fine step) and the integral path takes it over too slowly for the 20-cycle window. At tt, f41de4f, vp_p - vp_n stood at +11 to +13 mV from cycle 8 to 14 and fell to +2.3 mV by cycle 28 while vi rose by 5.6 mV, and the error moved from +2.47 to -2.55 ps through the window. At ss, 504dd2c, vp_p - vp_n stayed between -27 and -22 mV from cycle 3 to the end, near the pump's 28.6 mV limit (doc/notes/loop-pump-range.md), while vi fell by about 0.65 mV a cycle, and the error began to move only in the last eight cycles. The old core's slew at the top of its range does not recur at ss: the search chose coarse 7 with the ring's range to spare.
 
 ## 4. CPU time
 
