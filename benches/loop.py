@@ -56,6 +56,7 @@ SETTLE_CYCLES  = 10
 NUDGE_PS       = 0.5                # reference moved after a closed-loop stall
 NUDGES         = 2
 CLOSE_NUDGE_NS = 0.1                # closure moved earlier after a stall
+CLOSE_EDGE_PS  = 50                 # the time step stalled 6 ps after 20 ps closure edges at tt, at every closure instant tried
 LOCK_CYCLES    = 20
 SPUR_CYCLES    = 20
 SETTLE_PS      = 1.0                # least settling band about the final mean
@@ -320,7 +321,8 @@ def core_deck(ctx, stand_ins, coarse, fine, state, stop_ns, names, data, f_ring,
         lines += logic_source("vi_preset", "{vdd}") + logic_source("loop_en", "0")
         lines += logic_source("track", "0") if track_ns is None else step_source("track", False, track_ns)
     else:
-        lines += step_source("vi_preset", True, close_ns) + step_source("loop_en", False, close_ns)
+        lines += (step_source("vi_preset", True, close_ns, CLOSE_EDGE_PS)
+                  + step_source("loop_en", False, close_ns, CLOSE_EDGE_PS))
         lines += step_source("track", False, close_ns) if close_track else logic_source("track", "0")
     lines += [f"Xcore vdd 0 ref_in {coarse_nets} {fine_nets} track nsel2 nsel1 nsel0 kick loop_en "
               f"vi_preset div8 vi_hi vi_lo ph_err {taps} ardsample_core"]
