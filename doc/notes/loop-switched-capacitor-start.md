@@ -29,7 +29,7 @@ A bias run of 40 periods was not enough at ss (vbp still moving 39 uV a period a
 
 The first closed-loop sample is now taken on the ring cycle that needs the least move of the reference, at most half a ring period (about 111 ps) from the state runs' own phase. The delay was 1.0181 ns at tt and 0.9765 ns at ss against 1.0 ns in the state runs.
 
-A closed-loop run at tt (commit 504dd2c) stalled the time step at 1.026 ns, just after the closure edges, in all three attempts, with the reference moved by 0.5 ps each time. A repeat now also moves the closure 100 ps earlier.
+A closed-loop run at tt (commit 504dd2c) stalled the time step at 1.026 ns, 6 ps after the end of the 20 ps closure edges, in all three attempts, with the reference moved by 0.5 ps each time. With the closure also moved 100 ps earlier on each repeat (commit 966d422) it stalled at 1.026, 0.926 and 0.826 ns, always 6 ps after the closure edges, so the stall follows those edges and not the reference. vi_preset and loop_en now change over 50 ps. That run (commit 411a2c3) is listed in section 3 if it finished.
 
 ## 3. Results
 
