@@ -49,7 +49,7 @@ The runs below are `signoff sim signoff/ardsample.toml loop` on the schematic, t
 | vp_p - vp_n at the end | +1.7 mV | +21.6 mV | -21.1 mV |
 | sim_cpu_s | 1354 | 1167 | 1120 |
 
-No run meets the 2 ps limit. In every run the error is pulled in within the settling cycles, but the proportional path then holds the frequency left by the search (up to half a fine step) and the integral path takes it over too slowly for the 20-cycle window. At tt, f41de4f, vp_p - vp_n stood at +11 to +13 mV from cycle 8 to 14 and fell to +2.3 mV by cycle 28 while vi rose by 5.6 mV, and the error moved from +2.47 to -2.55 ps through the window. At ss, 504dd2c, vp_p - vp_n stayed between -27 and -22 mV from cycle 3 to the end, near the pump's 28.6 mV limit (doc/notes/loop-pump-range.md), while vi fell by about 0.65 mV a cycle, and the error began to move only in the last eight cycles. The old core's slew at the top of its range does not recur at ss: the search chose coarse 7 with the ring's range to spare.
+No run meets the 2 ps limit. In every run the error is pulled in within the settling cycles, but the proportional path then holds the frequency left by the search (up to half a fine step) and the integral path takes it over too slowly for the 20-cycle window. At tt, f41de4f, vp_p - vp_n stood at +11 to +13 mV from cycle 8 to 14 and fell to +2.3 mV by cycle 28 while vi rose by 5.6 mV, and the error moved from +2.47 to -2.55 ps through the window. At ss, 504dd2c, vp_p - vp_n stayed between -27 and -22 mV from cycle 3 to the end, near the pump's 28.6 mV limit (doc/notes/loop-pump-range.md), while vi fell by about 0.65 mV a cycle, and the error began to move only in the last eight cycles. A copy of the ss closed-loop deck of 504dd2c run to 60 cycles (ngspice alone, 1411 CPU s, not kept) shows the rest of the tail. vi fell from 0.3314 to 0.3037 V, by 27.7 mV, before vp_p - vp_n came back to -0.4 mV at cycle 60, and the error still moved by about 0.5 ps a cycle at the end. Taking 27.7 mV for the search's +0.0597 % gives the integral path about 2.2 % of frequency a volt at ss, a quarter of the 8.7 %/V measured at tt on the previous core (doc/notes/ring-integral-path.md). The loop therefore needs a faster integral path at ss, which is a gain change and is left to the model bench's gain work. The old core's slew at the top of its range does not recur at ss: the search chose coarse 7 with the ring's range to spare.
 
 ## 4. CPU time
 
