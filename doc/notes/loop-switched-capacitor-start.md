@@ -29,7 +29,7 @@ A bias run of 40 periods was not enough at ss (vbp still moving 39 uV a period a
 
 The first closed-loop sample is now taken on the ring cycle that needs the least move of the reference, at most half a ring period (about 111 ps) from the state runs' own phase. The delay was 1.0181 ns at tt and 0.9765 ns at ss against 1.0 ns in the state runs.
 
-A closed-loop run at tt (commit 504dd2c) stalled the time step at 1.026 ns, 6 ps after the end of the 20 ps closure edges, in all three attempts, with the reference moved by 0.5 ps each time. With the closure also moved 100 ps earlier on each repeat (commit 966d422) it stalled at 1.026, 0.926 and 0.826 ns, always 6 ps after the closure edges, so the stall follows those edges and not the reference. vi_preset and loop_en now change over 50 ps. That run (commit 411a2c3) is listed in section 3 if it finished.
+A closed-loop run at tt (commit 504dd2c) stalled the time step at 1.026 ns, 6 ps after the end of the 20 ps closure edges, in all three attempts, with the reference moved by 0.5 ps each time. With the closure also moved 100 ps earlier on each repeat (commit 966d422) it stalled at 1.026, 0.926 and 0.826 ns, always 6 ps after the closure edges, so the stall follows those edges and not the reference. vi_preset and loop_en now change over 50 ps, and the run of commit 411a2c3 closed without a stall.
 
 ## 3. Results
 
@@ -49,7 +49,7 @@ The runs below are `signoff sim signoff/ardsample.toml loop` on the schematic, t
 | vp_p - vp_n at the end | +1.7 mV | +21.6 mV | -21.1 mV |
 | sim_cpu_s | 1354 | 1167 | 1120 |
 
-No run meets the 2 ps limit. In every run the error is pulled in within the settling cycles, but the proportional path then holds the frequency left by the search (up to half a fine step) and the integral path takes it over too slowly for the 20-cycle window. At tt, f41de4f, vp_p - vp_n stood at +11 to +13 mV from cycle 8 to 14 and fell to +2.3 mV by cycle 28 while vi rose by 5.6 mV, and the error moved from +2.47 to -2.55 ps through the window. At ss, 504dd2c, vp_p - vp_n stayed between -27 and -22 mV from cycle 3 to the end, near the pump's 28.6 mV limit (doc/notes/loop-pump-range.md), while vi fell by about 0.65 mV a cycle, and the error began to move only in the last eight cycles. A copy of the ss closed-loop deck of 504dd2c run to 60 cycles (ngspice alone, 1411 CPU s, not kept) shows the rest of the tail. vi fell from 0.3314 to 0.3037 V, by 27.7 mV, before vp_p - vp_n came back to -0.4 mV at cycle 60, and the error still moved by about 0.5 ps a cycle at the end. Taking 27.7 mV for the search's +0.0597 % gives the integral path about 2.2 % of frequency a volt at ss, a quarter of the 8.7 %/V measured at tt on the previous core (doc/notes/ring-integral-path.md). The loop therefore needs a faster integral path at ss, which is a gain change and is left to the model bench's gain work. The old core's slew at the top of its range does not recur at ss: the search chose coarse 7 with the ring's range to spare.
+The tt run of commit 411a2c3 (held at the chosen band, 50 ps closure edges, 1351 CPU s: bias 106, band reads 146, held runs 280 with one stalled and repeated, fine reads 48, closed loop 770) chose coarse 10 and fine 29 at +0.0129 %, read -30.04 ps at the first sample, settled after 6 cycles and gave lock_error_ps 5.413 with 360 edges, spur_dbc -60.84, power_mw 5.315, vi from 0.3492 to 0.3541 V and vp_p - vp_n of -1.7 mV at the end. Holding the ring at the chosen band therefore did not help at tt, where f41de4f gave 2.554 ps. No run meets the 2 ps limit. In every run the error is pulled in within the settling cycles, but the proportional path then holds the frequency left by the search (up to half a fine step) and the integral path takes it over too slowly for the 20-cycle window. At tt, f41de4f, vp_p - vp_n stood at +11 to +13 mV from cycle 8 to 14 and fell to +2.3 mV by cycle 28 while vi rose by 5.6 mV, and the error moved from +2.47 to -2.55 ps through the window. At ss, 504dd2c, vp_p - vp_n stayed between -27 and -22 mV from cycle 3 to the end, near the pump's 28.6 mV limit (doc/notes/loop-pump-range.md), while vi fell by about 0.65 mV a cycle, and the error began to move only in the last eight cycles. A copy of the ss closed-loop deck of 504dd2c run to 60 cycles (ngspice alone, 1411 CPU s, not kept) shows the rest of the tail. vi fell from 0.3314 to 0.3037 V, by 27.7 mV, before vp_p - vp_n came back to -0.4 mV at cycle 60, and the error still moved by about 0.5 ps a cycle at the end. Taking 27.7 mV for the search's +0.0597 % gives the integral path about 2.2 % of frequency a volt at ss, a quarter of the 8.7 %/V measured at tt on the previous core (doc/notes/ring-integral-path.md). The loop therefore needs a faster integral path at ss, which is a gain change and is left to the model bench's gain work. The old core's slew at the top of its range does not recur at ss: the search chose coarse 7 with the ring's range to spare.
 
 ## 4. CPU time
 
