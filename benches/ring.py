@@ -20,6 +20,7 @@ from ardsample import measure, spice  # noqa: E402
 CORNER       = "tt"        # standalone default; signoff passes its own header
 MAX_STEP     = 3e-12       # 50 points a cycle at the fastest band
 NEAR_STEP    = 3.7e-12     # 50 points a cycle at 5.4 GHz, for runs in the bands near 4.0 to 5.0 GHz
+OP_GMIN_STEPS= 50          # gmin steps for an operating point that fails at the default
 RETRY_STEPS  = [3.7e-12, 3e-12, 2e-12, 1e-12]  # ASAP7 decks can stall at one step and pass at a finer one
 EDGE         = 20e-12      # code and control edges
 KICK_END     = 0.25e-9     # kick released, ring starting in its differential mode
@@ -118,12 +119,14 @@ def bus_sources(prefix, width, schedule, vdd):
     return "\n".join(lines)
 
 
-def deck(ctx, coarse, fine, track, vi, stop, output, flat_bias=False, step=None, start=""):
+def deck(ctx, coarse, fine, track, vi, stop, output, flat_bias=False, step=None, start="", gmin_steps=None):
     """Bias, ring_vco and its real loads; coarse, fine and vi are lists of (time, value).
 
     flat_bias replaces the bias block by a fixed I_unit into a diode, for the uncompensated drift.
-    start holds .ic lines for the bias block; without them it runs on its start-up resistors."""
+    start holds .ic lines for the bias block; without them it runs on its start-up resistors.
+    gmin_steps, when given, sets the operating point's gmin stepping."""
     vdd = ctx.vdd
+    stepping = "" if gmin_steps is None else f" gminsteps={gmin_steps}"
     step = MAX_STEP if step is None else step
     vi_source = pwl(vi[1:], vi[0][1], vdd, scale=False)
     track_source = pwl(track[1:], track[0][1], vdd)
@@ -165,7 +168,7 @@ Csam_n  vbuf_n 0 5f
 Xdiv    phb0 kick div8 vdd vss tspc_div8
 Cdiv    div8 0 2f
 
-.option method=trap rshunt=1e9
+.option method=trap rshunt=1e9{stepping}
 .tran {step:.3e} {stop:.6e} 0 {step:.3e}
 .control
 run
@@ -179,22 +182,44 @@ def simulate(ctx, name, largest=MAX_STEP, **kwargs):
     """Run one deck at largest or the next finer step; a time-step failure is retried finer."""
     output = f"{name}.txt"
     steps = [step for step in RETRY_STEPS if step <= largest]
+    stepping = None
     for step in steps:
         try:
             start = bias_start(ctx)
             if kwargs.get("flat_bias"):
                 # the flat deck's operating point does not converge without vbp's start value
                 start = "\n".join(line for line in start.splitlines() if line.startswith(".ic v(vbp)="))
-            spice.run(deck(ctx, output=output, step=step, start=start, **kwargs), ctx.folder, name)
+            spice.run(deck(ctx, output=output, step=step, start=start, gmin_steps=stepping, **kwargs),
+                      ctx.folder, name)
             break
         except spice.SimulationError as error:
+            # An operating point that fails under the bias block's .ic lines does not depend on
+            # the step (tt, 125 C), so it is retried with finer gmin stepping.
+            if stepping is None and operating_point_failed(ctx.folder, name):
+                print(f"# {name}: operating point failed, retried with {OP_GMIN_STEPS} gmin steps",
+                      file=sys.stderr)
+                stepping = OP_GMIN_STEPS
+                try:
+                    spice.run(deck(ctx, output=output, step=step, start=start, gmin_steps=stepping, **kwargs),
+                              ctx.folder, name)
+                    break
+                except spice.SimulationError as retry:
+                    error = retry
             if "timestep too small" not in str(error).lower() or step == steps[-1]:
-                raise
+                raise error
             print(f"# {name}: time step too small at {step:.1e} s, retried finer", file=sys.stderr)
 
             # the same corner stalls again in the next deck at this step or a coarser one
             RETRY_STEPS[:] = [finer for finer in RETRY_STEPS if finer < step]
     return measure.read_wrdata(Path(ctx.folder) / output, RECORD)
+
+
+def operating_point_failed(folder, name):
+    """True when the run's log shows that its initial operating point did not converge."""
+    log = Path(folder) / f"{name}.log"
+    if not log.exists():
+        return False
+    return "operating point could not be simulated" in log.read_text().lower()
 
 
 # ---------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # tests/test_ring.py : known-answer tests of the ring bench measurements
 # ---------------------------------------------------------------------------
 import re
+from pathlib import Path
 import sys
 from types import SimpleNamespace
 
@@ -813,6 +814,52 @@ def test_header_ratio_rejects_a_dead_diode_probe():
     data["iunit"][:] = 0.0
     with pytest.raises(ring.BenchError):
         ring.header_ratio(data, 1 * NS, 3 * NS)
+
+def op_failing_run(tried, rescued=True):
+    # the operating point fails unless the deck steps gmin finely, and rescued allows that
+    def run(text, folder, name):
+        stepping = re.search(r"^\.option .*gminsteps=(\d+)", text, re.M)
+        tried.append((name, int(stepping.group(1)) if stepping else None))
+        if stepping is None or not rescued:
+            (Path(folder) / f"{name}.log").write_text(
+                "Error: Transient op failed, timestep too small\n"
+                "Error: The operating point could not be simulated successfully.\n")
+            raise ring.spice.SimulationError("ngspice failed: Transient op failed, timestep too small")
+        return ""
+    return run
+
+
+def test_simulate_rescues_a_failed_operating_point_at_the_same_step(monkeypatch, tmp_path):
+    tried = []
+    monkeypatch.setattr(ring, "RETRY_STEPS", [3e-12, 2e-12])
+    monkeypatch.setattr(ring, "bias_start", lambda ctx: "")
+    monkeypatch.setattr(ring.spice, "run", op_failing_run(tried))
+    monkeypatch.setattr(ring.measure, "read_wrdata", lambda path, names: names)
+    ctx = SimpleNamespace(vdd=VDD, folder=tmp_path, include=lambda *names: "")
+    assert ring.simulate(ctx, "bands", coarse=[(0.0, 3)], fine=[(0.0, 32)], track=[(0.0, 0)],
+                         vi=[(0.0, ring.VI_MID)], stop=2 * NS) == ring.RECORD
+    assert tried == [("bands", None), ("bands", ring.OP_GMIN_STEPS)]
+
+
+def test_simulate_fails_when_the_rescue_fails_too(monkeypatch, tmp_path):
+    tried = []
+    monkeypatch.setattr(ring, "RETRY_STEPS", [3e-12])
+    monkeypatch.setattr(ring, "bias_start", lambda ctx: "")
+    monkeypatch.setattr(ring.spice, "run", op_failing_run(tried, rescued=False))
+    ctx = SimpleNamespace(vdd=VDD, folder=tmp_path, include=lambda *names: "")
+    with pytest.raises(ring.spice.SimulationError, match="op failed"):
+        ring.simulate(ctx, "bands", coarse=[(0.0, 3)], fine=[(0.0, 32)], track=[(0.0, 0)],
+                      vi=[(0.0, ring.VI_MID)], stop=2 * NS)
+    assert tried == [("bands", None), ("bands", ring.OP_GMIN_STEPS)]
+
+
+def test_operating_point_failed_reads_the_log(tmp_path):
+    assert not ring.operating_point_failed(tmp_path, "missing")
+    (tmp_path / "stall.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    assert not ring.operating_point_failed(tmp_path, "stall")
+    (tmp_path / "op.log").write_text("Error: The operating point could not be simulated successfully.\n")
+    assert ring.operating_point_failed(tmp_path, "op")
+
 
 # ---------------------------------------------------------------------------
 # ring: DAC points off their neighbours
