@@ -18,7 +18,8 @@ block benches added DR-13. A review of the first transistor blocks, benches and
 loop run added DR-14 to DR-25, and a review of the revised plan DR-26 to
 DR-30. A review of the first loop at tt and of the blocks over corners added
 DR-31 to DR-53 and DR-59 to DR-61, and a review of the second revision added
-DR-54 to DR-58, which replace some of the fixes before them. Each row gives the
+DR-54 to DR-58, which replace some of the fixes before them. The
+switched-capacitor reference, first kept out of the core, is now in it. Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A fix or cover marked not built names a circuit, bench or
 case that the repository does not hold yet. A circuit counts as built only
@@ -160,10 +161,10 @@ The findings are listed below.
        then already flat over N, and the 18/N scaling of the pump currents
        moves it by about 11 % each way instead of holding it.
      - serious
-     - Either feed isobuf from a current that follows the reference rate, or
-       drop the 18/N scaling from the proportional path. Not yet decided.
-     - Still open, listed as detector_gain_over_n. The model bench's span rows
-       run N = 16 and 20 at every corner.
+     - Fixed in part. The 18/N scaling is gone: the pump bias currents are
+       plain copies of vbp from the switched-capacitor reference. isobuf's
+       current is not yet a copy of it.
+     - The model bench's span rows, which run N = 16 and 20 at every corner.
    * - DR-14
      - tt. isobuf driven at the ring's own 0 to 0.34 V swing instead of 0 to
        0.5 V: output swing 191 mV at 5 GHz, detector gain 0.139 V/rad, vsam
@@ -196,17 +197,20 @@ The findings are listed below.
      - ss. The fastest band reaches 4.56 to 4.60 GHz because the ring current
        follows the passives.
      - serious
-     - Open. The switched-capacitor ring current is not built. No cell or run
-       of it is committed.
-     - Ring bench range_high at every corner (missed at ss, 4.58 GHz); listed
-       as ring_current_reference.
+     - Fixed. The ring's unit current comes from two capacitors switched by
+       the reference (cells/bias.sp,
+       doc/notes/bias-switched-capacitor-reference.md).
+     - Ring bench range_high at every corner, met at ss with 5.89 GHz at
+       125 C (ring bench runs of doc/notes/ring-fine-step-window.md).
    * - DR-18
      - ss, -40 C, band 0. The fine fingers sit near triode and the LSB
        compresses 44 % over the code range.
      - serious
-     - Open. The DAC summed at vss is not built. The fine_step row is met at
-       every corner (largest 0.187 %), but the smallest step is 0.055 % against
-       the plan's 0.13 %.
+     - Fixed in part. fine_dac sums into an NMOS diode at vss and returns
+       through a PMOS copy at vr, with a 76-fin output mirror. The fine_step
+       row is met (largest 0.197 % at ff, -40 C), but the smallest step is
+       0.089 % at ss, 125 C against the plan's 0.13 % (ring bench runs of
+       doc/notes/ring-fine-step-window.md and ring-fine-step-ff-cold.md).
      - Ring bench fine_step and fine_monotonic, drift bench.
    * - DR-19
      - tt. lockcomp's 19 mV threshold on vp is about 3 ps of phase and moves
@@ -308,8 +312,8 @@ The findings are listed below.
      - ss. A binary coarse bank with a ratio of 2.3 steps 3.2 to 3.95 % in the
        serving bands.
      - serious
-     - Open. The ring current from switched capacitors and a 1.8 ratio are not
-       built.
+     - Open. The ring current from switched capacitors is built, and the
+       coarse range ratio is about 2.05 against 1.8 (doc/notes/ring-coarse-switches.md).
      - Ring bench, serving-band step and calibrated code (not yet printed).
    * - DR-31
      - tt, N = 18. The measured gains give a 15.3 MHz crossover, 29.6 MHz of
@@ -427,19 +431,21 @@ The findings are listed below.
        where a 1.8 bank needs at most 1.30, and doubled wire load costs
        another 1 % at ss.
      - serious
-     - Open. The switched-capacitor ring current, accepted only with a
-       fixed-code spread of at most 1.30. Not built.
-     - Ring bench rows range_low and range_high at every corner (range_high
-       4.55 GHz at ss, -40 C, sign-off run). The spread is not printed.
+     - Fixed. The switched-capacitor ring current gives a fixed-code spread
+       of 1.12 over the three corners at each temperature (band 10, fine 32,
+       doc/notes/bias-switched-capacitor-reference.md).
+     - Ring bench rows range_low and range_high at every corner, both met
+       (ring bench runs of doc/notes/ring-fine-step-window.md). The spread
+       is not printed by a bench.
    * - DR-41
      - ss, flat unit current. Band 5 drifts 4.5 % from -40 to 125 C and band 0
        0.9 %, and with switches four times wider band 5 drifts 2.0 % (run).
        The PTAT mix was set at tt alone and moves the ss drift by 0.08 %.
      - serious
-     - Open. Coarse switches whose on-resistance times their capacitor is
-       under a tenth of a stage delay, and the mix set from the drift at ss
-       and ff too. Not built. coarse_bank keeps its 1-fin nmos_lvt unit
-       switch.
+     - Fixed in part. The coarse switches are slvt, 13 fins a unit
+       (doc/notes/ring-coarse-switches.md), and the drift stays within
+       2.0 % at every corner (doc/notes/bias-switched-capacitor-reference.md,
+       section 6). The mix was set at tt and ss and overcompensates at ff.
      - Drift bench, which prints the drift of each band in use at every
        corner (drift_pct is the largest).
    * - DR-42
@@ -470,7 +476,7 @@ The findings are listed below.
        committed. The pending list, README.md, ``doc/ctrl.rst`` and rows
        DR-16, DR-17 and DR-20 now say so, rows DR-27 and DR-28 agree with
        DR-19, and the two later attempts kept out of the tree are described
-       as such (doc/notes/unmerged-references.md).
+       as such (doc/notes/ratio-references.md).
      - No test or bench. The pending list is to be read against the tree at
        each review.
    * - DR-45
@@ -610,8 +616,7 @@ The findings are listed below.
        and 4 % high at ff, a ratio of 1.10 on a 2 % line.
      - serious
      - Open. The pump fingers follow the coarse code that the search chose,
-       about 1 % a code. Not built. The bias block still scales the pump bias
-       by 18/N from nsel.
+       about 1 % a code. Not built. The 18/N scaling from nsel is gone.
      - The model bench's span rows over N at every corner. The fingers that
        follow the band are not built.
    * - DR-58
@@ -638,7 +643,9 @@ The findings are listed below.
        and at every corner, with each path from vdd supply-independent to
        about 1 to 2 % per volt, or the ring on a regulated rail whose dropout
        at ss with vdd 5 % low is shown. A cascoded header alone still moved
-       42 % per volt. Not built.
+       42 % per volt. Not built. The bias block's unit current now moves 4.1
+       to 9.1 % per volt (bias bench at tt, ss and ff,
+       doc/notes/bias-supply-slope.md).
      - A ring bench row of supply pushing in band 0, the bands in use and
        band 31 at every corner, not built. No row of the specification
        measures it.
@@ -651,8 +658,10 @@ The findings are listed below.
      - serious
      - Open. The n VT ln 8 share follows the coarse code (about 26 % of the
        mix in band 0, 11 % in band 15 and 9 % in band 31 at tt), set from the
-       drift bench at tt, ss and ff. Not built, nor is the reference it
-       belongs to.
+       drift bench at tt, ss and ff. Not built. With the switched-capacitor
+       reference and the slvt coarse switches the drift varies by under
+       0.8 % across the bands in use at each corner, so one mix was kept
+       (doc/notes/bias-switched-capacitor-reference.md, section 6).
      - The drift bench runs the bands in use at every corner. Passes in band
        0 and band 31 are not built.
    * - DR-61
@@ -663,9 +672,8 @@ The findings are listed below.
        DAC summed at vr loses its range there in band 0 (3.35 % over 63
        codes).
      - serious
-     - Open. A wider vbp diode and header in proportion, the other vbp
-       mirrors re-ratioed, the header within 3 % of its diode current at ss,
-       -40 C with vdd 5 % low, and the fine DAC summed at vss built together
-       with the reference. Not built.
-     - Ring bench rows range_low and range_high at every corner. The
-       header-current figure at ss, -40 C is not built.
+     - Fixed. The vbp diode, the header and every vbp mirror work at 1 uA a
+       fin, and the fine DAC is summed at vss
+       (doc/notes/ring-header-saturation.md).
+     - Ring bench header_ratio: 0.976 at ss, -40 C (ring bench runs of
+       doc/notes/ring-fine-step-window.md).

@@ -17,21 +17,26 @@ The loop is shown below. Each block is one hand-written SPICE subcircuit under
 ```
  ref_in ─ refbuf ─┬─ timing_gen ─ rst, pul, hold ────────────────┐
                   ├─ hbinv ─ boosted gates ─┐                     │
-                  └─ bias ─ vbp, ibias_p, ibias_i (18/N)          │
+                  └─ bias ─ vbp, ibias_p, ibias_i (C f_ref)       │
  ring ph0/ph4 ─ isobuf ─ vbuf± ─ sspd ─ vsam± ─┬─ pscp ─ dtscf ─ vp± ─┐
                                                └─ iscp ─ ipath_rc ─ vi ┤
                                vp± ─ lockcomp ─ ph_err    vi ─ wincomp ─ vi_hi, vi_lo
  ring_vco: 4 ring_stage, 8 coarse_bank, fine_dac, ring_supply ◄────────┘
    ├─ ph k, ph k+4 ─ phase_buf (crossing point) ─ spine (32 spine_rep) ─ tap1..tap4 × ph0..ph7
-   └─ phb0 ─ tspc_div8 ─ div8 ─ ardsample_ctrl ─ coarse, fine, kick, track, loop_en, vi_preset
+   └─ phb0 ─ tspc_div8 (reset on kick) ─ div8 ─ ardsample_ctrl ─ coarse, fine, kick, track, loop_en, vi_preset
 ```
 
 The proportional path (discharge-only pump and reset, pulse and hold filter)
 sets the bandwidth, and the integral path (folded-input pump into an RC
 filter) holds the frequency. Both act on the ring's PMOS header current, as
 does the 6-bit fine bank, so their gains in percent of frequency are the same
-in every coarse band. The bias block mixes a PTAT and a flat current so that
-the ring's frequency at fixed codes moves little from -40 to 125 C. Each phase
+in every coarse band. The bias block sets the ring's unit current from two
+capacitors switched at the reference rate, one charged to a VGS and one to
+n VT ln 8, so the current goes as C f_ref V and follows neither the resistors
+nor, to first order, the process. Their mix (34 and 6 of 40 fingers) keeps the
+ring's frequency at fixed codes within about 2 % from -40 to 125 C. The fine
+DAC sums its fingers into a diode at vss and returns the sum into the ring's
+supply through a PMOS copy, and tspc_div8 is held in reset while kick is high. Each phase
 buffer slices ph k against ph k+4 at their crossing and restores it to full
 swing. The control logic starts the ring, searches the band through the
 counting helper, closes the loop, detects lock and tracks drift with the fine
@@ -90,7 +95,7 @@ with the passives and the temperature, so the crossover spans 8.6 times from
 ss to ff (`doc/notes/model-bandwidth.md`). The switched-capacitor references
 that would make these gains ratios are not built: two attempts are kept in the
 history but not in the tree, with the reasons in
-`doc/notes/unmerged-references.md`. The jitter estimate uses BSIM-CMG's
+`doc/notes/ratio-references.md`. The jitter estimate uses BSIM-CMG's
 default noise parameters, since the kit's cards leave the noise section empty,
 and the header's gate filter that would remove most of the bias block's share
 is not built. ngspice devices are silent in transient, so no random jitter is
@@ -192,6 +197,6 @@ model and ring jobs run over 15 CPU minutes at some corners. The model's
 bandwidth, margin and jitter rows are not met, since the loop's gains still
 follow the passives, the process and the temperature. The switched-capacitor
 ring current, the fine DAC summed at vss, the 1.8 coarse bank and the triode
-pump degeneration are not built (`doc/notes/unmerged-references.md`).
+pump degeneration are not built (`doc/notes/ratio-references.md`).
 lockdet is not yet in the core. The logic's OpenROAD flow and two of the four
 planted faults are not built yet.

@@ -1,18 +1,10 @@
-# Ratio references kept out of the core
+# Ratio references and the core
 
-Two lines of work toward ratio loop gains were built and benched on their own branches, and their histories are merged into main with the tree left as it was. Their cells are therefore not built in the sense of the pending list: no committed cell in cells/ holds them, and the core still runs on the resistor-referenced bias and pumps. Either can be brought back with `git checkout COMMIT -- FILES` from the commits named below, and their own notes (in those commits) hold every run.
+Two lines of work toward ratio loop gains were built and benched on their own branches. The switched-capacitor ring reference has since been brought into the core. The pump degeneration servo is still kept out: its history is merged into main with the tree left as it was, so no committed cell in cells/ holds it, and the pumps run on their resistor degeneration. It can be brought back with `git checkout 8cf8667 -- FILES`, and its own notes in that commit hold every run.
 
-## 1. Switched-capacitor ring reference (last commit 0e54bbf)
+## 1. Switched-capacitor ring reference (in the core)
 
-The bias block sets the ring's unit current from two switched capacitors clocked by the reference (a VGS share and an n VT ln 8 share, 34 and 6 of 40 fingers), with cascoded mirrors and resistor start-up paths that switch out once the reference runs. The header and every vbp mirror work at 1 uA a fin, the fine DAC is summed into an NMOS diode at vss and returned through a PMOS copy at vr, and the coarse switches are slvt and 13 fins a unit. The pump bias currents are plain copies of vbp.
-
-Its runs on those commits (schematic) met range_low, range_high and band_overlap at tt with wide margin, startup and startup_quiet at tt, ss and ff, and fine_covers_drift at tt and ss (drift 0.68 and 0.88 %). It is kept out for these reasons:
-
-- fine_step misses at tt (0.2256 % at -40 C, 0.2446 % at 125 C), because the reference's 250 MHz ripple on the unit current differs between the ring bench's two 0.45 ns windows by about half a step. Reading each step over one whole reference period was not tried.
-- The ring bench was not run at ss and ff, nor the drift bench at ff, on the final cells.
-- The coarse bank's range ratio is 2.04 to 2.08 with steps of up to 3.01 % in the serving bands, against about 1.8 and 2.5 %.
-- The unit current moves -7.7 to +8.1 % per volt of vdd, against 3 %.
-- The loop bench was not run on it, so its effect on lock_tt is unknown.
+The bias block sets the ring's unit current from two switched capacitors clocked by the reference (a VGS share and an n VT ln 8 share, 34 and 6 of 40 fingers), with cascoded mirrors and resistor start-up paths. The header and every vbp mirror work at 1 uA a fin, the fine DAC is summed into an NMOS diode at vss and returned through a PMOS copy at vr, and the coarse switches are slvt and 13 fins a unit. The pump bias currents are plain copies of vbp, without the 18/N scaling. It was first kept out (last commit of its own line 0e54bbf) because its fine steps missed at tt, the ring was not run at ss and ff, and the loop was not run on it. In the core it was run on every bench: the fine-step miss came from the ring bench's settling after a band change, not from the reference (doc/notes/ring-fine-step-window.md), the range rows are met at every corner, and the loop runs at tt and ss keep their 360 edges without meeting the 2 ps limit (doc/notes/loop-switched-capacitor-start.md). Its open points are its supply slope (doc/notes/bias-supply-slope.md), the coarse range ratio of about 2.05 against about 1.8, and the loop gains, which still spread with the pumps' and the ring supply's resistors (doc/notes/model-gain-centring.md).
 
 ## 2. Pump degeneration servo (last commit 8cf8667)
 
