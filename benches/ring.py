@@ -182,36 +182,40 @@ def simulate(ctx, name, largest=MAX_STEP, **kwargs):
     """Run one deck at largest or the next finer step; a time-step failure is retried finer."""
     output = f"{name}.txt"
     steps = [step for step in RETRY_STEPS if step <= largest]
-    stepping = None
+    flat = kwargs.get("flat_bias")
     for step in steps:
-        try:
-            start = bias_start(ctx)
-            if kwargs.get("flat_bias"):
-                # the flat deck's operating point does not converge without vbp's start value
-                start = "\n".join(line for line in start.splitlines() if line.startswith(".ic v(vbp)="))
-            spice.run(deck(ctx, output=output, step=step, start=start, gmin_steps=stepping, **kwargs),
-                      ctx.folder, name)
-            break
-        except spice.SimulationError as error:
-            # An operating point that fails under the bias block's .ic lines does not depend on
-            # the step (tt, 125 C), so it is retried with finer gmin stepping.
-            if stepping is None and operating_point_failed(ctx.folder, name):
-                print(f"# {name}: operating point failed, retried with {OP_GMIN_STEPS} gmin steps",
-                      file=sys.stderr)
-                stepping = OP_GMIN_STEPS
-                try:
-                    spice.run(deck(ctx, output=output, step=step, start=start, gmin_steps=stepping, **kwargs),
-                              ctx.folder, name)
+        start = bias_start(ctx)
+        if flat:
+            # the flat deck's operating point does not converge without vbp's start value
+            start = "\n".join(line for line in start.splitlines() if line.startswith(".ic v(vbp)="))
+        for index, (stepping, lines) in enumerate(op_rescues(start, flat)):
+            try:
+                spice.run(deck(ctx, output=output, step=step, start=lines, gmin_steps=stepping, **kwargs),
+                          ctx.folder, name)
+                return measure.read_wrdata(Path(ctx.folder) / output, RECORD)
+            except spice.SimulationError as error:
+                failure = error
+                if not operating_point_failed(ctx.folder, name):
                     break
-                except spice.SimulationError as retry:
-                    error = retry
-            if "timestep too small" not in str(error).lower() or step == steps[-1]:
-                raise error
-            print(f"# {name}: time step too small at {step:.1e} s, retried finer", file=sys.stderr)
+                print(f"# {name}: operating point failed (attempt {index + 1})", file=sys.stderr)
+        if "timestep too small" not in str(failure).lower() or step == steps[-1]:
+            raise failure
+        print(f"# {name}: time step too small at {step:.1e} s, retried finer", file=sys.stderr)
 
-            # the same corner stalls again in the next deck at this step or a coarser one
-            RETRY_STEPS[:] = [finer for finer in RETRY_STEPS if finer < step]
-    return measure.read_wrdata(Path(ctx.folder) / output, RECORD)
+        # the same corner stalls again in the next deck at this step or a coarser one
+        RETRY_STEPS[:] = [finer for finer in RETRY_STEPS if finer < step]
+
+
+def op_rescues(start, flat=False):
+    """(gmin steps, start lines) to try in turn when the initial operating point fails.
+
+    An operating point that fails under the bias block's .ic lines does not depend on the
+    step (tt, 125 C), so it is first retried with finer gmin stepping. The flat deck has no
+    bias block to hold, so its vbp value may then serve as a mere guess (.nodeset)."""
+    rescues = [(None, start), (OP_GMIN_STEPS, start)]
+    if flat:
+        rescues.append((None, start.replace(".ic v(vbp)=", ".nodeset v(vbp)=")))
+    return rescues
 
 
 def operating_point_failed(folder, name):

@@ -853,6 +853,33 @@ def test_simulate_fails_when_the_rescue_fails_too(monkeypatch, tmp_path):
     assert tried == [("bands", None), ("bands", ring.OP_GMIN_STEPS)]
 
 
+def test_op_rescues_guess_vbp_only_on_the_flat_deck():
+    start = ".ic v(vbp)=0.45"
+    assert ring.op_rescues(start) == [(None, start), (ring.OP_GMIN_STEPS, start)]
+    assert ring.op_rescues(start, flat=True)[-1] == (None, ".nodeset v(vbp)=0.45")
+
+
+def test_simulate_flat_deck_falls_back_to_a_vbp_guess(monkeypatch, tmp_path):
+    tried = []
+
+    def run(text, folder, name):
+        guessed = ".nodeset v(vbp)=" in text
+        tried.append(guessed)
+        if not guessed:
+            (Path(folder) / f"{name}.log").write_text("The operating point could not be simulated\n")
+            raise ring.spice.SimulationError("ngspice failed: Transient op failed, timestep too small")
+        return ""
+
+    monkeypatch.setattr(ring, "RETRY_STEPS", [3e-12])
+    monkeypatch.setattr(ring, "bias_start", lambda ctx: ".ic v(xbias.lv_g)=0.38\n.ic v(vbp)=0.45")
+    monkeypatch.setattr(ring.spice, "run", run)
+    monkeypatch.setattr(ring.measure, "read_wrdata", lambda path, names: names)
+    ctx = SimpleNamespace(vdd=VDD, folder=tmp_path, include=lambda *names: "")
+    assert ring.simulate(ctx, "flat", flat_bias=True, coarse=[(0.0, 3)], fine=[(0.0, 32)], track=[(0.0, 0)],
+                         vi=[(0.0, ring.VI_MID)], stop=2 * NS) == ring.RECORD
+    assert tried == [False, False, True]
+
+
 def test_operating_point_failed_reads_the_log(tmp_path):
     assert not ring.operating_point_failed(tmp_path, "missing")
     (tmp_path / "stall.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
