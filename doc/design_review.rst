@@ -559,9 +559,11 @@ The findings are listed below.
      - ff, -40 C. The held state stalls 50 to 140 ps after the kick's release
        with or without the sspd dummies (run), while a lone dummy runs clean.
      - minor
-     - Open. With the prescaler reset the kick is 40 fins, twice the 20 that
-       break the latch at ss, 125 C on the switched-capacitor bias. The stall
-       remains with it. It is a NaN solution on the FF cards at -40 C when a
+     - Open. Twice the smallest kick that breaks the latch is 40 fins on the
+       switched-capacitor bias (ss, 125 C), and the stall remains with it. The
+       kick stays at 128 fins, since at 40 the ring, drift and spine decks'
+       operating points fail at tt (doc/notes/loop-kick-size.md, section 7).
+       The stall is a NaN solution on the FF cards at -40 C when a
        fast edge falls inside a 4.4 ps step, and ref_in is named only as the
        first free node of the deck. The loop bench caps its steps at 2 ps at
        ff and continues its runs there with uic, and then stops on its hold
@@ -626,8 +628,9 @@ The findings are listed below.
        can leave the ring latched at a crossing, and a free-running div8 then
        satisfies the watchdog, so no second kick comes.
      - serious
-     - Open. The kick is at twice the smallest size that breaks the latch
-       (40 fins). The startup case that releases kick with the ring held
+     - Open. The kick stays at 128 fins, above twice the smallest size that
+       breaks the latch (40 fins), because the benches' operating points fail
+       at 40 (doc/notes/loop-kick-size.md, section 7). The startup case that releases kick with the ring held
        stopped and counts div8 edges for 64 reference cycles at ss, 125 C and
        both crossings is not built.
      - That startup case, not built.

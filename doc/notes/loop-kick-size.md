@@ -92,3 +92,9 @@ At ff, 125 C, the case of DR-43, the prescaler stays quiet. At ss, -40 C vbp is 
 Holding the prescaler in reset hides a prescaler that runs by itself while kick is high (DR-58). The startup case that releases kick with the ring held stopped and counts div8 edges for 64 reference cycles is not built.
 
 The planted fault tests/faults/bias_vbp_cap_unit.patch was applied to a copy of this tree and the startup bench run at tt (signoff sim startup, schematic, 432 CPU s). The row still fails: start_ns = 9999 and div8_free_edges = 1, with vbp at 0.685 V at the end of the 200 ns run. The one free edge is the release of the reset itself. The dead ring leaves phb0 high, so clki rises when rst falls and div8 falls once at 61.13 ns.
+
+## 7. Back to 128 fins
+
+A clean-clone sign-off run of the switched-capacitor core with the 40-fin kick (commit ff99a1d, stopped before its end) failed the initial operating point of three decks at tt: the ring bench's band pass at 125 C, the drift bench's flat-bias deck at 125 C and the spine bench's band search at 25 C ("Transient op failed, timestep too small"). The spine deck fails with every .ic line removed and with 50 gmin steps, and its operating point converges at once with the kick devices and their dummies at 128 fins and nothing else changed. With kick high at t = 0 a 40-fin kick leaves the ring's nodes near the balance point of its inverters, where Newton's method finds no footing.
+
+The kick devices are therefore 128 fins again, with the prescaler reset of section 6 kept, so that div8 stays quiet however weakly the kick holds the ring. The latch sizes of section 6 still stand: twice the smallest size that breaks the latch is 40 fins, and the kick stays larger than that until the benches' operating points are made to converge with a smaller one, for example by starting them with the ring's nodes at their kicked levels.

@@ -22,7 +22,7 @@ The sizes that set the behaviour are listed below.
 | ring_supply | integral path | PMOS pair (vi against vr), tail three I_unit, 20 kOhm degeneration, 12:1 copy into vr | 1 % each way over vi 0.15 to 0.55 V |
 | fine_dac | fingers | pmos_lvt l = 42n from vbp, 1 to 32 fins, steered to a summing or a dump diode at vss | binary, 8 LSB always on, 1 uA a fin |
 | fine_dac | summing mirror | nmos_slvt 16 fins diode, 80 fins output (5:1) into a 360-fin PMOS copy on vr, 5 MOhm and 100 fF filter, bypass NMOS on track | an LSB returns 5 uA into vr |
-| ring_vco | kick | nmos_slvt 40 fins on ph0 (to vss) and ph4 (from vr), dummies on the other nodes | differential start, twice the 20 fins that break the latch at ss, 125 C |
+| ring_vco | kick | nmos_slvt 128 fins on ph0 (to vss) and ph4 (from vr), dummies on the other nodes | differential start, twice the 20 fins that break the latch at ss, 125 C |
 
 ## 3. Measured performance
 
