@@ -63,11 +63,11 @@ they were merged, with the differences said in their notes.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| range_low | at most 4.0 GHz | RING_FLOW | RING_RUN | met |
-| range_high | at least 5.0 GHz | RING_FHIGH | RING_RUN | met |
-| band_overlap | at least 20 % | RING_OVL | RING_RUN | met |
-| fine_step | at most 0.2 % | RING_MAX | RING_RUN | RING_MAX_STATUS |
-| fine_monotonic | above 0 % | RING_MIN | RING_RUN | met |
+| range_low | at most 4.0 GHz | 2.93 GHz (ff, 125 C), the highest | check (tt, ff); 446140d (ss), doc/notes/ring-fine-step-window.md | met |
+| range_high | at least 5.0 GHz | 5.89 GHz (ss, 125 C), the lowest | check (tt, ff); 446140d (ss), doc/notes/ring-fine-step-window.md | met |
+| band_overlap | at least 20 % | 119.0 % (ss, 125 C), the least | check (tt, ff); 446140d (ss), doc/notes/ring-fine-step-window.md | met |
+| fine_step | at most 0.2 % | 0.1968 % (ff, -40 C), the largest | check (tt, ff); 446140d (ss), doc/notes/ring-fine-step-window.md | met |
+| fine_monotonic | above 0 % | 0.089 % (ss, 125 C, with an 80-fin DAC mirror against 76 now), the least | check (tt, ff); 446140d (ss), doc/notes/ring-fine-step-window.md | met |
 | fine_covers_drift | above 0 % | 7.41 % (tt), 6.65 % (ss), 7.35 % (ff) | check (tt); 845b72b (ss, ff), doc/notes/bias-switched-capacitor-reference.md | met |
 | startup | at most 128 ns | 46.5 (tt), 49.3 (ss), 44.8 (ff) ns | check | met |
 | startup_quiet | 0 edges | 0 at tt, ss and ff | check | met |
@@ -149,8 +149,8 @@ corner is the one its results come from.
 | Bench | tt | ss | ff |
 |---|---|---|---|
 | loop | 20.3 min (1218 s, check) | 18.7 min (1120 s, 504dd2c) | 15.7 min (944 s, stopped on the hold rule, bench run directly) |
-| ring, -40 C | RING_TT40_CPU (check) | 24.0 min (1443 s, 446140d) | RING_FF40_CPU (check) |
-| ring, 125 C | RING_TT125_CPU (check) | 22.8 min (1370 s, 446140d) | RING_FF125_CPU (check) |
+| ring, -40 C | 25.6 min (1535 s, check) | 24.0 min (1443 s, 446140d) | 32.0 min (1919 s, check) |
+| ring, 125 C | 19.2 min (1151 s, check) | 22.8 min (1370 s, 446140d) | 19.5 min (1170 s, check) |
 | drift | 9.0 min (537 s, check) | 10.4 min (623 s, 845b72b) | 12.3 min (740 s, 845b72b) |
 | startup | 2.2 min (133 s, check) | 2.3 min (139 s, check) | 2.5 min (147 s, check) |
 | spine | 12.6 min (756 s, check) | 13.6 min (813 s, fba6971) | 15.0 min (898 s, fba6971) |
