@@ -4,7 +4,6 @@
 # ---------------------------------------------------------------------------
 import argparse
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -68,11 +67,6 @@ def read_op(log):
     return result
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
@@ -83,7 +77,7 @@ def main():
                         help="bias devices left out, to find one path's share of the slope")
     args = parser.parse_args()
     ctx = spice.context("bias_slope", corner=args.corner)
-    cpu_start = cpu_seconds()
+    cpu_start = bias.cpu_seconds()
 
     netlist = Path(ctx.folder) / "averaged_cells.spice"
     netlist.write_text(without(bias.averaged(Path(ctx.netlist).read_text()), args.without))
@@ -99,7 +93,7 @@ def main():
         print(f"supply_slope_{tag}_pct_per_v = {bias.slope_pct_per_volt(low['iunit'], high['iunit']):.3f}")
         print(f"# {temp:g} C, node and its move from {bias.SUPPLY_LOW} to {bias.SUPPLY_HIGH} V: "
               + ", ".join(f"{node} {low[node]:.4f} V {1e3 * (high[node] - low[node]):+.1f} mV" for node in NODES))
-    print(f"sim_cpu_s = {cpu_seconds() - cpu_start:.1f}")
+    print(f"sim_cpu_s = {bias.cpu_seconds() - cpu_start:.1f}")
 
 
 if __name__ == "__main__":
