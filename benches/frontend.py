@@ -50,6 +50,7 @@ SLOPE_CYCLES = 3
 FINE_OFFSETS_PS = (-10, -5, 0, 5, 10)
 PROFILE_BINS = 64
 PROFILE_SETTLE = 2e-9
+PROFILE_SAMPLES = 16      # simulated points a ring period below which a profile is refused
 WORKERS = 1
 
 
@@ -313,25 +314,26 @@ def ring_levels(waves, start=PROFILE_SETTLE):
 
 
 def ring_profile(waves, start=PROFILE_SETTLE, bins=PROFILE_BINS):
-    """One period of ph0 and ph4, folded over the whole periods after start and averaged in bins.
+    """One period of ph0 and ph4, averaged over the whole periods after start.
 
-    The period starts at a rising crossing of ph0 through the middle of the swing."""
+    The period starts at a rising crossing of ph0 through the middle of the swing. Each
+    period is read at the centres of the bins by linear interpolation, so that a time
+    step that divides the period evenly still fills every bin."""
     low, high = ring_levels(waves, start)
     time = waves["time"]
     rises = crossings(time, waves["ph0"], (low + high) / 2, True)
     rises = rises[rises >= start]
     if len(rises) < 3:
         raise BenchError(f"{len(rises)} rising ph0 crossings after {start * 1e9:.2f} ns, at least 3 needed")
-    keep = (time >= rises[0]) & (time < rises[-1])
-    index = np.searchsorted(rises, time[keep], side="right") - 1
-    phase = (time[keep] - rises[index]) / (rises[index + 1] - rises[index])
-    slot = np.minimum((phase * bins).astype(int), bins - 1)
-    counts = np.bincount(slot, minlength=bins)
-    if counts.min() == 0:
-        raise BenchError("ring profile has empty bins, the samples are too sparse")
+    inside = np.count_nonzero((time >= rises[0]) & (time < rises[-1]))
+    if inside < PROFILE_SAMPLES * (len(rises) - 1):
+        raise BenchError(f"ring profile from {inside} samples over {len(rises) - 1} periods, "
+                         f"the samples are too sparse (at least {PROFILE_SAMPLES} a period)")
+    centres = (np.arange(bins) + 0.5) / bins
+    at = (rises[:-1, None] + centres[None, :] * np.diff(rises)[:, None]).ravel()
     profile = {"frequency": (len(rises) - 1) / (rises[-1] - rises[0]), "low": low, "high": high}
     for name in ("ph0", "ph4"):
-        profile[name] = np.bincount(slot, weights=waves[name][keep], minlength=bins) / counts
+        profile[name] = np.interp(at, time, waves[name]).reshape(len(rises) - 1, bins).mean(axis=0)
     return profile
 
 

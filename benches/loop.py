@@ -720,11 +720,20 @@ def figures(wave, vdd, close_s, n=N, lock_cycles=LOCK_CYCLES, spur_cycles=SPUR_C
                                    f"{lock_cycles + 1} needed")
     values = {"closed_cycles": closed.size - 1}
 
-    # lock over the last cycles of the record
+    # lock over the last cycles of the record. A locked output edge sits at a fixed offset
+    # from the reference edge, often within picoseconds of it, so counting between the
+    # reference edges themselves miscounts by one as the edge drifts across. The count
+    # window is moved by the offset of the first output edge after the window's first
+    # reference edge, less half an output period, so that its ends fall midway between
+    # the output edges of a locked loop; it still ends within half an output period of
+    # the record's last reference edge.
     span = closed[-(lock_cycles + 1):]
-    count = int(np.count_nonzero((out_edges >= span[0]) & (out_edges < span[-1])))
+    half = 0.5 * (span[-1] - span[0]) / (lock_cycles * n)
+    after = out_edges[out_edges >= span[0]]
+    shift = (after[0] - span[0] - half) if after.size else 0.0
+    count = int(np.count_nonzero((out_edges >= span[0] + shift) & (out_edges < span[-1] + shift)))
     values["lock_count"] = count
-    locked = count == lock_cycles * n and out_edges.size >= 2 and out_edges[-1] > span[-1]
+    locked = count == lock_cycles * n and out_edges.size >= 2 and out_edges[-1] > span[-1] + shift
     try:
         phase = measure.sampled_phase(closed, out_edges)
     except measure.MeasureError:

@@ -45,6 +45,24 @@ def test_ring_profile_frequency_levels_and_order():
     assert profile["ph4"][half:].mean() > 0.25 > profile["ph4"][:half].mean()
 
 
+def test_ring_profile_fills_every_bin_when_the_step_divides_the_period():
+    # 40 points a 200 ps period land on the same 40 phases each cycle, fewer than the bins
+    profile = frontend.ring_profile(ring_waves(freq=5 * GHZ, step=5 * PS, delay=1.3 * PS))
+    assert profile["frequency"] == pytest.approx(5 * GHZ, rel=1e-4)
+    assert np.all(np.isfinite(profile["ph0"])) and np.all(np.isfinite(profile["ph4"]))
+    half = frontend.PROFILE_BINS // 2
+    assert profile["ph0"][:half].mean() > 0.25 > profile["ph0"][half:].mean()
+    assert profile["ph4"][half:].mean() > 0.25 > profile["ph4"][:half].mean()
+    # the interpolated profile matches the one from a fine step within a few mV
+    fine = frontend.ring_profile(ring_waves(freq=5 * GHZ, step=0.1 * PS, delay=1.3 * PS))
+    assert np.max(np.abs(profile["ph0"] - fine["ph0"])) < 0.02
+
+
+def test_ring_profile_refuses_too_few_samples_a_period():
+    with pytest.raises(frontend.BenchError, match="too sparse"):
+        frontend.ring_profile(ring_waves(freq=5 * GHZ, step=20 * PS, delay=1.3 * PS))
+
+
 def test_ring_profile_rejects_a_ring_that_never_started():
     waves = ring_waves()
     waves["ph0"] = np.full(waves["time"].size, 0.02)

@@ -112,6 +112,41 @@ def test_settling_counts_the_cycles_outside_a_picosecond():
     assert values["settle_cycles"] == 6
 
 
+@pytest.mark.parametrize("start_ps, end_ps", [(1.0, -3.0), (-3.0, 1.0)])
+def test_output_edge_drifting_across_the_reference_edge_is_still_locked(start_ps, end_ps):
+    # the output edge sits start_ps after each reference edge at the lock window's start and
+    # end_ps after it at its end, so it crosses the reference edge within the window
+    first = reference_edges(record(lambda t: 0.0 * t)["time"])[-(loop.LOCK_CYCLES + 1)]
+    window = loop.LOCK_CYCLES * PERIOD
+
+    def profile(t):
+        drift = start_ps + (end_ps - start_ps) * np.clip((t - first) / window, 0.0, 1.0)
+        return 0.5 / F_OUT - drift * PS
+
+    wave = record(profile)
+    values, locked, _ = loop.figures(wave, VDD, CLOSE)
+    assert values["lock_count"] == loop.LOCK_CYCLES * loop.N
+    assert locked
+    assert values["lock_error_ps"] == pytest.approx(abs(end_ps - start_ps) / 2, abs=0.1)
+
+
+@pytest.mark.parametrize("extra", [1, -1])
+def test_a_slip_next_to_the_reference_edge_is_not_locked(extra):
+    # one output cycle gained or lost in the lock window, with the edges next to the reference's
+    first = reference_edges(record(lambda t: 0.0 * t)["time"])[-(loop.LOCK_CYCLES + 1)]
+    middle = first + loop.LOCK_CYCLES * PERIOD / 2
+
+    def profile(t):
+        slip = -extra / F_OUT * np.clip((t - middle) / (2 * PERIOD), 0.0, 1.0)
+        return 0.5 / F_OUT - 1.0 * PS + slip
+
+    wave = record(profile)
+    values, locked, _ = loop.figures(wave, VDD, CLOSE)
+    assert values["lock_count"] == loop.LOCK_CYCLES * loop.N + extra
+    assert not locked
+    assert values["lock_error_ps"] == 999.0
+
+
 def test_stopped_ring_is_not_locked():
     wave = record(decaying(25.0), stop_ring=CLOSE + 50 * PERIOD)
     values, locked, _ = loop.figures(wave, VDD, CLOSE)
