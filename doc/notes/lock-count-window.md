@@ -30,7 +30,9 @@ Failure: the clean-clone CI of commit 6ad9f52 stopped the model bench at tt with
 Cause: the profile folded the ring's raw samples into 64 bins a period. Where the
 simulator's step divides the ring period nearly evenly, the samples of every
 period land on the same few phases and some bins stay empty; the step of the
-model's ring deck is 3.7 ps, about 55 points a period, against 64 bins.
+model's ring deck is 3.7 ps, and in that run the ring's period at tt was 60.00
+steps (4.505 GHz), so its 60 samples a period fell on the same 60 phases against
+64 bins. The fixed profile reads that same record without a gap.
 
 Fix: each period is read at the bins' centres by linear interpolation and the
 periods are averaged (benches/frontend.py, ring_profile); a record with fewer than
