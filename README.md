@@ -52,40 +52,40 @@ passives, "ss" is 0.665 V, 125 C and passives +15 %, "ff" is 0.735 V, -40 C
 and passives -15 %. The sign-off run (`make check`) writes every row at every
 corner to `build/signoff/ardsample/spec/table.md`.
 
-The rows of the specification are listed below with the best figure of the
-present design, the switched-capacitor core. No clean-clone sign-off run of
-this core has finished yet: a run of commit ff99a1d was stopped when the 40-fin
-kick made three decks' operating points fail (doc/notes/loop-kick-size.md,
-section 7). The figures come from single bench jobs (`signoff sim`, one bench
-at one corner) named in the table: "check" is a run of commit be71b1a, the
-tree of this table, and the others are runs of the blocks' own commits before
-they were merged, with the differences said in their notes.
+The rows of the specification are listed below with the figures of the
+present design, the switched-capacitor core, all on the schematic. "CI" is the
+clean-clone sign-off run of commit 6ad9f52 (`.ci/run`, 8 cores), whose cells
+and benches are those of this tree except for two measurement repairs made
+after it (doc/notes/lock-count-window.md): its model bench stopped at tt on an
+empty bin of the ring profile, and its loop bench counted 361 edges at tt where
+the loop had not slipped. "b4b8477" is a single bench job (`signoff sim`, one
+bench at one corner) of the repaired tree.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| range_low | at most 4.0 GHz | 2.93 GHz (ff, 125 C), the highest | check (tt, ff); 446140d (ss), doc/notes/ring-fine-step-window.md | met |
-| range_high | at least 5.0 GHz | 5.89 GHz (ss, 125 C), the lowest | check (tt, ff); 446140d (ss), doc/notes/ring-fine-step-window.md | met |
-| band_overlap | at least 20 % | 119.0 % (ss, 125 C), the least | check (tt, ff); 446140d (ss), doc/notes/ring-fine-step-window.md | met |
-| fine_step | at most 0.2 % | 0.1968 % (ff, -40 C), the largest | check (tt, ff); 446140d (ss), doc/notes/ring-fine-step-window.md | met |
-| fine_monotonic | above 0 % | 0.089 % (ss, 125 C, with an 80-fin DAC mirror against 76 now), the least | check (tt, ff); 446140d (ss), doc/notes/ring-fine-step-window.md | met |
-| fine_covers_drift | above 0 % | 7.41 % (tt), 6.65 % (ss), 7.35 % (ff) | check (tt); 845b72b (ss, ff), doc/notes/bias-switched-capacitor-reference.md | met |
-| startup | at most 128 ns | 46.5 (tt), 49.3 (ss), 44.8 (ff) ns | check | met |
-| startup_quiet | 0 edges | 0 at tt, ss and ff | check | met |
-| lock_tt | at most 2 ps | 361 edges in the last 20 cycles, so no lock figure; 2.55 to 5.41 ps with 360 edges in earlier trees of this core | check; f41de4f and 411a2c3 | not met |
-| lock | at most 2 ps | no lock at tt (361 edges); 3.49 ps at ss, 360 edges; ff stops on the bench's vbp hold rule | check (tt); 504dd2c (ss), doc/notes/loop-switched-capacitor-start.md; doc/notes/loop-ff-timestep.md (ff) | not met |
-| ref_spur | at most -35 dBc | no figure at tt or ff; -60.8 dBc (tt, f41de4f) and -74.4 dBc (ss, 504dd2c) in earlier trees | as lock | not judged at tt and ff |
-| power | at most 20 mW | no figure at tt; 5.32 mW (tt, spine included) in an earlier tree | check; f41de4f | not judged |
-| phase_spacing | at most 3 ps | 1.89 (tt), 2.62 (ss), 1.55 (ff) ps, 20 seeds, ring-driven | check (tt); fba6971 (ss, ff), doc/notes/spine-ring-driven-bench.md | met |
-| loop_bandwidth | 15 to 25 MHz | 26.3 (tt), 4.26 (ss), 63.2 (ff) MHz | model; d370463 (tt, ff), check (ss) | not met |
-| phase_margin | at least 50 deg | 58.3 (tt), 59.1 (ss), 28.3 (ff) deg | as above | not met at ff |
-| loop_bandwidth_low, _high | 15 and 25 MHz | 14.0 to 32.2 (tt), 4.26 to 7.21 (ss), 41.6 to 63.2 (ff) MHz | as above | not met |
-| phase_margin_span | at least 50 deg | 28.3 deg (ff), the least | as above | not met at ff |
-| ramp_slips | 0 | 0 at tt, ss and ff | model; d370463 (tt, ff), check (ss) | met |
+| range_low | at most 4.0 GHz | 2.93 GHz (ff, 125 C), the highest | CI | met |
+| range_high | at least 5.0 GHz | 5.85 GHz (ss, 125 C), the lowest | CI | met |
+| band_overlap | at least 20 % | 110.2 % (ss, 125 C), the least | CI | met |
+| fine_step | at most 0.2 % | 0.1968 % (ff, -40 C), the largest | CI | met |
+| fine_monotonic | above 0 % | 0.0855 % (ss, 125 C), the least | CI | met |
+| fine_covers_drift | above 0 % | 7.41 % (tt), 5.93 % (ss), 8.40 % (ff) | CI | met |
+| startup | at most 128 ns | 49.25 ns (ss), the longest | CI | met |
+| startup_quiet | 0 edges | 0 at tt, ss and ff | CI | met |
+| lock_tt | at most 2 ps | 6.19 ps, 360 edges in the last 20 cycles | b4b8477 | not met |
+| lock | at most 2 ps | 6.19 ps (tt); 17.2 ps (ss), 360 edges; ff stops on the bench's vbp hold rule | b4b8477 (tt); CI (ss, ff), doc/notes/loop-ff-timestep.md | not met |
+| ref_spur | at most -35 dBc | -59.9 dBc (tt), -69.9 dBc (ss); no figure at ff | b4b8477 (tt); CI (ss, ff) | not judged at ff |
+| power | at most 20 mW | 5.32 mW (tt, spine included) | b4b8477 | met |
+| phase_spacing | at most 3 ps | 1.89 (tt), 2.64 (ss), 1.56 (ff) ps, 20 seeds, ring-driven | CI | met |
+| loop_bandwidth | 15 to 25 MHz | 26.6 (tt), 4.26 (ss), 63.4 (ff) MHz | model; b4b8477 (tt), CI (ss, ff) | not met |
+| phase_margin | at least 50 deg | 58.1 (tt), 59.1 (ss), 28.0 (ff) deg | as above | not met at ff |
+| loop_bandwidth_low, _high | 15 and 25 MHz | 14.3 to 32.7 (tt), 4.26 to 7.21 (ss), 42.1 to 63.4 (ff) MHz | as above | not met |
+| phase_margin_span | at least 50 deg | 28.0 deg (ff), the least | as above | not met at ff |
+| ramp_slips | 0 | 0 at tt, ss and ff | as above | met |
 | ramp_phase_error | at most 25 ps | 10.7 ps (ss), the largest | as above | met |
-| cold_start | at most 4 us | 3.51 (tt), 3.50 (ff) us; no lock in 1750 cycles at ss | as above | not met at ss |
-| jitter | at most 4 ps | about 40.7 ps (tt), an estimate, nearly all from the bias block | model, 0ae5bfc with trimmed pumps | not met |
-| logic_bench, logic_cases | 0 failures, 6 cases | 0 failures in 16 cases | clean-clone run of 821a974, logic unchanged since | met |
-| logic_reset | 0 unknown outputs | 0 | as above | met |
+| cold_start | at most 4 us | 3.54 (tt), 3.50 (ff) us; no lock in 1750 cycles at ss | as above | not met at ss |
+| jitter | at most 4 ps | 33.2 ps (tt), an estimate, nearly all from the bias block | model, b4b8477 | not met |
+| logic_bench, logic_cases | 0 failures, 6 cases | 0 failures in 16 cases | CI | met |
+| logic_reset | 0 unknown outputs | 0 | CI | met |
 | model_agreement, flow rows | | not built | | pending |
 
 The switched-capacitor reference makes the ring's current go as C f_ref V,
@@ -96,7 +96,7 @@ supply's resistors and by the ring's own gain, which falls 1.65 to 1.9 times
 from -40 to 125 C, so their product spreads 14.6 times and the bandwidth rows
 stay out of reach without the Rdeg servos (doc/notes/model-gain-centring.md).
 The whole transistor loop keeps its 360 edges at tt and ss but its error in
-the lock window stays above 2 ps, because the integral path takes over the
+the lock window stays above 2 ps (6.19 ps at tt, 17.2 ps at ss), because the integral path takes over the
 frequency left by the band search too slowly, and at ss the proportional
 pump runs near its limit for the whole run
 (doc/notes/loop-switched-capacitor-start.md). The jitter estimate uses
@@ -105,9 +105,10 @@ section empty, and the header's gate filter that would remove most of the
 bias block's share is not built. ngspice devices are silent in transient, so
 no random jitter is quoted from a transistor run.
 
-The plot below is the lock transient of the loop bench's check run at tt
-(commit be71b1a, schematic), drawn by `benches/plot_lock.py` from the run's
-lock trace. It counts 361 edges in its last 20 cycles.
+The plot below is the lock transient of the loop bench's run at tt (commit
+b4b8477, schematic), drawn by `benches/plot_lock.py` from the run's lock
+trace. The phase error is shown against the mean of the last 20 cycles, and
+it is still moving about 0.5 ps a cycle at the record's end.
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
@@ -141,28 +142,28 @@ with `make logic`, and the fully behavioural stand-in loop with
 `make tables`.
 
 The CPU time of each bench job (one bench at one corner) is given below, as
-each job printed it (sim_cpu_s, ngspice's CPU time on one core), from the
-single-job runs named in section 2, on a machine shared by eight to ten
-simulations at a time, which inflates every figure. The run named for each
-corner is the one its results come from.
+each job printed it (sim_cpu_s, ngspice's CPU time on one core). The figures
+come from the clean-clone sign-off run of commit 6ad9f52 on 8 cores, and the
+loop and model jobs at tt from single jobs of commit b4b8477 run beside it.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 20.3 min (1218 s, check) | 18.7 min (1120 s, 504dd2c) | 15.7 min (944 s, stopped on the hold rule, bench run directly) |
-| ring, -40 C | 25.6 min (1535 s, check) | 24.0 min (1443 s, 446140d) | 32.0 min (1919 s, check) |
-| ring, 125 C | 19.2 min (1151 s, check) | 22.8 min (1370 s, 446140d) | 19.5 min (1170 s, check) |
-| drift | 9.0 min (537 s, check) | 10.4 min (623 s, 845b72b) | 12.3 min (740 s, 845b72b) |
-| startup | 2.2 min (133 s, check) | 2.3 min (139 s, check) | 2.5 min (147 s, check) |
-| spine | 12.6 min (756 s, check) | 13.6 min (813 s, fba6971) | 15.0 min (898 s, fba6971) |
-| model | 23.5 min (1407 s, d370463) | 12.2 min (731 s, check) | 19.5 min (1167 s, d370463) |
-| logic, reset | 0.2 min (15 s), no corner | | |
+| loop | 24.4 min (1463 s, b4b8477) | 20.5 min (1230 s, CI) | stopped on the hold rule (CI) |
+| ring, -40 C | 31.0 min (1859 s, CI) | 25.0 min (1503 s, CI) | 39.4 min (2362 s, CI) |
+| ring, 125 C | 23.1 min (1386 s, CI) | 23.3 min (1399 s, CI) | 24.3 min (1459 s, CI) |
+| drift | 10.1 min (605 s, CI) | 10.2 min (615 s, CI) | 15.1 min (909 s, CI) |
+| startup | 2.5 min (149 s, CI) | 2.5 min (149 s, CI) | 2.8 min (171 s, CI) |
+| spine | 13.4 min (804 s, CI) | 12.6 min (753 s, CI) | 13.3 min (795 s, CI) |
+| model | 20.8 min (1251 s, b4b8477) | 13.4 min (804 s, CI) | 17.8 min (1065 s, CI) |
+| logic, reset | 0.3 min (18 s, CI), no corner | | |
 
 The loop, ring and model jobs are over their 15 minutes at most corners, and
-a whole sign-off run would take some 300 CPU minutes against the 200 of the
-budget; all are listed in `signoff/pending`. The ring bench reads each fine
-step over a whole reference period and settles 3.7 ns after each band change,
-and its decks at ff run at 2 ps. The loop's closed-loop run is 125 ns at
-about 50 steps a ring cycle over some 550 BSIM-CMG devices.
+the drift job at ff just over. The bench jobs of the clean-clone run that
+finished took 324 CPU minutes against the 200 of the budget, and the run took
+71 minutes on 8 cores; all are listed in `signoff/pending`. The ring bench
+reads each fine step over a whole reference period and settles 3.7 ns after
+each band change, and its decks at ff run at 2 ps. The loop's closed-loop run
+is 120 ns at about 50 steps a ring cycle over some 550 BSIM-CMG devices.
 
 ## 4. Repository
 
@@ -183,7 +184,8 @@ about 50 steps a ring cycle over some 550 BSIM-CMG devices.
 
 Everything that is not met or not built yet stands in `signoff/pending` with
 its reason. The whole transistor loop keeps its cycle count at tt and ss but
-misses the 2 ps lock limit, and at ff its bench stops before the band search.
+misses the 2 ps lock limit, and at ff its bench stops after the band search,
+where vbp still moves 10 mV a period in the held run.
 The model's bandwidth, margin, cold-start and jitter rows are not met, since
 the pumps' and the ring supply's gains still follow their resistors and the
 ring's gain falls with temperature; the Rdeg servos are not built
