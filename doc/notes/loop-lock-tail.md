@@ -1,0 +1,61 @@
+# Loop bench: the lock figure's slow tail at tt
+
+## 1. Failure
+
+The loop bench's run at tt on commit b4b8477 (schematic, 1463 CPU s) keeps its
+360 edges in the last 20 reference cycles but gives lock_error_ps = 6.19 against
+2 ps. The phase error starts at -32 ps, passes zero within 25 ns, and then the
+output edge moves from 2 ps after the reference edge at 50 ns to 7.5 ps before it
+at 117 ns, still 0.5 ps a cycle at the record's end.
+
+## 2. What the record shows
+
+The table below gives the period means of the record (loop.txt of that run) at a
+few reference edges. vp is vp_p - vp_n held by dtscf, f is the ring's frequency
+over the period.
+
+| Edge (ns) | Output edge after reference (ps) | vp (mV) | vi (V) | f (GHz) |
+|---|---|---|---|---|
+| 21 | -4.5 | 0.5 | 0.3471 | 4.4968 |
+| 49 | 2.1 | 24.5 | 0.3508 | 4.5000 |
+| 81 | -1.1 | 17.3 | 0.3556 | 4.5011 |
+| 117 | -7.5 | 2.7 | 0.3579 | 4.5009 |
+
+The proportional path carries 24 mV at 50 ns and hands it to the integral path
+over some 60 ns while vi rises 7 mV. This is the loop's zero, the integral path
+taking over the frequency that the proportional path holds after the phase step
+and the band search's residue (the ring free-running 0.023 % slow at fine 31).
+The dtscf share is 0.87, so the held difference follows the pump within a cycle
+and is not the slow pole.
+
+## 3. Model against transistors
+
+The Python loop model (model/loop_model.py) with the gains that the model bench
+measured at tt, 25 C and N = 18 in its run of commit b4b8477 gives the figures
+below for 30 closed cycles, a 32 ps phase step and a frequency residue at
+closure. These come from the model, not from a transistor run.
+
+| Residue | Step | Lock figure, last 20 cycles (ps) |
+|---|---|---|
+| 0 | +32 ps | 1.79 |
+| -0.023 % | +32 ps | 2.62 |
+| -0.023 % | -32 ps | 0.96 |
+| -0.080 % (half a fine step) | +32 ps | 4.68 |
+
+The same model with a faster integral path (Ci 3 pF or twice qi) settles
+faster in the end but overshoots more, and gives 4.4 to 4.5 ps at a margin of
+51 deg. A proportional gain 30 % lower gives 2.49 ps at 17.7 MHz.
+
+The transistor loop settles more slowly than the model, 6.19 ps where the model
+gives 1.8 to 2.6 ps for the same start, so the model agreement row, which would
+compare the two step responses, is expected to miss as well. Measuring that
+difference in the loop bench is not built (signoff/pending, model_agreement).
+
+## 4. Consequence
+
+Within the 30 closed cycles that the bench's CPU budget allows, the lock figure
+is set by the zero's tail, and even the model of the present gains barely meets
+2 ps with no frequency residue. The row needs the loop's gains centred first
+(doc/notes/model-gain-centring.md), with the zero placed for a settled phase
+within about 10 cycles, or a closed run long enough for the tail, which the
+bench's CPU figures do not allow today. The row stays in signoff/pending.
