@@ -35,12 +35,13 @@ measured at tt, 25 C and N = 18 in its run of commit b4b8477 gives the figures
 below for 30 closed cycles, a 32 ps phase step and a frequency residue at
 closure. These come from the model, not from a transistor run.
 
-| Residue | Step | Lock figure, last 20 cycles (ps) |
+| Frequency residue | Phase step | Lock figure, last 20 cycles (ps) |
 |---|---|---|
-| 0 | +32 ps | 1.79 |
-| -0.023 % | +32 ps | 2.62 |
-| -0.023 % | -32 ps | 0.96 |
-| -0.080 % (half a fine step) | +32 ps | 4.68 |
+| none | 32 ps either way | 1.79 |
+| ring 0.023 % slow | output 32 ps early, as in the transistor run | 2.62 |
+| ring 0.023 % slow | output 32 ps late | 0.96 |
+| ring 0.080 % slow (half a fine step) | output 32 ps early | 4.68 |
+| ring 0.080 % slow | output 32 ps late | 1.09 |
 
 The same model with a faster integral path (Ci 3 pF or twice qi) settles
 faster in the end but overshoots more, and gives 4.4 to 4.5 ps at a margin of
