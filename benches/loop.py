@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 import argparse
 import csv
+import importlib.util
 import math
 import os
 import resource
@@ -781,6 +782,71 @@ def write_trace(folder, wave, close_s, error, vdd):
 
 
 # ===========================================================================
+# Model agreement
+# ===========================================================================
+def model_module(name):
+    """A module of the model package, loaded by its path, since benches/model.py shares
+    the package's name."""
+    key = f"model.{name}"
+    if key not in sys.modules:
+        spec = importlib.util.spec_from_file_location(key, spice.ROOT / "model" / f"{name}.py")
+        module = importlib.util.module_from_spec(spec)
+        sys.modules[key] = module
+        spec.loader.exec_module(module)
+    return sys.modules[key]
+
+
+def model_gains(ctx, band):
+    """The loop model's gains at N, from the model bench's block runs at this corner,
+    temperature and band."""
+    block_gains = model_module("gains")
+    found = block_gains.measure_set(ctx, float(ctx.temp), {N: band}, (N,), tag="model_gains")
+    return block_gains.gains_at(found["common"], N, found["kdet"][N], found["fraction_p"][N])
+
+
+def model_error(model, transistor):
+    """rms difference of two sampled phase-step responses, in percent of the transistor
+    loop's first error."""
+    model, transistor = np.asarray(model, float), np.asarray(transistor, float)
+    if model.shape != transistor.shape or transistor.ndim != 1 or transistor.size < 2:
+        raise measure.MeasureError("model and transistor responses differ in length or are too short")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))):
+        raise measure.MeasureError("a phase-step response is not finite")
+    if transistor[0] == 0:
+        raise measure.MeasureError("the transistor loop starts with no phase error")
+    return float(np.sqrt(np.mean((model - transistor) ** 2)) / abs(transistor[0]) * 100)
+
+
+def matched_response(step, drift, first, window=LOCK_CYCLES + 1):
+    """The model's response as the transistor trace is given: against the mean of its last
+    window samples, with the step scaled so that it starts at the transistor's first error.
+
+    step is the response to a unit phase step and drift the response to the frequency
+    residue alone; both are linear, so the scale follows in one division."""
+    step, drift = np.asarray(step, float), np.asarray(drift, float)
+    if step.shape != drift.shape or step.size <= window:
+        raise measure.MeasureError(f"model responses need more than {window} samples of one length")
+    step = step - step[-window:].mean()
+    drift = drift - drift[-window:].mean()
+    if step[0] == 0:
+        raise measure.MeasureError("the model's step response does not move")
+    return (first - drift[0]) / step[0] * step + drift
+
+
+def model_agreement(ctx, band, error_ps, residue):
+    """The model's answer to the transistor loop's start, against the transistor loop's
+    sampled error: the same first error and the ring's free-running frequency error."""
+    gains = model_gains(ctx, band)
+    loop_model = model_module("loop_model")
+    cycles = len(error_ps)
+    model = matched_response(loop_model.phase_response(gains, 1e-12, 0.0, cycles) * 1e12,
+                             loop_model.phase_response(gains, 0.0, residue, cycles) * 1e12, error_ps[0])
+    last = model[-(LOCK_CYCLES + 1):]
+    return {"model_error_pct": model_error(model, error_ps),
+            "model_lock_error_ps": float(np.max(np.abs(last - last.mean())))}
+
+
+# ===========================================================================
 # Main
 # ===========================================================================
 def cpu_seconds():
@@ -879,6 +945,16 @@ def main():
                       else f"settled after {values['settle_cycles']} cycles, leaving fewer than "
                            f"{SPUR_CYCLES} for spur and power")
             raise BenchError(f"loop not locked: {reason}")
+
+        # the model's step from the same start, on gains measured here
+        if not stand_ins:
+            before = cpu_seconds()
+            try:
+                values.update(model_agreement(ctx, coarse, error, f_free / (N * F_REF) - 1))
+            except (ArithmeticError, LookupError, RuntimeError, ValueError) as failure:
+                raise BenchError(f"model agreement: {failure}") from failure
+            values["model_cpu_s"] = cpu_seconds() - before
+            values["sim_cpu_s"] = cpu_seconds() - start
     except (spice.SimulationError, measure.MeasureError, BenchError, OSError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         return 1

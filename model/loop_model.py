@@ -211,15 +211,27 @@ def phase_step(gains, step_s, cycles):
 
     The step lands just before the first sample. A positive error means the output
     lags the reference."""
+    return phase_response(gains, step_s, 0.0, cycles)
+
+
+def phase_response(gains, step_s, residue, cycles):
+    """Sampled timing error (s) at each reference cycle from an initial error step_s and a
+    ring whose free-running frequency is off by residue (relative, positive when fast).
+
+    The free-running error advances the output by residue times the time since the first
+    sample, on top of what the loop moves it."""
     if int(cycles) != cycles or cycles < 1:
         raise ModelError(f"cycles must be a positive whole number, got {cycles!r}")
     if not math.isfinite(float(step_s)):
         raise ModelError("the step is not finite")
+    if not math.isfinite(float(residue)) or abs(float(residue)) >= 0.1:
+        raise ModelError(f"the frequency residue must be finite and under 10 %, got {residue!r}")
     a, b = cycle_matrices(gains)
+    period = 1 / float(gains["f_ref"])
     state = np.zeros(len(b))
     errors = []
-    for _ in range(int(cycles)):
-        error = float(step_s) - state[THETA]
+    for cycle in range(int(cycles)):
+        error = float(step_s) - float(residue) * cycle * period - state[THETA]
         errors.append(error)
         state = a @ state + b * error
     return np.array(errors)

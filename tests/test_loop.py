@@ -598,3 +598,49 @@ def test_fine_code_refuses_a_falling_bank(monkeypatch):
     fake_ring(monkeypatch, step=-loop.FINE_STEP, offset=-3.0)
     with pytest.raises(loop.BenchError, match="does not raise"):
         loop.fine_code(None, set(), {}, 12, 32, {})
+
+
+# ---------------------------------------------------------------------------
+# Model agreement
+# ---------------------------------------------------------------------------
+def test_model_error_of_an_offset_and_a_doubled_response():
+    transistor = np.array([-20.0, -10.0, -5.0, 0.0])
+    assert loop.model_error(transistor, transistor) == 0.0
+    assert loop.model_error(transistor + 2.0, transistor) == pytest.approx(10.0)
+    # twice the transistor's response differs by the response itself
+    expected = math.sqrt(np.mean(transistor ** 2)) / 20.0 * 100
+    assert loop.model_error(2 * transistor, transistor) == pytest.approx(expected)
+    assert loop.model_error(transistor, 2 * transistor) == pytest.approx(expected / 2)
+
+
+@pytest.mark.parametrize("model, transistor, message", [
+    ([1.0, 2.0], [1.0, 2.0, 3.0], "length"),
+    ([1.0], [1.0], "length"),
+    ([1.0, float("nan")], [1.0, 2.0], "finite"),
+    ([1.0, 2.0], [0.0, 2.0], "no phase error"),
+])
+def test_model_error_refuses_garbled_responses(model, transistor, message):
+    with pytest.raises(MeasureError, match=message):
+        loop.model_error(model, transistor)
+
+
+@pytest.mark.parametrize("scale", [-28.0, 12.0])
+def test_matched_response_recovers_the_step_against_the_final_mean(scale):
+    cycles = loop.LOCK_CYCLES + 10
+    step = 0.9 ** np.arange(cycles)
+    drift = -0.2 * (1 - 0.8 ** np.arange(cycles))
+
+    def relative(values):
+        return values - values[-(loop.LOCK_CYCLES + 1):].mean()
+
+    transistor = relative(scale * step + drift)
+    matched = loop.matched_response(step, drift, transistor[0])
+    assert matched == pytest.approx(transistor, abs=1e-12)
+    assert loop.model_error(matched, transistor) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_matched_response_refuses_short_or_flat_responses():
+    with pytest.raises(MeasureError, match="samples"):
+        loop.matched_response(np.ones(5), np.zeros(5), -10.0)
+    with pytest.raises(MeasureError, match="does not move"):
+        loop.matched_response(np.ones(30), np.zeros(30), -10.0)

@@ -76,6 +76,32 @@ def test_phase_step_of_proportional_loop():
     assert errors == pytest.approx(10e-12 * 0.6 ** np.arange(6), rel=1e-6)
 
 
+@pytest.mark.parametrize("residue", [1e-4, -1e-4])
+def test_frequency_residue_of_proportional_loop(residue):
+    # e[n+1] = (1 - k) e[n] - residue T: a fast ring leaves the output early, by residue T / k
+    k, cycles = 0.4, 8
+    errors = loop_model.phase_response(proportional(k), 0.0, residue, cycles)
+    expected = -residue * PERIOD * (1 - (1 - k) ** np.arange(cycles)) / k
+    assert errors == pytest.approx(expected, rel=1e-6, abs=1e-18)
+    assert np.sign(errors[-1]) == -np.sign(residue)
+
+
+def test_phase_response_adds_step_and_residue():
+    gains = proportional(0.3, qi=1.5e-14, kvco_i=4e8)
+    both = loop_model.phase_response(gains, 10e-12, 2e-4, 40)
+    step = loop_model.phase_step(gains, 10e-12, 40)
+    residue = loop_model.phase_response(gains, 0.0, 2e-4, 40)
+    assert both == pytest.approx(step + residue, rel=1e-9, abs=1e-20)
+    # the integral path takes the frequency error over, so the error returns to zero
+    assert abs(loop_model.phase_response(gains, 0.0, 2e-4, 600)[-1]) < 1e-15
+
+
+@pytest.mark.parametrize("residue", [float("nan"), 0.5])
+def test_phase_response_refuses_a_garbled_residue(residue):
+    with pytest.raises(loop_model.ModelError, match="residue"):
+        loop_model.phase_response(proportional(0.2), 1e-12, residue, 4)
+
+
 def test_integral_charge_lands_on_both_capacitors():
     gains = proportional(0.2, qi=3e-15, kvco_i=1e8, ri=100.0)
     a, b = loop_model.cycle_matrices(gains)
