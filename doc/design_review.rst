@@ -258,11 +258,15 @@ The findings are listed below.
        spur window inside acquisition and a count check blind to a ring that
        stops early.
      - serious
-     - Fixed. The lock window ends at the record's last reference edge; spur
-       and power come only from a locked loop, over the cycles after settling,
-       at least 20; otherwise the bench fails.
+     - Fixed. The lock window ends within half an output period of the
+       record's last reference edge, with its ends placed between the output
+       edges (``doc/notes/lock-count-window.md``); spur and power come only
+       from a locked loop, over the cycles after settling, at least 20;
+       otherwise the bench fails.
      - ``tests/test_loop.py``: locked record, stopped ring, wrong frequency,
-       late settling, both signs and both larger sides.
+       late settling, both signs and both larger sides, an output edge
+       drifting across the reference edge both ways, a slip of one cycle
+       either way next to it.
    * - DR-25
      - 8 cores. The sign-off run took about 500 CPU minutes, with the loop from
        power-up at 2 ps steps.
@@ -270,13 +274,13 @@ The findings are listed below.
      - Partly fixed. The loop starts from a saved state at 50 steps a cycle,
        with vi and the proportional filter's common mode preset, the ring bench
        measures steps at the ends and carries with the DAC currents from
-       operating points, and startup stops at its fourth edge. Ring, drift,
-       spine, startup and model jobs run 1 to 12 CPU minutes; the loop at tt
-       takes about 22, since it runs 60 cycles to let the integral path take
-       out a frequency offset that the open-loop runs do not predict
-       (``doc/notes/loop-cpu-budget.md``).
+       operating points, and startup stops at its fourth edge. On the
+       switched-capacitor core the clean-clone run of commit 4f50e7a took 295
+       CPU minutes over its finished jobs: ring jobs 20 to 34, loop 18 to 20,
+       model 12 to 18, drift and spine 10 to 12, startup 2.
      - CPU minutes of every job in the README, from the bench's own sim_cpu_s;
-       listed as loop_cpu_budget.
+       listed as loop_cpu_budget, model_cpu_budget, ring_bench_cpu and
+       signoff_cpu_budget.
    * - DR-26
      - Cold start at ss or ff passives. The header filter opens on kick while
        the references still settle.

@@ -54,12 +54,10 @@ corner to `build/signoff/ardsample/spec/table.md`.
 
 The rows of the specification are listed below with the figures of the
 present design, the switched-capacitor core, all on the schematic. "CI" is the
-clean-clone sign-off run of commit 6ad9f52 (`.ci/run`, 8 cores), whose cells
-and benches are those of this tree except for two measurement repairs made
-after it (doc/notes/lock-count-window.md): its model bench stopped at tt on an
-empty bin of the ring profile, and its loop bench counted 361 edges at tt where
-the loop had not slipped. "b4b8477" is a single bench job (`signoff sim`, one
-bench at one corner) of the repaired tree.
+clean-clone sign-off run of commit 4f50e7a (`.ci/run`, 8 cores, SIGNOFF OPEN),
+whose cells and benches are those of this tree except that its loop bench did
+not yet run the model's phase step. "eeb1d78" is a single loop bench job
+(`signoff sim`, one bench at one corner) of the tree that added it.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
@@ -71,22 +69,23 @@ bench at one corner) of the repaired tree.
 | fine_covers_drift | above 0 % | 7.41 % (tt), 5.93 % (ss), 8.40 % (ff) | CI | met |
 | startup | at most 128 ns | 49.25 ns (ss), the longest | CI | met |
 | startup_quiet | 0 edges | 0 at tt, ss and ff | CI | met |
-| lock_tt | at most 2 ps | 6.19 ps, 360 edges in the last 20 cycles | b4b8477 | not met |
-| lock | at most 2 ps | 6.19 ps (tt); 17.2 ps (ss), 360 edges; ff stops on the bench's vbp hold rule | b4b8477 (tt); CI (ss, ff), doc/notes/loop-ff-timestep.md | not met |
-| ref_spur | at most -35 dBc | -59.9 dBc (tt), -69.9 dBc (ss); no figure at ff | b4b8477 (tt); CI (ss, ff) | not judged at ff |
-| power | at most 20 mW | 5.32 mW (tt, spine included) | b4b8477 | met |
+| lock_tt | at most 2 ps | 6.19 ps, 360 edges in the last 20 cycles | CI | not met |
+| lock | at most 2 ps | 6.19 ps (tt); 17.2 ps (ss), 360 edges; ff stops on the bench's vbp hold rule | CI, doc/notes/loop-lock-tail.md, doc/notes/loop-ff-timestep.md | not met |
+| ref_spur | at most -35 dBc | -59.9 dBc (tt), -69.9 dBc (ss); no figure at ff | CI | not judged at ff |
+| power | at most 20 mW | 5.32 mW (tt, spine included) | CI | met |
 | phase_spacing | at most 3 ps | 1.89 (tt), 2.64 (ss), 1.56 (ff) ps, 20 seeds, ring-driven | CI | met |
-| loop_bandwidth | 15 to 25 MHz | 26.6 (tt), 4.26 (ss), 63.4 (ff) MHz | model; b4b8477 (tt), CI (ss, ff) | not met |
+| loop_bandwidth | 15 to 25 MHz | 26.6 (tt), 4.25 (ss), 63.4 (ff) MHz | model, CI | not met |
 | phase_margin | at least 50 deg | 58.1 (tt), 59.1 (ss), 28.0 (ff) deg | as above | not met at ff |
-| loop_bandwidth_low, _high | 15 and 25 MHz | 14.3 to 32.7 (tt), 4.26 to 7.21 (ss), 42.1 to 63.4 (ff) MHz | as above | not met |
+| loop_bandwidth_low, _high | 15 and 25 MHz | 14.3 to 32.7 (tt), 4.25 to 7.18 (ss), 42.1 to 63.4 (ff) MHz | as above | not met |
 | phase_margin_span | at least 50 deg | 28.0 deg (ff), the least | as above | not met at ff |
 | ramp_slips | 0 | 0 at tt, ss and ff | as above | met |
-| ramp_phase_error | at most 25 ps | 10.7 ps (ss), the largest | as above | met |
+| ramp_phase_error | at most 25 ps | 10.8 ps (ss), the largest | as above | met |
 | cold_start | at most 4 us | 3.54 (tt), 3.50 (ff) us; no lock in 1750 cycles at ss | as above | not met at ss |
-| jitter | at most 4 ps | 33.2 ps (tt), an estimate, nearly all from the bias block | model, b4b8477 | not met |
+| jitter | at most 4 ps | 33.2 ps (tt), an estimate, nearly all from the bias block | model, CI | not met |
 | logic_bench, logic_cases | 0 failures, 6 cases | 0 failures in 16 cases | CI | met |
 | logic_reset | 0 unknown outputs | 0 | CI | met |
-| model_agreement, flow rows | | not built | | pending |
+| model_agreement | at most 20 % | 9.04 % (tt), 2.71 % (ss); no figure at ff | loop, eeb1d78 | not judged at ff |
+| flow rows | | not built | | pending |
 
 The switched-capacitor reference makes the ring's current go as C f_ref V,
 so the fixed-code frequency spreads 1.12 over the corners where the resistor
@@ -99,14 +98,19 @@ The whole transistor loop keeps its 360 edges at tt and ss but its error in
 the lock window stays above 2 ps (6.19 ps at tt, 17.2 ps at ss), because the integral path takes over the
 frequency left by the band search too slowly, and at ss the proportional
 pump runs near its limit for the whole run
-(doc/notes/loop-switched-capacitor-start.md). The jitter estimate uses
+(doc/notes/loop-switched-capacitor-start.md). The model's phase step is run by the loop bench itself: it measures the
+block gains at its own corner, band and temperature with the model bench's
+runs, and the loop model answers the transistor loop's start, its first
+error and the ring's free-running frequency error at closure. Both responses
+are taken against the mean of their last 21 samples, and the figure is their
+rms difference in percent of the first error. The jitter estimate uses
 BSIM-CMG's default noise parameters, since the kit's cards leave the noise
 section empty, and the header's gate filter that would remove most of the
 bias block's share is not built. ngspice devices are silent in transient, so
 no random jitter is quoted from a transistor run.
 
 The plot below is the lock transient of the loop bench's run at tt (commit
-b4b8477, schematic), drawn by `benches/plot_lock.py` from the run's lock
+b4b8477, schematic, the same figures as the CI run), drawn by `benches/plot_lock.py` from the run's lock
 trace. The phase error is shown against the mean of the last 20 cycles, and
 it is still moving about 0.5 ps a cycle at the record's end.
 
@@ -143,27 +147,29 @@ with `make logic`, and the fully behavioural stand-in loop with
 
 The CPU time of each bench job (one bench at one corner) is given below, as
 each job printed it (sim_cpu_s, ngspice's CPU time on one core). The figures
-come from the clean-clone sign-off run of commit 6ad9f52 on 8 cores, and the
-loop and model jobs at tt from single jobs of commit b4b8477 run beside it.
+come from the clean-clone sign-off run of commit 4f50e7a on 8 cores, and the
+loop jobs with the model's phase step from single jobs of commit eeb1d78 run
+beside it. Both were made on a loaded machine, where the same job's CPU time
+varies by some 10 to 20 %.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 24.4 min (1463 s, b4b8477) | 20.5 min (1230 s, CI) | stopped on the hold rule (CI) |
-| ring, -40 C | 31.0 min (1859 s, CI) | 25.0 min (1503 s, CI) | 39.4 min (2362 s, CI) |
-| ring, 125 C | 23.1 min (1386 s, CI) | 23.3 min (1399 s, CI) | 24.3 min (1459 s, CI) |
-| drift | 10.1 min (605 s, CI) | 10.2 min (615 s, CI) | 15.1 min (909 s, CI) |
-| startup | 2.5 min (149 s, CI) | 2.5 min (149 s, CI) | 2.8 min (171 s, CI) |
-| spine | 13.4 min (804 s, CI) | 12.6 min (753 s, CI) | 13.3 min (795 s, CI) |
-| model | 20.8 min (1251 s, b4b8477) | 13.4 min (804 s, CI) | 17.8 min (1065 s, CI) |
-| logic, reset | 0.3 min (18 s, CI), no corner | | |
+| loop | 19.7 min (1179 s, CI); 20.3 min (1219 s, eeb1d78, 114 s of it the model's gains) | 17.7 min (1063 s, CI); 18.7 min (1120 s, eeb1d78) | stopped on the hold rule (CI) |
+| ring, -40 C | 27.3 min (1637 s) | 21.5 min (1290 s) | 33.5 min (2009 s) |
+| ring, 125 C | 19.8 min (1189 s) | 20.0 min (1201 s) | 20.8 min (1249 s) |
+| drift | 9.2 min (551 s) | 9.3 min (557 s) | 12.2 min (731 s) |
+| startup | 2.0 min (120 s) | 2.0 min (121 s) | 2.4 min (141 s) |
+| spine | 11.2 min (671 s) | 9.9 min (595 s) | 10.5 min (630 s) |
+| model | 18.0 min (1079 s) | 11.9 min (712 s) | 16.0 min (960 s) |
+| logic, reset | 0.2 min (14 s), no corner | | |
 
-The loop, ring and model jobs are over their 15 minutes at most corners, and
-the drift job at ff just over. The bench jobs of the clean-clone run that
-finished took 324 CPU minutes against the 200 of the budget, and the run took
-71 minutes on 8 cores; all are listed in `signoff/pending`. The ring bench
-reads each fine step over a whole reference period and settles 3.7 ns after
-each band change, and its decks at ff run at 2 ps. The loop's closed-loop run
-is 120 ns at about 50 steps a ring cycle over some 550 BSIM-CMG devices.
+The loop, ring and model jobs are over their 15 minutes at most corners. The
+bench jobs of the clean-clone run that finished took 295 CPU minutes against
+the 200 of the budget, and the run took 55 minutes on 8 cores; all are listed
+in `signoff/pending`. The ring bench reads each fine step over a whole
+reference period and settles 3.7 ns after each band change, and its decks at
+ff run at 2 ps. The loop's closed-loop run is 120 ns at about 50 steps a ring
+cycle over some 550 BSIM-CMG devices.
 
 ## 4. Repository
 

@@ -48,9 +48,14 @@ faster in the end but overshoots more, and gives 4.4 to 4.5 ps at a margin of
 51 deg. A proportional gain 30 % lower gives 2.49 ps at 17.7 MHz.
 
 The transistor loop settles more slowly than the model, 6.19 ps where the model
-gives 1.8 to 2.6 ps for the same start, so the model agreement row, which would
-compare the two step responses, is expected to miss as well. Measuring that
-difference in the loop bench is not built (signoff/pending, model_agreement).
+gives 1.8 to 2.6 ps for the same start. The loop bench now runs this comparison
+itself on gains it measures at its own corner (commit eeb1d78, schematic): the
+model's response, scaled to the transistor loop's first error and taken against
+the mean of its last 21 samples as the transistor trace is, differs from the
+trace by 9.04 % of the step rms at tt and 2.71 % at ss, within the 20 % of the
+model agreement row. The model's own lock figure in those runs is 2.24 ps at tt
+and 15.2 ps at ss, so the model and the transistor loop agree that the row is
+missed at ss, and at tt the model misses it by less.
 
 ## 4. Consequence
 
