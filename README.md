@@ -57,7 +57,9 @@ present design, the switched-capacitor core, all on the schematic. "CI" is the
 clean-clone sign-off run of commit 4f50e7a (`.ci/run`, 8 cores, SIGNOFF OPEN),
 whose cells and benches are those of this tree except that its loop bench did
 not yet run the model's phase step. "eeb1d78" is a single loop bench job
-(`signoff sim`, one bench at one corner) of the tree that added it.
+(`signoff sim`, one bench at one corner) of the tree that added it. A second
+clean-clone run, of commit 82ad9ca with the model's phase step, also ended
+SIGNOFF OPEN with the same figures in every row.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|

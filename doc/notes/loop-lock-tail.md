@@ -57,7 +57,18 @@ model agreement row. The model's own lock figure in those runs is 2.24 ps at tt
 and 15.2 ps at ss, so the model and the transistor loop agree that the row is
 missed at ss, and at tt the model misses it by less.
 
-## 4. Consequence
+## 4. A longer closed run
+
+The bench was run once with 40 settling cycles ahead of the 20-cycle window
+(60 cycles after closure) on a development commit of the same cells
+(`signoff sim`, loop, schematic, on a machine shared with a whole sign-off run).
+At ss it kept 360 edges with lock_error_ps = 8.17 against 17.2 after 30 cycles,
+the spur at -73.8 dBc and model_error_pct at 20.3 %, in 2068 CPU s. At tt the
+job did not finish within the 45-minute time-out of the loop bench, so it gave
+no figure. The bench stays at 30 cycles, since 60 cycles take the tt job over
+its time-out and about doubles the closed run's cost.
+
+## 5. Consequence
 
 Within the 30 closed cycles that the bench's CPU budget allows, the lock figure
 is set by the zero's tail, and even the model of the present gains barely meets
