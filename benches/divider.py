@@ -8,7 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import startup  # noqa: E402
 from ardsample import measure, spice  # noqa: E402
 
 SWEEP_START_GHZ = 8.0
@@ -28,6 +30,8 @@ STARTUP_FROM_NS = 4.0
 CLOCK_PHASES   = 4
 RANDOM_STATES  = 12
 STATE_SEED     = 7
+HOLD_STOP_NS   = 30.0
+HOLD_FROM_NS   = 2.0
 INTERNAL_NETS  = [f"{net}{k}" for k in "123" for net in ("mid", "a", "b", "foot", "tail", "q")]
 
 
@@ -133,6 +137,30 @@ def startup_deck(ctx, ring_high, data_file):
     return "\n".join(lines), names, saved
 
 
+def hold_deck(ctx, ring_high, data_file):
+    """Ring nodes stopped at either level behind the phase buffer, reset low, random node
+    states, as the prescaler sees a dead ring after the kick."""
+    vdd = ctx.vdd
+    lines = [ctx.include(), f"Vdd vdd 0 {vdd}", ""]
+    rng = np.random.default_rng(STATE_SEED)
+    names, conditions = [], []
+    for index in range(RANDOM_STATES):
+        name = f"hold{index}"
+        levels = (ring_high, 0.0) if index % 2 else (0.0, ring_high)
+        lines += [f"Vnode_{name} node_{name} 0 {levels[0]}", f"Vnodeb_{name} nodeb_{name} 0 {levels[1]}"]
+        lines += divider_copy(name, "vdd", "vdd")
+        conditions += [f"v(xdiv_{name}.{net})={rng.choice([0.0, vdd])}" for net in INTERNAL_NETS]
+        names.append(name)
+    lines.append(".ic " + " ".join(conditions))
+    saved = [f"v(div8_{name})" for name in names]
+    lines += [".option method=trap rshunt=1e9",
+              f".save {' '.join(saved)}",
+              f".tran 1p {HOLD_STOP_NS}n 0 5p",
+              ".control", "run", "set wr_singlescale", f"wrdata {data_file} {' '.join(saved)}",
+              ".endc", ".end", ""]
+    return "\n".join(lines), names, saved
+
+
 # ---------------------------------------------------------------------------
 # Checks
 # ---------------------------------------------------------------------------
@@ -152,9 +180,10 @@ def divides(t, v, freq, vdd, start):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, default=None)
     parser.add_argument("--ring-high", type=float, default=0.5, help="ring node high level vr (V)")
     args = parser.parse_args()
-    ctx = spice.context("divider", corner=args.corner)
+    ctx = spice.context("divider", corner=args.corner, temp=args.temp)
     folder = Path(ctx.folder)
     figures = {}
 
@@ -198,6 +227,14 @@ def main():
                for name in names]
     figures["div_start_cases"] = len(started)
     figures["div_starts"] = int(all(started))
+
+    # clock stopped at either level
+    text, names, saved = hold_deck(ctx, args.ring_high, "hold.dat")
+    spice.run(text, folder, "hold")
+    data = measure.read_wrdata(folder / "hold.dat", saved)
+    t = data["time"]
+    edges = [startup.clean_edges(t, data[f"v(div8_{name})"], ctx.vdd, edge) for name in names for edge in ("rise", "fall")]
+    figures["div_hold_edges"] = sum(int(np.count_nonzero(found >= HOLD_FROM_NS * 1e-9)) for found in edges)
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

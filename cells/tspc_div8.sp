@@ -5,14 +5,20 @@
 
 * Three ripple divide-by-2 stages, each a nine-device TSPC flip-flop whose
 * inverted output feeds its own data input. Every node is driven or
-* precharged once a clock period, so a stage leaves any power-up state
-* within two clock edges.
+* precharged once a clock period.
 
 * A stopped clock leaves q floating while the clock is low, and b (and in
 * stage 1 also a) while it is high. Weak keepers hold each of them at the
 * level that the stage itself drives in the other clock phase, so no keeper
 * fights a driver in steady state. Without them, off-state leakage of the
 * slvt devices at ss, 125 C lifts q1 to mid-rail and stage 2 runs as a ring.
+
+* The b keepers follow q, so after each rising clock edge they pull b away
+* from its new level until q has switched. They are kept near a third of the
+* evaluate stack in every stage, which in stages 2 and 3 (single lvt fins)
+* takes a pair of 84n devices. A stronger keeper discharges an undriven b
+* before the output stage has pulled q low, and the stage then holds q at
+* mid-rail with its clock running.
 
 * reset
 * rst (the ring's kick) turns the second clock inverter into a NOR, so clki
@@ -85,11 +91,15 @@ Nn_out2    tail2  b2     vss    vss  nmos_lvt   nfin=1 l=21n  $ output pull-down
 Np_kclk2   kq2    q1     vdd    vdd  pmos_rvt   nfin=1 l=42n  $ as in stage 1
 Np_kq2     q2     a2     kq2    vdd  pmos_rvt   nfin=1 l=42n  $ as in stage 1
 Nn_kq2     q2     a2     tail2  vss  nmos_rvt   nfin=1 l=42n  $ as in stage 1
-Np_kb2     b2     q2     vdd    vdd  pmos_rvt   nfin=1 l=42n  $ as in stage 1
-Nn_kb2     b2     q2     foot2  vss  nmos_rvt   nfin=1 l=42n  $ as in stage 1
+Np_kb2     b2     q2     kbp2   vdd  pmos_rvt   nfin=1 l=84n  $ pair at 84n, 0.2 to 0.3 of the evaluate stack over corners
+Np_kbs2    kbp2   q2     vdd    vdd  pmos_rvt   nfin=1 l=84n  $ second of the pair
+Nn_kb2     b2     q2     kbn2   vss  nmos_rvt   nfin=1 l=84n  $ pair at 84n, 0.3 to 0.36 of it, so q2 falls before b2
+Nn_kbs2    kbn2   q2     foot2  vss  nmos_rvt   nfin=1 l=84n  $ second of the pair
 Rleak_a2   a2     vss    {10meg*rfac}  $ as in stage 1
 Rleak_b2   b2     vdd    {10meg*rfac}  $ as in stage 1
 Rleak_q2   q2     vss    {10meg*rfac}  $ as in stage 1
+Rleak_kbp2 kbp2   vdd    {10meg*rfac}  $ keeper pair midpoint, between two off devices when the pair is off
+Rleak_kbn2 kbn2   vss    {10meg*rfac}  $ keeper pair midpoint, between two off devices when the pair is off
 
 * reset
 Nn_rst2    q2     rst    vss    vss  nmos_lvt   nfin=1 l=21n  $ as Nn_rst1
@@ -111,11 +121,15 @@ Nn_out3    tail3  b3     vss    vss  nmos_lvt   nfin=1 l=21n  $ output pull-down
 Np_kclk3   kq3    q2     vdd    vdd  pmos_rvt   nfin=1 l=42n  $ as in stage 1
 Np_kq3     q3     a3     kq3    vdd  pmos_rvt   nfin=1 l=42n  $ as in stage 1
 Nn_kq3     q3     a3     tail3  vss  nmos_rvt   nfin=1 l=42n  $ as in stage 1
-Np_kb3     b3     q3     vdd    vdd  pmos_rvt   nfin=1 l=42n  $ as in stage 1
-Nn_kb3     b3     q3     foot3  vss  nmos_rvt   nfin=1 l=42n  $ as in stage 1
+Np_kb3     b3     q3     kbp3   vdd  pmos_rvt   nfin=1 l=84n  $ as in stage 2
+Np_kbs3    kbp3   q3     vdd    vdd  pmos_rvt   nfin=1 l=84n  $ as in stage 2
+Nn_kb3     b3     q3     kbn3   vss  nmos_rvt   nfin=1 l=84n  $ as in stage 2
+Nn_kbs3    kbn3   q3     foot3  vss  nmos_rvt   nfin=1 l=84n  $ as in stage 2
 Rleak_a3   a3     vss    {10meg*rfac}  $ as in stage 1
 Rleak_b3   b3     vdd    {10meg*rfac}  $ as in stage 1
 Rleak_q3   q3     vss    {10meg*rfac}  $ as in stage 1
+Rleak_kbp3 kbp3   vdd    {10meg*rfac}  $ as in stage 2
+Rleak_kbn3 kbn3   vss    {10meg*rfac}  $ as in stage 2
 
 * reset
 Nn_rst3    q3     rst    vss    vss  nmos_lvt   nfin=1 l=21n  $ as Nn_rst1
@@ -143,6 +157,8 @@ Cfoot2  foot2  vss {cwire*cfac}  $ wire estimate
 Ctail2  tail2  vss {cwire*cfac}  $ wire estimate
 Cq2     q2     vss {cwire*cfac}  $ wire estimate
 Ckq2    kq2    vss {cwire*cfac}  $ wire estimate
+Ckbp2   kbp2   vss {cwire*cfac}  $ wire estimate
+Ckbn2   kbn2   vss {cwire*cfac}  $ wire estimate
 Cmid3   mid3   vss {cwire*cfac}  $ wire estimate
 Ca3     a3     vss {cwire*cfac}  $ wire estimate
 Cb3     b3     vss {cwire*cfac}  $ wire estimate
@@ -150,5 +166,7 @@ Cfoot3  foot3  vss {cwire*cfac}  $ wire estimate
 Ctail3  tail3  vss {cwire*cfac}  $ wire estimate
 Cq3     q3     vss {cwire*cfac}  $ wire estimate
 Ckq3    kq3    vss {cwire*cfac}  $ wire estimate
+Ckbp3   kbp3   vss {cwire*cfac}  $ wire estimate
+Ckbn3   kbn3   vss {cwire*cfac}  $ wire estimate
 Cdiv8   div8   vss {cwire*cfac}  $ wire estimate
 .ends tspc_div8
