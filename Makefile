@@ -9,7 +9,7 @@ CONFIG  := signoff/ardsample.toml
 JOBS    ?= $(shell nproc)
 OUT     := build/signoff
 
-.PHONY: deps loop check test signoff tables ring drift startup spine behavioural logic clean
+.PHONY: deps loop check test signoff tables ring drift startup spine prescaler behavioural logic clean
 
 # ---------------------------------------------------------------------------
 # Python packages the benches and tests import
@@ -36,7 +36,7 @@ behavioural:
 # ---------------------------------------------------------------------------
 # Block benches at typical, while designing
 # ---------------------------------------------------------------------------
-ring drift startup spine: deps
+ring drift startup spine prescaler: deps
 	signoff sim $(CONFIG) $@ --corner tt --out $(OUT)/$@_tt
 
 # The logic's Verilator bench and its Icarus reset test

@@ -684,3 +684,10 @@ The findings are listed below.
        (doc/notes/ring-header-saturation.md).
      - Ring bench header_ratio: 0.976 at ss, -40 C (ring bench runs of
        doc/notes/ring-fine-step-window.md).
+   * - DR-62
+     - ff, 125 C. The b keeper of tspc_div8's stage 3 discharges b3 before
+       q3 falls, and div8 stops.
+     - serious
+     - Fixed. Stage 2 and 3 b keepers are 84n pairs
+       (doc/notes/divider-keeper-race.md).
+     - prescaler_ratio: 0 at every corner, -40 and 125 C.

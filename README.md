@@ -71,6 +71,7 @@ SIGNOFF OPEN with the same figures in every row.
 | fine_covers_drift | above 0 % | 7.41 % (tt), 5.93 % (ss), 8.40 % (ff) | CI | met |
 | startup | at most 128 ns | 49.25 ns (ss), the longest | CI | met |
 | startup_quiet | 0 edges | 0 at tt, ss and ff | CI | met |
+| prescaler_ratio (own row) | 0 miscounted div8 periods | 0 at tt, ss and ff, each at -40 and 125 C, phb0 from 2.48 to 6.45 GHz | prescaler, 1a418b2 | met |
 | lock_tt | at most 2 ps | 6.19 ps, 360 edges in the last 20 cycles | CI | not met |
 | lock | at most 2 ps | 6.19 ps (tt); 17.2 ps (ss), 360 edges; ff stops on the bench's vbp hold rule | CI, doc/notes/loop-lock-tail.md, doc/notes/loop-ff-timestep.md | not met |
 | ref_spur | at most -35 dBc | -59.9 dBc (tt), -69.9 dBc (ss); no figure at ff | CI | not judged at ff |
@@ -88,6 +89,12 @@ SIGNOFF OPEN with the same figures in every row.
 | logic_reset | 0 unknown outputs | 0 | CI | met |
 | model_agreement | at most 20 % | 9.04 % (tt), 2.71 % (ss); no figure at ff | loop, eeb1d78 | not judged at ff |
 | flow rows | | not built | | pending |
+
+The prescaler_ratio row is the design's own. The counting helper, the
+watchdog and lock detection all count div8, so the prescaler bench runs
+tspc_div8 on phb0 of the running ring, wired as in the core, at five codes
+from the slowest (band 31, fine 0, vi 0.15 V) to the fastest (band 0,
+fine 63, vi 0.55 V), and counts phb0 rises in every div8 period.
 
 The switched-capacitor reference makes the ring's current go as C f_ref V,
 so the fixed-code frequency spreads 1.12 over the corners where the resistor
@@ -141,7 +148,7 @@ Two commands do all the set-up and work on a fresh machine:
 | `make check` | the tests (`pytest`) and the whole sign-off run; this is what `.ci/run` calls |
 
 Both install the Python packages first. Single benches at tt run with
-`make ring`, `make drift`, `make startup` and `make spine`, the logic's benches
+`make ring`, `make drift`, `make startup`, `make spine` and `make prescaler`, the logic's benches
 with `make logic`, and the fully behavioural stand-in loop with
 `make behavioural`. The model bench runs alone with
 `python3 benches/model.py --corner tt`. The sizing tables are remade by
@@ -152,7 +159,8 @@ each job printed it (sim_cpu_s, ngspice's CPU time on one core). The figures
 come from the clean-clone sign-off run of commit 4f50e7a on 8 cores, and the
 loop jobs with the model's phase step from single jobs of commit eeb1d78 run
 beside it. Both were made on a loaded machine, where the same job's CPU time
-varies by some 10 to 20 %.
+varies by some 10 to 20 %. The prescaler jobs are single signoff sim runs of
+commit 1a418b2, made with up to nine other runs on the machine.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
@@ -161,6 +169,8 @@ varies by some 10 to 20 %.
 | ring, 125 C | 19.8 min (1189 s) | 20.0 min (1201 s) | 20.8 min (1249 s) |
 | drift | 9.2 min (551 s) | 9.3 min (557 s) | 12.2 min (731 s) |
 | startup | 2.0 min (120 s) | 2.0 min (121 s) | 2.4 min (141 s) |
+| prescaler, -40 C | 6.1 min (365 s, 1a418b2) | 6.6 min (397 s, 1a418b2) | 7.8 min (469 s, 1a418b2) |
+| prescaler, 125 C | 5.1 min (307 s, 1a418b2) | 5.5 min (329 s, 1a418b2) | 5.3 min (317 s, 1a418b2) |
 | spine | 11.2 min (671 s) | 9.9 min (595 s) | 10.5 min (630 s) |
 | model | 18.0 min (1079 s) | 11.9 min (712 s) | 16.0 min (960 s) |
 | logic, reset | 0.2 min (14 s), no corner | | |
@@ -180,7 +190,7 @@ cycle over some 550 BSIM-CMG devices.
 | `cells/` | leaf blocks, the assemblies `ring_vco`, `spine` and `ardsample_core`, and the wire load |
 | `rtl/` | the control logic `ardsample_ctrl` and its co-simulation wrapper |
 | `tb/` | the logic's Verilator bench with its plant model, and the Icarus reset test |
-| `benches/` | sign-off benches (`loop`, `ring`, `drift`, `startup`, `spine`, `logic`, `reset`), the model bench, the lockdet bench and development benches |
+| `benches/` | sign-off benches (`loop`, `ring`, `drift`, `startup`, `prescaler`, `spine`, `logic`, `reset`), the model bench, the lockdet bench and development benches |
 | `ardsample/` | ngspice runs and the waveform measurements |
 | `model/` | block gains, the sampled loop equations, the noise budget, the behavioural loop with its Verilog-A oscillator, and the behavioural stand-ins of every leaf |
 | `sizing/` | the gm/ID and inverter delay sweep and its tables (generated) |

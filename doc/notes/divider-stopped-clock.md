@@ -13,12 +13,14 @@ Every stage now has weak keepers (pmos_rvt and nmos_rvt, 1 fin, l = 42n) that ho
 | Node | Held while | Devices | Level held |
 |---|---|---|---|
 | q | clock low | Np_kclk, Np_kq (series, gated by the clock and a), Nn_kq (into tail, gated by a) | the inverse of a, which the first stage drives while the clock is low |
-| b | clock high | Np_kb, Nn_kb (into foot, gated by q) | the inverse of q, which the output stage drives while the clock is high |
+| b | clock high | Np_kb, Nn_kb (into foot, gated by q; a series pair of each in stages 2 and 3) | the inverse of q, which the output stage drives while the clock is high |
 | a1 | clock high | Nn_ka1 with its own clocked foot Nn_kfoot1 (gated by b1) | low, the only level a1 takes while the clock is high |
 
-No keeper fights a driver in steady state. The b keepers fight the evaluate and output paths for a few picoseconds after a rising clock edge. In stage 1 they are about a third of the evaluate stack at ss (gmid_ss), but in stages 2 and 3, whose drivers are 1-fin lvt devices, they are 0.7 (ss) to 0.9 (ff) of it, so the ratio there rests on the simulated divide-by-8 checks below rather than on a wide margin. The a1 keeper has its own foot because sharing foot1 would connect b1 to a1 while the clock is low and q1 is high. Stages 2 and 3 have no a keeper, since their lvt clock devices leak about 6 nA at ss and the leaker holds a within 0.1 V. The leakers are kept to steer the operating point of large decks.
+No keeper fights a driver in steady state. The b keepers act against the new level of b for a few picoseconds after a rising clock edge, until q has switched. They are about a third of the evaluate stack in every stage: single 42n devices against the 2-fin slvt drivers of stage 1, and pairs of 84n devices against the 1-fin lvt drivers of stages 2 and 3 (doc/notes/divider-keeper-race.md). The a1 keeper has its own foot because sharing foot1 would connect b1 to a1 while the clock is low and q1 is high. Stages 2 and 3 have no a keeper, since their lvt clock devices leak about 6 nA at ss and the leaker holds a within 0.1 V. The leakers are kept to steer the operating point of large decks.
 
 ## 3. Results
+
+The runs of this section were made with single 42n b keepers in stages 2 and 3. The pairs that replaced them hold the same stopped-clock deck, now part of benches/divider.py, with no div8 edge (doc/notes/divider-keeper-race.md, section 4).
 
 The scratch deck above with the new cell held every copy at its state for 30 ns at ss with the clock held high and low (0 transitions of q1 and div8 after 2 ns, q1 at 0.000 or 0.662 V). The bench runs are listed below (schematic, one ngspice run each, CPU time of the bench process).
 
