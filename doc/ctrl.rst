@@ -43,7 +43,8 @@ The ports are listed below.
      - prescaler output, clocks the gate counter (up to 1 GHz)
    * - ph_err
      - input
-     - lockdet flag, sampled on clk
+     - phase-error flag of the core's lock detector, sampled on clk
+       (lockcomp in the present core, see the README)
    * - vi_hi, vi_lo
      - input
      - wincomp flags, sampled on clk

@@ -40,7 +40,10 @@ supply through a PMOS copy, and tspc_div8 is held in reset while kick is high. E
 buffer slices ph k against ph k+4 at their crossing and restores it to full
 swing. The control logic starts the ring, searches the band through the
 counting helper, closes the loop, detects lock and tracks drift with the fine
-bank (`doc/ctrl.rst`). lockdet, which is to replace lockcomp, is built and
+bank (`doc/ctrl.rst`). The core still uses lockcomp, whose flag keeps its
+previous decision instead of following vp, so on the transistor core the logic
+never asserts lock at tt and ss and restarts the band search 256 cycles after
+each closure (DR-46). lockdet, which is to replace lockcomp, is built and
 benched on its own (`benches/lockdet.py`) but is not yet in the core.
 
 ## 2. Results
@@ -76,14 +79,14 @@ SIGNOFF OPEN with the same figures in every row.
 | lock | at most 2 ps | 6.19 ps (tt); 17.2 ps (ss), 360 edges; ff stops on the bench's vbp hold rule | CI, doc/notes/loop-lock-tail.md, doc/notes/loop-ff-timestep.md | not met |
 | ref_spur | at most -35 dBc | -59.9 dBc (tt), -69.9 dBc (ss); no figure at ff | CI | not judged at ff |
 | power | at most 20 mW | 5.32 mW (tt, spine included) | CI | met |
-| phase_spacing | at most 3 ps | 1.89 (tt), 2.64 (ss), 1.56 (ff) ps, 20 seeds, ring-driven | CI | met |
+| phase_spacing | at most 3 ps | 1.89 (tt), 2.64 (ss), 1.56 (ff) ps, 20 seeds, ring-driven, with offsets on phase_buf and spine_rep only; the ring stages carry none | CI | met |
 | loop_bandwidth | 15 to 25 MHz | 26.6 (tt), 4.25 (ss), 63.4 (ff) MHz | model, CI | not met |
 | phase_margin | at least 50 deg | 58.1 (tt), 59.1 (ss), 28.0 (ff) deg | as above | not met at ff |
 | loop_bandwidth_low, _high | 15 and 25 MHz | 14.3 to 32.7 (tt), 4.25 to 7.18 (ss), 42.1 to 63.4 (ff) MHz | as above | not met |
 | phase_margin_span | at least 50 deg | 28.0 deg (ff), the least | as above | not met at ff |
 | ramp_slips | 0 | 0 at tt, ss and ff | as above | met |
 | ramp_phase_error | at most 25 ps | 10.8 ps (ss), the largest | as above | met |
-| cold_start | at most 4 us | 3.54 (tt), 3.50 (ff) us; no lock in 1750 cycles at ss | as above | not met at ss |
+| cold_start | at most 4 us | 3.54 (tt), 3.50 (ff) us; no lock in 1750 cycles at ss; model, with an ideal ph_err; on the transistor core lock is never asserted (lockcomp) | as above | not met at ss; not reached on transistors |
 | jitter | at most 4 ps | 33.2 ps (tt), an estimate, nearly all from the bias block | model, CI | not met |
 | logic_bench, logic_cases | 0 failures, 6 cases | 0 failures in 16 cases | CI | met |
 | logic_reset | 0 unknown outputs | 0 | CI | met |
@@ -208,6 +211,7 @@ The model's bandwidth, margin, cold-start and jitter rows are not met, since
 the pumps' and the ring supply's gains still follow their resistors and the
 ring's gain falls with temperature; the Rdeg servos are not built
 (`doc/notes/ratio-references.md`). The bias block's supply slope misses the
-plan's 3 % per volt. lockdet is not yet in the core. The loop, model and ring
+plan's 3 % per volt. lockdet is not yet in the core. lockcomp in the core
+never lets the logic assert lock (DR-46). The loop, model and ring
 jobs run over 15 CPU minutes. The logic's OpenROAD flow and two of the four
 planted faults are not built yet.
