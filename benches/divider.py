@@ -124,17 +124,7 @@ def startup_deck(ctx, ring_high, data_file):
         lines += divider_copy(name, "vdd", "vdd")
         conditions += [f"v(xdiv_{name}.{net})={rng.choice([0.0, vdd])}" for net in INTERNAL_NETS]
         names.append(name)
-    lines.append(".ic " + " ".join(conditions))
-
-    # 1 GOhm on every node lets the .ic operating point converge on the FF cards at -40 C,
-    # where the keeper stack nodes sit between two off devices
-    saved = [f"v(div8_{name})" for name in names]
-    lines += [".option method=trap rshunt=1e9",
-              f".save {' '.join(saved)}",
-              f".tran 0.25p {STARTUP_STOP_NS}n 0 0.5p",
-              ".control", "run", "set wr_singlescale", f"wrdata {data_file} {' '.join(saved)}",
-              ".endc", ".end", ""]
-    return "\n".join(lines), names, saved
+    return random_state_run(lines, names, conditions, f"0.25p {STARTUP_STOP_NS}n 0 0.5p", data_file)
 
 
 def hold_deck(ctx, ring_high, data_file):
@@ -151,11 +141,19 @@ def hold_deck(ctx, ring_high, data_file):
         lines += divider_copy(name, "vdd", "vdd")
         conditions += [f"v(xdiv_{name}.{net})={rng.choice([0.0, vdd])}" for net in INTERNAL_NETS]
         names.append(name)
-    lines.append(".ic " + " ".join(conditions))
+    return random_state_run(lines, names, conditions, f"1p {HOLD_STOP_NS}n 0 5p", data_file)
+
+
+def random_state_run(lines, names, conditions, tran, data_file):
+    """Deck lines closed with the random node states and a transient that saves every div8."""
+    lines = lines + [".ic " + " ".join(conditions)]
+
+    # 1 GOhm on every node lets the .ic operating point converge on the FF cards at -40 C,
+    # where the keeper stack nodes sit between two off devices
     saved = [f"v(div8_{name})" for name in names]
     lines += [".option method=trap rshunt=1e9",
               f".save {' '.join(saved)}",
-              f".tran 1p {HOLD_STOP_NS}n 0 5p",
+              f".tran {tran}",
               ".control", "run", "set wr_singlescale", f"wrdata {data_file} {' '.join(saved)}",
               ".endc", ".end", ""]
     return "\n".join(lines), names, saved

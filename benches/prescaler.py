@@ -3,7 +3,6 @@
 # benches/prescaler.py : div8 count on the running ring over its range
 # ---------------------------------------------------------------------------
 import argparse
-import resource
 import sys
 from pathlib import Path
 
@@ -26,7 +25,6 @@ PERIODS      = 3           # whole div8 periods at each range point, at least
 RUN_CLOCKS   = (PERIODS + 1) * RATIO  # phb0 periods run after the one read
 SLOWEST      = 1.2e9       # below every range end, so a stuck ring still ends the run
 EDGE         = 20e-12
-REF_PERIOD   = 4e-9
 VP_OFFSET    = 0.05
 PROBES       = ["phb0", "div8", "kick"]
 TAPS         = [f"tap{lane}_ph{k}" for lane in range(1, 5) for k in range(8)]
@@ -78,14 +76,7 @@ def deck(ctx, coarse, fine, vi, start, step, output):
     bits = lambda prefix, width, code: "\n".join(  # noqa: E731
         f"V{prefix}{bit} {prefix}{bit} 0 {vdd if (code >> bit) & 1 else 0}" for bit in reversed(range(width)))
     return ctx.include("ring_vco", "spine") + f"""
-* supplies and reference
-Vdd     vdd    0 {vdd}
-Vss     vss    0 0
-Vref    refsrc 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {REF_PERIOD / 2 - EDGE:.6e} {REF_PERIOD:.6e})
-Rref    refsrc ref 200
-Vnsel2  nsel2  0 0
-Vnsel1  nsel1  0 {vdd}
-Vnsel0  nsel0  0 0
+{ring.supplies(vdd)}
 
 {ring.BIAS}
 {start}
@@ -209,11 +200,6 @@ def spread(values):
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt", help="standalone corner; signoff passes its own header")
@@ -235,7 +221,7 @@ def main():
     print(f"div8_periods = {checked}")
     print(f"clock_low_ghz = {low / 1e9:.4f}")
     print(f"clock_high_ghz = {high / 1e9:.4f}")
-    print(f"sim_cpu_s = {cpu_seconds():.1f}")
+    print(f"sim_cpu_s = {ring.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

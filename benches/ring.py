@@ -119,6 +119,18 @@ def bus_sources(prefix, width, schedule, vdd):
     return "\n".join(lines)
 
 
+def supplies(vdd):
+    """Supplies, the reference and the bias block's N select (N = 18)."""
+    return f"""* supplies and reference
+Vdd     vdd    0 {vdd}
+Vss     vss    0 0
+Vref    refsrc 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {REF_PERIOD / 2 - EDGE:.6e} {REF_PERIOD:.6e})
+Rref    refsrc ref 200
+Vnsel2  nsel2  0 0
+Vnsel1  nsel1  0 {vdd}
+Vnsel0  nsel0  0 0"""
+
+
 def deck(ctx, coarse, fine, track, vi, stop, output, flat_bias=False, step=None, start="", gmin_steps=None):
     """Bias, ring_vco and its real loads; coarse, fine and vi are lists of (time, value).
 
@@ -132,14 +144,7 @@ def deck(ctx, coarse, fine, track, vi, stop, output, flat_bias=False, step=None,
     track_source = pwl(track[1:], track[0][1], vdd)
     probes = " ".join(f"v({name})" for name in PHASES) + " v(xvco.vr) v(vbp) i(vring) i(eunit) i(ehead) v(ref)"
     return ctx.include("ring_vco") + f"""
-* supplies and reference
-Vdd     vdd    0 {vdd}
-Vss     vss    0 0
-Vref    refsrc 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {REF_PERIOD / 2 - EDGE:.6e} {REF_PERIOD:.6e})
-Rref    refsrc ref 200
-Vnsel2  nsel2  0 0
-Vnsel1  nsel1  0 {vdd}
-Vnsel0  nsel0  0 0
+{supplies(vdd)}
 
 {FLAT_BIAS if flat_bias else BIAS}
 {start}
