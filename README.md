@@ -57,12 +57,8 @@ corner to `build/signoff/ardsample/spec/table.md`.
 
 The rows of the specification are listed below with the figures of the
 present design, the switched-capacitor core, all on the schematic. "CI" is the
-clean-clone sign-off run of commit 4f50e7a (`.ci/run`, 8 cores, SIGNOFF OPEN),
-whose cells and benches are those of this tree except that its loop bench did
-not yet run the model's phase step. "eeb1d78" is a single loop bench job
-(`signoff sim`, one bench at one corner) of the tree that added it. A second
-clean-clone run, of commit 82ad9ca with the model's phase step, also ended
-SIGNOFF OPEN with the same figures in every row.
+clean-clone sign-off run of commit 0ee5d0e (`.ci/run`, 8 cores, SIGNOFF OPEN,
+56 minutes), whose cells and benches are those of this tree.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
@@ -74,7 +70,7 @@ SIGNOFF OPEN with the same figures in every row.
 | fine_covers_drift | above 0 % | 7.41 % (tt), 5.93 % (ss), 8.40 % (ff) | CI | met |
 | startup | at most 128 ns | 49.25 ns (ss), the longest | CI | met |
 | startup_quiet | 0 edges | 0 at tt, ss and ff | CI | met |
-| prescaler_ratio (own row) | 0 miscounted div8 periods | 0 at tt, ss and ff, each at -40 and 125 C, phb0 from 2.48 to 6.45 GHz | prescaler, 1a418b2 | met |
+| prescaler_ratio (own row) | 0 miscounted div8 periods | 0 at tt, ss and ff, each at -40 and 125 C, phb0 from 2.48 to 6.45 GHz | CI | met |
 | lock_tt | at most 2 ps | 6.19 ps, 360 edges in the last 20 cycles | CI | not met |
 | lock | at most 2 ps | 6.19 ps (tt); 17.2 ps (ss), 360 edges; ff stops on the bench's vbp hold rule | CI, doc/notes/loop-lock-tail.md, doc/notes/loop-ff-timestep.md | not met |
 | ref_spur | at most -35 dBc | -59.9 dBc (tt), -69.9 dBc (ss); no figure at ff | CI | not judged at ff |
@@ -85,12 +81,12 @@ SIGNOFF OPEN with the same figures in every row.
 | loop_bandwidth_low, _high | 15 and 25 MHz | 14.3 to 32.7 (tt), 4.25 to 7.18 (ss), 42.1 to 63.4 (ff) MHz | as above | not met |
 | phase_margin_span | at least 50 deg | 28.0 deg (ff), the least | as above | not met at ff |
 | ramp_slips | 0 | 0 at tt, ss and ff | as above | met |
-| ramp_phase_error | at most 25 ps | 10.8 ps (ss), the largest | as above | met |
-| cold_start | at most 4 us | 3.54 (tt), 3.50 (ff) us; no lock in 1750 cycles at ss; model, with an ideal ph_err; on the transistor core lock is never asserted (lockcomp) | as above | not met at ss; not reached on transistors |
+| ramp_phase_error | at most 25 ps | 9.36 ps (ss), the largest | as above | met |
+| cold_start | at most 4 us | 3.55 (tt), 3.53 (ff) us; no lock in 1750 cycles at ss; model, with an ideal ph_err; on the transistor core lock is never asserted (lockcomp) | as above | not met at ss; not reached on transistors |
 | jitter | at most 4 ps | 33.2 ps (tt), an estimate, nearly all from the bias block | model, CI | not met |
 | logic_bench, logic_cases | 0 failures, 6 cases | 0 failures in 16 cases | CI | met |
 | logic_reset | 0 unknown outputs | 0 | CI | met |
-| model_agreement | at most 20 % | 9.04 % (tt), 2.71 % (ss); no figure at ff | loop, eeb1d78 | not judged at ff |
+| model_agreement | at most 20 % | 9.04 % (tt), 2.71 % (ss); no figure at ff | CI | not judged at ff |
 | flow rows | | not built | | pending |
 
 The prescaler_ratio row is the design's own. The counting helper, the
@@ -159,28 +155,25 @@ with `make logic`, and the fully behavioural stand-in loop with
 
 The CPU time of each bench job (one bench at one corner) is given below, as
 each job printed it (sim_cpu_s, ngspice's CPU time on one core). The figures
-come from the clean-clone sign-off run of commit 4f50e7a on 8 cores, and the
-loop jobs with the model's phase step from single jobs of commit eeb1d78 run
-beside it. Both were made on a loaded machine, where the same job's CPU time
-varies by some 10 to 20 %. The prescaler jobs are single signoff sim runs of
-commit 1a418b2, made with up to nine other runs on the machine.
+come from the clean-clone sign-off run of commit 0ee5d0e on 8 cores, a loaded
+machine where the same job's CPU time varies by some 10 to 20 %.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 19.7 min (1179 s, CI); 20.3 min (1219 s, eeb1d78, 114 s of it the model's gains) | 17.7 min (1063 s, CI); 18.7 min (1120 s, eeb1d78) | stopped on the hold rule (CI) |
-| ring, -40 C | 27.3 min (1637 s) | 21.5 min (1290 s) | 33.5 min (2009 s) |
-| ring, 125 C | 19.8 min (1189 s) | 20.0 min (1201 s) | 20.8 min (1249 s) |
-| drift | 9.2 min (551 s) | 9.3 min (557 s) | 12.2 min (731 s) |
-| startup | 2.0 min (120 s) | 2.0 min (121 s) | 2.4 min (141 s) |
-| prescaler, -40 C | 6.1 min (365 s, 1a418b2) | 6.6 min (397 s, 1a418b2) | 7.8 min (469 s, 1a418b2) |
-| prescaler, 125 C | 5.1 min (307 s, 1a418b2) | 5.5 min (329 s, 1a418b2) | 5.3 min (317 s, 1a418b2) |
-| spine | 11.2 min (671 s) | 9.9 min (595 s) | 10.5 min (630 s) |
-| model | 18.0 min (1079 s) | 11.9 min (712 s) | 16.0 min (960 s) |
-| logic, reset | 0.2 min (14 s), no corner | | |
+| loop | 26.4 min (1586 s) | 24.4 min (1463 s) | stopped on the hold rule |
+| ring, -40 C | 26.4 min (1586 s) | 19.5 min (1171 s) | 33.5 min (2009 s) |
+| ring, 125 C | 17.7 min (1060 s) | 18.0 min (1079 s) | 18.3 min (1100 s) |
+| drift | 7.0 min (423 s) | 7.0 min (421 s) | 13.1 min (787 s) |
+| startup | 1.8 min (109 s) | 2.0 min (122 s) | 2.2 min (133 s) |
+| prescaler, -40 C | 6.6 min (399 s) | 6.9 min (412 s) | 8.4 min (506 s) |
+| prescaler, 125 C | 5.8 min (347 s) | 5.9 min (354 s) | 5.5 min (331 s) |
+| spine | 12.9 min (773 s) | 11.3 min (675 s) | 13.5 min (807 s) |
+| model | 20.5 min (1228 s) | 14.3 min (861 s) | 18.8 min (1127 s) |
+| logic, reset | 0.3 min (18 s), no corner | | |
 
 The loop, ring and model jobs are over their 15 minutes at most corners. The
-bench jobs of the clean-clone run that finished took 295 CPU minutes against
-the 200 of the budget, and the run took 55 minutes on 8 cores; all are listed
+bench jobs of the clean-clone run that finished took 348 CPU minutes against
+the 200 of the budget, and the run took 56 minutes on 8 cores; all are listed
 in `signoff/pending`. The ring bench reads each fine step over a whole
 reference period and settles 3.7 ns after each band change, and its decks at
 ff run at 2 ps. The loop's closed-loop run is 120 ns at about 50 steps a ring

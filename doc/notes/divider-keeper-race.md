@@ -58,3 +58,15 @@ The cell with the pairs and the midpoint leakers (commit 1a418b2) gave the resul
 The prescaler and startup rows are signoff sim runs, and the divider rows runs of benches/divider.py with --corner and --temp. The startup figures are the same as those of the old cell in runs of the same tree. div_starts = 1 means that all 16 start-up cases, four supply ramps and twelve random node states, divide by exactly 8 from 4 ns. div_hold_edges counts the div8 edges after 2 ns of twelve copies held for 30 ns from random node states, six with the clock stopped high and six low, and reset low. The top frequency rose from 17.47 to 20.08 GHz at ss, 125 C and from 22.14 to 34.12 GHz at ff, -40 C (doc/notes/divider-stopped-clock.md), since the keepers now take less of the evaluate current.
 
 The scratch deck of section 1 divided by exactly 8 with the new cell at 3, 4.5, 6.6 and 8.5 GHz at ff, 125 C (cfac 0.2 and 0.85), ff, -40 C (cfac 0.2), tt, 25 C (cfac 0.5), and ss at -40 and 125 C (cfac 1.15), except that at ss, 8.5 GHz its clock inverters no longer swung past 80 % of the supply. There div8 rose every 8.0 clock periods by the clock's mid-supply crossings.
+
+## 5. Figures the change moved
+
+The clean-clone sign-off run of commit 0ee5d0e (schematic) gave every row the figures of the tree before the fix to the printed digits, except two model bench rows. The model bench measures its gains on the ring deck of benches/ring.py, which carries tspc_div8 on phb0. Runs of the model bench on commit 9db0628 (signoff sim at tt and ss) gave the figures below for comparison.
+
+| Row | Corner | Before, 9db0628 | After, 0ee5d0e |
+|---|---|---|---|
+| ramp_phase_error | ss | 10.76 ps | 9.36 ps |
+| ramp_phase_error | tt | 1.11 ps | 1.13 ps |
+| cold_start | tt | 3.540 us | 3.552 us |
+
+cold_start at ff was 3.50 us in the clean-clone run of commit 4f50e7a and is 3.53 us now. The bandwidth, margin and jitter figures of the same runs agree to four digits. The cause of the shift in the ramp was not traced further; the ramp's peak error depends on when each fine-bank step falls, so a small change in the measured gains can move it by more than the gains move.
