@@ -18,7 +18,7 @@ from ardsample import measure, spice  # noqa: E402
 # Settings
 # ---------------------------------------------------------------------------
 RATIO        = 8
-STEPS        = (3e-12, 2e-12, 1e-12)   # 40 points a cycle at 8.4 GHz, the fastest end at ff
+STEPS        = (3e-12, 2e-12, 1e-12)   # 52 points a cycle at 6.45 GHz, the fast end at ff, -40 C
 KICK_END     = 0.25e-9
 COUNT_FROM   = 1.2e-9      # past the ring's start after the kick
 PERIODS      = 3           # whole div8 periods at each range point, at least
